@@ -1,0 +1,24 @@
+LAGRIM run: the whole circuit from enable, code 4, default split
+.include benches/top.inc
+.include benches/noise.inc
+
+* enable at 1 ns through 1 kohm
+ven ens 0 pwl(0 0 1n 0 1.1n {vdd})
+ren ens en 1k
+
+.control
+save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n) v(en) v(vdd) i(vsup)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 5p 60n
+
+* power over the measured window
+meas tran isupply avg i(vsup) from=50n to=60n
+meas tran vsupply avg v(vdd) from=50n to=60n
+let power = -isupply*vsupply*1000
+echo "power_mw = $&power"
+
+wrdata run.txt v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
+.endc
+.end

@@ -1,0 +1,38 @@
+* LC stage, top-biased
+* The tail PMOS feeds the inductor's centre tap ct; both NMOS pairs return through sr and sc.
+.subckt lagrim_stage vdd vss p n ct cp cn sr sc pbias
+
+* tail mirror, 40 x the LVT bias unit (W=5 L=0.5 at 100 uA): 4 mA
+* LVT because a plain pfet_01v8 needs 1.6 V of Vsg at this density
+xmt ct pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+
+* regeneration pair
+* W=40 keeps gm above 3x the tank loss at ss_hot, code 7
+xmr1 p n sr vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmr2 n p sr vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* coupling lag
+* 2.2 kohm against the coupling gate's 30 fF lags the coupling current by about 45 deg,
+* which favours the designed rotation and starves the opposite one
+xrl1 cp gp vss sky130_fd_pr__res_high_po W=1 L=5.6
+xrl2 cn gn vss sky130_fd_pr__res_high_po W=1 L=5.6
+
+* coupling pair, W=16: about 40 % of the current with no degeneration in sc
+xmc1 p gp sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmc2 n gn sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+
+* fixed tank capacitance
+* MIM in series with an inverted NMOS gate: the gate oxide's -3.7 % at ss offsets
+* the MIM's +13 %, so this part of the node C moves only about 3 % with the corner.
+* 4.55 pF MIM and 3.0 pF gate give 1.8 pF; the gate side holds 0.6 of the swing.
+xcm1 p xp sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5 MF=1
+xcm2 n xn sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5 MF=1
+xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+
+* gate bias at 0.7 vdd, so the gates stay inverted over the swing and under 1.95 V
+xrd1 vdd vb vss sky130_fd_pr__res_high_po W=0.35 L=31.3
+xrd2 vb vss vss sky130_fd_pr__res_high_po W=0.35 L=74.2
+xrb1 vb xp vss sky130_fd_pr__res_high_po W=0.35 L=20.5
+xrb2 vb xn vss sky130_fd_pr__res_high_po W=0.35 L=20.5
+.ends

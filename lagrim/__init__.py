@@ -1,0 +1,1 @@
+"""LAGRIM measurement code"""

@@ -1,0 +1,431 @@
+"""Zero-crossing phase extractor"""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+from lagrim.waves import (check_window, column, crossings, cycle_extremes, mean_level,
+                          read_wrdata, rising_edges)
+
+OUTPUTS = ("out0", "out1", "out2", "out3", "out4", "out5")
+TANKS = ("t1p", "t2p", "t3p", "t1n", "t2n", "t3n")
+SPACING_DEG = 60.0
+ROTATION_BAND_DEG = (30.0, 90.0)
+WINDOW_S = 10e-9
+AMPLITUDE_TOLERANCE = 0.1
+AMPLITUDE_FLOOR_V = 0.1
+STARTUP_GOOD_CYCLES = 10
+
+
+def period(t, v, level, window):
+    """Mean period from the rising crossings in the window."""
+    rises = rising_edges(t, v, level, window)
+    return (rises[-1] - rises[0]) / (len(rises) - 1)
+
+
+def circular_mean_deg(angles):
+    """Mean of angles in degrees, taken on the circle, in 0..360."""
+    angles = np.radians(np.asarray(angles, dtype=float))
+    vector = np.mean(np.exp(1j * angles))
+    if abs(vector) < 1e-9:
+        raise ValueError("angles spread evenly round the circle have no mean")
+    return float(np.degrees(np.angle(vector)) % 360.0)
+
+
+def lag(t, first, second, level_first, level_second, window):
+    """Lag in degrees of second's rising crossings after first's, averaged over the window."""
+    rises = rising_edges(t, first, level_first, window)
+    cycle = (rises[-1] - rises[0]) / (len(rises) - 1)
+    later = crossings(t, second, level_second, "rise")
+
+    # pair each rise of the first with the next rise of the second
+    index = np.searchsorted(later, rises, side="left")
+    paired = index < len(later)
+    if np.count_nonzero(paired) < 2:
+        raise ValueError("the second signal has no rising crossings to pair with")
+    delays = later[index[paired]] - rises[paired]
+    return circular_mean_deg(360.0 * delays / cycle)
+
+
+def _levels(level, count):
+    levels = np.broadcast_to(np.asarray(level, dtype=float), (count,))
+    return [float(x) for x in levels]
+
+
+def phase_lags(t, signals, level, window):
+    """Lag of each signal after signal 0, in degrees 0..360 (level: one, or one a signal)."""
+    levels = _levels(level, len(signals))
+    lags = [0.0]
+    for signal, signal_level in zip(signals[1:], levels[1:]):
+        lags.append(lag(t, signals[0], signal, levels[0], signal_level, window))
+    return np.array(lags)
+
+
+def spacings(t, signals, level, window):
+    """Adjacent spacings s_k from signal k-1 to signal k, s_0 from the last signal to signal 0.
+
+    Each is measured between the two neighbours directly, which equals lag(k) - lag(k-1)
+    modulo 360 and does not depend on signal 0 toggling.
+    """
+    levels = _levels(level, len(signals))
+    count = len(signals)
+    if count < 2:
+        raise ValueError("spacings need at least two signals")
+    return np.array([lag(t, signals[k - 1], signals[k], levels[k - 1], levels[k], window)
+                     for k in range(count)])
+
+
+def spacing_error(values):
+    """Worst |s - 60| of the spacings."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("spacing error needs finite spacings")
+    return float(np.max(np.abs(values - SPACING_DEG)))
+
+
+def rotation_ok(values):
+    """True when every spacing lies inside the rotation band."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("rotation needs spacings")
+    low, high = ROTATION_BAND_DEG
+    return bool(np.all((values > low) & (values < high)))
+
+
+def duty(t, v, level, window):
+    """Percent of each period spent above the level, averaged over the window."""
+    rises = rising_edges(t, v, level, window)
+    falls = crossings(t, v, level, "fall")
+
+    # find the fall inside each cycle
+    index = np.searchsorted(falls, rises[:-1], side="right")
+    if np.any(index >= len(falls)) or np.any(falls[index] >= rises[1:]):
+        raise ValueError("a cycle in the window has no falling crossing")
+    high = falls[index] - rises[:-1]
+    return float(100.0 * np.mean(high / np.diff(rises)))
+
+
+def amplitude(t, v, window):
+    """Per-cycle (max - min) / 2, cycles taken at the signal's own mean."""
+    level = mean_level(t, v, window)
+    lows, highs = cycle_extremes(t, v, rising_edges(t, v, level, window))
+    return (highs - lows) / 2
+
+
+def amplitude_held(amps, tolerance=AMPLITUDE_TOLERANCE, floor=AMPLITUDE_FLOOR_V):
+    """True when every cycle's amplitude lies within tolerance of the mean, and above floor."""
+    amps = np.asarray(amps, dtype=float)
+    if amps.size == 0:
+        raise ValueError("no cycles to judge the amplitude by")
+    mean = np.mean(amps)
+    return bool(np.all(np.abs(amps - mean) <= tolerance * mean) and np.all(amps > floor))
+
+
+def full_swing(t, v, vdd, window):
+    """True when every cycle in the window goes below 10 % and above 90 % of vdd."""
+    try:
+        rises = rising_edges(t, v, vdd / 2, window)
+    except ValueError:
+        return False
+    lows, highs = cycle_extremes(t, v, rises)
+    return bool(np.all(lows < 0.1 * vdd) and np.all(highs > 0.9 * vdd))
+
+
+# Command line
+
+class Refusal(Exception):
+    """A figure that cannot be given, with the reason."""
+
+
+def report(message):
+    print(f"phase: {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value, digits):
+    text = f"{value:.{digits}f}"
+    print(f"{name} = {text.lstrip('-') if float(text) == 0 else text}", flush=True)
+
+
+def locate(path):
+    folder = os.environ.get("SIGNOFF_DIR")
+    return os.path.join(folder, path) if folder else path
+
+
+def load(path):
+    data = read_wrdata(locate(path))
+    report(f"read {path}: {len(data['time'])} points, "
+           f"{data['time'][0] * 1e9:.3f} to {data['time'][-1] * 1e9:.3f} ns")
+    return data
+
+
+def window_of(data, arguments):
+    t = data["time"]
+    t1 = t[-1] if arguments.t1 is None else arguments.t1 * 1e-9
+    t0 = t1 - WINDOW_S if arguments.t0 is None else arguments.t0 * 1e-9
+    window = check_window(t, (t0, t1))
+    report(f"window {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns")
+    return window
+
+
+def supply(arguments):
+    if arguments.vdd is not None:
+        return arguments.vdd
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise ValueError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD is {text!r}, not a number") from None
+
+
+def tank_check(data, path, window, floor):
+    """Mean amplitude of each tank node, and the reasons any of them fails."""
+    t = data["time"]
+    tanks = [column(data, name, path) for name in TANKS]
+    reasons, amps = [], []
+    for name, v in zip(TANKS, tanks):
+        try:
+            cycle_amps = amplitude(t, v, window)
+        except ValueError as error:
+            reasons.append(f"{name}: {error}")
+            continue
+        if not amplitude_held(cycle_amps, floor=floor):
+            reasons.append(f"{name}: amplitude not held ({np.min(cycle_amps):.4f} to "
+                           f"{np.max(cycle_amps):.4f} V over {len(cycle_amps)} cycles)")
+        amps.append(float(np.mean(cycle_amps)))
+    return amps, reasons
+
+
+def output_check(data, path, vdd, window):
+    """Full swing and spacing of each output: per-output flags, spacings and reasons."""
+    t = data["time"]
+    outputs = [column(data, name, path) for name in OUTPUTS]
+    reasons = []
+
+    # judge swing
+    swings = [full_swing(t, v, vdd, window) for v in outputs]
+    reasons += [f"{name} not at full swing" for name, ok in zip(OUTPUTS, swings) if not ok]
+
+    # measure each output after the one before it
+    values = []
+    low, high = ROTATION_BAND_DEG
+    for k, name in enumerate(OUTPUTS):
+        before = OUTPUTS[k - 1]
+        try:
+            value = lag(t, outputs[k - 1], outputs[k], vdd / 2, vdd / 2, window)
+        except ValueError as error:
+            reasons.append(f"spacing {before} to {name}: {error}")
+            value = None
+        else:
+            if not low < value < high:
+                reasons.append(f"spacing {before} to {name} is {value:.2f} deg, outside "
+                               f"({low:g}, {high:g})")
+        values.append(value)
+    good = [ok and value is not None and low < value < high for ok, value in zip(swings, values)]
+    return good, values, reasons
+
+
+def locked(data, path, vdd, window, floor, outputs=None):
+    """Spacings and tank amplitudes of a locked circuit in the designed rotation, or a Refusal."""
+    good, values, reasons = outputs or output_check(data, path, vdd, window)
+    amps, tank_reasons = tank_check(data, path, window, floor)
+    reasons = reasons + tank_reasons
+    if reasons:
+        raise Refusal("; ".join(reasons))
+    if not rotation_ok(values):
+        raise Refusal("rotation is not the designed one")
+    return np.array(values), amps
+
+
+def mode_run(arguments):
+    path = arguments.files[0]
+    data = load(path)
+    vdd = supply(arguments)
+    window = window_of(data, arguments)
+
+    # count good outputs
+    # This figure is printed even when the others are withheld, so a dead or reversed
+    # circuit still reads as fewer than six.
+    outputs = output_check(data, path, vdd, window)
+    good, _, reasons = outputs
+    print(f"good_phases = {sum(good)}", flush=True)
+    if sum(good) < len(OUTPUTS):
+        raise Refusal("; ".join(reasons))
+    values, amps = locked(data, path, vdd, window, arguments.floor, outputs)
+
+    # measure
+    t = data["time"]
+    duties = [duty(t, data[name], vdd / 2, window) for name in OUTPUTS]
+    figure("f_ghz", 1e-9 / period(t, data["out0"], vdd / 2, window), 5)
+    figure("amp_v", np.mean(amps), 4)
+    figure("duty_min_pct", min(duties), 3)
+    figure("duty_max_pct", max(duties), 3)
+    figure("spacing_err_deg", spacing_error(values), 4)
+
+
+def mode_skew(arguments):
+    path = arguments.files[0]
+    data = load(path)
+    vdd = supply(arguments)
+    window = window_of(data, arguments)
+    values, amps = locked(data, path, vdd, window, arguments.floor)
+    figure("spacing_err_deg", spacing_error(values), 4)
+    figure("amp_v", np.mean(amps), 4)
+    figure("f_ghz", 1e-9 / period(data["time"], data["out0"], vdd / 2, window), 5)
+
+
+def mode_mismatch(arguments):
+    path = arguments.files[0]
+    data = load(path)
+    vdd = supply(arguments)
+    window = window_of(data, arguments)
+    values, amps = locked(data, path, vdd, window, arguments.floor)
+    figure("spacing_dev_deg", values[1] - SPACING_DEG, 4)
+    for k, value in enumerate(values):
+        figure(f"spacing{k}_deg", value, 4)
+    figure("amp_v", np.mean(amps), 4)
+
+
+def code_of(path):
+    match = re.search(r"(\d+)$", os.path.splitext(os.path.basename(path))[0])
+    if not match:
+        raise ValueError(f"{path}: no code number at the end of the file name")
+    return int(match.group(1))
+
+
+def mode_tune(arguments):
+    codes = {}
+    for path in arguments.files:
+        code = code_of(path)
+        if code in codes:
+            raise ValueError(f"code {code} given twice ({codes[code]}, {path})")
+        codes[code] = path
+    if sorted(codes) != list(range(8)):
+        raise ValueError(f"tune needs codes 0 to 7 once each, got {sorted(codes)}")
+
+    # measure each code on its own
+    frequencies, amplitudes, reasons = {}, {}, []
+    for code in range(8):
+        path = codes[code]
+        try:
+            data = load(path)
+            window = window_of(data, arguments)
+            t = data["time"]
+            amps, tank_reasons = tank_check(data, path, window, arguments.floor)
+            if tank_reasons:
+                raise Refusal("; ".join(tank_reasons))
+            tanks = [data[name] for name in TANKS]
+            levels = [mean_level(t, v, window) for v in tanks]
+            values = spacings(t, tanks, levels, window)
+            if not rotation_ok(values):
+                raise Refusal("rotation is not the designed one (tank spacings "
+                              + " ".join(f"{value:.1f}" for value in values) + " deg)")
+            frequencies[code] = 1e-9 / period(t, tanks[0], levels[0], window)
+            amplitudes[code] = float(np.mean(amps))
+        except (Refusal, ValueError) as error:
+            reasons.append(f"code {code}: {error}")
+            continue
+        figure(f"f_code{code}_ghz", frequencies[code], 5)
+
+    # summarise only what held
+    if 0 in amplitudes:
+        figure("amp_code0_v", amplitudes[0], 4)
+    if 7 in amplitudes:
+        figure("amp_code7_v", amplitudes[7], 4)
+    if reasons:
+        raise Refusal("; ".join(reasons))
+    steps = [abs(frequencies[k] - frequencies[k - 1]) for k in range(1, 8)]
+    figure("max_step_mhz", 1e3 * max(steps), 3)
+
+
+def startup_time(data, path, vdd):
+    """Time from enable to the first of at least 10 good cycles that last to the end, in s."""
+    t = data["time"]
+    enable = crossings(t, column(data, "en", path), vdd / 2, "rise")
+    if len(enable) == 0:
+        raise Refusal("en never rises through vdd/2")
+    outputs = [column(data, name, path) for name in OUTPUTS]
+
+    # cut cycles at out0's rises after enable
+    rises = crossings(t, outputs[0], vdd / 2, "rise")
+    rises = rises[rises >= enable[0]]
+    if len(rises) < STARTUP_GOOD_CYCLES + 1:
+        raise Refusal(f"out0 has {len(rises)} rising crossings after enable")
+    edges = [crossings(t, v, vdd / 2, "rise") for v in outputs]
+
+    # judge swing and spacing cycle by cycle
+    good = []
+    low, high = ROTATION_BAND_DEG
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = (t >= start) & (t <= stop)
+        swing = all(np.min(v[inside]) < 0.1 * vdd and np.max(v[inside]) > 0.9 * vdd
+                    for v in outputs)
+        lags = []
+        for times in edges:
+            index = np.searchsorted(times, start, side="left")
+            lags.append(360.0 * (times[index] - start) / (stop - start)
+                        if index < len(times) else np.inf)
+        steps = [lags[k] - lags[k - 1] for k in range(1, len(lags))] + [360.0 - lags[-1]]
+        good.append(swing and all(low < step < high for step in steps))
+
+    # find the run of good cycles that reaches the end
+    good = np.array(good)
+    bad = np.flatnonzero(~good)
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(good) - first < STARTUP_GOOD_CYCLES:
+        raise Refusal(f"{len(good) - first} good cycles at the end, need {STARTUP_GOOD_CYCLES}")
+    return rises[first] - enable[0]
+
+
+def mode_startup(arguments):
+    vdd = supply(arguments)
+    times, reasons = {}, []
+    for path in arguments.files:
+        stem = re.sub(r"[^a-z0-9_]", "_", os.path.splitext(os.path.basename(path))[0].lower())
+        if stem in times:
+            raise ValueError(f"two files named {stem}")
+        try:
+            times[stem] = startup_time(load(path), path, vdd)
+        except (Refusal, ValueError) as error:
+            reasons.append(f"{path}: {error}")
+            times[stem] = None
+            continue
+        figure(f"t_{stem}_ns", times[stem] * 1e9, 3)
+    if reasons:
+        raise Refusal("; ".join(reasons))
+    figure("t_ns", max(times.values()) * 1e9, 3)
+
+
+MODES = {"run": mode_run, "skew": mode_skew, "mismatch": mode_mismatch,
+         "tune": mode_tune, "startup": mode_startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lagrim.phase",
+                                     description="Phase, spacing, duty and amplitude figures.")
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("files", nargs="+", metavar="FILE",
+                        help="wrdata file, relative to SIGNOFF_DIR when that is set")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: SIGNOFF_VDD)")
+    parser.add_argument("--t0", type=float, help="window start in ns (default: 10 ns before its end)")
+    parser.add_argument("--t1", type=float, help="window end in ns (default: end of the file)")
+    parser.add_argument("--floor", type=float, default=AMPLITUDE_FLOOR_V,
+                        help="least tank amplitude in V taken as oscillating")
+    arguments = parser.parse_args(argv)
+    if arguments.mode not in ("tune", "startup") and len(arguments.files) != 1:
+        parser.error(f"{arguments.mode} takes one file")
+
+    try:
+        MODES[arguments.mode](arguments)
+    except (Refusal, ValueError) as error:
+        report(f"{arguments.mode}: figures withheld: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
