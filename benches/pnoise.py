@@ -9,8 +9,10 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -19,8 +21,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lagrim import isf  # noqa: E402
-from lagrim.phase import TANKS, amplitude, amplitude_held, rotation_ok, spacings  # noqa: E402
-from lagrim.waves import column, crossings, mean_level, read_wrdata  # noqa: E402
+from lagrim.phase import TANKS, amplitude, amplitude_held, period, rotation_ok, spacings  # noqa: E402
+from lagrim.waves import bare_name, column, crossings, mean_level, read_wrdata  # noqa: E402
 
 # circuit
 FIXTURE = ("benches/top.inc", "benches/seeded.inc")
@@ -30,24 +32,26 @@ INJECTED_TAP = "xdut.ct1"
 
 # schedule
 SETTLE_S = 6e-9
-PRERUN_CYCLES = 8
+PRERUN_S = 2.5e-9
 TANK_PHASES = 16
 TAP_PHASES = 8
-SLOT_CYCLES = 8
-MEASURE_CYCLES = 3
-BLANKS_AFTER = (7, 15, 23)
+SLOT_CYCLES = 6
+MEASURE_CYCLES = 2
 
 # injection: a trapezoid, 2 ps edges and 4 ps flat, about 1 % of q_max
 EDGE_S = 2e-12
 FLAT_S = 4e-12
+PULSE_S = 2 * EDGE_S + FLAT_S
 CHARGE_FRACTION = 0.01
-# the node budget's middle (Architecture, section 3), used only to size q before C is measured
-NOMINAL_NODE_C = 2.0e-12
+# about 1/((2 pi 2.4 GHz)^2 * 1.5 nH), used only to size q before C is measured
+NOMINAL_NODE_C = 3.0e-12
 CHARGE_FRACTION_RANGE = (0.003, 0.03)
 
 # solver
-MAX_STEP_S = 0.5e-12
-RELTOL = 1e-5
+# A 2 ps step reads the same steps as 1 ps to 0.5 %, at half the cost; 0.5 ps would not fit
+# the bench's 10 core-minutes. The runs share every breakpoint, so their grids agree.
+MAX_STEP_S = 2e-12
+RELTOL = 1e-4
 PARALLEL_RUNS = 2
 
 # noise
@@ -136,7 +140,7 @@ def noise_deck(settings, bias_points):
     tank = held.index(INJECTED_TANK)
     tap = held.index(INJECTED_TAP)
     lines += [f"hsenset senset 0 vhold{tank} 1", f"hsensec sensec 0 vhold{tap} 1"]
-    lines += [".control", "set num_threads=1", "set wr_vecnames"]
+    lines += [".options sparse", ".control", "set num_threads=1", "set wr_vecnames"]
     for j, (kind, voltages) in enumerate(bias_points):
         source = tank if kind == "tank" else tap
         sense = "senset" if kind == "tank" else "sensec"
@@ -159,6 +163,11 @@ class BiasPoints(list):
 
 # Runs
 
+CHILDREN = []
+CHILDREN_LOCK = threading.Lock()
+STOPPING = threading.Event()
+
+
 def run(settings, name, lines):
     """Write and run one deck in $SIGNOFF_DIR; raise unless ngspice finished cleanly."""
     folder = settings["SIGNOFF_DIR"]
@@ -166,19 +175,36 @@ def run(settings, name, lines):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+    say(f"{name} started")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, check=False)
+        with CHILDREN_LOCK:
+            if STOPPING.is_set():
+                raise BenchFailure(f"{name}: not started, the bench is stopping")
+            child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                     stderr=subprocess.STDOUT)
+            CHILDREN.append(child)
+        code = child.wait()
+
+    # refuse errors, aborts and a missing sparse solver in the noise run
     text = open(log).read()
     problems = [line for line in text.splitlines()
                 if re.search(r"\berror\b|aborted|timestep too small|singular", line, re.I)]
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit {result.returncode}"
+    if code != 0 or problems:
+        detail = problems[0].strip() if problems else f"exit {code}"
         raise BenchFailure(f"{name}: ngspice failed ({detail}); see {log}")
-    if "SPARSE" not in text and name == "noise":
+    if name == "noise" and "Using SPARSE" not in text:
         raise BenchFailure("noise: the run did not use the sparse solver")
     say(f"{name} done")
     return text
+
+
+def stop_children():
+    """End the ngspice runs this bench started that are still running."""
+    STOPPING.set()
+    with CHILDREN_LOCK:
+        for child in CHILDREN:
+            if child.poll() is None:
+                child.terminate()
 
 
 def waveform(settings, name, stop):
@@ -200,36 +226,83 @@ def rises_and_falls(t, v, level):
 def run_phases(reference, perturbed, levels, frequency, windows):
     """Excess phase in each window, averaged over the six tank nodes and both edges."""
     phases = []
-    for window in windows:
-        values = []
-        for node in TANKS:
-            ref_edges = rises_and_falls(reference["time"], reference[node], levels[node])
-            pert_edges = rises_and_falls(perturbed["time"], perturbed[node], levels[node])
-            for ref, pert in zip(ref_edges, pert_edges):
-                values.append(isf.excess_phase(ref, pert, frequency, window))
-        phases.append(np.mean(values))
-    return np.array(phases)
+    for node in TANKS:
+        ref_edges = rises_and_falls(reference["time"], reference[node], levels[node])
+        pert_edges = rises_and_falls(perturbed["time"], perturbed[node], levels[node])
+        for ref, pert in zip(ref_edges, pert_edges):
+            phases.append([isf.excess_phase(ref, pert, frequency, window) for window in windows])
+    return np.mean(phases, axis=0)
 
 
-def schedule(start_rise, period):
-    """Slots of the run: (kind, theta, pulse start); blank slots inject nothing."""
+def run_steps(reference, perturbed, levels, frequency, windows):
+    """Phase step of each injection, averaged over the six tank nodes and both edges."""
+    steps = []
+    for node in TANKS:
+        ref_edges = rises_and_falls(reference["time"], reference[node], levels[node])
+        pert_edges = rises_and_falls(perturbed["time"], perturbed[node], levels[node])
+        for ref, pert in zip(ref_edges, pert_edges):
+            steps.append(isf.phase_steps(ref, pert, frequency, windows))
+    return np.mean(steps, axis=0)
+
+
+def schedule(first_rise, period):
+    """One slot an injection: (kind, theta, pulse start), the windows' ends and the stop time."""
     slots = [("tank", 2 * math.pi * j / TANK_PHASES) for j in range(TANK_PHASES)]
     slots += [("tap", 2 * math.pi * j / TAP_PHASES) for j in range(TAP_PHASES)]
-    with_blanks = []
-    for index, slot in enumerate(slots):
-        with_blanks.append(slot)
-        if index in BLANKS_AFTER:
-            with_blanks.append(("blank", 0.0))
 
-    # centre each pulse on its phase in the slot's second cycle; a rise is theta = 3 pi / 2
+    # centre each pulse on its phase in the slot's first cycle; a rise is theta = 3 pi / 2
     planned = []
-    for k, (kind, theta) in enumerate(with_blanks):
-        first_rise = start_rise + k * SLOT_CYCLES * period
+    for k, (kind, theta) in enumerate(slots):
+        rise = first_rise + k * SLOT_CYCLES * period
         delay = np.mod(theta - 1.5 * math.pi, 2 * math.pi) / (2 * math.pi) * period
-        centre = first_rise + period + delay
-        planned.append((kind, theta, centre - EDGE_S - FLAT_S / 2))
-    stop = start_rise + len(with_blanks) * SLOT_CYCLES * period + period / 2
-    return planned, stop
+        planned.append((kind, theta, rise + delay - PULSE_S / 2))
+
+    # end each slot's window where the next pulse starts
+    ends = [start for _, _, start in planned[1:]]
+    ends.append(first_rise + len(slots) * SLOT_CYCLES * period)
+    return planned, ends, ends[-1] + period / 2
+
+
+def windows_before(starts, ends, period):
+    """The measuring window before the first pulse, then the last cycles of each slot."""
+    span = MEASURE_CYCLES * period
+    return [(starts[0] - span, starts[0])] + [(end - span, end) for end in ends]
+
+
+def read_noise(path, frequency):
+    """Densities in A^2/Hz at the offset and at the carrier from one wrdata noise file."""
+    try:
+        rows = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchFailure(f"cannot read {path}: {error}") from None
+    if len(rows) != 3 or rows[0] != ["frequency", "onoise_spectrum"]:
+        raise BenchFailure(f"{path}: not a two-point noise spectrum")
+    try:
+        values = np.array([[float(x) for x in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchFailure(f"{path}: a value is not a number") from None
+    expected = np.array([OFFSET_HZ, frequency])
+    if not np.all(np.isfinite(values)) or not np.allclose(values[:, 0], expected, rtol=1e-6):
+        raise BenchFailure(f"{path}: frequencies {values[:, 0]} are not {expected}")
+    return values[0, 1] ** 2, values[1, 1] ** 2
+
+
+def check_oscillation(name, data, window):
+    """Tank amplitudes held and spacings in the designed rotation, or a BenchFailure."""
+    t = data["time"]
+    amps = {}
+    for node in TANKS:
+        cycle_amps = amplitude(t, column(data, node, name), window)
+        if not amplitude_held(cycle_amps):
+            raise BenchFailure(f"{name}: amplitude of {node} not held ({np.min(cycle_amps):.4f} "
+                               f"to {np.max(cycle_amps):.4f} V)")
+        amps[node] = float(np.mean(cycle_amps))
+    levels = [mean_level(t, data[node], window) for node in TANKS]
+    values = spacings(t, [data[node] for node in TANKS], levels, window)
+    if not rotation_ok(values):
+        listed = " ".join(f"{value:.1f}" for value in values)
+        raise BenchFailure(f"{name}: rotation is not the designed one (spacings {listed} deg)")
+    return amps
 
 
 def main():
@@ -238,7 +311,7 @@ def main():
         f"densities (ngspice has no periodic noise analysis)")
 
     # find the carrier and its phase after settling
-    prerun_stop = SETTLE_S + PRERUN_CYCLES / 2.0e9
+    prerun_stop = SETTLE_S + PRERUN_S
     nothing = ([], [])
     run(settings, "prerun", transient_deck(settings, "prerun", prerun_stop, [INJECTED_TANK],
                                            nothing, nothing))
@@ -247,39 +320,148 @@ def main():
     level = mean_level(pre["time"], pre[INJECTED_TANK], window)
     rises = crossings(pre["time"], pre[INJECTED_TANK], level, "rise")
     rises = rises[rises >= SETTLE_S]
-    if len(rises) < 3:
-        raise BenchFailure(f"prerun: {len(rises)} rising crossings after settling; no oscillation")
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if len(rises) < MEASURE_CYCLES + 2:
+        raise BenchFailure(f"prerun: {len(rises)} rising crossings after settling, "
+                           f"need {MEASURE_CYCLES + 2}")
+    cycle = (rises[-1] - rises[0]) / (len(rises) - 1)
     amp_guess = float(np.mean(amplitude(pre["time"], pre[INJECTED_TANK], window)))
-    say(f"prerun: {1e-9 / period:.4f} GHz, {amp_guess:.3f} V on {INJECTED_TANK}")
+    say(f"prerun: {1e-9 / cycle:.4f} GHz, {amp_guess:.3f} V on {INJECTED_TANK}")
 
     # plan the injections
-    slots, stop = schedule(rises[-1] + period, period)
+    slots, ends, stop = schedule(rises[MEASURE_CYCLES], cycle)
+    starts = [start for _, _, start in slots]
     charge = CHARGE_FRACTION * NOMINAL_NODE_C * amp_guess
     peak = charge / (EDGE_S + FLAT_S)
-    starts = [start for _, _, start in slots]
-    say(f"{len(slots)} slots of {SLOT_CYCLES} cycles to {stop * 1e9:.2f} ns, q {charge * 1e15:.2f} fC")
+    say(f"{len(slots)} injections, {SLOT_CYCLES} cycles apart, to {stop * 1e9:.2f} ns; "
+        f"q {charge * 1e15:.2f} fC")
 
     def pulses(kind, sign):
         return starts, [sign * peak if slot_kind == kind else 0.0 for slot_kind, _, _ in slots]
 
-    saved_ref = list(TANKS) + list(TAPS)
-    decks = {
-        "reference": transient_deck(settings, "reference", stop, saved_ref,
-                                    pulses("tank", 0.0), pulses("tap", 0.0)),
-        "plus": transient_deck(settings, "plus", stop, list(TANKS),
-                               pulses("tank", 1.0), pulses("tap", 1.0)),
-        "minus": transient_deck(settings, "minus", stop, list(TANKS),
-                                pulses("tank", -1.0), pulses("tap", -1.0)),
-    }
+    def deck(name, sign, saved):
+        return transient_deck(settings, name, stop, saved, pulses("tank", sign), pulses("tap", sign))
+
+    # run the reference and +q, then -q and the noise deck
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        jobs = {name: pool.submit(run, settings, name, lines) for name, lines in decks.items()}
-        for job in jobs.values():
-            job.result()
-    reference = waveform(settings, "reference", stop)
+        try:
+            jobs = [pool.submit(run, settings, "reference", deck("reference", 0.0, TANKS + TAPS)),
+                    pool.submit(run, settings, "plus", deck("plus", 1.0, TANKS))]
+            jobs[0].result()
+            jobs.append(pool.submit(run, settings, "minus", deck("minus", -1.0, TANKS)))
+            reference = waveform(settings, "reference", stop)
+            window = (SETTLE_S, stop)
+            amps = check_oscillation("reference", reference, window)
+            levels = {node: mean_level(reference["time"], reference[node], window) for node in TANKS}
+            frequency = 1.0 / period(reference["time"], reference[INJECTED_TANK],
+                                     levels[INJECTED_TANK], window)
+            say(f"reference: {frequency / 1e9:.4f} GHz, amplitude {np.mean(list(amps.values())):.4f} V, "
+                f"designed rotation")
+
+            # take the bias points at the pulse centres
+            centres = np.array(starts) + PULSE_S / 2
+            bias_points = BiasPoints(frequency)
+            for (kind, _, _), centre in zip(slots, centres):
+                voltages = {node: float(np.interp(centre, reference["time"],
+                                                  column(reference, bare_name(f"v({node})"), "reference")))
+                            for node in TANKS + TAPS}
+                bias_points.append((kind, voltages))
+            jobs.append(pool.submit(run, settings, "noise", noise_deck(settings, bias_points)))
+            for job in jobs:
+                job.result()
+        except BaseException:
+            # end the other runs at once rather than wait for them
+            stop_children()
+            pool.shutdown(cancel_futures=True)
+            raise
     plus = waveform(settings, "plus", stop)
     minus = waveform(settings, "minus", stop)
-    return settings, slots, stop, period, charge, reference, plus, minus
+    for name, data in (("plus", plus), ("minus", minus)):
+        check_oscillation(name, data, window)
+
+    # read the phase steps against the reference
+    windows = windows_before(starts, ends, cycle)
+    earlier = [(t0 - MEASURE_CYCLES * cycle, t0) for t0, _ in windows[1:]]
+    steps, drifts = {}, {}
+    for name, data in (("plus", plus), ("minus", minus)):
+        steps[name] = run_steps(reference, data, levels, frequency, windows)
+        later = run_phases(reference, data, levels, frequency, windows[1:])
+        drifts[name] = later - run_phases(reference, data, levels, frequency, earlier)
+    odd = (steps["plus"] - steps["minus"]) / 2
+    even = (steps["plus"] + steps["minus"]) / 2
+    settling = (drifts["plus"] - drifts["minus"]) / 2
+
+    # judge the floor against the steps that matter
+    matters = np.abs(odd) >= MATTERS_FRACTION * np.max(np.abs(odd))
+    smallest = float(np.min(np.abs(odd[matters])))
+    floor = float(np.max(np.abs(even)))
+    unsettled = float(np.max(np.abs(settling[matters]) / np.abs(odd[matters])))
+    say(f"steps: largest {np.max(np.abs(odd)) * 1e3:.4f} mrad, smallest that matters "
+        f"{smallest * 1e3:.4f} mrad ({np.count_nonzero(matters)} of {len(odd)}); reference floor "
+        f"{floor * 1e3:.4f} mrad ({floor / smallest:.3f} of it); drift over the last cycles up to "
+        f"{unsettled:.3f} of a step")
+    if floor > FLOOR_LIMIT * smallest:
+        raise BenchFailure(f"reference floor {floor * 1e3:.4f} mrad is over {FLOOR_LIMIT:.0%} of "
+                           f"the smallest step that matters, {smallest * 1e3:.4f} mrad")
+    if unsettled > FLOOR_LIMIT:
+        raise BenchFailure(f"the phase still drifts by {unsettled:.3f} of a step at the end of a slot")
+
+    # measure the node capacitance and q_max on the injected tank node
+    tank = np.array([kind == "tank" for kind, _, _ in slots])
+    tap = np.array([kind == "tap" for kind, _, _ in slots])
+    ends_of_pulses = np.array(starts)[tank] + PULSE_S
+    jumps = {name: np.interp(ends_of_pulses, data["time"], data[INJECTED_TANK])
+             - np.interp(ends_of_pulses, reference["time"], reference[INJECTED_TANK])
+             for name, data in (("plus", plus), ("minus", minus))}
+    node_c = isf.node_capacitance(jumps["plus"], jumps["minus"], charge)
+    q_max = node_c * amps[INJECTED_TANK]
+    say(f"node capacitance {node_c * 1e12:.4f} pF, q_max {q_max * 1e12:.4f} pC, "
+        f"q/q_max {charge / q_max:.4f}")
+    low, high = CHARGE_FRACTION_RANGE
+    if not low <= charge / q_max <= high:
+        raise BenchFailure(f"q/q_max {charge / q_max:.4f} is outside {low} to {high}")
+
+    # find Gamma at the injection phases of the tank node's own waveform
+    rises = crossings(reference["time"], reference[INJECTED_TANK], levels[INJECTED_TANK], "rise")
+    theta = isf.injection_phase(centres, rises, frequency)
+    gamma = isf.isf(steps["plus"], steps["minus"], charge, q_max)
+
+    # read the densities
+    densities = np.array([read_noise(os.path.join(settings["SIGNOFF_DIR"], f"noise{j}.txt"), frequency)
+                          for j in range(len(slots))])
+    offset_density, carrier_density = densities[:, 0], densities[:, 1]
+    flicker = offset_density - carrier_density
+    if np.any(flicker < 0):
+        say(f"{np.count_nonzero(flicker < 0)} bias points read less at {OFFSET_HZ / 1e6:g} MHz than "
+            f"at the carrier; their flicker part is taken as zero")
+    flicker = np.maximum(flicker, 0.0)
+    for k, (kind, _, _) in enumerate(slots):
+        say(f"{kind:4s} theta {math.degrees(theta[k]):6.1f} deg  Gamma {gamma[k]:+.4f}  "
+            f"S(f0) {carrier_density[k]:.3e}  S({OFFSET_HZ / 1e6:g} MHz) {offset_density[k]:.3e} A^2/Hz")
+
+    # add the nodes up
+    terms = {}
+    for kind, mask, count in (("tank", tank, TANK_COUNT), ("tap", tap, TAP_COUNT)):
+        arguments = (gamma[mask], q_max, OFFSET_HZ, theta[mask])
+        terms[f"{kind} white"] = count * isf.white_term(arguments[0], carrier_density[mask], *arguments[1:])
+        terms[f"{kind} flicker"] = count * isf.flicker_term(arguments[0], flicker[mask], *arguments[1:])
+    for name, term in terms.items():
+        shown = f"{10 * math.log10(term):.2f} dBc/Hz" if term > 0 else "none"
+        say(f"{name} part: {shown}")
+    result = isf.phase_noise_dbc(list(terms.values()))
+    gamma_tank = isf.gamma_rms(gamma[tank], theta[tank])
+    say(f"Gamma rms: tank node {gamma_tank:.4f}, centre tap {isf.gamma_rms(gamma[tap], theta[tap]):.4f}; "
+        f"mean: tank node {isf.gamma_mean(gamma[tank], theta[tank]):+.4f}, "
+        f"centre tap {isf.gamma_mean(gamma[tap], theta[tap]):+.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"ngspice used {(used.ru_utime + used.ru_stime) / 60:.2f} core-minutes")
+    say(f"estimate at {OFFSET_HZ / 1e6:g} MHz: {result:.2f} dBc/Hz")
+
+    # print the figures
+    print(f"l1m_dbc = {result:.2f}")
+    print(f"amp_v = {np.mean(list(amps.values())):.4f}")
+    print(f"f_ghz = {frequency / 1e9:.4f}")
+    print(f"gamma_rms = {gamma_tank:.4f}")
+    print(f"qmax_pc = {q_max * 1e12:.4f}", flush=True)
 
 
 if __name__ == "__main__":
@@ -287,4 +469,5 @@ if __name__ == "__main__":
         main()
     except (BenchFailure, ValueError) as error:
         say(f"FAILED: {error}")
+        stop_children()
         sys.exit(1)

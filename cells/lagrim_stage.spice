@@ -12,23 +12,23 @@ xmr1 p n sr vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32
 xmr2 n p sr vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * coupling lag
-* 2.2 kohm against the coupling gate's 30 fF lags the coupling current by about 45 deg,
+* 1.26 kohm against the coupling gate's 50 fF lags the coupling current by about 45 deg,
 * which favours the designed rotation and starves the opposite one
-xrl1 cp gp vss sky130_fd_pr__res_high_po W=1 L=5.6
-xrl2 cn gn vss sky130_fd_pr__res_high_po W=1 L=5.6
+xrl1 cp gp vss sky130_fd_pr__res_high_po W=1 L=2.7
+xrl2 cn gn vss sky130_fd_pr__res_high_po W=1 L=2.7
 
-* coupling pair, W=16: about 40 % of the current with no degeneration in sc
-xmc1 p gp sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xmc2 n gn sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* coupling pair, W=28: about 40 % of the current with the widest footer in sc
+xmc1 p gp sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+xmc2 n gn sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 
 * fixed tank capacitance
 * MIM in series with an inverted NMOS gate: the gate oxide's -3.7 % at ss offsets
 * the MIM's +13 %, so this part of the node C moves only about 3 % with the corner.
-* 4.55 pF MIM and 3.0 pF gate give 1.8 pF; the gate side holds 0.6 of the swing.
-xcm1 p xp sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5 MF=1
-xcm2 n xn sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5 MF=1
-xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
-xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=320 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+* 4.1 pF MIM and 2.7 pF gate give 1.6 pF; the gate side holds 0.6 of the swing.
+xcm1 p xp sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9 MF=1
+xcm2 n xn sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9 MF=1
+xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=288 nf=32 ad=41.76 as=44.37 pd=297.3 ps=315.9
+xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=288 nf=32 ad=41.76 as=44.37 pd=297.3 ps=315.9
 
 * gate bias at 0.7 vdd, so the gates stay inverted over the swing and under 1.95 V
 xrd1 vdd vb vss sky130_fd_pr__res_high_po W=0.35 L=31.3

@@ -1,0 +1,21 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix, in the order they were met.
+
+## Tail PMOS in triode, no oscillation
+The first stage used a plain pfet_01v8 tail (unit W=4 L=0.5 at 100 uA). At tt the unit needed 1.58 V of Vsg, so the 40x tail sat in triode with 0.8 V across it and the whole core drew 9.5 mA instead of 12 mA. The cause is the high threshold of the standard 1.8 V PMOS at this current density. The tail and its bias unit are now pfet_01v8_lvt (W=5 L=0.5 a unit, Vsg near 1.0 V), which leaves about 0.7 V of margin to the centre tap.
+
+## Tank resonance at 5.2 GHz
+With the inductor halves both written from the centre tap outward, the coupling coefficient subtracted for the differential mode, which saw 1 nH instead of 3 nH. The tank rang at 5.2 GHz and the oscillation died out. The halves are now written in the direction of a current from p to n, so the mutual term adds for the differential mode.
+
+## Frequency spread of an all-MIM tank
+The first cut padded each node with 1.7 pF of MIM. Run on the core without buffers (a development deck, schematic), code 0 gave 2.637 GHz at tt, 2.500 at ss_cold and ss_hot and 2.796 at ff_cold: a spread of -5.2 % and +6.0 %, which leaves no margin on the 2.50 GHz row and pushes code 7 at ff_cold to 2.32 GHz, over the 2.30 GHz row. The cause is that MIM moves by about 13 % with the cap corner and makes up most of the node capacitance. The fixed part is now a MIM in series with an inverted NMOS gate, whose oxide capacitance falls 3.7 % at ss where the MIM rises. The same deck then gave -2.6 % at ss_hot.
+
+## Low amplitude at code 7
+With a W=24 regeneration pair and bank switches at 133 um/pF, the tank amplitude at code 7 fell to 0.26 V at tt and 0.08 V at ss_hot, where the oscillation nearly died. The bank's on-resistance and the lower tank impedance at 2.2 GHz took the loop gain too close to 1. The pair is now W=40 and the switches 200 um/pF. On the whole circuit the tune bench gives 0.35 V at tt and 0.26 V at ss_hot.
+
+## Seeded start aborted by ngspice
+Starting the tune bench from a .ic on the tank nodes and centre taps aborted every run with 'timestep too small' about 25 ps in, at nodes inside the buffers. The steady-state benches now start with en high and a decaying 2 mA burst in the designed rotation injected into the tank nodes.
+
+## Start-up bench too slow
+Tank noise as trrandom sources with 10 ps steps put a breakpoint every 10 ps, and the 60 ns run bench took 4.5 minutes at tt. The noise sources now step every 50 ps with the same density, which stays flat to 3 GHz within 8 %.
