@@ -1,6 +1,7 @@
 LAGRIM buffer unit bench
-.param amp=0.45 cm=0.55 freq=2.4g
+.param amp=0.45 cm=0.55 freq=2.4g settle=5n enable=1
 .csparam freq={freq}
+.csparam settle={settle}
 
 * supply
 vdd vdd 0 {vdd}
@@ -11,14 +12,14 @@ vtankn tank_n 0 sin({cm} {amp} {freq} 0 0 180)
 rtankp tank_p inp 180
 rtankn tank_n inn 180
 
-* bias, one diode-connected mirror unit
+* bias, one diode-connected mirror unit on its own supply
 vbias bias_supply 0 {vdd}
 ibias bias_supply nbuf 100u
 rbias bias_supply nbuf 1meg
 xmbias nbuf nbuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* enable, high from the start and low after the measured cycles
-ven enable_source 0 pwl(0 {vdd} 10.6n {vdd} 10.65n 0)
+* enable
+ven enable_source 0 {enable*vdd}
 ren enable_source en 1k
 
 * buffer and its specified load
@@ -26,12 +27,12 @@ xbuf inp inn out nbuf en vdd 0 lagrim_buf
 cload out 0 20f
 
 .control
-* Size the run for 2.15 GHz and above: ten measured cycles after 5 ns end before enable falls.
-tran 0.5p 12.6n
+* run ten measured cycles after the settling time
 let period = 1/freq
-let half = v(vdd)[0]/2
-let settle = 5n
 let cycles = 10
+let stop_time = settle + (cycles + 2)*period
+tran 0.5p $&stop_time
+let half = v(vdd)[0]/2
 let fail = 0
 
 * find the mean of inp
@@ -93,30 +94,29 @@ while k < cycles
 end
 
 * average supply current over the same cycles
-let supply_start = settle
-meas tran supply_avg avg i(vdd) from=$&supply_start to=$&window_end
-
-* check the disabled state
-let off_start = 11.6n
-let off_end = off_start + 2*period
-meas tran off_avg avg i(vdd) from=$&off_start to=$&off_end
-meas tran off_out max v(out) from=$&off_start to=$&off_end
+meas tran supply_avg avg i(vdd) from=$&settle to=$&window_end
 
 * print figures only from complete cycles
 if fail eq 0
   let duty_pct = 100*duty_sum/cycles
   let delay_ps = 1e12*delay_sum/cycles
   let ibuf_ma = -1e3*supply_avg
-  let ioff_ua = -1e6*off_avg
   echo "duty_pct = $&duty_pct"
   echo "delay_ps = $&delay_ps"
   echo "ibuf_ma = $&ibuf_ma"
   echo "vout_min_v = $&low_worst"
   echo "vout_max_v = $&high_worst"
-  echo "ioff_ua = $&ioff_ua"
-  echo "vout_off_v = $&off_out"
 else
   echo "buf: a cycle lacks a crossing, no figures"
 end
+
+* check the disabled state at its operating point
+alterparam enable=0
+reset
+op
+let ioff_ua = -1e6*i(vdd)
+let vout_off_v = v(out)
+echo "ioff_ua = $&ioff_ua"
+echo "vout_off_v = $&vout_off_v"
 .endc
 .end

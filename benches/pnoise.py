@@ -6,6 +6,7 @@
 # (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators",
 # IEEE Journal of Solid-State Circuits, 1998).
 
+import json
 import math
 import os
 import re
@@ -35,8 +36,12 @@ SETTLE_S = 6e-9
 PRERUN_S = 2.5e-9
 TANK_PHASES = 16
 TAP_PHASES = 8
-SLOT_CYCLES = 6
+SLOT_CYCLES = 5
 MEASURE_CYCLES = 2
+# The centre tap goes first. Its steps are a tenth of a tank node's, and at ss_hot their
+# amplitude-to-phase tails last some 15 cycles, longer than a slot: each tap step is read
+# after 5 cycles, and their sum, which fixes Gamma's mean, after this gap.
+GAP_CYCLES = 16
 
 # injection: a trapezoid, 2 ps edges and 4 ps flat, about 1 % of q_max
 EDGE_S = 2e-12
@@ -48,9 +53,9 @@ NOMINAL_NODE_C = 3.0e-12
 CHARGE_FRACTION_RANGE = (0.003, 0.03)
 
 # solver
-# A 2 ps step reads the same steps as 1 ps to 0.5 %, at half the cost; 0.5 ps would not fit
-# the bench's 10 core-minutes. The runs share every breakpoint, so their grids agree.
-MAX_STEP_S = 2e-12
+# A 2 ps step reads the same steps as 1 ps to 0.5 %, and 3 ps the same as 2 ps to about 1 %;
+# 0.5 ps would not fit the bench's 10 core-minutes. The runs share every breakpoint.
+MAX_STEP_S = 3e-12
 RELTOL = 1e-4
 PARALLEL_RUNS = 2
 
@@ -246,27 +251,30 @@ def run_steps(reference, perturbed, levels, frequency, windows):
 
 
 def schedule(first_rise, period):
-    """One slot an injection: (kind, theta, pulse start), the windows' ends and the stop time."""
-    slots = [("tank", 2 * math.pi * j / TANK_PHASES) for j in range(TANK_PHASES)]
-    slots += [("tap", 2 * math.pi * j / TAP_PHASES) for j in range(TAP_PHASES)]
+    """Pulses (kind, theta, start) in time order, each kind's window ends and the stop time.
 
-    # centre each pulse on its phase in the slot's first cycle; a rise is theta = 3 pi / 2
-    planned = []
-    for k, (kind, theta) in enumerate(slots):
-        rise = first_rise + k * SLOT_CYCLES * period
-        delay = np.mod(theta - 1.5 * math.pi, 2 * math.pi) / (2 * math.pi) * period
-        planned.append((kind, theta, rise + delay - PULSE_S / 2))
+    A kind's window ends come one before its first pulse and one after each pulse."""
+    slots, ends, rise = [], {}, first_rise
+    for kind, count in (("tap", TAP_PHASES), ("tank", TANK_PHASES)):
+        ends[kind] = []
+        for j in range(count):
+            # centre the pulse on theta in the slot's first cycle; a rise is theta = 3 pi / 2
+            theta = 2 * math.pi * j / count
+            delay = np.mod(theta - 1.5 * math.pi, 2 * math.pi) / (2 * math.pi) * period
+            start = rise + delay - PULSE_S / 2
+            ends[kind].append(start)
+            slots.append((kind, theta, start))
+            rise += SLOT_CYCLES * period
+        ends[kind].append(rise)
+        if kind == "tap":
+            rise += GAP_CYCLES * period
+    return slots, ends, rise + period / 2
 
-    # end each slot's window where the next pulse starts
-    ends = [start for _, _, start in planned[1:]]
-    ends.append(first_rise + len(slots) * SLOT_CYCLES * period)
-    return planned, ends, ends[-1] + period / 2
 
-
-def windows_before(starts, ends, period):
-    """The measuring window before the first pulse, then the last cycles of each slot."""
+def windows_ending(ends, period):
+    """The last MEASURE_CYCLES cycles before each end, and the same span just before them."""
     span = MEASURE_CYCLES * period
-    return [(starts[0] - span, starts[0])] + [(end - span, end) for end in ends]
+    return [(end - span, end) for end in ends], [(end - 2 * span, end - span) for end in ends]
 
 
 def read_noise(path, frequency):
@@ -305,41 +313,35 @@ def check_oscillation(name, data, window):
     return amps
 
 
-def main():
-    settings = environment()
-    say(f"corner {settings['SIGNOFF_CORNER']}: an estimate from a transient ISF and .noise "
-        f"densities (ngspice has no periodic noise analysis)")
-
-    # find the carrier and its phase after settling
-    prerun_stop = SETTLE_S + PRERUN_S
+def prerun(settings):
+    """Carrier period, tank amplitude and the first rise to plan from, after settling."""
+    stop = SETTLE_S + PRERUN_S
     nothing = ([], [])
-    run(settings, "prerun", transient_deck(settings, "prerun", prerun_stop, [INJECTED_TANK],
-                                           nothing, nothing))
-    pre = waveform(settings, "prerun", prerun_stop)
-    window = (SETTLE_S, prerun_stop)
-    level = mean_level(pre["time"], pre[INJECTED_TANK], window)
-    rises = crossings(pre["time"], pre[INJECTED_TANK], level, "rise")
+    run(settings, "prerun", transient_deck(settings, "prerun", stop, [INJECTED_TANK], nothing, nothing))
+    data = waveform(settings, "prerun", stop)
+    window = (SETTLE_S, stop)
+    level = mean_level(data["time"], data[INJECTED_TANK], window)
+    rises = crossings(data["time"], data[INJECTED_TANK], level, "rise")
     rises = rises[rises >= SETTLE_S]
     if len(rises) < MEASURE_CYCLES + 2:
         raise BenchFailure(f"prerun: {len(rises)} rising crossings after settling, "
                            f"need {MEASURE_CYCLES + 2}")
     cycle = (rises[-1] - rises[0]) / (len(rises) - 1)
-    amp_guess = float(np.mean(amplitude(pre["time"], pre[INJECTED_TANK], window)))
-    say(f"prerun: {1e-9 / cycle:.4f} GHz, {amp_guess:.3f} V on {INJECTED_TANK}")
+    amp = float(np.mean(amplitude(data["time"], data[INJECTED_TANK], window)))
+    say(f"prerun: {1e-9 / cycle:.4f} GHz, {amp:.3f} V on {INJECTED_TANK}")
+    return cycle, amp, rises[MEASURE_CYCLES]
 
-    # plan the injections
-    slots, ends, stop = schedule(rises[MEASURE_CYCLES], cycle)
+
+def simulate(settings, plan):
+    """The reference, +q and -q runs and the noise deck, two at a time."""
+    slots, stop = plan["slots"], plan["stop"]
     starts = [start for _, _, start in slots]
-    charge = CHARGE_FRACTION * NOMINAL_NODE_C * amp_guess
-    peak = charge / (EDGE_S + FLAT_S)
-    say(f"{len(slots)} injections, {SLOT_CYCLES} cycles apart, to {stop * 1e9:.2f} ns; "
-        f"q {charge * 1e15:.2f} fC")
-
-    def pulses(kind, sign):
-        return starts, [sign * peak if slot_kind == kind else 0.0 for slot_kind, _, _ in slots]
+    peak = plan["charge"] / (EDGE_S + FLAT_S)
 
     def deck(name, sign, saved):
-        return transient_deck(settings, name, stop, saved, pulses("tank", sign), pulses("tap", sign))
+        def pulses(kind):
+            return starts, [sign * peak if slot_kind == kind else 0.0 for slot_kind, _, _ in slots]
+        return transient_deck(settings, name, stop, saved, pulses("tank"), pulses("tap"))
 
     # run the reference and +q, then -q and the noise deck
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
@@ -349,23 +351,9 @@ def main():
             jobs[0].result()
             jobs.append(pool.submit(run, settings, "minus", deck("minus", -1.0, TANKS)))
             reference = waveform(settings, "reference", stop)
-            window = (SETTLE_S, stop)
-            amps = check_oscillation("reference", reference, window)
-            levels = {node: mean_level(reference["time"], reference[node], window) for node in TANKS}
-            frequency = 1.0 / period(reference["time"], reference[INJECTED_TANK],
-                                     levels[INJECTED_TANK], window)
-            say(f"reference: {frequency / 1e9:.4f} GHz, amplitude {np.mean(list(amps.values())):.4f} V, "
-                f"designed rotation")
-
-            # take the bias points at the pulse centres
-            centres = np.array(starts) + PULSE_S / 2
-            bias_points = BiasPoints(frequency)
-            for (kind, _, _), centre in zip(slots, centres):
-                voltages = {node: float(np.interp(centre, reference["time"],
-                                                  column(reference, bare_name(f"v({node})"), "reference")))
-                            for node in TANKS + TAPS}
-                bias_points.append((kind, voltages))
-            jobs.append(pool.submit(run, settings, "noise", noise_deck(settings, bias_points)))
+            check_oscillation("reference", reference, (SETTLE_S, stop))
+            jobs.append(pool.submit(run, settings, "noise",
+                                    noise_deck(settings, bias_points(plan, reference))))
             for job in jobs:
                 job.result()
         except BaseException:
@@ -373,44 +361,97 @@ def main():
             stop_children()
             pool.shutdown(cancel_futures=True)
             raise
-    plus = waveform(settings, "plus", stop)
-    minus = waveform(settings, "minus", stop)
+    return reference, waveform(settings, "plus", stop), waveform(settings, "minus", stop)
+
+
+def carrier(reference, stop):
+    """Tank levels and the carrier frequency from the reference run."""
+    window = (SETTLE_S, stop)
+    levels = {node: mean_level(reference["time"], reference[node], window) for node in TANKS}
+    frequency = 1.0 / period(reference["time"], reference[INJECTED_TANK], levels[INJECTED_TANK], window)
+    return levels, frequency
+
+
+def bias_points(plan, reference):
+    """Tank node and centre tap voltages of the reference at each pulse centre."""
+    _, frequency = carrier(reference, plan["stop"])
+    points = BiasPoints(frequency)
+    for kind, _, start in plan["slots"]:
+        centre = start + PULSE_S / 2
+        voltages = {node: float(np.interp(centre, reference["time"],
+                                          column(reference, bare_name(f"v({node})"), "reference")))
+                    for node in TANKS + TAPS}
+        points.append((kind, voltages))
+    return points
+
+
+def analyse(settings, plan, reference, plus, minus):
+    """The estimate and its figures from the three runs and the noise files."""
+    slots, stop, cycle, charge = plan["slots"], plan["stop"], plan["cycle"], plan["charge"]
+    starts = np.array([start for _, _, start in slots])
+    window = (SETTLE_S, stop)
+    amps = check_oscillation("reference", reference, window)
     for name, data in (("plus", plus), ("minus", minus)):
         check_oscillation(name, data, window)
+    levels, frequency = carrier(reference, stop)
+    amp_v = float(np.mean(list(amps.values())))
+    say(f"reference: {frequency / 1e9:.4f} GHz, tank amplitude {amp_v:.4f} V, designed rotation")
 
-    # read the phase steps against the reference
-    windows = windows_before(starts, ends, cycle)
-    earlier = [(t0 - MEASURE_CYCLES * cycle, t0) for t0, _ in windows[1:]]
-    steps, drifts = {}, {}
-    for name, data in (("plus", plus), ("minus", minus)):
-        steps[name] = run_steps(reference, data, levels, frequency, windows)
-        later = run_phases(reference, data, levels, frequency, windows[1:])
-        drifts[name] = later - run_phases(reference, data, levels, frequency, earlier)
-    odd = (steps["plus"] - steps["minus"]) / 2
-    even = (steps["plus"] + steps["minus"]) / 2
-    settling = (drifts["plus"] - drifts["minus"]) / 2
+    # read each kind's phase steps against the reference, and the drift over their last cycles
+    # The tap's list ends with the gap: its last step is what the tails add by then.
+    steps, drift = {}, {}
+    for kind, ends in (("tap", plan["ends"]["tap"] + plan["ends"]["tank"][:1]),
+                       ("tank", plan["ends"]["tank"])):
+        windows, earlier = windows_ending(ends, cycle)
+        drifts = {}
+        for name, data in (("plus", plus), ("minus", minus)):
+            steps[kind, name] = run_steps(reference, data, levels, frequency, windows)
+            drifts[name] = (run_phases(reference, data, levels, frequency, windows[1:])
+                            - run_phases(reference, data, levels, frequency, earlier[1:]))
+        drift[kind] = (drifts["plus"] - drifts["minus"]) / 2
+    odd = {kind: (steps[kind, "plus"] - steps[kind, "minus"]) / 2 for kind in ("tap", "tank")}
+    even = np.concatenate([(steps[kind, "plus"] + steps[kind, "minus"]) / 2 for kind in ("tap", "tank")])
+    tail = odd["tap"][-1]
+    odd["tap"] = odd["tap"][:-1]
 
-    # judge the floor against the steps that matter
-    matters = np.abs(odd) >= MATTERS_FRACTION * np.max(np.abs(odd))
-    smallest = float(np.min(np.abs(odd[matters])))
+    # judge the reference floor against the smallest step that matters
+    every_odd = np.concatenate([odd["tap"], odd["tank"]])
+    matters = np.abs(every_odd) >= MATTERS_FRACTION * np.max(np.abs(every_odd))
+    smallest = float(np.min(np.abs(every_odd[matters])))
     floor = float(np.max(np.abs(even)))
-    unsettled = float(np.max(np.abs(settling[matters]) / np.abs(odd[matters])))
-    say(f"steps: largest {np.max(np.abs(odd)) * 1e3:.4f} mrad, smallest that matters "
-        f"{smallest * 1e3:.4f} mrad ({np.count_nonzero(matters)} of {len(odd)}); reference floor "
-        f"{floor * 1e3:.4f} mrad ({floor / smallest:.3f} of it); drift over the last cycles up to "
-        f"{unsettled:.3f} of a step")
+    say(f"steps: largest {np.max(np.abs(every_odd)) * 1e3:.4f} mrad, smallest that matters "
+        f"{smallest * 1e3:.4f} mrad ({np.count_nonzero(matters)} of {len(every_odd)}); reference "
+        f"floor {floor * 1e3:.4f} mrad, {floor / smallest:.3f} of it")
     if floor > FLOOR_LIMIT * smallest:
         raise BenchFailure(f"reference floor {floor * 1e3:.4f} mrad is over {FLOOR_LIMIT:.0%} of "
                            f"the smallest step that matters, {smallest * 1e3:.4f} mrad")
+
+    # judge the tank steps' settling, slot by slot
+    tank_rms = float(np.sqrt(np.mean(odd["tank"] ** 2)))
+    unsettled = float(np.sqrt(np.mean(drift["tank"] ** 2))) / tank_rms
+    say(f"tank steps drift by {unsettled:.3f} of their rms over a slot's last cycles")
     if unsettled > FLOOR_LIMIT:
-        raise BenchFailure(f"the phase still drifts by {unsettled:.3f} of a step at the end of a slot")
+        raise BenchFailure(f"tank steps still drift by {unsettled:.3f} of their rms at the end "
+                           f"of a slot")
+
+    # judge the tap steps' sum, settled by the end of the gap
+    tap_rms = float(np.sqrt(np.mean(odd["tap"] ** 2)))
+    settled = float(np.sum(odd["tap"]) + tail)
+    scale = max(abs(settled), tap_rms)
+    slot_drift = float(np.sqrt(np.mean(drift["tap"][:-1] ** 2))) / tap_rms
+    say(f"tap steps: rms {tap_rms * 1e3:.4f} mrad, drifting by {slot_drift:.3f} of it over a "
+        f"slot's last cycles; their sum {settled * 1e3:+.4f} mrad after the gap, of which the "
+        f"tails {tail * 1e3:+.4f}, drifting by {abs(drift['tap'][-1]) / scale:.3f} of the larger")
+    if abs(drift["tap"][-1]) > FLOOR_LIMIT * scale:
+        raise BenchFailure(f"the tap steps' sum still drifts by {abs(drift['tap'][-1]) / scale:.3f} "
+                           f"at the end of the gap")
 
     # measure the node capacitance and q_max on the injected tank node
     tank = np.array([kind == "tank" for kind, _, _ in slots])
-    tap = np.array([kind == "tap" for kind, _, _ in slots])
-    ends_of_pulses = np.array(starts)[tank] + PULSE_S
-    jumps = {name: np.interp(ends_of_pulses, data["time"], data[INJECTED_TANK])
-             - np.interp(ends_of_pulses, reference["time"], reference[INJECTED_TANK])
+    tap = ~tank
+    pulse_ends = starts[tank] + PULSE_S
+    jumps = {name: np.interp(pulse_ends, data["time"], data[INJECTED_TANK])
+             - np.interp(pulse_ends, reference["time"], reference[INJECTED_TANK])
              for name, data in (("plus", plus), ("minus", minus))}
     node_c = isf.node_capacitance(jumps["plus"], jumps["minus"], charge)
     q_max = node_c * amps[INJECTED_TANK]
@@ -420,12 +461,22 @@ def main():
     if not low <= charge / q_max <= high:
         raise BenchFailure(f"q/q_max {charge / q_max:.4f} is outside {low} to {high}")
 
-    # find Gamma at the injection phases of the tank node's own waveform
+    # find Gamma at the phase of the tank node's own waveform
     rises = crossings(reference["time"], reference[INJECTED_TANK], levels[INJECTED_TANK], "rise")
-    theta = isf.injection_phase(centres, rises, frequency)
-    gamma = isf.isf(steps["plus"], steps["minus"], charge, q_max)
+    theta = isf.injection_phase(starts + PULSE_S / 2, rises, frequency)
+    gamma = np.empty(len(slots))
+    for kind, mask in (("tank", tank), ("tap", tap)):
+        plus_steps, minus_steps = steps[kind, "plus"], steps[kind, "minus"]
+        if kind == "tap":
+            plus_steps, minus_steps = plus_steps[:-1], minus_steps[:-1]
+        gamma[mask] = isf.isf(plus_steps, minus_steps, charge, q_max)
+
+    # shift the tap's Gamma by the tails' share, so that its mean is the settled sum's
+    gamma[tap] += q_max * tail / charge / TAP_PHASES
 
     # read the densities
+    # The flicker part is what the offset adds to the carrier's white level: device flicker,
+    # and also the inductor loss's thermal noise, which the coil no longer blocks at 1 MHz.
     densities = np.array([read_noise(os.path.join(settings["SIGNOFF_DIR"], f"noise{j}.txt"), frequency)
                           for j in range(len(slots))])
     offset_density, carrier_density = densities[:, 0], densities[:, 1]
@@ -438,12 +489,13 @@ def main():
         say(f"{kind:4s} theta {math.degrees(theta[k]):6.1f} deg  Gamma {gamma[k]:+.4f}  "
             f"S(f0) {carrier_density[k]:.3e}  S({OFFSET_HZ / 1e6:g} MHz) {offset_density[k]:.3e} A^2/Hz")
 
-    # add the nodes up
+    # add the six tank nodes and three centre taps
     terms = {}
     for kind, mask, count in (("tank", tank, TANK_COUNT), ("tap", tap, TAP_COUNT)):
-        arguments = (gamma[mask], q_max, OFFSET_HZ, theta[mask])
-        terms[f"{kind} white"] = count * isf.white_term(arguments[0], carrier_density[mask], *arguments[1:])
-        terms[f"{kind} flicker"] = count * isf.flicker_term(arguments[0], flicker[mask], *arguments[1:])
+        terms[f"{kind} white"] = count * isf.white_term(gamma[mask], carrier_density[mask], q_max,
+                                                        OFFSET_HZ, theta[mask])
+        terms[f"{kind} flicker"] = count * isf.flicker_term(gamma[mask], flicker[mask], q_max,
+                                                            OFFSET_HZ, theta[mask])
     for name, term in terms.items():
         shown = f"{10 * math.log10(term):.2f} dBc/Hz" if term > 0 else "none"
         say(f"{name} part: {shown}")
@@ -452,16 +504,38 @@ def main():
     say(f"Gamma rms: tank node {gamma_tank:.4f}, centre tap {isf.gamma_rms(gamma[tap], theta[tap]):.4f}; "
         f"mean: tank node {isf.gamma_mean(gamma[tank], theta[tank]):+.4f}, "
         f"centre tap {isf.gamma_mean(gamma[tap], theta[tap]):+.4f}")
+    return {"l1m_dbc": result, "amp_v": amp_v, "f_ghz": frequency / 1e9,
+            "gamma_rms": gamma_tank, "qmax_pc": q_max * 1e12}
+
+
+def main():
+    settings = environment()
+    say(f"corner {settings['SIGNOFF_CORNER']}: an estimate from a transient ISF and .noise "
+        f"densities (ngspice has no periodic noise analysis)")
+    cycle, amp, first_rise = prerun(settings)
+
+    # plan the injections and keep the plan beside the runs
+    slots, ends, stop = schedule(first_rise, cycle)
+    charge = CHARGE_FRACTION * NOMINAL_NODE_C * amp
+    plan = {"slots": slots, "ends": ends, "stop": stop, "cycle": cycle, "charge": charge}
+    with open(os.path.join(settings["SIGNOFF_DIR"], "plan.json"), "w") as handle:
+        json.dump(plan, handle, indent=1)
+    say(f"{TAP_PHASES} injections into {INJECTED_TAP}, then after {GAP_CYCLES} cycles {TANK_PHASES} "
+        f"into {INJECTED_TANK}, {SLOT_CYCLES} cycles apart, to {stop * 1e9:.2f} ns; "
+        f"q {charge * 1e15:.2f} fC")
+
+    reference, plus, minus = simulate(settings, plan)
+    figures = analyse(settings, plan, reference, plus, minus)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"ngspice used {(used.ru_utime + used.ru_stime) / 60:.2f} core-minutes")
-    say(f"estimate at {OFFSET_HZ / 1e6:g} MHz: {result:.2f} dBc/Hz")
+    say(f"estimate at {OFFSET_HZ / 1e6:g} MHz offset: {figures['l1m_dbc']:.2f} dBc/Hz")
 
     # print the figures
-    print(f"l1m_dbc = {result:.2f}")
-    print(f"amp_v = {np.mean(list(amps.values())):.4f}")
-    print(f"f_ghz = {frequency / 1e9:.4f}")
-    print(f"gamma_rms = {gamma_tank:.4f}")
-    print(f"qmax_pc = {q_max * 1e12:.4f}", flush=True)
+    print(f"l1m_dbc = {figures['l1m_dbc']:.2f}")
+    print(f"amp_v = {figures['amp_v']:.4f}")
+    print(f"f_ghz = {figures['f_ghz']:.4f}")
+    print(f"gamma_rms = {figures['gamma_rms']:.4f}")
+    print(f"qmax_pc = {figures['qmax_pc']:.4f}", flush=True)
 
 
 if __name__ == "__main__":

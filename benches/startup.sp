@@ -7,15 +7,16 @@ LAGRIM startup: enable to six outputs in the designed rotation
 ven ens 0 pwl(0 0 1n 0 1.1n {vdd})
 ren ens en 1k
 
-* a start toward the opposite rotation: a 1 mA burst at enable, decaying in 1 ns,
-* with each tank node leading the one before it by 60 deg; it drives the tanks
-* to about 0.1 V, far beyond what tank noise or mismatch can seed
-io1 0 t1p sin(0 {kick} 2.4g 1.1n 1g 0)
-io2 0 t2p sin(0 {kick} 2.4g 1.1n 1g 60)
-io3 0 t3p sin(0 {kick} 2.4g 1.1n 1g 120)
-io4 0 t1n sin(0 {kick} 2.4g 1.1n 1g 180)
-io5 0 t2n sin(0 {kick} 2.4g 1.1n 1g 240)
-io6 0 t3n sin(0 {kick} 2.4g 1.1n 1g 300)
+* a start toward the opposite rotation: a 0.2 mA burst from enable, decaying in 10 ns,
+* with each tank node leading the one before it by 60 deg; while the tails come up it
+* still drives 0.1 mA, fifty times the tank noise's sigma, so it sets the rotation
+* that the oscillation grows from
+io1 0 t1p sin(0 {kick} 2.4g 1.1n 1e8 0)
+io2 0 t2p sin(0 {kick} 2.4g 1.1n 1e8 60)
+io3 0 t3p sin(0 {kick} 2.4g 1.1n 1e8 120)
+io4 0 t1n sin(0 {kick} 2.4g 1.1n 1e8 180)
+io5 0 t2n sin(0 {kick} 2.4g 1.1n 1e8 240)
+io6 0 t3n sin(0 {kick} 2.4g 1.1n 1e8 300)
 
 .control
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(en)
@@ -30,7 +31,7 @@ foreach c 0 7
     alterparam split=$s
     alterparam kick=0
     reset
-    tran 5p 30n
+    tran 5p 45n
     wrdata startup_c{$c}_s{$s}.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
     destroy all
   end
@@ -40,9 +41,9 @@ end
 foreach c 0 7
   alterparam code=$c
   alterparam split=0
-  alterparam kick=1m
+  alterparam kick=0.2m
   reset
-  tran 5p 30n
+  tran 5p 45n
   wrdata startup_c{$c}_reverse.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
   destroy all
 end

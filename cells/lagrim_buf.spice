@@ -20,20 +20,18 @@ XMT5 source tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.
 XMT6 source tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT7 source tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT8 source tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT9 source tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT10 source tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMIP cml_n gate_p source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMIN cml_p gate_n source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XRLN vdd cml_n vss sky130_fd_pr__res_high_po_1p41 L=1.85
-XRLP vdd cml_p vss sky130_fd_pr__res_high_po_1p41 L=1.85
-XCS cml_n level sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
-XRF edge level vss sky130_fd_pr__res_high_po_0p35 L=36
-XMSH sense_supply enable_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMSP edge level sense_supply vdd sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMSN edge level vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XRLN vdd cml_n vss sky130_fd_pr__res_high_po_2p85 L=8.9
+XRLP vdd cml_p vss sky130_fd_pr__res_high_po_2p85 L=8.9
+XCS cml_n level sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XRF edge level vss sky130_fd_pr__res_high_po_1p41 L=34.3
+XMSH sense_supply enable_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMSP edge level sense_supply vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMSN edge level vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMSO edge enable_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPP predrive edge vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMPN predrive edge vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMDP out predrive vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMDN out predrive vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMPP predrive edge vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XMPN predrive edge vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMDP out predrive vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMDN out predrive vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 .ends

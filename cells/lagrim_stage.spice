@@ -30,9 +30,10 @@ xcm2 n xn sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9 MF=1
 xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=288 nf=32 ad=41.76 as=44.37 pd=297.3 ps=315.9
 xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=288 nf=32 ad=41.76 as=44.37 pd=297.3 ps=315.9
 
-* gate bias at 0.7 vdd, so the gates stay inverted over the swing and under 1.95 V
-xrd1 vdd vb vss sky130_fd_pr__res_high_po W=0.35 L=31.3
-xrd2 vb vss vss sky130_fd_pr__res_high_po W=0.35 L=74.2
+* gate bias at 0.62 vdd: the gate stays inverted at the trough at 1.71 V and under
+* 1.95 V from the source at the crest at 1.89 V
+xrd1 vdd vb vss sky130_fd_pr__res_high_po W=0.35 L=39.8
+xrd2 vb vss vss sky130_fd_pr__res_high_po W=0.35 L=65.6
 xrb1 vb xp vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 xrb2 vb xn vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 .ends

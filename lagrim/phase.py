@@ -248,13 +248,15 @@ def mode_run(arguments):
     window = window_of(data, arguments)
 
     # count good outputs
-    # This figure is printed even when the others are withheld, so a dead or reversed
-    # circuit still reads as fewer than six.
+    # A count under six is a measurement, not an error: it is printed and the run ends
+    # normally with the other figures withheld, so a dead or reversed circuit fails the
+    # function rows rather than voiding the run.
     outputs = output_check(data, path, vdd, window)
     good, _, reasons = outputs
     print(f"good_phases = {sum(good)}", flush=True)
     if sum(good) < len(OUTPUTS):
-        raise Refusal("; ".join(reasons))
+        report("run: other figures withheld: " + "; ".join(reasons))
+        return
     values, amps = locked(data, path, vdd, window, arguments.floor, outputs)
 
     # measure

@@ -290,7 +290,7 @@ def test_cli_run_opposite_rotation_reads_zero(tmp_path, waveforms):
     path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, OPPOSITE))
     code, figures, stderr = cli("run", str(path), "--vdd", "1.8")
     assert figures == {"good_phases": 0}
-    assert code != 0 and "outside" in stderr
+    assert code == 0 and "outside" in stderr
 
 
 def test_cli_run_counts_a_weak_output_out(tmp_path, waveforms):
@@ -300,7 +300,7 @@ def test_cli_run_counts_a_weak_output_out(tmp_path, waveforms):
     path = waveforms.write_wrdata(tmp_path / "run.txt", columns)
     code, figures, _ = cli("run", str(path), "--vdd", "1.8")
     assert figures == {"good_phases": 5}
-    assert code != 0
+    assert code == 0
 
 
 def test_cli_run_refuses_dead_tank(tmp_path, waveforms):
