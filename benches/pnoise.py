@@ -36,12 +36,12 @@ SETTLE_S = 6e-9
 PRERUN_S = 2.5e-9
 TANK_PHASES = 16
 TAP_PHASES = 8
-SLOT_CYCLES = 5
+SLOT_CYCLES = 6
 MEASURE_CYCLES = 2
 # The centre tap goes first. Its steps are a tenth of a tank node's, and at ss_hot their
 # amplitude-to-phase tails last some 15 cycles, longer than a slot: each tap step is read
-# after 5 cycles, and their sum, which fixes Gamma's mean, after this gap.
-GAP_CYCLES = 16
+# at the slot's end, and their sum, which fixes Gamma's mean, after this gap.
+GAP_CYCLES = 12
 
 # injection: a trapezoid, 2 ps edges and 4 ps flat, about 1 % of q_max
 EDGE_S = 2e-12

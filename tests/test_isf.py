@@ -308,3 +308,51 @@ def test_noise_file_reader(tmp_path):
             path.write_text(text)
         with pytest.raises(pnoise.BenchFailure):
             pnoise.read_noise(str(path), 2.4e9)
+
+
+# The bench's plan and its oscillation check
+
+def six_phases(rotation=1, decay_s=None):
+    """Six tank waveforms at 2.4 GHz, P1 P2 P3 N1 N2 N3, each 60 deg after the one before."""
+    t = np.arange(0, 20e-9, 1e-12)
+    envelope = np.ones_like(t) if decay_s is None else np.exp(-t / decay_s)
+    data = {"time": t}
+    for k, node in enumerate(("t1p", "t2p", "t3p", "t1n", "t2n", "t3n")):
+        data[node] = 0.7 + 0.45 * envelope * np.cos(OMEGA * t - rotation * k * math.pi / 3)
+    return data
+
+
+def test_oscillation_check():
+    pnoise = bench()
+    amps = pnoise.check_oscillation("designed", six_phases(), (6e-9, 19.9e-9))
+    print(f"oscillation check: amplitudes {min(amps.values()):.4f} to {max(amps.values()):.4f} V")
+    assert all(value == pytest.approx(0.45, abs=0.005) for value in amps.values())
+
+    # refuse the opposite rotation and a dying amplitude
+    with pytest.raises(pnoise.BenchFailure):
+        pnoise.check_oscillation("reversed", six_phases(rotation=-1), (6e-9, 19.9e-9))
+    with pytest.raises(pnoise.BenchFailure):
+        pnoise.check_oscillation("dying", six_phases(decay_s=20e-9), (6e-9, 19.9e-9))
+
+
+def test_plan_phases_and_windows():
+    pnoise = bench()
+    first_rise = 7e-9
+    slots, ends, stop = pnoise.schedule(first_rise, PERIOD)
+    kinds = [kind for kind, _, _ in slots]
+    assert kinds == ["tap"] * pnoise.TAP_PHASES + ["tank"] * pnoise.TANK_PHASES
+    assert len(ends["tap"]) == pnoise.TAP_PHASES + 1 and len(ends["tank"]) == pnoise.TANK_PHASES + 1
+
+    # each pulse's centre sits at its planned phase of the tank node's waveform
+    rises = first_rise + PERIOD * np.arange(400)
+    starts = np.array([start for _, _, start in slots])
+    theta = isf.injection_phase(starts + pnoise.PULSE_S / 2, rises, FREQUENCY)
+    planned = np.array([value for _, value, _ in slots])
+    assert np.allclose(np.mod(theta - planned + math.pi, 2 * math.pi) - math.pi, 0, atol=1e-9)
+
+    # no window holds a pulse, and the run outlasts the last window
+    for kind in ("tap", "tank"):
+        windows, earlier = pnoise.windows_ending(ends[kind], PERIOD)
+        for t0, t1 in windows + earlier[1:]:
+            assert not np.any((starts < t1) & (starts + pnoise.PULSE_S > t0))
+    assert stop > ends["tank"][-1]

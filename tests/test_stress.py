@@ -258,8 +258,23 @@ def test_cli_prints_worst_pair_and_named_nodes(tmp_path):
         "vpair_max_v = 2.0900",
         "# worst: xdut.xpair.xm3 d-g (xdut.xpair.mid, vdd) at 3.000 ns",
         "v_xdut_xpair_mid_max = 0.1000",
+        "v_xdut_xpair_mid_min = -0.2000",
         "v_outp_max = 1.2000",
+        "v_outp_min = 0.3000",
     ]
+
+
+def test_cli_takes_the_worst_of_several_runs_in_either_order(tmp_path):
+    run_folder(tmp_path, node_vectors())
+    calmer = node_vectors()
+    calmer["v(xdut.xpair.mid)"] = [0.0, 0.1, 0.0, 0.0, 0.1]
+    write_raw(tmp_path / "calm.raw", calmer)
+    for order in (("stress.raw", "calm.raw"), ("calm.raw", "stress.raw")):
+        done = cli(tmp_path, *order, "--name", "xdut.xpair.mid")
+        assert done.returncode == 0
+        lines = done.stdout.splitlines()
+        assert lines[0] == "vpair_max_v = 2.0900"
+        assert "v_xdut_xpair_mid_min = -0.2000" in lines
 
 
 def test_cli_fails_on_missing_node_and_missing_raw(tmp_path):
