@@ -60,3 +60,50 @@ make test    # what CI runs: pytest, then signoff run on every configuration in 
 
 Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner.
 
+## Results
+
+All figures are from the schematic with estimated wire loads, from one run of `signoff run signoff/lagrim.toml` on a clean clone of this version (`.ci/run`). None is from an extracted layout or from the model, neither of which exists yet. Rows that are not met are listed with their reasons in `signoff/pending`.
+
+| row (limit) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| outputs at full swing in the designed rotation (6) | 6 | 0 | 6 | 6 |
+| frequency at code 0 (at least 2.50 GHz) | 2.626 | 2.560 | 2.557 | 2.704 |
+| frequency at code 7 (at most 2.30 GHz) | 2.195 | 2.103 | 2.106 | 2.292 |
+| largest step (at most 70 MHz) | 63.0 | 67.3 | 65.7 | 60.9 |
+| spacing error, 50 fF on t1p (at most 5 deg; stretch 2) | 3.51 | 4.11 | 3.42 | 3.62 |
+| phase noise at 1 MHz, estimate (at most -102 dBc/Hz; stretch -108 at tt) | -119.9 | -117.6 | -119.8 | -122.3 |
+| duty cycle, lowest and highest (45 to 55 %) | 49.98 | none | 50.96 | 48.92 |
+| start-up from enable (at most 40 ns) | 26.7 | none | none | none |
+| largest terminal voltage at 1.89 V (at most 1.95 V) | 2.68 | 2.00 | 2.71 | 2.65 |
+| power at tt (at most 43 mW) | 37.2 | | | |
+| spacing sigma under mismatch, 30 samples at tt (at most 1.5 deg) | 0.49 | | | |
+
+The run bench at code 4 gives 2.368 GHz and a tank amplitude of 0.42 V at tt. "none" means that the bench printed no figure at that corner because its checks failed; `signoff/pending` says why. The start-up figure at a corner is the worst of six starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, and codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation.
+
+### Tuning spread
+
+The tuning spread against corner was the principal risk and was measured first (the `tune` bench, codes 0 to 7 from a seeded start, whole circuit). At a fixed code the frequency moves by -2.6 % to +3.0 % at code 0 and by -4.2 % to +4.4 % at code 7 from tt. The fixed part of each tank node's capacitance is a MIM capacitor in series with an inverted NMOS gate, biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises; with MIM alone the spread at code 0 was -5.2 % to +6.0 % (see `docs/failures.md`).
+
+### Coupling share
+
+The split pins set the coupling pair's share of each stage's current. Measured at tt in a development run of the skew bench (50 fF on t1p, code 4, schematic, with an earlier version of the buffer and of the fixed tank capacitance), the share and the worst spacing error were 10.6 % and 4.76 deg at s = 0, 23.0 % and 3.75 deg at s = 1 (the default), 31.6 % and 3.34 deg at s = 2, and 32.6 % and 3.30 deg at s = 3. The top setting falls short of the planned 40 % because the widest footer saturates.
+
+## Benches
+
+| bench | start | what it prints |
+|---|---|---|
+| `run` | from enable, with fixed-seed tank noise, 60 ns, code 4, default split | good_phases, f_ghz, amp_v, duty_min_pct, duty_max_pct, spacing_err_deg, power_mw |
+| `tune` | seeded, codes 0 to 7 | f_code0_ghz ... f_code7_ghz, max_step_mhz, amplitudes at codes 0 and 7 |
+| `skew` | seeded, 50 fF on t1p | spacing_err_deg |
+| `mismatch` | seeded, one mismatch sample a run | spacing_dev_deg and the six spacings |
+| `startup` | from enable, six cases, 45 ns each | t_ns and each case's time |
+| `stress` | from enable at 1.89 V, codes 0, 4 and 7, 30 ns | vpair_max_v over every MOS terminal pair, and two bank branch nodes' extremes |
+| `pnoise` | command: ISF from charge injected at 16 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
+
+A seeded start holds en high and injects a decaying 2 mA burst in the designed rotation, because a `.ic` on the tank nodes aborted ngspice in its first steps. Every bench checks that the tank amplitude held within 10 % over its window and that the rotation is the designed one before it prints a figure; `run` prints its count of good outputs in any case. The measurements are the product modules `lagrim/phase.py` (zero-crossing phase, spacing, duty, amplitude, rotation), `lagrim/isf.py` (impulse-sensitivity function and phase noise after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998) and `lagrim/stress.py` (terminal voltages from the simulated netlist), each with pytest cases in `tests/`.
+
+Two planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node, and stage 2's coupling pair wired with the wrong sign. Each must fail the `function_typical` row.
+
+## Not done yet
+
+The core is not drawn, so there is no DRC, LVS or extracted simulation, and every row that the specification holds on the extracted core is judged on the schematic. The Python model, the split sweep, the decoder's SystemVerilog and flow, the datasheet and three planted faults are not built. The block benches have not been run at the crossings of the ranges. `signoff/pending` lists each of these.

@@ -19,3 +19,12 @@ Starting the tune bench from a .ic on the tank nodes and centre taps aborted eve
 
 ## Start-up bench too slow
 Tank noise as trrandom sources with 10 ps steps put a breakpoint every 10 ps, and the 60 ns run bench took 4.5 minutes at tt. The noise sources now step every 50 ps with the same density, which stays flat to 3 GHz within 8 %.
+
+## Spacing error under the 50 fF load at the limit
+The first cut (Cc = 0.5 pF, coupling share 15 % at the default split) read 5.03 deg on the skew bench at tt, over the 5 deg row. The plan's budget counted only the ring's quadrature term, 0.385*dC/Cc; the change in amplitude that the load causes adds a second, in-phase term of about w*dC/(3G), which Cc does not reduce. The coupling pair is now W=28 with wider footers (23 % at the default split) and Cc is 0.65 pF; the bench reads 3.42 to 4.11 deg over the four corners.
+
+## Slow start-up from the bias chain
+At enable the buffers' tail gates, switched onto nbuf, took its charge and pulled it from 1.0 to 0.2 V; nbuf and with it pbias then recovered on 100 uA, so the tails came on only 10 to 15 ns after en and code 7 needed 27 ns at tt. The PMOS reference now runs at 400 uA, and the start-up bench runs 45 ns. The charge sharing in the buffer's enable path is still there.
+
+## Buffer short of full swing at ss_cold
+With the buffer of this version the run bench finds no output at full swing at ss_cold, although the tanks oscillate in the designed rotation there (tune and skew both pass at ss_cold). The cause is not yet found; the row is open.
