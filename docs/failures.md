@@ -27,4 +27,4 @@ The first cut (Cc = 0.5 pF, coupling share 15 % at the default split) read 5.03 
 At enable the buffers' tail gates, switched onto nbuf, took its charge and pulled it from 1.0 to 0.2 V; nbuf and with it pbias then recovered on 100 uA, so the tails came on only 10 to 15 ns after en and code 7 needed 27 ns at tt. The PMOS reference now runs at 400 uA, and the start-up bench runs 45 ns. The charge sharing in the buffer's enable path is still there.
 
 ## Buffer short of full swing at ss_cold
-With the buffer of this version the run bench finds no output at full swing at ss_cold, although the tanks oscillate in the designed rotation there (tune and skew both pass at ss_cold). The cause is not yet found; the row is open.
+With the buffer of this version the run bench finds no output at full swing at ss_cold, although the tanks oscillate in the designed rotation there (tune and skew both pass at ss_cold). The buffer's unit bench shows this version holding out high for about 35 ns after enable at ss_cold and taking cml_n to about 2.0 V during start-up, from the pass gate between nbuf and the tail gates and the slow input bias. Whether that alone explains the miss 50 to 60 ns after enable has not been checked on the whole circuit. A revision that ties the tail gates to nbuf and precharges the input bias is not yet judged on the whole circuit; the row is open.
