@@ -6,7 +6,7 @@
 
 * core
 xcore t1p t1n t2p t2n t3p t3n ct1 ct2 ct3 sr1 sc1 sr2 sc2 sr3 sc3 pbias
-+ t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_core
++ vss vss vss t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_core
 
 * tank inductors
 xl1 t1p t1n ct1 lagrim_ind

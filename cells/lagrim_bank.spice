@@ -1,7 +1,7 @@
 * Switched-capacitor tuning bank
 * Seven thermometer branches a side; branch k adds the step from code k-1 to k.
 * Steps grow toward code 7 so that the frequency steps stay equal (f goes as C^-1/2).
-* Switch W tracks the branch MIM at 200 um/pF, for a branch Q near 40 when on.
+* Switch W tracks the branch MIM at 200 um/pF; a branch measures Q = 21 on and off
 * An off branch node sits at the tank mean through 50 kohm to ct, so its swing
 * stays inside 0..1.95 V; an on branch is held at ground by its switch.
 .subckt lagrim_bank p n t1 t2 t3 t4 t5 t6 t7 ct vss

@@ -1,6 +1,6 @@
 * LC stage, top-biased
 * The tail PMOS feeds the inductor's centre tap ct; both NMOS pairs return through sr and sc.
-.subckt lagrim_stage vdd vss p n ct cp cn sr sc pbias
+.subckt lagrim_stage vdd vss p n ct cp cn sr sc pbias kick
 
 * tail mirror, 40 x the LVT bias unit (W=5 L=0.5 at 100 uA): 4 mA
 * LVT because a plain pfet_01v8 needs 1.6 V of Vsg at this density
@@ -25,10 +25,19 @@ xmc2 n gn sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=8 ad=4.06 as=5.075 pd=30
 * MIM in series with an inverted NMOS gate: the gate oxide's -3.7 % at ss offsets
 * the MIM's +13 %, so this part of the node C moves only about 3 % with the corner.
 * 4.1 pF MIM and 2.7 pF gate give 1.6 pF; the gate side holds 0.6 of the swing.
-xcm1 p xp sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9 MF=1
-xcm2 n xn sky130_fd_pr__cap_mim_m3_1 W=44.9 L=44.9 MF=1
-xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=288 nf=32 ad=41.76 as=44.37 pd=297.3 ps=315.9
-xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=288 nf=32 ad=41.76 as=44.37 pd=297.3 ps=315.9
+* MIM as four 22.4 um units a side, the generator's largest square being 30 um
+xcm1a p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcm1b p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcm1c p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcm1d p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcm2a n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcm2b n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcm2c n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+xcm2d n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+* L=0.4: the channel resistance L/(12 W mu Cox Vov) falls as L^2 at fixed area, which
+* takes the hand-computed Q from 20 at L=1 to about 100
+xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=700 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
+xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=700 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
 
 * gate bias at 0.62 vdd: the gate stays inverted at the trough at 1.71 V and under
 * 1.95 V from the source at the crest at 1.89 V
@@ -36,4 +45,10 @@ xrd1 vdd vb vss sky130_fd_pr__res_high_po W=0.35 L=39.8
 xrd2 vb vss vss sky130_fd_pr__res_high_po W=0.35 L=65.6
 xrb1 vb xp vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 xrb2 vb xn vss sky130_fd_pr__res_high_po W=0.35 L=20.5
+
+* start-up kick
+* W=4 sinks about 2 mA from p for the pulse on kick; the n side's twin stays off and
+* only matches the node capacitance
+xmk1 p kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmk2 n vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends
