@@ -12,14 +12,15 @@ xmr1 p n sr vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32
 xmr2 n p sr vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * coupling lag
-* 1.26 kohm against the coupling gate's 50 fF lags the coupling current by about 45 deg,
+* 0.77 kohm against the coupling gate's 70 to 85 fF lags the coupling current by 40 to 45 deg,
 * which favours the designed rotation and starves the opposite one
-xrl1 cp gp vss sky130_fd_pr__res_high_po W=1 L=2.7
-xrl2 cn gn vss sky130_fd_pr__res_high_po W=1 L=2.7
+xrl1 cp gp vss sky130_fd_pr__res_high_po W=1 L=1.2
+xrl2 cn gn vss sky130_fd_pr__res_high_po W=1 L=1.2
 
-* coupling pair, W=28: about 40 % of the current with the widest footer in sc
-xmc1 p gp sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
-xmc2 n gn sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+* coupling pair, W=48: wider than the regeneration pair, so that the top split
+* setting reaches 40 % of the current with a moderate footer
+xmc1 p gp sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xmc2 n gn sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * fixed tank capacitance
 * MIM in series with an inverted NMOS gate: the gate oxide's -3.7 % at ss offsets
