@@ -18,6 +18,9 @@ WINDOW_S = 10e-9
 AMPLITUDE_TOLERANCE = 0.1
 AMPLITUDE_FLOOR_V = 0.1
 STARTUP_GOOD_CYCLES = 10
+LOCK_SPREAD_DEG = 5.0
+FREQUENCY_TOLERANCE = 0.005
+CYCLE_SPREAD = 1.5
 
 
 def period(t, v, level, window):
@@ -36,7 +39,10 @@ def circular_mean_deg(angles):
 
 
 def lag(t, first, second, level_first, level_second, window):
-    """Lag in degrees of second's rising crossings after first's, averaged over the window."""
+    """Lag in degrees of second's rising crossings after first's, averaged over the window.
+
+    A pair whose per-cycle lags spread by more than LOCK_SPREAD_DEG is not locked and is
+    refused, because its mean would still look like a believable spacing."""
     rises = rising_edges(t, first, level_first, window)
     cycle = (rises[-1] - rises[0]) / (len(rises) - 1)
     later = crossings(t, second, level_second, "rise")
@@ -47,7 +53,36 @@ def lag(t, first, second, level_first, level_second, window):
     if np.count_nonzero(paired) < 2:
         raise ValueError("the second signal has no rising crossings to pair with")
     delays = later[index[paired]] - rises[paired]
-    return circular_mean_deg(360.0 * delays / cycle)
+    angles = 360.0 * delays / cycle
+    mean = circular_mean_deg(angles)
+
+    # refuse a drifting pair
+    spread = np.abs((angles - mean + 180.0) % 360.0 - 180.0)
+    if np.max(spread) > LOCK_SPREAD_DEG:
+        raise ValueError(f"per-cycle lags spread by {np.max(spread):.1f} deg about their mean "
+                         f"{mean:.1f} deg: not locked")
+    return mean
+
+
+def steady_period(t, v, level, window):
+    """Mean period of a signal with no dropped pulse in the window.
+
+    A dropped pulse shows as a cycle CYCLE_SPREAD times the median, which the mean over
+    the window would hide."""
+    cycles = np.diff(rising_edges(t, v, level, window))
+    if np.max(cycles) > CYCLE_SPREAD * np.median(cycles):
+        raise ValueError(f"drops a pulse (a cycle of {np.max(cycles) * 1e12:.1f} ps against a "
+                         f"median of {np.median(cycles) * 1e12:.1f} ps)")
+    return float(np.mean(cycles))
+
+
+def off_frequency(periods):
+    """Indices of the periods more than FREQUENCY_TOLERANCE from their median."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.size == 0:
+        raise ValueError("no periods to compare")
+    return [int(k) for k in np.flatnonzero(np.abs(periods / np.median(periods) - 1)
+                                           > FREQUENCY_TOLERANCE)]
 
 
 def _levels(level, count):
@@ -154,10 +189,15 @@ def locate(path):
     return os.path.join(folder, path) if folder else path
 
 
-def load(path):
+def load(path, stop):
+    """A wrdata file, refused unless it reaches the bench's stop time (in s)."""
     data = read_wrdata(locate(path))
+    end = data["time"][-1]
     report(f"read {path}: {len(data['time'])} points, "
-           f"{data['time'][0] * 1e9:.3f} to {data['time'][-1] * 1e9:.3f} ns")
+           f"{data['time'][0] * 1e9:.3f} to {end * 1e9:.3f} ns")
+    if end < stop * (1 - 1e-6):
+        raise ValueError(f"{path}: the record ends at {end * 1e9:.3f} ns, short of the bench's "
+                         f"stop time {stop * 1e9:.3f} ns")
     return data
 
 
@@ -210,6 +250,21 @@ def output_check(data, path, vdd, window):
     swings = [full_swing(t, v, vdd, window) for v in outputs]
     reasons += [f"{name} not at full swing" for name, ok in zip(OUTPUTS, swings) if not ok]
 
+    # demand one frequency, pulse for pulse
+    periods = {}
+    for k, name in enumerate(OUTPUTS):
+        if swings[k]:
+            try:
+                periods[k] = steady_period(t, outputs[k], vdd / 2, window)
+            except ValueError as error:
+                swings[k] = False
+                reasons.append(f"{name} {error}")
+    if periods:
+        for index in off_frequency(list(periods.values())):
+            k = list(periods)[index]
+            swings[k] = False
+            reasons.append(f"{OUTPUTS[k]} runs at {1e-9 / periods[k]:.4f} GHz, apart from the others")
+
     # measure each output after the one before it
     values = []
     low, high = ROTATION_BAND_DEG
@@ -243,7 +298,7 @@ def locked(data, path, vdd, window, floor, outputs=None):
 
 def mode_run(arguments):
     path = arguments.files[0]
-    data = load(path)
+    data = load(path, arguments.stop * 1e-9)
     vdd = supply(arguments)
     window = window_of(data, arguments)
 
@@ -271,7 +326,7 @@ def mode_run(arguments):
 
 def mode_skew(arguments):
     path = arguments.files[0]
-    data = load(path)
+    data = load(path, arguments.stop * 1e-9)
     vdd = supply(arguments)
     window = window_of(data, arguments)
     values, amps = locked(data, path, vdd, window, arguments.floor)
@@ -282,7 +337,7 @@ def mode_skew(arguments):
 
 def mode_mismatch(arguments):
     path = arguments.files[0]
-    data = load(path)
+    data = load(path, arguments.stop * 1e-9)
     vdd = supply(arguments)
     window = window_of(data, arguments)
     values, amps = locked(data, path, vdd, window, arguments.floor)
@@ -314,7 +369,7 @@ def mode_tune(arguments):
     for code in range(8):
         path = codes[code]
         try:
-            data = load(path)
+            data = load(path, arguments.stop * 1e-9)
             window = window_of(data, arguments)
             t = data["time"]
             amps, tank_reasons = tank_check(data, path, window, arguments.floor)
@@ -322,6 +377,10 @@ def mode_tune(arguments):
                 raise Refusal("; ".join(tank_reasons))
             tanks = [data[name] for name in TANKS]
             levels = [mean_level(t, v, window) for v in tanks]
+            periods = [steady_period(t, v, level, window) for v, level in zip(tanks, levels)]
+            if off_frequency(periods):
+                raise Refusal("tank nodes at different frequencies: " + " ".join(
+                    f"{1e-9 / value:.4f}" for value in periods) + " GHz")
             values = spacings(t, tanks, levels, window)
             if not rotation_ok(values):
                 raise Refusal("rotation is not the designed one (tank spacings "
@@ -359,6 +418,12 @@ def startup_time(data, path, vdd):
         raise Refusal(f"out0 has {len(rises)} rising crossings after enable")
     edges = [crossings(t, v, vdd / 2, "rise") for v in outputs]
 
+    # refuse outputs that die before the end of the record
+    cycle = float(np.median(np.diff(rises)))
+    if t[-1] - rises[-1] > CYCLE_SPREAD * cycle:
+        raise Refusal(f"out0 stops toggling {(t[-1] - rises[-1]) * 1e9:.3f} ns before the end "
+                      f"of the record")
+
     # judge swing and spacing cycle by cycle
     good = []
     low, high = ROTATION_BAND_DEG
@@ -391,7 +456,7 @@ def mode_startup(arguments):
         if stem in times:
             raise ValueError(f"two files named {stem}")
         try:
-            times[stem] = startup_time(load(path), path, vdd)
+            times[stem] = startup_time(load(path, arguments.stop * 1e-9), path, vdd)
         except (Refusal, ValueError) as error:
             reasons.append(f"{path}: {error}")
             times[stem] = None
@@ -415,6 +480,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in V (default: SIGNOFF_VDD)")
     parser.add_argument("--t0", type=float, help="window start in ns (default: 10 ns before its end)")
     parser.add_argument("--t1", type=float, help="window end in ns (default: end of the file)")
+    parser.add_argument("--stop", type=float, required=True,
+                        help="the bench's stop time in ns; a record that ends earlier is refused")
     parser.add_argument("--floor", type=float, default=AMPLITUDE_FLOOR_V,
                         help="least tank amplitude in V taken as oscillating")
     arguments = parser.parse_args(argv)

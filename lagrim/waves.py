@@ -27,6 +27,10 @@ def read_wrdata(path):
     if not lines:
         raise ValueError(f"{path}: empty file")
 
+    # refuse a file cut inside its last line, whose last number may still parse
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: the last line has no end, so the file was cut short")
+
     # check the header
     header = lines[0][1].split()
     keys = [bare_name(column) for column in header]

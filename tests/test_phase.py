@@ -241,7 +241,7 @@ def test_signal_that_stops_in_window_raises(waveforms):
 def test_cli_run_prints_figures(tmp_path, waveforms):
     t = span(12e-9)
     path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, DESIGNED))
-    code, figures, _ = cli("run", str(path), "--vdd", "1.8")
+    code, figures, _ = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
     assert code == 0
     assert list(figures) == ["good_phases", "f_ghz", "amp_v", "duty_min_pct", "duty_max_pct",
                              "spacing_err_deg"]
@@ -265,7 +265,7 @@ def test_cli_run_reads_signoff_environment(tmp_path, waveforms):
     t = span(12e-9, 2e-12)
     waveforms.write_wrdata(tmp_path / "run.txt",
                            waveforms.oscillator_columns(t, DESIGNED, hierarchical=False))
-    code, figures, _ = cli("run", "run.txt", "--t0", "4", "--t1", "12",
+    code, figures, _ = cli("run", "run.txt", "--t0", "4", "--t1", "12", "--stop", "12",
                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert code == 0
     assert figures["good_phases"] == 6
@@ -278,7 +278,7 @@ def test_cli_run_duty_reads_low_side(tmp_path, waveforms, narrow):
     columns[f"v(xdut.out{narrow})"] = 1.8 * np.clip(
         0.5 + 2.0 * (np.sin(2 * np.pi * F * t - np.radians(DESIGNED[narrow])) - 0.2), 0, 1)
     path = waveforms.write_wrdata(tmp_path / "run.txt", columns)
-    code, figures, _ = cli("run", str(path), "--vdd", "1.8")
+    code, figures, _ = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
     assert code == 0
     expected = 100 * (0.5 - np.degrees(np.arcsin(0.2)) / 180)
     assert figures["duty_min_pct"] == pytest.approx(expected, abs=0.1)
@@ -288,7 +288,7 @@ def test_cli_run_duty_reads_low_side(tmp_path, waveforms, narrow):
 def test_cli_run_opposite_rotation_reads_zero(tmp_path, waveforms):
     t = span(12e-9)
     path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, OPPOSITE))
-    code, figures, stderr = cli("run", str(path), "--vdd", "1.8")
+    code, figures, stderr = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
     assert figures == {"good_phases": 0}
     assert code == 0 and "outside" in stderr
 
@@ -298,7 +298,7 @@ def test_cli_run_counts_a_weak_output_out(tmp_path, waveforms):
     columns = waveforms.oscillator_columns(t, DESIGNED)
     columns["v(xdut.out2)"] = 0.4 + 1.0 * columns["v(xdut.out2)"] / 1.8
     path = waveforms.write_wrdata(tmp_path / "run.txt", columns)
-    code, figures, _ = cli("run", str(path), "--vdd", "1.8")
+    code, figures, _ = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
     assert figures == {"good_phases": 5}
     assert code == 0
 
@@ -308,7 +308,7 @@ def test_cli_run_refuses_dead_tank(tmp_path, waveforms):
     columns = waveforms.oscillator_columns(t, DESIGNED)
     columns["v(xdut.t2p)"] = 0.55 + 0.02 * np.sin(2 * np.pi * F * t)
     path = waveforms.write_wrdata(tmp_path / "run.txt", columns)
-    code, figures, stderr = cli("run", str(path), "--vdd", "1.8")
+    code, figures, stderr = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
     assert figures == {"good_phases": 6}
     assert code != 0 and "t2p" in stderr
 
@@ -317,16 +317,103 @@ def test_cli_exits_nonzero_on_truncated_file(tmp_path, waveforms):
     t = span(12e-9)
     path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, DESIGNED))
     text = path.read_text()
-    path.write_text(text[:len(text) - 100])
-    code, figures, stderr = cli("run", str(path), "--vdd", "1.8")
+    path.write_text(text[:len(text) - 100] + "\n")
+    code, figures, stderr = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
     assert code != 0 and figures == {}
     assert "fields" in stderr
+
+
+def test_cli_exits_nonzero_on_a_number_cut_short(tmp_path, waveforms):
+    t = span(12e-9)
+    path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, DESIGNED))
+    text = path.read_text()
+
+    # cut the last field after its mantissa: what is left still parses as a number
+    path.write_text(text[:text.rstrip().rfind("e")])
+    float(path.read_text().split()[-1])
+    code, figures, stderr = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
+    assert code != 0 and figures == {}
+    assert "cut short" in stderr
+
+
+@pytest.mark.parametrize("mode", ["run", "skew", "mismatch"])
+def test_cli_refuses_a_record_short_of_the_stop_time(tmp_path, waveforms, mode):
+    t = span(11e-9)
+    path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, DESIGNED))
+    code, figures, stderr = cli(mode, str(path), "--vdd", "1.8", "--stop", "12")
+    assert code != 0 and figures == {}
+    assert "short of the bench's stop time" in stderr
+
+    # the same record passes with its own stop time
+    code, figures, _ = cli(mode, str(path), "--vdd", "1.8", "--stop", "11")
+    assert code == 0
+
+
+def test_cli_needs_a_stop_time(tmp_path, waveforms):
+    t = span(12e-9)
+    path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, DESIGNED))
+    code, figures, stderr = cli("run", str(path), "--vdd", "1.8")
+    assert code != 0 and figures == {} and "--stop" in stderr
+
+
+@pytest.mark.parametrize("dropped", [0, 3])
+def test_cli_run_counts_out_an_output_that_drops_a_pulse(tmp_path, waveforms, dropped):
+    t = span(12e-9)
+    columns = waveforms.oscillator_columns(t, DESIGNED)
+
+    # hold one output low for one cycle from the middle of a low half, which removes one pulse
+    name = f"v(xdut.out{dropped})"
+    start = (13.625 + DESIGNED[dropped] / 360) / F
+    columns[name] = np.where((t > start) & (t < start + 1 / F), 0.0, columns[name])
+    path = waveforms.write_wrdata(tmp_path / "run.txt", columns)
+    code, figures, stderr = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
+    assert code == 0 and figures == {"good_phases": 5}
+    assert f"out{dropped} drops a pulse" in stderr
+
+
+@pytest.mark.parametrize("other", [1, 4])
+def test_cli_run_counts_out_an_output_at_another_frequency(tmp_path, waveforms, other):
+    t = span(12e-9)
+    columns = waveforms.oscillator_columns(t, DESIGNED)
+    columns[f"v(xdut.out{other})"] = waveforms.clock(t, F * 1.03, DESIGNED[other])
+    path = waveforms.write_wrdata(tmp_path / "run.txt", columns)
+    code, figures, stderr = cli("run", str(path), "--vdd", "1.8", "--stop", "12")
+    # the neighbour after it loses its spacing too
+    assert code == 0 and figures["good_phases"] == 4
+    assert f"out{other} runs at" in stderr
+
+
+def test_lag_refuses_a_pair_that_is_not_locked(waveforms):
+    t = span(10e-9)
+    first = waveforms.sine(t, F, 0)
+
+    # a second signal 0.2 % off in frequency drifts by 17 deg over the window
+    drifting = waveforms.sine(t, F * 1.002, 60)
+    with pytest.raises(ValueError, match="not locked"):
+        phase.lag(t, first, drifting, 0.0, 0.0, (0, 10e-9))
+
+    # the same pair locked reads its 60 deg
+    locked = waveforms.sine(t, F, 60)
+    assert phase.lag(t, first, locked, 0.0, 0.0, (0, 10e-9)) == pytest.approx(60, abs=0.05)
+
+
+def test_cli_skew_refuses_a_stage_that_is_not_locked(tmp_path, waveforms):
+    t = span(12e-9)
+    columns = waveforms.oscillator_columns(t, DESIGNED)
+    for name, lag in (("out1", 60), ("out4", 240), ("t2p", 60), ("t2n", 240)):
+        drifting = waveforms.clock(t, F * 1.002, lag) if name.startswith("out") else \
+            waveforms.sine(t, F * 1.002, lag, 0.5, 0.55)
+        columns[f"v(xdut.{name})"] = drifting
+    path = waveforms.write_wrdata(tmp_path / "skew.txt", columns)
+    code, figures, stderr = cli("skew", str(path), "--vdd", "1.8", "--stop", "12")
+    assert code != 0 and figures == {}
+    assert "not locked" in stderr
 
 
 def test_cli_exits_nonzero_on_short_record(tmp_path, waveforms):
     t = span(1e-9)
     path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, DESIGNED))
-    code, figures, _ = cli("run", str(path), "--vdd", "1.8")
+    code, figures, _ = cli("run", str(path), "--vdd", "1.8", "--stop", "1")
     assert code != 0 and figures == {}
 
 
@@ -335,14 +422,14 @@ def test_cli_exits_nonzero_on_missing_column(tmp_path, waveforms):
     columns = waveforms.oscillator_columns(t, DESIGNED)
     del columns["v(xdut.t3n)"]
     path = waveforms.write_wrdata(tmp_path / "run.txt", columns)
-    code, figures, stderr = cli("skew", str(path), "--vdd", "1.8")
+    code, figures, stderr = cli("skew", str(path), "--vdd", "1.8", "--stop", "12")
     assert code != 0 and figures == {} and "t3n" in stderr
 
 
 def test_cli_needs_a_supply(tmp_path, waveforms):
     t = span(12e-9)
     path = waveforms.write_wrdata(tmp_path / "run.txt", waveforms.oscillator_columns(t, DESIGNED))
-    code, figures, stderr = cli("run", str(path))
+    code, figures, stderr = cli("run", str(path), "--stop", "12")
     assert code != 0 and figures == {} and "SIGNOFF_VDD" in stderr
 
 
@@ -352,12 +439,12 @@ def test_cli_skew_and_mismatch(tmp_path, waveforms, moved):
     t = span(12e-9)
     path = waveforms.write_wrdata(tmp_path / "skew.txt", waveforms.oscillator_columns(t, lags))
 
-    code, figures, _ = cli("skew", str(path), "--vdd", "1.8")
+    code, figures, _ = cli("skew", str(path), "--vdd", "1.8", "--stop", "12")
     assert code == 0
     assert list(figures) == ["spacing_err_deg", "amp_v", "f_ghz"]
     assert figures["spacing_err_deg"] == pytest.approx(7.0, abs=0.05)
 
-    code, figures, _ = cli("mismatch", str(path), "--vdd", "1.8")
+    code, figures, _ = cli("mismatch", str(path), "--vdd", "1.8", "--stop", "12")
     assert code == 0
     assert figures["spacing_dev_deg"] == pytest.approx(moved[1], abs=0.05)
     expected = [lags[0] + 360 - lags[5]] + [lags[k] - lags[k - 1] for k in range(1, 6)]
@@ -368,7 +455,7 @@ def test_cli_skew_and_mismatch(tmp_path, waveforms, moved):
 def test_cli_skew_refuses_opposite_rotation(tmp_path, waveforms):
     t = span(12e-9)
     path = waveforms.write_wrdata(tmp_path / "skew.txt", waveforms.oscillator_columns(t, OPPOSITE))
-    code, figures, _ = cli("skew", str(path), "--vdd", "1.8")
+    code, figures, _ = cli("skew", str(path), "--vdd", "1.8", "--stop", "12")
     assert code != 0 and figures == {}
 
 
@@ -395,7 +482,7 @@ def tune_files(tmp_path, waveforms, dead=None, wide=3):
 @pytest.mark.parametrize("wide", [1, 6])
 def test_cli_tune(tmp_path, waveforms, wide):
     paths = tune_files(tmp_path, waveforms, wide=wide)
-    code, figures, _ = cli("tune", *reversed(paths), "--t0", "2")
+    code, figures, _ = cli("tune", *reversed(paths), "--t0", "2", "--stop", "10")
     assert code == 0
     for k in range(8):
         assert figures[f"f_code{k}_ghz"] == pytest.approx(tune_steps(wide)[k], abs=1e-4)
@@ -406,7 +493,7 @@ def test_cli_tune(tmp_path, waveforms, wide):
 
 def test_cli_tune_leaves_out_a_dead_code(tmp_path, waveforms):
     paths = tune_files(tmp_path, waveforms, dead=5)
-    code, figures, stderr = cli("tune", *paths, "--t0", "2")
+    code, figures, stderr = cli("tune", *paths, "--t0", "2", "--stop", "10")
     assert code != 0 and "code 5" in stderr
     assert "f_code5_ghz" not in figures and "max_step_mhz" not in figures
     assert sorted(figures) == sorted([f"f_code{k}_ghz" for k in range(8) if k != 5]
@@ -415,7 +502,7 @@ def test_cli_tune_leaves_out_a_dead_code(tmp_path, waveforms):
 
 def test_cli_tune_needs_every_code(tmp_path, waveforms):
     paths = tune_files(tmp_path, waveforms)
-    code, figures, _ = cli("tune", *paths[:7], "--t0", "2")
+    code, figures, _ = cli("tune", *paths[:7], "--t0", "2", "--stop", "10")
     assert code != 0 and figures == {}
 
 
@@ -441,14 +528,14 @@ def test_cli_startup(tmp_path, waveforms):
     late = waveforms.write_wrdata(tmp_path / "code7_high.txt", startup_columns(
         t, [(2e-9, OPPOSITE), (20.5 / F, DESIGNED)]))
 
-    code, figures, _ = cli("startup", str(early), str(late), "--vdd", "1.8")
+    code, figures, _ = cli("startup", str(early), str(late), "--vdd", "1.8", "--stop", "15")
     assert code == 0
     assert figures["t_code0_low_ns"] == pytest.approx(13 / 2.4 - 1.0, abs=0.01)
     assert figures["t_code7_high_ns"] == pytest.approx(21 / 2.4 - 1.0, abs=0.01)
     assert figures["t_ns"] == pytest.approx(21 / 2.4 - 1.0, abs=0.01)
 
     # give the worse one first as well
-    code, figures, _ = cli("startup", str(late), str(early), "--vdd", "1.8")
+    code, figures, _ = cli("startup", str(late), str(early), "--vdd", "1.8", "--stop", "15")
     assert code == 0 and figures["t_ns"] == pytest.approx(21 / 2.4 - 1.0, abs=0.01)
 
 
@@ -458,7 +545,22 @@ def test_cli_startup_needs_ten_good_cycles_at_the_end(tmp_path, waveforms):
     late = waveforms.write_wrdata(tmp_path / "late.txt", startup_columns(t, [(13e-9, DESIGNED)]))
     reversed_only = waveforms.write_wrdata(tmp_path / "reversed.txt",
                                            startup_columns(t, [(2e-9, OPPOSITE)]))
-    code, figures, stderr = cli("startup", str(good), str(late), str(reversed_only), "--vdd", "1.8")
+    code, figures, stderr = cli("startup", str(good), str(late), str(reversed_only), "--vdd", "1.8",
+                                "--stop", "15")
     assert code != 0
     assert list(figures) == ["t_good_ns"]
     assert "late.txt" in stderr and "reversed.txt" in stderr
+
+
+def test_cli_startup_refuses_outputs_that_die(tmp_path, waveforms):
+    t = span(15e-9)
+
+    # good from 5.3 ns, then every output stops at 12 ns, after more than ten good cycles
+    columns = startup_columns(t, [(5.3e-9, DESIGNED)])
+    for k in range(6):
+        columns[f"v(xdut.out{k})"] = np.where(t < 12e-9, columns[f"v(xdut.out{k})"], 0.0)
+    dying = waveforms.write_wrdata(tmp_path / "dying.txt", columns)
+    good = waveforms.write_wrdata(tmp_path / "good.txt", startup_columns(t, [(5.3e-9, DESIGNED)]))
+    code, figures, stderr = cli("startup", str(good), str(dying), "--vdd", "1.8", "--stop", "15")
+    assert code != 0 and "t_ns" not in figures
+    assert "dying.txt" in stderr and "before the end of the record" in stderr
