@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff tune-corners clean
+.PHONY: setup run test pytest signoff tune-corners mismatch-long crossings clean
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -29,6 +29,20 @@ tune-corners:
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim signoff/lagrim.toml tune --corner $$corner; \
 	done
+
+# records too long for CI, appended to doc/records.md, failures too
+CROSSINGS := x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high
+
+mismatch-long: setup
+	$(PYTHON) records/record.py mismatch-long \
+	  "signoff sim signoff/lagrim.toml mismatch --corner tt --samples 300 -j 4"
+
+crossings: setup
+	$(PYTHON) records/record.py crossings \
+	  "signoff sim records/crossings.toml tune --corner $(CROSSINGS) -j 4" \
+	  "signoff sim records/crossings.toml split --corner $(CROSSINGS) -j 4" \
+	  "signoff sim records/crossings.toml buf --corner $(CROSSINGS) -j 4" \
+	  "signoff sim records/crossings.toml start --corner $(CROSSINGS) -j 4"
 
 clean:
 	rm -rf build
