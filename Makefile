@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff tune-corners clean
+.PHONY: setup run test pytest signoff tune-corners clean layout node-caps
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -32,3 +32,11 @@ tune-corners:
 
 clean:
 	rm -rf build
+
+# the drawn core: GDS from the Magic script, and a picture for the documents
+layout:
+	rm -rf build/layout
+	mkdir -p build doc
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	grep "lagrim_core:" build/layout.log
+	$(PYTHON_EXE) layout/picture.py build/layout/lagrim_core.gds doc/lagrim_core.png

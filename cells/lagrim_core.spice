@@ -18,11 +18,4 @@ xb1 p1 n1 t1 t2 t3 t4 t5 t6 t7 ct1 vss lagrim_bank
 xb2 p2 n2 t1 t2 t3 t4 t5 t6 t7 ct2 vss lagrim_bank
 xb3 p3 n3 t1 t2 t3 t4 t5 t6 t7 ct3 vss lagrim_bank
 
-* estimated wire loads, until the core is drawn
-cw1 p1 vss 30f
-cw2 n1 vss 30f
-cw3 p2 vss 30f
-cw4 n2 vss 30f
-cw5 p3 vss 30f
-cw6 n3 vss 30f
 .ends
