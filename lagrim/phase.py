@@ -402,8 +402,31 @@ def mode_startup(arguments):
     figure("t_ns", max(times.values()) * 1e9, 3)
 
 
+def mode_tank(arguments):
+    path = arguments.files[0]
+    data = load(path)
+    window = window_of(data, arguments)
+    t = data["time"]
+
+    # judge the tanks
+    amps, reasons = tank_check(data, path, window, arguments.floor)
+    if reasons:
+        raise Refusal("; ".join(reasons))
+
+    # measure each node after the one before it, at the nodes' own means
+    tanks = [column(data, name, path) for name in TANKS]
+    levels = [mean_level(t, v, window) for v in tanks]
+    values = spacings(t, tanks, levels, window)
+    report("tank spacings " + " ".join(f"{value:.3f}" for value in values) + " deg")
+    if not rotation_ok(values):
+        raise Refusal("rotation is not the designed one")
+    figure("spacing_err_deg", spacing_error(values), 4)
+    figure("amp_v", np.mean(amps), 4)
+    figure("f_ghz", 1e-9 / period(t, tanks[0], levels[0], window), 5)
+
+
 MODES = {"run": mode_run, "skew": mode_skew, "mismatch": mode_mismatch,
-         "tune": mode_tune, "startup": mode_startup}
+         "tune": mode_tune, "startup": mode_startup, "tank": mode_tank}
 
 
 def main(argv=None):

@@ -462,3 +462,62 @@ def test_cli_startup_needs_ten_good_cycles_at_the_end(tmp_path, waveforms):
     assert code != 0
     assert list(figures) == ["t_good_ns"]
     assert "late.txt" in stderr and "reversed.txt" in stderr
+
+
+# Tank-node spacing of the core bench
+
+def tank_columns(t, lags, amplitude=0.4, envelope=1.0):
+    """Six tank nodes alone, named as the core bench writes them."""
+    columns = {"time": t}
+    for name, lag in zip(("t1p", "t2p", "t3p", "t1n", "t2n", "t3n"), lags):
+        columns[f"v({name})"] = 0.9 + amplitude * envelope * np.sin(2 * np.pi * F * t - np.radians(lag))
+    return columns
+
+
+@pytest.mark.parametrize("moved", [{2: 0.3}, {2: -0.3}, {5: 0.8}])
+def test_cli_tank_reads_the_worst_spacing(tmp_path, waveforms, moved):
+    lags = [lag + moved.get(k, 0.0) for k, lag in enumerate(DESIGNED)]
+    t = span(11e-9)
+    path = waveforms.write_wrdata(tmp_path / "core.txt", tank_columns(t, lags))
+    code, figures, _ = cli("tank", str(path), "--t0", "6")
+    assert code == 0
+    assert list(figures) == ["spacing_err_deg", "amp_v", "f_ghz"]
+    assert figures["spacing_err_deg"] == pytest.approx(abs(list(moved.values())[0]), abs=0.02)
+    assert figures["amp_v"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["f_ghz"] == pytest.approx(2.4, abs=1e-4)
+
+
+def test_cli_tank_refuses_opposite_rotation(tmp_path, waveforms):
+    t = span(11e-9)
+    path = waveforms.write_wrdata(tmp_path / "core.txt", tank_columns(t, OPPOSITE))
+    code, figures, stderr = cli("tank", str(path), "--t0", "6")
+    assert code != 0 and figures == {} and "rotation" in stderr
+
+
+def test_cli_tank_refuses_a_dying_tank(tmp_path, waveforms):
+    t = span(11e-9)
+    path = waveforms.write_wrdata(tmp_path / "core.txt",
+                                  tank_columns(t, DESIGNED, envelope=np.exp(-t / 3e-9)))
+    code, figures, stderr = cli("tank", str(path), "--t0", "6")
+    assert code != 0 and figures == {} and "amplitude" in stderr
+
+
+def test_cli_tank_needs_every_node(tmp_path, waveforms):
+    t = span(11e-9)
+    columns = tank_columns(t, DESIGNED)
+    del columns["v(t3n)"]
+    path = waveforms.write_wrdata(tmp_path / "core.txt", columns)
+    code, figures, _ = cli("tank", str(path), "--t0", "6")
+    assert code != 0 and figures == {}
+
+
+@pytest.mark.parametrize("case", ["absent", "garbled"])
+def test_cli_tank_refuses_missing_or_garbled_file(tmp_path, waveforms, case):
+    path = tmp_path / "core.txt"
+    if case == "garbled":
+        t = span(11e-9)
+        waveforms.write_wrdata(path, tank_columns(t, DESIGNED))
+        text = path.read_text()
+        path.write_text(text[: len(text) - 7])
+    code, figures, _ = cli("tank", str(path), "--t0", "6")
+    assert code != 0 and figures == {}
