@@ -476,20 +476,86 @@ proc stage {k x0} {
     return $x
 }
 
-# Ring capacitor: top plate to one tank track, bottom plate to the next
-proc ring_cap {name cx top bottom} {
+# Ring block
+# Six caps in two rows of three, folded so that every junction joins two neighbours:
+# C1 C2 C3 on top, C6 C5 C4 below, bottom plates facing the next cap in ring order.
+# The lower row is mirrored, so that its bottom-plate strips face left.
+
+proc tank_y {net} {
     global tank_y0 tank_names
-    set c [mim $name 17.9 $cx 116.0]
-    set x [expr {([dict get $c tl] + [dict get $c tr]) / 2.0}]
-    set ty [expr {$tank_y0 + 1.5 + 2.5 * [lsearch $tank_names $top]}]
-    rect metal4 [expr {$x-1.0}] 114.0 [expr {$x+1.0}] [expr {[dict get $c tb] + 1.0}]
-    via via3 $x 114.5
-    rect metal3 [expr {$x-0.2}] $ty [expr {$x+0.2}] 114.5
+    return [expr {$tank_y0 + 1.5 + 2.5 * [lsearch $tank_names $net]}]
+}
+
+# m3 tap from a point on m4 down to a tank track
+proc tap {x y net} {
+    set ty [tank_y $net]
+    via via3 $x $y
+    rect metal3 [expr {$x-0.2}] $ty [expr {$x+0.2}] $y
     via via3 $x $ty
-    set x [expr {[dict get $c br] - 0.3}]
-    set ty [expr {$tank_y0 + 1.5 + 2.5 * [lsearch $tank_names $bottom]}]
-    rect metal3 [expr {$x-0.2}] $ty [expr {$x+0.2}] [expr {[dict get $c bb] + 0.5}]
-    via via3 $x $ty
+}
+
+proc ring_block {rx} {
+    set s 17.9
+    set cw [expr {$s + 1.86}]
+    set ch [expr {$s + 0.4}]
+    set px 26.0
+    set py 25.0
+    set gap [expr {$px - $cw}]
+    set y0 [expr {116.0 + $ch / 2.0}]
+    set y1 [expr {$y0 + $py}]
+    foreach c {0 1 2} { set cx($c) [expr {$rx + $cw / 2.0 + $c * $px}] }
+
+    # caps, the lower row mirrored
+    foreach {name col row} {ring1 0 1 ring2 1 1 ring3 2 1 ring4 2 0 ring5 1 0 ring6 0 0} {
+        mim $name $s $cx($col) [expr {$row ? $y1 - $ch / 2.0 : $y0 - $ch / 2.0}]
+        if {!$row} {
+            select cell $name
+            sideways
+            select clear
+            place_at $name $cx($col) [expr {$y0 - 0.2 + 0.2}]
+        }
+    }
+
+    # places relative to a cap centre: bottom strip, top plate edges
+    set strip [expr {$cw / 2.0 - 0.46}]
+    set plate [expr {$cw / 2.0 - 0.4}]
+    set half [expr {$s / 2.0}]
+
+    # upper row junctions p2, p3: strip of the left cap to the top plate of the right one
+    foreach {left net} {0 p2 1 p3} {
+        set x1 [expr {$cx($left) + $strip - 0.24}]
+        set x2 [expr {$cx([expr {$left + 1}]) - $plate + 1.0}]
+        rect metal4 $x1 [expr {$y1-1.0}] $x2 [expr {$y1+1.0}]
+        tap [expr {$cx($left) + $cw / 2.0 + 2.0}] $y1 $net
+    }
+
+    # lower row junctions n2, n3, mirrored
+    foreach {left net} {0 n3 1 n2} {
+        set x1 [expr {$cx($left) + $plate - 1.0}]
+        set x2 [expr {$cx([expr {$left + 1}]) - $strip + 0.24}]
+        rect metal4 $x1 [expr {$y0-1.0}] $x2 [expr {$y0+1.0}]
+        tap [expr {$cx($left) + $cw / 2.0 + 4.5}] $y0 $net
+    }
+
+    # side junctions: n1 joins C3's strip down to C4's plate, p1 joins C6's strip up to C1's plate
+    set xs [expr {$cx(2) + $strip}]
+    set yb [expr {$y1 - $half - 0.14}]
+    set yt [expr {$y0 + $half - 0.195 - 1.0}]
+    rect metal4 [expr {$xs-0.24}] [expr {$yb-0.3}] [expr {$xs+0.24}] [expr {$yb+0.3}]
+    rect metal4 [expr {$cx(2)+7.9}] $yt [expr {$xs+0.24}] [expr {$yb-0.2}]
+    set ym [expr {($y0 + $y1) / 2.0}]
+    rect metal4 [expr {$cx(2)+7.9}] [expr {$ym-1.0}] [expr {$cx(2) + $cw / 2.0 + 2.0}] [expr {$ym+1.0}]
+    tap [expr {$cx(2) + $cw / 2.0 + 1.5}] $ym n1
+
+    set xs [expr {$cx(0) - $strip}]
+    set yb [expr {$y0 + $half + 0.14}]
+    set yt [expr {$y1 - $half + 0.195 + 1.0}]
+    rect metal4 [expr {$xs-0.24}] [expr {$yb-0.3}] [expr {$xs+0.24}] [expr {$yb+0.3}]
+    rect metal4 [expr {$xs-0.24}] [expr {$yb+0.2}] [expr {$cx(0)-7.9}] $yt
+    rect metal4 [expr {$cx(0) - $cw / 2.0 - 2.0}] [expr {$ym-1.0}] [expr {$cx(0)-7.9}] [expr {$ym+1.0}]
+    tap [expr {$cx(0) - $cw / 2.0 - 1.5}] $ym p1
+
+    return [expr {$rx + 2 * $px + $cw}]
 }
 
 # Assemble
@@ -503,14 +569,9 @@ foreach k {1 2 3} {
     set x [expr {$end + 8.0}]
 }
 
-# ring block, in ring order
-set ring_x $x
-set i 0
-foreach {top bottom} {p1 p2 p2 p3 p3 n1 n1 n2 n2 n3 n3 p1} {
-    ring_cap ring$i [expr {$x + 11.0 + 22.0 * $i}] $top $bottom
-    incr i
-}
-set core_x1 [expr {$x + 22.0 * 6 + 2.0}]
+# ring block
+set ring_x [expr {$x + 4.0}]
+set core_x1 [expr {[ring_block $ring_x] + 6.0}]
 
 # vss rail
 rect metal2 0 $rail_y0 $core_x1 $rail_y1
