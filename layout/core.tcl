@@ -24,6 +24,7 @@ set tank_names {p1 p2 p3 n1 n2 n3}
 set strap_p_y 115.0
 set strap_n_y 119.0
 set mim_y 122.0
+set tank_trim {p1 4 p2 5 p3 13 n1 50 n2 57 n3 38}
 
 # Drawing helpers
 
@@ -214,13 +215,21 @@ proc res_top {r} {
     return [list $x $y]
 }
 
-# Bottom contact to met2, moved right of the body by 1.4 um
-proc res_bottom {r} {
+# Bottom contact to met2, moved 1.4 um to the right (side 1) or left (side -1)
+proc res_bottom {r {side 1}} {
     set x [dict get $r cx]
     set y [dict get $r bottom]
+    set x2 [expr {$x + 1.4 * $side}]
     via via1 $x $y
-    rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+1.6}] [expr {$y+0.2}]
-    return [list [expr {$x+1.4}] $y]
+    rect metal2 [expr {$x-0.2*$side}] [expr {$y-0.2}] [expr {$x2+0.2*$side}] [expr {$y+0.2}]
+    return [list $x2 $y]
+}
+
+# vss shield in met3 from the rail up to just under the tank region
+proc shield {x} {
+    via via2 $x 1.0
+    rect metal3 [expr {$x-0.2}] 1.0 [expr {$x+0.2}] 113.5
+    claim3 $x
 }
 
 # MIM capacitor of side s with its bottom plate's lower edge at base.
@@ -259,7 +268,7 @@ proc mim_top {c net} {
 proc mim_bottom {c net {want ""} {stop ""}} {
     if {$want eq ""} { set want [dict get $c br] }
     set x ""
-    for {set n 0} {$n < 300} {incr n} {
+    for {set n 0} {$n < 1200} {incr n} {
         set try [expr {$want + ($n % 2 ? -1 : 1) * 0.05 * (($n + 1) / 2)}]
         if {$try < [dict get $c bl] || $try > [dict get $c br]} { continue }
         if {[free3 $try]} { set x $try; break }
@@ -297,6 +306,8 @@ proc stage {k x0} {
     set x [expr {$x + 37.0}]
 
     # regeneration pair, ABAB with end dummies
+    # A vss shield runs up beside every unit, so that each gate drop has its own drain on
+    # one side and ground on the other, alike on the p and the n side.
     set pitch 3.0
     set units {D A B A B A B A B D}
     set i 0
@@ -306,6 +317,7 @@ proc stage {k x0} {
             tie_all [mos mrd${k}_$i nfet_01v8 5 0.15 2 $cx $base_y]
         } else {
             set m [mos mr${k}_$i nfet_01v8 5 0.15 2 $cx $base_y]
+            shield [expr {$cx - 1.5}]
             lassign [gate_pad $m] gx gy
             drop [expr {$cx - 0.48}] [dict get $m dy] [expr {$u eq "A" ? "P" : "N"}]
             drop $gx $gy [expr {$u eq "A" ? "N" : "P"}]
@@ -329,6 +341,7 @@ proc stage {k x0} {
             tie_all [mos mcd${k}_$i nfet_01v8 3.5 0.15 2 $cx $base_y]
         } else {
             set m [mos mc${k}_$i nfet_01v8 3.5 0.15 2 $cx $base_y]
+            shield [expr {$cx - 1.5}]
             lassign [gate_pad $m] gx gy
             drop [expr {$cx - 0.48}] [dict get $m dy] [expr {$u eq "A" ? "P" : "N"}]
             drop $gx $gy [expr {$u eq "A" ? "gp" : "gn"}]
@@ -387,10 +400,10 @@ proc stage {k x0} {
     drop $rx $ry $cp
     lassign [res_bottom $r] rx ry
     drop $rx $ry gp
-    set r [res rl2$k 1 2.7 [expr {$x + 4.5}] $base_y]
+    set r [res rl2$k 1 2.7 [expr {$x + 5.8}] $base_y]
     lassign [res_top $r] rx ry
     drop $rx $ry $cn
-    lassign [res_bottom $r] rx ry
+    lassign [res_bottom $r -1] rx ry
     drop $rx $ry gn
     set x [expr {$x + 7.5}]
 
@@ -596,13 +609,18 @@ rect metal3 0.8 $rail_y0 1.2 $track_y0
 via via2 1.0 1.0
 
 # tank tracks with vss shields between them, shields tied at the left edge
+# Each track runs on past the ring by its trim length, which evens out the node
+# capacitances that the stage tiles leave unequal (tank_trim, in um).
+set trim_max 0.0
+foreach {net length} $tank_trim { set trim_max [expr {max($trim_max, $length)}] }
 for {set j 0} {$j < 7} {incr j} {
     set y [expr {$tank_y0 + 2.5 * $j}]
-    rect metal4 2.0 $y $core_x1 [expr {$y+0.5}]
+    rect metal4 2.0 $y [expr {$core_x1 + $trim_max}] [expr {$y+0.5}]
 }
 for {set j 0} {$j < 6} {incr j} {
     set y [expr {$tank_y0 + 1.0 + 2.5 * $j}]
-    rect metal4 4.0 $y $core_x1 [expr {$y+1.0}]
+    set length [dict get $tank_trim [lindex $tank_names $j]]
+    rect metal4 4.0 $y [expr {$core_x1 + $length}] [expr {$y+1.0}]
 }
 rect metal4 2.0 $tank_y0 2.8 [expr {$tank_y0 + 15.5}]
 via via3 2.4 [expr {$tank_y0 + 0.25}]
