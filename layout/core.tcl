@@ -20,11 +20,13 @@ set track_pitch 1.0
 set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k gp gn xp xn vb}
 set global_tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7}
 set tank_y0 97.0
+set tank_pitch 4.0
+set tank_top [expr {$tank_y0 + 6 * $tank_pitch + 0.4}]
 set tank_names {p1 p2 p3 n1 n2 n3}
-set strap_p_y 115.0
-set strap_n_y 119.0
-set mim_y 122.0
-set tank_trim {p1 4 p2 5 p3 13 n1 50 n2 57 n3 38}
+set strap_p_y [expr {$tank_top + 2.6}]
+set strap_n_y [expr {$strap_p_y + 4.0}]
+set mim_y [expr {$strap_n_y + 3.0}]
+set tank_trim {p1 32 p2 20 p3 22 n1 88 n2 95 n3 79}
 
 # Drawing helpers
 
@@ -54,6 +56,12 @@ proc via {type x y} {
     rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 
+# Centre of a tank track: vss shields 0.4 um wide at every pitch, tracks midway
+proc tank_y {net} {
+    global tank_y0 tank_pitch tank_names
+    return [expr {$tank_y0 + $tank_pitch * ([lsearch $tank_names $net] + 0.5) + 0.2}]
+}
+
 # Vertical met3 drop from an m2 point (or from met3 when from3 is set) up to a net.
 proc drop {x y net {from3 0}} {
     global tracks track_y0 track_pitch tank_names tank_y0 strap_p_y strap_n_y
@@ -63,8 +71,9 @@ proc drop {x y net {from3 0}} {
         rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
         via via2 $x $ty
     } elseif {[lsearch $tank_names $net] >= 0} {
-        set ty [expr {$tank_y0 + 1.5 + 2.5 * [lsearch $tank_names $net]}]
-        rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
+        set ty [tank_y $net]
+        global tank_top
+        rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] [expr {$tank_top - 0.2}]
         via via3 $x $ty
     } elseif {$net eq "P" || $net eq "N"} {
         set ty [expr {$net eq "P" ? $strap_p_y : $strap_n_y}]
@@ -228,7 +237,8 @@ proc res_bottom {r {side 1}} {
 # vss shield in met3 from the rail up to just under the tank region
 proc shield {x} {
     via via2 $x 1.0
-    rect metal3 [expr {$x-0.2}] 1.0 [expr {$x+0.2}] 113.5
+    global strap_p_y
+    rect metal3 [expr {$x-0.2}] 1.0 [expr {$x+0.2}] [expr {$strap_p_y - 1.5}]
     claim3 $x
 }
 
@@ -482,8 +492,8 @@ proc stage {k x0} {
     foreach {net sy lx} [list p$k $strap_p_y [expr {$x0 - 2.0}] n$k $strap_n_y [expr {$x0 + 0.0}]] {
         via via4 $lx $sy
         via via3 $lx $sy
-        set ty [expr {$tank_y0 + 1.5 + 2.5 * [lsearch {p1 p2 p3 n1 n2 n3} $net]}]
-        rect metal3 [expr {$lx-0.2}] $ty [expr {$lx+0.2}] $sy
+        set ty [tank_y $net]
+        rect metal3 [expr {$lx-0.2}] [expr {$tank_y0 + 0.2}] [expr {$lx+0.2}] $sy
         via via3 $lx $ty
     }
     return $x
@@ -494,16 +504,12 @@ proc stage {k x0} {
 # C1 C2 C3 on top, C6 C5 C4 below, bottom plates facing the next cap in ring order.
 # The lower row is mirrored, so that its bottom-plate strips face left.
 
-proc tank_y {net} {
-    global tank_y0 tank_names
-    return [expr {$tank_y0 + 1.5 + 2.5 * [lsearch $tank_names $net]}]
-}
-
 # m3 tap from a point on m4 down to a tank track
 proc tap {x y net} {
+    global tank_y0
     set ty [tank_y $net]
     via via3 $x $y
-    rect metal3 [expr {$x-0.2}] $ty [expr {$x+0.2}] $y
+    rect metal3 [expr {$x-0.2}] [expr {$tank_y0 + 0.2}] [expr {$x+0.2}] $y
     via via3 $x $ty
 }
 
@@ -514,7 +520,8 @@ proc ring_block {rx} {
     set px 26.0
     set py 25.0
     set gap [expr {$px - $cw}]
-    set y0 [expr {116.0 + $ch / 2.0}]
+    global tank_top
+    set y0 [expr {$tank_top + 2.0 + $ch / 2.0}]
     set y1 [expr {$y0 + $py}]
     foreach c {0 1 2} { set cx($c) [expr {$rx + $cw / 2.0 + $c * $px}] }
 
@@ -540,6 +547,14 @@ proc ring_block {rx} {
         set x2 [expr {$cx([expr {$left + 1}]) - $plate + 1.0}]
         rect metal4 $x1 [expr {$y1-1.0}] $x2 [expr {$y1+1.0}]
         tap [expr {$cx($left) + $cw / 2.0 + 2.0}] $y1 $net
+    }
+
+    # vss shields between the upper and lower taps that share a gap
+    global tank_y0
+    foreach left {0 1} {
+        set x [expr {$cx($left) + $cw / 2.0 + 3.25}]
+        via via3 $x [expr {$tank_y0 + 0.2}]
+        rect metal3 [expr {$x-0.2}] [expr {$tank_y0 + 0.2}] [expr {$x+0.2}] [expr {$y1 - $ch / 2.0 + 0.5}]
     }
 
     # lower row junctions n2, n3, mirrored
@@ -572,6 +587,8 @@ proc ring_block {rx} {
 }
 
 # Assemble
+# Every m3 that joins a tank node to its track spans the whole track region, so that
+# each node crosses every other node's track alike and the tracks couple them evenly.
 
 set tile_x {}
 set x 8.0
@@ -614,17 +631,16 @@ via via2 1.0 1.0
 set trim_max 0.0
 foreach {net length} $tank_trim { set trim_max [expr {max($trim_max, $length)}] }
 for {set j 0} {$j < 7} {incr j} {
-    set y [expr {$tank_y0 + 2.5 * $j}]
-    rect metal4 2.0 $y [expr {$core_x1 + $trim_max}] [expr {$y+0.5}]
+    set y [expr {$tank_y0 + $tank_pitch * $j}]
+    rect metal4 2.0 $y [expr {$core_x1 + $trim_max}] [expr {$y+0.4}]
 }
-for {set j 0} {$j < 6} {incr j} {
-    set y [expr {$tank_y0 + 1.0 + 2.5 * $j}]
-    set length [dict get $tank_trim [lindex $tank_names $j]]
-    rect metal4 4.0 $y [expr {$core_x1 + $length}] [expr {$y+1.0}]
+foreach net $tank_names {
+    set y [tank_y $net]
+    rect metal4 4.0 [expr {$y-0.3}] [expr {$core_x1 + [dict get $tank_trim $net]}] [expr {$y+0.3}]
 }
-rect metal4 2.0 $tank_y0 2.8 [expr {$tank_y0 + 15.5}]
-via via3 2.4 [expr {$tank_y0 + 0.25}]
-rect metal3 2.2 $track_y0 2.6 [expr {$tank_y0 + 0.25}]
+rect metal4 2.0 $tank_y0 2.8 $tank_top
+via via3 2.4 [expr {$tank_y0 + 0.2}]
+rect metal3 2.2 $track_y0 2.6 [expr {$tank_y0 + 0.2}]
 via via2 2.4 $track_y0
 
 # Port labels on metal
@@ -648,7 +664,7 @@ foreach net $tracks {
 pin vss metal2 [expr {$core_x1 - 1.0}] 1.0
 set j 0
 foreach net $tank_names {
-    pin $net metal4 [expr {$core_x1 - 1.0}] [expr {$tank_y0 + 1.5 + 2.5 * $j}]
+    pin $net metal4 [expr {$core_x1 - 1.0}] [tank_y $net]
     incr j
 }
 
