@@ -10,6 +10,8 @@ snap internal
 # sizes kept as variables
 set kick_w 4
 set kick_nf 2
+set lag_w 1
+set lag_l 2.7
 
 # rows and tracks
 set rail_y0 0.0
@@ -26,7 +28,7 @@ set tank_names {p1 p2 p3 n1 n2 n3}
 set strap_p_y [expr {$tank_top + 2.6}]
 set strap_n_y [expr {$strap_p_y + 4.0}]
 set mim_y [expr {$strap_n_y + 3.0}]
-set tank_trim {p1 32 p2 20 p3 22 n1 88 n2 95 n3 79}
+set tank_trim {p1 39 p2 23 p3 22 n1 103 n2 110 n3 97}
 
 # Drawing helpers
 
@@ -67,6 +69,8 @@ proc drop {x y net {from3 0}} {
     global tracks track_y0 track_pitch tank_names tank_y0 strap_p_y strap_n_y
     if {!$from3} { via via2 $x $y }
     if {[lsearch $tracks $net] >= 0} {
+        global extent
+        lappend extent($net) $x
         set ty [expr {$track_y0 + $track_pitch * [lsearch $tracks $net]}]
         rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
         via via2 $x $ty
@@ -298,9 +302,10 @@ proc mim_bottom {c net {want ""} {stop ""}} {
 # Stage tile
 
 proc stage {k x0} {
-    global base_y used3 used4 kick_w kick_nf
+    global base_y used3 used4 kick_w kick_nf lag_w lag_l extent
     set used3 {}
     set used4 {}
+    array unset extent
     set prev [expr {$k == 1 ? 3 : $k - 1}]
     set cp [expr {$k == 1 ? "p3" : "n$prev"}]
     set cn [expr {$k == 1 ? "n3" : "p$prev"}]
@@ -367,6 +372,21 @@ proc stage {k x0} {
     drop [expr {$s1 - 0.3}] $sy sc
     set x [expr {$x + $pitch * 10 + 1.0}]
 
+    # coupling lag resistors, between vss shields so that cp and cn see alike
+    shield [expr {$x + 0.0}]
+    shield [expr {$x + 6.8}]
+    set r [res rl1$k $lag_w $lag_l [expr {$x + 1.0}] $base_y]
+    lassign [res_top $r] rx ry
+    drop $rx $ry $cp
+    lassign [res_bottom $r] rx ry
+    drop $rx $ry gp
+    set r [res rl2$k $lag_w $lag_l [expr {$x + 5.8}] $base_y]
+    lassign [res_top $r] rx ry
+    drop $rx $ry $cn
+    lassign [res_bottom $r -1] rx ry
+    drop $rx $ry gn
+    set x [expr {$x + 7.5}]
+
     # start-up kick and its dummy twin
     set kw [expr {$kick_w / double($kick_nf)}]
     set m [mos mk1$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 1.5}] $base_y]
@@ -403,19 +423,6 @@ proc stage {k x0} {
         incr i
     }
     set x [expr {$x + 1.0}]
-
-    # coupling lag resistors
-    set r [res rl1$k 1 2.7 [expr {$x + 1.0}] $base_y]
-    lassign [res_top $r] rx ry
-    drop $rx $ry $cp
-    lassign [res_bottom $r] rx ry
-    drop $rx $ry gp
-    set r [res rl2$k 1 2.7 [expr {$x + 5.8}] $base_y]
-    lassign [res_top $r] rx ry
-    drop $rx $ry $cn
-    lassign [res_bottom $r -1] rx ry
-    drop $rx $ry gn
-    set x [expr {$x + 7.5}]
 
     # gate bias divider and feeds
     set r [res rd1$k 0.35 39.8 [expr {$x + 1.0}] $base_y]
@@ -488,6 +495,18 @@ proc stage {k x0} {
     set x1 [expr {$x0 - 3.0}]
     rect metal5 $x1 [expr {$strap_p_y-1.0}] $x [expr {$strap_p_y+1.0}]
     rect metal5 $x1 [expr {$strap_n_y-1.0}] $x [expr {$strap_n_y+1.0}]
+    # tile tracks run only between their outermost drops
+    global tracks global_tracks track_y0 track_pitch
+    foreach net $tracks {
+        if {[lsearch $global_tracks $net] >= 0 || ![info exists extent($net)]} { continue }
+        set y [expr {$track_y0 + $track_pitch * [lsearch $tracks $net]}]
+        set a [expr {[tcl::mathfunc::min {*}$extent($net)] - 1.0}]
+        set b [expr {[tcl::mathfunc::max {*}$extent($net)] + 1.0}]
+        rect metal2 $a [expr {$y-0.25}] $b [expr {$y+0.25}]
+        box $a $y $a $y
+        label $net$k c metal2
+    }
+
     lappend used4 [expr {$x0 - 2.0}] $x0
     foreach {net sy lx} [list p$k $strap_p_y [expr {$x0 - 2.0}] n$k $strap_n_y [expr {$x0 + 0.0}]] {
         via via4 $lx $sy
@@ -606,16 +625,12 @@ set core_x1 [expr {[ring_block $ring_x] + 6.0}]
 # vss rail
 rect metal2 0 $rail_y0 $core_x1 $rail_y1
 
-# channel tracks: global ones run the whole width, the others one tile each
+# channel tracks that run the whole width
 set i 0
 foreach net $tracks {
     set y [expr {$track_y0 + $track_pitch * $i}]
     if {[lsearch $global_tracks $net] >= 0} {
         rect metal2 0 [expr {$y-0.25}] $core_x1 [expr {$y+0.25}]
-    } else {
-        foreach x0 $tile_x x1 $tile_end {
-            rect metal2 [expr {$x0-3.0}] [expr {$y-0.25}] $x1 [expr {$y+0.25}]
-        }
     }
     incr i
 }
@@ -652,12 +667,8 @@ proc pin {net layer x y} {
 set i 0
 foreach net $tracks {
     set y [expr {$track_y0 + $track_pitch * $i}]
-    if {[lsearch $global_tracks $net] >= 0} {
-        if {$net ne "vss"} { pin $net metal2 [expr {$core_x1 - 1.0}] $y }
-    } else {
-        foreach x0 $tile_x k {1 2 3} {
-            pin $net$k metal2 [expr {$x0 - 2.0}] $y
-        }
+    if {[lsearch $global_tracks $net] >= 0 && $net ne "vss"} {
+        pin $net metal2 [expr {$core_x1 - 1.0}] $y
     }
     incr i
 }
