@@ -40,3 +40,8 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep "lagrim_core:" build/layout.log
 	$(PYTHON_EXE) layout/picture.py build/layout/lagrim_core.gds doc/lagrim_core.png
+
+# tank node capacitances of the extracted core
+node-caps:
+	signoff extract signoff/lagrim_core.toml lagrim_core
+	$(PYTHON) layout/node_caps.py build/extracted/lagrim_core.spice
