@@ -463,7 +463,6 @@ proc stage {k x0} {
 
     # tuning bank, one column a branch and side
     set x $left_end
-    set sides {}
     set sizes {7.91 8.25 8.55 8.89 9.28 9.69 9.94}
     set widths {26 28 30.5 32.5 35.5 38.5 41}
     for {set b 1} {$b <= 7} {incr b} {
@@ -471,8 +470,7 @@ proc stage {k x0} {
             set s [lindex $sizes [expr {$b - 1}]]
             set w [expr {[lindex $widths [expr {$b - 1}]] / 4.0}]
             set sx [expr {$x + 3.0}]
-            set rbase [expr {$base_y}]
-            set r [res rbk${k}$side$b 0.35 53 [expr {$x + 7.5}] $rbase]
+            set r [res rbk${k}$side$b 0.35 53 [expr {$x + 7.5}] $base_y]
             set top [dict get $r top]
             set m [mos mbk${k}$side$b nfet_01v8 $w 0.15 4 $sx [expr {$top - ($w / 2.0 + 0.15) / 2.0 - $w / 2.0 - 0.985}]]
             tie_source $m
@@ -538,7 +536,6 @@ proc ring_block {rx} {
     set ch [expr {$s + 0.4}]
     set px 26.0
     set py 25.0
-    set gap [expr {$px - $cw}]
     global tank_top
     set y0 [expr {$tank_top + 2.0 + $ch / 2.0}]
     set y1 [expr {$y0 + $py}]
@@ -551,7 +548,7 @@ proc ring_block {rx} {
             select cell $name
             sideways
             select clear
-            place_at $name $cx($col) [expr {$y0 - 0.2 + 0.2}]
+            place_at $name $cx($col) $y0
         }
     }
 
