@@ -240,6 +240,27 @@ def tank_check(data, path, window, floor):
     return amps, reasons
 
 
+def tank_spacings(data, path, window, floor):
+    """Spacings, amplitudes and frequency of six held tank nodes in the designed rotation.
+
+    Each node is measured at its own mean, and all six must share one frequency."""
+    t = data["time"]
+    amps, reasons = tank_check(data, path, window, floor)
+    if reasons:
+        raise Refusal("; ".join(reasons))
+    tanks = [column(data, name, path) for name in TANKS]
+    levels = [mean_level(t, v, window) for v in tanks]
+    periods = [steady_period(t, v, level, window) for v, level in zip(tanks, levels)]
+    if off_frequency(periods):
+        raise Refusal("tank nodes at different frequencies: " + " ".join(
+            f"{1e-9 / value:.4f}" for value in periods) + " GHz")
+    values = spacings(t, tanks, levels, window)
+    if not rotation_ok(values):
+        raise Refusal("rotation is not the designed one (tank spacings "
+                      + " ".join(f"{value:.1f}" for value in values) + " deg)")
+    return values, amps, 1.0 / period(t, tanks[0], levels[0], window)
+
+
 def output_check(data, path, vdd, window):
     """Full swing and spacing of each output: per-output flags, spacings and reasons."""
     t = data["time"]
@@ -371,21 +392,8 @@ def mode_tune(arguments):
         try:
             data = load(path, arguments.stop * 1e-9)
             window = window_of(data, arguments)
-            t = data["time"]
-            amps, tank_reasons = tank_check(data, path, window, arguments.floor)
-            if tank_reasons:
-                raise Refusal("; ".join(tank_reasons))
-            tanks = [data[name] for name in TANKS]
-            levels = [mean_level(t, v, window) for v in tanks]
-            periods = [steady_period(t, v, level, window) for v, level in zip(tanks, levels)]
-            if off_frequency(periods):
-                raise Refusal("tank nodes at different frequencies: " + " ".join(
-                    f"{1e-9 / value:.4f}" for value in periods) + " GHz")
-            values = spacings(t, tanks, levels, window)
-            if not rotation_ok(values):
-                raise Refusal("rotation is not the designed one (tank spacings "
-                              + " ".join(f"{value:.1f}" for value in values) + " deg)")
-            frequencies[code] = 1e-9 / period(t, tanks[0], levels[0], window)
+            _, amps, frequency = tank_spacings(data, path, window, arguments.floor)
+            frequencies[code] = 1e-9 * frequency
             amplitudes[code] = float(np.mean(amps))
         except (Refusal, ValueError) as error:
             reasons.append(f"code {code}: {error}")
@@ -467,8 +475,19 @@ def mode_startup(arguments):
     figure("t_ns", max(times.values()) * 1e9, 3)
 
 
+def mode_tank(arguments):
+    path = arguments.files[0]
+    data = load(path, arguments.stop * 1e-9)
+    window = window_of(data, arguments)
+    values, amps, frequency = tank_spacings(data, path, window, arguments.floor)
+    report("tank spacings " + " ".join(f"{value:.3f}" for value in values) + " deg")
+    figure("spacing_err_deg", spacing_error(values), 4)
+    figure("amp_v", np.mean(amps), 4)
+    figure("f_ghz", 1e-9 * frequency, 5)
+
+
 MODES = {"run": mode_run, "skew": mode_skew, "mismatch": mode_mismatch,
-         "tune": mode_tune, "startup": mode_startup}
+         "tune": mode_tune, "startup": mode_startup, "tank": mode_tank}
 
 
 def main(argv=None):
