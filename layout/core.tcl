@@ -11,7 +11,8 @@ snap internal
 set kick_w 4
 set kick_nf 2
 set lag_w 1
-set lag_l 2.7
+set lag_l 1.2
+set couple_w 6
 
 # rows and tracks
 set rail_y0 0.0
@@ -302,7 +303,7 @@ proc mim_bottom {c net {want ""} {stop ""}} {
 # Stage tile
 
 proc stage {k x0} {
-    global base_y used3 used4 kick_w kick_nf lag_w lag_l extent
+    global base_y used3 used4 kick_w kick_nf lag_w lag_l couple_w extent
     set used3 {}
     set used4 {}
     array unset extent
@@ -353,9 +354,9 @@ proc stage {k x0} {
     foreach u $units {
         set cx [expr {$x + 1.5 + $pitch * $i}]
         if {$u eq "D"} {
-            tie_all [mos mcd${k}_$i nfet_01v8 3.5 0.15 2 $cx $base_y]
+            tie_all [mos mcd${k}_$i nfet_01v8 $couple_w 0.15 2 $cx $base_y]
         } else {
-            set m [mos mc${k}_$i nfet_01v8 3.5 0.15 2 $cx $base_y]
+            set m [mos mc${k}_$i nfet_01v8 $couple_w 0.15 2 $cx $base_y]
             shield [expr {$cx - 1.5}]
             lassign [gate_pad $m] gx gy
             drop [expr {$cx - 0.48}] [dict get $m dy] [expr {$u eq "A" ? "P" : "N"}]
