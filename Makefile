@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff tune-corners clean
+.PHONY: setup run test pytest signoff tune-corners reverse-record clean
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -28,6 +28,12 @@ signoff:
 tune-corners:
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim signoff/lagrim.toml tune --corner $$corner; \
+	done
+
+# whether a full opposite rotation turns by itself, at every corner
+reverse-record:
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  signoff sim signoff/lagrim.toml reverse --corner $$corner; \
 	done
 
 clean:

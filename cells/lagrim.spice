@@ -6,20 +6,21 @@
 
 * core
 xcore t1p t1n t2p t2n t3p t3n ct1 ct2 ct3 sr1 sc1 sr2 sc2 sr3 sc3 pbias
-+ vss vss vss t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_core
++ k1 k2 k3 t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_core
 
 * tank inductors
 xl1 t1p t1n ct1 lagrim_ind
 xl2 t2p t2n ct2 lagrim_ind
 xl3 t3p t3n ct3 lagrim_ind
 
-* tail splits
-xsp1 sr1 sc1 s0 s1 en vdd vss lagrim_split
-xsp2 sr2 sc2 s0 s1 en vdd vss lagrim_split
-xsp3 sr3 sc3 s0 s1 en vdd vss lagrim_split
+* tail splits, enabled by the bias, which holds them closed until the tails are off
+xsp1 sr1 sc1 s0 s1 ensplit vdd vss lagrim_split
+xsp2 sr2 sc2 s0 s1 ensplit vdd vss lagrim_split
+xsp3 sr3 sc3 s0 s1 ensplit vdd vss lagrim_split
 
-* bias and decoder
-xbias ibias en pbias nbuf vdd vss lagrim_bias
+* bias, start-up kick and decoder
+xbias ibias en pbias nbuf ensplit ct1 ct2 ct3 vdd vss lagrim_bias
+xstart en k1 k2 k3 vdd vss lagrim_start
 xdec b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_dec
 
 * buffers, each on its phase and the complement

@@ -269,6 +269,18 @@ def mode_run(arguments):
     figure("spacing_err_deg", spacing_error(values), 4)
 
 
+def mode_phases(arguments):
+    path = arguments.files[0]
+    data = load(path)
+    window = window_of(data, arguments)
+
+    # count good outputs alone, for benches that judge something else
+    good, _, reasons = output_check(data, path, supply(arguments), window)
+    print(f"good_phases = {sum(good)}", flush=True)
+    if reasons:
+        report("phases: " + "; ".join(reasons))
+
+
 def mode_skew(arguments):
     path = arguments.files[0]
     data = load(path)
@@ -344,28 +356,66 @@ def mode_tune(arguments):
     figure("max_step_mhz", 1e3 * max(steps), 3)
 
 
-def startup_time(data, path, vdd):
-    """Time from enable to the first of at least 10 good cycles that last to the end, in s."""
+def mode_rotation(arguments):
+    for path in arguments.files:
+        stem = re.sub(r"[^a-z0-9_]", "_", os.path.splitext(os.path.basename(path))[0].lower())
+        data = load(path)
+        window = window_of(data, arguments)
+        t = data["time"]
+
+        # judge the tank nodes alone, so that the buffers play no part
+        amps, reasons = tank_check(data, path, window, arguments.floor)
+        if reasons:
+            raise Refusal("; ".join(reasons))
+        tanks = [column(data, name, path) for name in TANKS]
+        levels = [mean_level(t, v, window) for v in tanks]
+        values = spacings(t, tanks, levels, window)
+        opposite = rotation_ok(360.0 - values)
+        report(f"{stem}: tank spacings " + " ".join(f"{value:.1f}" for value in values) + " deg")
+        if not rotation_ok(values) and not opposite:
+            raise Refusal(f"{stem}: tanks are in neither rotation")
+        print(f"{stem}_designed = {0 if opposite else 1}", flush=True)
+        figure(f"{stem}_amp_v", np.mean(amps), 4)
+
+
+def startup_time(data, path, vdd, tanks=False):
+    """Time from enable to the first of at least 10 good cycles that last to the end, in s.
+
+    With tanks, the tank nodes are judged in place of the outputs: each is cut at its own
+    mean over the last window, and a cycle is at full swing when its amplitude is at least
+    90 % of that window's mean amplitude.
+    """
     t = data["time"]
     enable = crossings(t, column(data, "en", path), vdd / 2, "rise")
     if len(enable) == 0:
         raise Refusal("en never rises through vdd/2")
-    outputs = [column(data, name, path) for name in OUTPUTS]
+    names = TANKS if tanks else OUTPUTS
+    signals = [column(data, name, path) for name in names]
+    if tanks:
+        window = check_window(t, (t[-1] - WINDOW_S, t[-1]))
+        levels = [mean_level(t, v, window) for v in signals]
+        finals = [float(np.mean(amplitude(t, v, window))) for v in signals]
+    else:
+        levels = [vdd / 2] * len(signals)
 
-    # cut cycles at out0's rises after enable
-    rises = crossings(t, outputs[0], vdd / 2, "rise")
+    # cut cycles at the first signal's rises after enable
+    rises = crossings(t, signals[0], levels[0], "rise")
     rises = rises[rises >= enable[0]]
     if len(rises) < STARTUP_GOOD_CYCLES + 1:
-        raise Refusal(f"out0 has {len(rises)} rising crossings after enable")
-    edges = [crossings(t, v, vdd / 2, "rise") for v in outputs]
+        raise Refusal(f"{names[0]} has {len(rises)} rising crossings after enable")
+    edges = [crossings(t, v, level, "rise") for v, level in zip(signals, levels)]
 
     # judge swing and spacing cycle by cycle
     good = []
     low, high = ROTATION_BAND_DEG
     for start, stop in zip(rises[:-1], rises[1:]):
         inside = (t >= start) & (t <= stop)
-        swing = all(np.min(v[inside]) < 0.1 * vdd and np.max(v[inside]) > 0.9 * vdd
-                    for v in outputs)
+        if tanks:
+            swing = all(np.max(v[inside]) - np.min(v[inside]) >= 2 * 0.9 * final
+                        for v, final in zip(signals, finals))
+        else:
+            swing = all(np.min(v[inside]) < 0.1 * vdd and np.max(v[inside]) > 0.9 * vdd
+                        for v in signals)
         lags = []
         for times in edges:
             index = np.searchsorted(times, start, side="left")
@@ -391,7 +441,7 @@ def mode_startup(arguments):
         if stem in times:
             raise ValueError(f"two files named {stem}")
         try:
-            times[stem] = startup_time(load(path), path, vdd)
+            times[stem] = startup_time(load(path), path, vdd, arguments.tanks)
         except (Refusal, ValueError) as error:
             reasons.append(f"{path}: {error}")
             times[stem] = None
@@ -402,8 +452,8 @@ def mode_startup(arguments):
     figure("t_ns", max(times.values()) * 1e9, 3)
 
 
-MODES = {"run": mode_run, "skew": mode_skew, "mismatch": mode_mismatch,
-         "tune": mode_tune, "startup": mode_startup}
+MODES = {"run": mode_run, "phases": mode_phases, "skew": mode_skew, "mismatch": mode_mismatch,
+         "tune": mode_tune, "startup": mode_startup, "rotation": mode_rotation}
 
 
 def main(argv=None):
@@ -415,10 +465,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in V (default: SIGNOFF_VDD)")
     parser.add_argument("--t0", type=float, help="window start in ns (default: 10 ns before its end)")
     parser.add_argument("--t1", type=float, help="window end in ns (default: end of the file)")
+    parser.add_argument("--tanks", action="store_true",
+                        help="startup: judge the tank nodes in place of the outputs")
     parser.add_argument("--floor", type=float, default=AMPLITUDE_FLOOR_V,
                         help="least tank amplitude in V taken as oscillating")
     arguments = parser.parse_args(argv)
-    if arguments.mode not in ("tune", "startup") and len(arguments.files) != 1:
+    if arguments.mode not in ("tune", "startup", "rotation") and len(arguments.files) != 1:
         parser.error(f"{arguments.mode} takes one file")
 
     try:

@@ -12,7 +12,11 @@ GROUND = {"0", "gnd"}
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 KIT_MOS = re.compile(r"sky130_fd_pr__(special_)?[np]fet")
+KIT_CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
+KIT_RESISTOR = re.compile(r"sky130_fd_pr__res_")
 KIT_PREFIX = "sky130_fd_pr__"
+CAPACITOR_TERMINALS = ("c0", "c1")
+RESISTOR_TERMINALS = ("r0", "r1")
 
 Device = namedtuple("Device", "path model nodes")
 Worst = namedtuple("Worst", "volts device model pair nodes time")
@@ -232,7 +236,7 @@ def included_files(deck, kit_root=None):
 
 
 def flatten(netlist_files, top_lines):
-    """Every kit MOS device under the top-level lines, with its terminals' node names."""
+    """Every kit MOS, MIM capacitor and resistor under the top-level lines, with its terminals' nodes."""
     subcircuits, global_nodes = {}, set()
     sources = []
     for path in netlist_files:
@@ -275,11 +279,20 @@ def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack):
             model, nodes = names[-1], names[:-1]
             path = prefix + element
 
-            # stop at kit transistors
+            # stop at kit transistors, capacitors and resistors
             if KIT_MOS.match(model):
                 if len(nodes) != 4:
                     raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 4")
                 devices.append(Device(path, model, dict(zip(TERMINALS, map(node, nodes)))))
+            elif KIT_CAPACITOR.match(model):
+                if len(nodes) != 2:
+                    raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 2")
+                devices.append(Device(path, model, dict(zip(CAPACITOR_TERMINALS, map(node, nodes)))))
+            elif KIT_RESISTOR.match(model):
+                # judge the two ends; a third terminal is the body
+                if len(nodes) not in (2, 3):
+                    raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 2 or 3")
+                devices.append(Device(path, model, dict(zip(RESISTOR_TERMINALS, map(node, nodes[:2])))))
             elif model in subcircuits:
                 if model in stack:
                     raise ValueError(f"{path}: {model} instantiates itself")
@@ -312,15 +325,24 @@ def node_wave(node, waves, points):
     raise ValueError(f"node {node} has no waveform")
 
 
+def terminal_pairs(device):
+    """The pairs judged on a device: all six of a MOS, the two ends of anything else."""
+    if tuple(device.nodes) == TERMINALS:
+        return PAIRS
+    if len(device.nodes) == 2:
+        return (tuple(device.nodes),)
+    raise ValueError(f"{device.path}: terminals {', '.join(device.nodes)} are neither a MOS's nor two ends")
+
+
 def worst_pair(devices, waves):
     """The largest |V(a) - V(b)| over every terminal pair of every device, and where."""
     if not devices:
-        raise ValueError("no MOS devices to judge")
+        raise ValueError("no devices to judge")
     points = len(waves["time"]) if "time" in waves else len(next(iter(waves.values())))
     worst = None
     for device in devices:
         volts = {terminal: node_wave(name, waves, points) for terminal, name in device.nodes.items()}
-        for a, b in PAIRS:
+        for a, b in terminal_pairs(device):
             difference = np.abs(volts[a] - volts[b])
             index = int(np.argmax(difference))
             if worst is None or difference[index] > worst.volts:
@@ -335,8 +357,9 @@ def report(message):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lagrim.stress",
-                                     description="Largest voltage across any MOS terminal pair.")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m lagrim.stress",
+        description="Largest voltage across any terminal pair of a kit MOS, MIM capacitor or resistor.")
     parser.add_argument("raw", metavar="RAW", nargs="+",
                         help="raw files of one deck, relative to SIGNOFF_DIR when that is set")
     parser.add_argument("--name", action="append", default=[], metavar="NODE",
@@ -356,7 +379,10 @@ def main(argv=None):
         with open(deck) as handle:
             top_lines = handle.readlines()[1:]
         devices = flatten(files, top_lines)
-        report(f"{len(devices)} MOS devices from " + ", ".join(map(os.path.basename, files)))
+        kinds = {"MOS": KIT_MOS, "capacitors": KIT_CAPACITOR, "resistors": KIT_RESISTOR}
+        counts = ", ".join(f"{sum(1 for device in devices if pattern.match(device.model))} {kind}"
+                           for kind, pattern in kinds.items())
+        report(f"{counts} from " + ", ".join(map(os.path.basename, files)))
 
         # judge every pair in every run, keep the worst
         worst = None

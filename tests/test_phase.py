@@ -303,6 +303,56 @@ def test_cli_run_counts_a_weak_output_out(tmp_path, waveforms):
     assert code == 0
 
 
+def test_cli_phases_counts_good_outputs_alone(tmp_path, waveforms):
+    t = span(12e-9)
+    columns = waveforms.oscillator_columns(t, DESIGNED)
+    path = waveforms.write_wrdata(tmp_path / "stress.txt", columns)
+    code, figures, _ = cli("phases", str(path), "--vdd", "1.8")
+    assert code == 0 and figures == {"good_phases": 6}
+
+    # a weak output and a reversed circuit are counts, not errors
+    columns["v(xdut.out2)"] = 0.4 + 1.0 * columns["v(xdut.out2)"] / 1.8
+    path = waveforms.write_wrdata(tmp_path / "weak.txt", columns)
+    code, figures, _ = cli("phases", str(path), "--vdd", "1.8")
+    assert code == 0 and figures == {"good_phases": 5}
+    path = waveforms.write_wrdata(tmp_path / "reverse.txt", waveforms.oscillator_columns(t, OPPOSITE))
+    code, figures, _ = cli("phases", str(path), "--vdd", "1.8")
+    assert code == 0 and figures == {"good_phases": 0}
+
+
+def test_cli_phases_fails_on_missing_output(tmp_path, waveforms):
+    columns = waveforms.oscillator_columns(span(12e-9), DESIGNED)
+    del columns["v(xdut.out4)"]
+    path = waveforms.write_wrdata(tmp_path / "stress.txt", columns)
+    code, figures, _ = cli("phases", str(path), "--vdd", "1.8")
+    assert code != 0 and figures == {}
+
+
+def test_cli_rotation_reads_both_rotations(tmp_path, waveforms):
+    t = span(12e-9)
+    designed = waveforms.write_wrdata(tmp_path / "reverse0.txt", waveforms.oscillator_columns(t, DESIGNED))
+    opposite = waveforms.write_wrdata(tmp_path / "reverse7.txt", waveforms.oscillator_columns(t, OPPOSITE))
+    for order in ((designed, opposite), (opposite, designed)):
+        code, figures, _ = cli("rotation", *map(str, order))
+        assert code == 0
+        assert figures["reverse0_designed"] == 1 and figures["reverse7_designed"] == 0
+        assert figures["reverse0_amp_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_cli_rotation_refuses_dead_and_missing_tank(tmp_path, waveforms):
+    t = span(12e-9)
+    columns = waveforms.oscillator_columns(t, OPPOSITE)
+    columns["v(xdut.t3n)"] = 0.55 + 0.02 * np.sin(2 * np.pi * F * t)
+    path = waveforms.write_wrdata(tmp_path / "dead.txt", columns)
+    code, figures, stderr = cli("rotation", str(path))
+    assert code != 0 and figures == {} and "t3n" in stderr
+
+    del columns["v(xdut.t3n)"]
+    path = waveforms.write_wrdata(tmp_path / "missing.txt", columns)
+    code, figures, _ = cli("rotation", str(path))
+    assert code != 0 and figures == {}
+
+
 def test_cli_run_refuses_dead_tank(tmp_path, waveforms):
     t = span(12e-9)
     columns = waveforms.oscillator_columns(t, DESIGNED)
@@ -450,6 +500,43 @@ def test_cli_startup(tmp_path, waveforms):
     # give the worse one first as well
     code, figures, _ = cli("startup", str(late), str(early), "--vdd", "1.8")
     assert code == 0 and figures["t_ns"] == pytest.approx(21 / 2.4 - 1.0, abs=0.01)
+
+
+def tank_startup_columns(t, starts, final=0.5):
+    """Enable at 1 ns; tank nodes at 0.55 V mean, (time, lags, amplitude) steps in starts."""
+    columns = {"time": t, "v(en)": 1.8 * np.clip((t - 0.95e-9) / 0.1e-9, 0, 1)}
+    for k, name in enumerate(("t1p", "t2p", "t3p", "t1n", "t2n", "t3n")):
+        v = np.full_like(t, 0.55)
+        for start, lags, size in starts:
+            v = np.where(t >= start, 0.55 + size * final * np.sin(2 * np.pi * F * t - np.radians(lags[k])), v)
+        columns[f"v(xdut.{name})"] = v
+    return columns
+
+
+def test_cli_startup_on_tanks(tmp_path, waveforms):
+    t = span(15e-9)
+
+    # designed rotation at 60 % of the final amplitude from 2 ns, full from cycle 13
+    growing = waveforms.write_wrdata(tmp_path / "growing.txt", tank_startup_columns(
+        t, [(2e-9, DESIGNED, 0.6), (13 / F, DESIGNED, 1.0)]))
+
+    # full amplitude in the opposite rotation first, the designed one from cycle 16
+    turning = waveforms.write_wrdata(tmp_path / "turning.txt", tank_startup_columns(
+        t, [(2e-9, OPPOSITE, 1.0), (16 / F, DESIGNED, 1.0)]))
+    for order in ((growing, turning), (turning, growing)):
+        code, figures, _ = cli("startup", "--tanks", *map(str, order), "--vdd", "1.8")
+        assert code == 0
+        assert figures["t_growing_ns"] == pytest.approx(13 / 2.4 - 1.0, abs=0.01)
+        assert figures["t_turning_ns"] == pytest.approx(16 / 2.4 - 1.0, abs=0.01)
+        assert figures["t_ns"] == pytest.approx(16 / 2.4 - 1.0, abs=0.01)
+
+    # without the flag the missing outputs fail, and a reversed tank start has no figure
+    code, figures, _ = cli("startup", str(growing), "--vdd", "1.8")
+    assert code != 0 and figures == {}
+    reversed_only = waveforms.write_wrdata(tmp_path / "reversed.txt", tank_startup_columns(
+        t, [(2e-9, OPPOSITE, 1.0)]))
+    code, figures, stderr = cli("startup", "--tanks", str(reversed_only), "--vdd", "1.8")
+    assert code != 0 and figures == {} and "reversed.txt" in stderr
 
 
 def test_cli_startup_needs_ten_good_cycles_at_the_end(tmp_path, waveforms):

@@ -75,6 +75,8 @@ EXPECTED = {
     "xdut.xpair.xm3": ("sky130_fd_pr__pfet_01v8_hvt", {"d": "xdut.xpair.mid", "g": "vdd", "s": "vdd", "b": "vdd"}),
     "xdut.xm4": ("sky130_fd_pr__nfet_01v8", {"d": "xdut.common", "g": "nbias", "s": "0", "b": "0"}),
     "xm9": ("sky130_fd_pr__nfet_01v8", {"d": "outp", "g": "outn", "s": "0", "b": "0"}),
+    "xdut.xpair.xc1": ("sky130_fd_pr__cap_mim_m3_1", {"c0": "outp", "c1": "outn"}),
+    "xdut.xr1": ("sky130_fd_pr__res_high_po_0p35", {"r0": "nbias", "r1": "vdd"}),
 }
 
 
@@ -92,6 +94,10 @@ def test_flatten_two_levels_node_by_node(tmp_path):
     ("Xdut a b c d missing_cell", "not defined"),
     ("Xdut a b c core", "ports"),
     ("XM1 a b c sky130_fd_pr__nfet_01v8 W=1 L=0.15", "terminals"),
+    ("XC1 a b c sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1", "terminals"),
+    ("XC1 a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1", "terminals"),
+    ("XR1 a sky130_fd_pr__res_high_po W=1 L=2", "terminals"),
+    ("XR1 a b c d sky130_fd_pr__res_high_po W=1 L=2", "terminals"),
 ])
 def test_flatten_rejects_bad_instances(tmp_path, top, message):
     cells = tmp_path / "cells.spice"
@@ -212,6 +218,60 @@ def test_worst_pair_in_both_orders(second_worse, order):
         assert (worst.device, worst.pair, worst.nodes) == ("xa", "d-s", ("n1", "0"))
         assert worst.volts == pytest.approx(1.90)
         assert worst.time == pytest.approx(2e-9)
+
+
+def two_terminal_case(capacitor_worse):
+    """A MOS whose worst is d-s 1.90 V at 2 ns, a MIM across 1.92 or 1.88 V at 1 ns, a resistor 1.0 V."""
+    mos = stress.Device("xm", "sky130_fd_pr__nfet_01v8", {"d": "n1", "g": "n2", "s": "0", "b": "0"})
+    capacitor = stress.Device("xc", "sky130_fd_pr__cap_mim_m3_1", {"c0": "n3", "c1": "n4"})
+    resistor = stress.Device("xr", "sky130_fd_pr__res_high_po", {"r0": "n2", "r1": "n3"})
+    waves = {
+        "time": np.array([0, 1, 2, 3]) * 1e-9,
+        "v(n1)": np.array([0.0, 1.0, 1.9, 0.5]),
+        "v(n2)": np.array([0.5, 0.5, 0.5, 0.5]),
+        "v(n3)": np.array([1.0, 1.5, 1.0, 1.0]),
+        "v(n4)": np.array([1.0, -0.42 if capacitor_worse else -0.38, 1.0, 1.0]),
+    }
+    return [mos, capacitor, resistor], waves
+
+
+@pytest.mark.parametrize("capacitor_worse", [True, False])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_pair_judges_capacitors_and_resistors(capacitor_worse, reverse):
+    devices, waves = two_terminal_case(capacitor_worse)
+    if reverse:
+        devices = devices[::-1]
+    worst = stress.worst_pair(devices, waves)
+    print(worst)
+    if capacitor_worse:
+        assert (worst.device, worst.pair, worst.nodes) == ("xc", "c0-c1", ("n3", "n4"))
+        assert worst.volts == pytest.approx(1.92)
+        assert worst.time == pytest.approx(1e-9)
+    else:
+        assert (worst.device, worst.pair, worst.nodes) == ("xm", "d-s", ("n1", "0"))
+        assert worst.volts == pytest.approx(1.90)
+        assert worst.time == pytest.approx(2e-9)
+
+
+def test_worst_pair_takes_a_resistor_alone():
+    devices, waves = two_terminal_case(False)
+    waves["v(n2)"] = np.array([0.5, -0.6, 0.5, 0.5])
+    worst = stress.worst_pair(devices[2:], waves)
+    assert (worst.device, worst.pair, worst.nodes) == ("xr", "r0-r1", ("n2", "n3"))
+    assert worst.volts == pytest.approx(2.1)
+
+
+def test_worst_pair_rejects_two_terminal_device_without_waveform():
+    devices, waves = two_terminal_case(True)
+    del waves["v(n4)"]
+    with pytest.raises(ValueError, match="n4"):
+        stress.worst_pair(devices, waves)
+
+
+def test_worst_pair_rejects_garbled_terminals():
+    device = stress.Device("xc", "sky130_fd_pr__cap_mim_m3_1", {"c0": "n3", "c1": "n4", "c2": "n1"})
+    with pytest.raises(ValueError, match="xc"):
+        stress.worst_pair([device], two_terminal_case(True)[1])
 
 
 def test_worst_pair_rejects_node_without_waveform():

@@ -1,0 +1,69 @@
+LAGRIM start: kick pulses from enable, lagrim_start alone
+xdut en k1 k2 k3 vdd 0 lagrim_start
+vsup vdd 0 {vdd}
+
+* enable at 1 ns, disable at 12 ns, enable again 1 ns later
+ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 12n {vdd} 12.1n 0 13n 0 13.1n {vdd})
+ren ens en 1k
+
+* load each output with a stage's kick switch, drain at the tank's running level
+vtank1 tank1 0 0.8
+vtank2 tank2 0 0.8
+vtank3 tank3 0 0.8
+xm1 tank1 k1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm2 tank2 k2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm3 tank3 k3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+
+.control
+save v(vdd) v(en) v(k1) v(k2) v(k3) i(vtank1) i(vtank2) i(vtank3)
+tran 1p 24n
+let half = v(vdd)[0]/2
+
+* time the first enable
+meas tran delay trig v(en) val=$&half rise=1 targ v(k1) val=$&half rise=1
+meas tran rise1 when v(k1)=$&half rise=1
+meas tran rise2 when v(k2)=$&half rise=1
+meas tran rise3 when v(k3)=$&half rise=1
+meas tran fall1 when v(k1)=$&half fall=1
+meas tran fall2 when v(k2)=$&half fall=1
+meas tran fall3 when v(k3)=$&half fall=1
+
+* peak current and charge of the first kick
+meas tran kick_peak min i(vtank1) from=1n to=12n
+meas tran kick_charge integ i(vtank1) from=1n to=12n
+let kick_ma = -1e3*kick_peak
+let kick_pc = -1e12*kick_charge
+echo "kick_ma = $&kick_ma"
+echo "kick_pc = $&kick_pc"
+
+* time the second enable
+meas tran delay_again trig v(en) val=$&half rise=2 targ v(k1) val=$&half rise=2
+meas tran again1 when v(k1)=$&half rise=2
+meas tran again2 when v(k2)=$&half rise=2
+meas tran again3 when v(k3)=$&half rise=2
+
+* check that nothing fires while en is low
+meas tran idle_max max v(k1) from=12.2n to=13n
+
+let delay_ns = delay*1e9
+let tau12_ns = (rise2 - rise1)*1e9
+let tau23_ns = (rise3 - rise2)*1e9
+let width1_ns = (fall1 - rise1)*1e9
+let width2_ns = (fall2 - rise2)*1e9
+let width3_ns = (fall3 - rise3)*1e9
+let delay_again_ns = delay_again*1e9
+let tau12_again_ns = (again2 - again1)*1e9
+let tau23_again_ns = (again3 - again2)*1e9
+let idle_max_v = idle_max
+echo "delay_ns = $&delay_ns"
+echo "tau12_ns = $&tau12_ns"
+echo "tau23_ns = $&tau23_ns"
+echo "width1_ns = $&width1_ns"
+echo "width2_ns = $&width2_ns"
+echo "width3_ns = $&width3_ns"
+echo "delay_again_ns = $&delay_again_ns"
+echo "tau12_again_ns = $&tau12_again_ns"
+echo "tau23_again_ns = $&tau23_again_ns"
+echo "idle_max_v = $&idle_max_v"
+.endc
+.end

@@ -32,7 +32,8 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 | tuning bank | `cells/lagrim_bank.spice` | seven thermometer branches a side, MIM and NMOS switch, sized for equal frequency steps |
 | decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from sky130_fd_sc_hd cells |
 | tail split | `cells/lagrim_split.spice` | footers that set the coupling pair's share of the stage current |
-| bias | `cells/lagrim_bias.spice` | reference mirror from ibias; turns the tails off when en is low |
+| bias | `cells/lagrim_bias.spice` | reference mirror from ibias, boosted at enable; orders the tails and footers at enable and disable; parks the tanks while en is low |
+| start-up kick | `cells/lagrim_start.spice` | one current pulse a stage after enable, stage 1 first, from sky130_fd_sc_hd cells and RC delays |
 | buffer | `cells/lagrim_buf.spice` | AC-coupled CML stage, CML-to-CMOS conversion, inverter driver |
 | inductor | `cells/lagrim_ind.spice` | lumped centre-tapped model, 3 nH differential, Q = 8 at 2.4 GHz (outside the IP) |
 | core, top | `cells/lagrim_core.spice`, `cells/lagrim.spice` | assemblies |
@@ -58,7 +59,7 @@ make run     # the main job: the whole circuit from enable at typical
 make test    # what CI runs: pytest, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner.
+Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner, and `make reverse-record` runs the `reverse` bench at every corner.
 
 ## Results
 
@@ -96,8 +97,11 @@ The split pins set the coupling pair's share of each stage's current. Measured a
 | `tune` | seeded, codes 0 to 7 | f_code0_ghz ... f_code7_ghz, max_step_mhz, amplitudes at codes 0 and 7 |
 | `skew` | seeded, 50 fF on t1p | spacing_err_deg |
 | `mismatch` | seeded, one mismatch sample a run | spacing_dev_deg and the six spacings |
-| `startup` | from enable, six cases, 45 ns each | t_ns and each case's time |
-| `stress` | from enable at 1.89 V, codes 0, 4 and 7, 30 ns | vpair_max_v over every MOS terminal pair, and two bank branch nodes' extremes |
+| `startup` | from enable, seven cases, 36 ns each | t_ns and each case's time |
+| `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, extremes of four named nodes, good_phases at the end |
+| `bias` | `lagrim_bias` alone, three tail devices into 0.8 V | tail_ma, tail settling after the first enable and after a re-enable, tails_off_ns, footers_open_ns, footers_lead_ns |
+| `start` | `lagrim_start` alone, loaded with three kick switches | delay_ns, tau12_ns, tau23_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
+| `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
 | `pnoise` | command: ISF from charge injected at 16 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
 
 A seeded start holds en high and injects a decaying 2 mA burst in the designed rotation, because a `.ic` on the tank nodes aborted ngspice in its first steps. Every bench checks that the tank amplitude held within 10 % over its window and that the rotation is the designed one before it prints a figure; `run` prints its count of good outputs in any case. The measurements are the product modules `lagrim/phase.py` (zero-crossing phase, spacing, duty, amplitude, rotation), `lagrim/isf.py` (impulse-sensitivity function and phase noise after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998) and `lagrim/stress.py` (terminal voltages from the simulated netlist), each with pytest cases in `tests/`.

@@ -28,3 +28,18 @@ At enable the buffers' tail gates, switched onto nbuf, took its charge and pulle
 
 ## Buffer short of full swing at ss_cold
 With the buffer of this version the run bench finds no output at full swing at ss_cold, although the tanks oscillate in the designed rotation there (tune and skew both pass at ss_cold). The buffer's unit bench shows this version holding out high for about 35 ns after enable at ss_cold and taking cml_n to about 2.0 V during start-up, from the pass gate between nbuf and the tail gates and the slow input bias. Whether that alone explains the miss 50 to 60 ns after enable has not been checked on the whole circuit. A revision that ties the tail gates to nbuf and precharges the input bias is not yet judged on the whole circuit; the row is open.
+
+## Mirrored boost kicked the reference
+The first boost for pbias switched twelve mirrored units of the 100 uA reference onto pbias for 2.5 ns. Switching a mirror's drain between ground and saturation moves its channel charge onto the gate, and the shared reference node rose by 50 to 100 mV at the start and fell by 55 mV at the end (bias bench, tt). pbias landed 60 to 150 mV below its final level and the tails ran up to 55 % over their current, then took 5 to 7 ns to recover through the 400 uA diode. The boost sink is now a resistor, which touches no reference node. A resistor does not track the PMOS threshold, so pbias lands about 80 mV high at ss_cold and the tails settle there only 6 ns after en (open).
+
+## Tails on before the footers closed
+With the split footers driven from en through an or2_4, the footers' 0.5 pF of gate made their enable rise over 1.2 ns at ss_cold, while the boost brought the tails on within 0.5 ns: the tails drove the centre taps with the footers still open. The tails are now released by en and the footers' enable together, and a buf_12 drives the footers, so the order holds by construction (footers_lead_ns is 0.8 to 1.5 ns over the corners).
+
+## Parked tanks pulled to ground at code 7
+The first park was an NMOS diode at 20 uA connected to each centre tap while en is low. At code 7 every bank branch's 50 kohm bias resistor goes to ground through its switch, about 3.6 kohm from each centre tap, and the tanks sat at 0.05 V instead of 0.8 V (ff_cold). Three LVT followers, sized to source 0.25 mA a stage at the diode's density, now hold the centre taps; the disabled tanks sit at 0.77 to 0.91 V at code 7 and 1.00 to 1.06 V at code 0.
+
+## Kick pulse one period wide
+With the kick moved to 3.6 ns after en, the opposite-rotation burst still won at tt, code 0. The pulses came from dlygate4sd3 cells and were 0.43 ns wide, about one period at code 0, where a rectangular pulse puts almost no charge into the fundamental. Each pulse is now ended by a second RC branch and lasts about half a period (0.12 to 0.27 ns over the corners). The width was changed together with the kick size, so its share of the fix was not measured alone.
+
+## Kick too late for fast tails
+With the tails at current within 3 ns, a kick 5.3 ns after en (the first delay) met an opposite rotation that the 0.2 mA burst had already grown to 0.47 V at tt, code 0, and the 2 mA kick lost. The kick now comes 2.5 to 5.2 ns after en, close to where the tails settle. Its threshold against the burst depends on the burst's phase at the kick: at ff_cold, code 7, lowest split, a kick switch of W=2 won with the kick 0.4 ns earlier and W=4 won with the burst's sign reversed, while at the chosen delay W=6 lost and W=8 won. The switch is sized four times that threshold (W=28, about 11 mA at tt).
