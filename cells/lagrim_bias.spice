@@ -16,6 +16,10 @@ xtail enb ensplit vss vss vdd vdd tailen sky130_fd_sc_hd__and2_2
 * mirror 4x into the PMOS diode, which the three stage tails copy 10x each
 xmn1 x ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmne pbias tailen x vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold x at ground until the tails are released; floating, the mirror's gate-drain
+* coupling took it to -0.26 V when the reference dipped at enable
+xtaili tailen vss vss vdd vdd taileni sky130_fd_sc_hd__inv_1
+xmnx x taileni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, four LVT units W=5 L=0.5: Vsg near 1.0 V at 100 uA a unit
 xmp0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -37,8 +41,10 @@ xmbs pbias boost z vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 
 xrb z vss vss sky130_fd_pr__res_high_po W=2 L=5.5
 xmbp y pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xmbd y boost pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* hold y at vdd between boosts; floating, it rose 0.26 V above vdd when pbias rose
+* hold y at vdd between boosts; floating, it rose 0.26 V above vdd when pbias rose.
+* The 200 fF keeps the boost's own edge from lifting y before xmbd conducts.
 xmby y boost vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcy y vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * disable
 * W=10 turns the tails off within about 1 ns of en falling

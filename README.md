@@ -50,6 +50,32 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
 | t1p..t3n | analog | tank nodes, for characterisation loads and probes |
 
+## Enable, start-up and disable
+
+When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. For about 2 ns twelve more PMOS diode units and a resistor sink pull pbias from vdd to its running level, after which the 400 uA diode holds it alone. `lagrim_start` waits for the tails with an RC timer and then sends one pulse a stage, k1 first and k2 and k3 each tau later. Each pulse turns on the stage's kick switch (W=28), which sinks about 11 mA from the P node for about half a period. A kick ordered P1, P2, P3 starts the oscillation much closer to the designed rotation than to the opposite one.
+
+When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. A re-enable restarts both timers, whether or not the footers had opened.
+
+The figures below are from the `bias` and `start` benches (schematic). tau must lie between T/12 and T/4 at every code, which is 36.4 to 92.4 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tail current, mA | 3.91 | 3.70 | 3.71 | 4.04 |
+| tails within 5 % of their current, ns after en | 2.70 | 6.11 | 3.88 | 1.99 |
+| tails within 2 %, ns after en | 2.74 | 7.27 | 5.51 | 3.33 |
+| tails within 5 %, ns after a re-enable 1 ns after a disable | 2.26 | 5.49 | 3.31 | 2.34 |
+| tails off, ns after en falls | 1.06 | 1.16 | 1.46 | 0.77 |
+| footers open, ns after en falls | 2.64 | 4.04 | 3.59 | 1.95 |
+| footers closed ahead of the tails, ns | 0.93 | 1.56 | 1.19 | 0.79 |
+| first kick, ns after en | 3.46 | 5.24 | 4.85 | 2.51 |
+| tau, k1 to k2 and k2 to k3, ps | 59.8, 59.2 | 71.5, 75.4 | 80.9, 81.5 | 43.2, 42.7 |
+| pulse width, ns | 0.17 to 0.20 | 0.24 to 0.26 | 0.24 to 0.27 | 0.12 to 0.14 |
+| kick peak current into 0.8 V, mA | 11.2 | 9.4 | 8.9 | 13.7 |
+
+The tails miss the 3 ns target at ss_cold and ss_hot. The boost's resistor sink does not track the PMOS threshold, so at ss_cold pbias lands about 80 mV above its running level and the 400 uA diode takes the rest of the time. The kick comes while the tails are still rising there, and the startup bench's cases all start in the designed rotation at every corner.
+
+The disabled tanks sit at 1.00 to 1.06 V at code 0, where the followers carry almost no current, and at 0.77 to 0.91 V at code 7, where they source what the bank's bias resistors draw (an operating point with en low, all four corners). They run at 0.78 V (code 0) and 0.85 V (code 7) at tt.
+
 ## Running it
 
 You need ngspice 45, the sky130A kit under `$PDK_ROOT` and the sign-off tool `signoff`, which runs every bench at every corner and judges each figure against the specification. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -79,7 +105,7 @@ All figures are from the schematic with estimated wire loads, from one run of `s
 | power at tt (at most 43 mW) | 37.2 | | | |
 | spacing sigma under mismatch, 30 samples at tt (at most 1.5 deg) | 0.49 | | | |
 
-The run bench at code 4 gives 2.368 GHz and a tank amplitude of 0.42 V at tt. "none" means that the bench printed no figure at that corner because its checks failed; `signoff/pending` says why. The start-up figure at a corner is the worst of six starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, and codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation.
+The start-up and terminal-voltage rows predate the start-up kick and the present bias; their figures from the present schematic are under "Present start-up and stress figures" below. The run bench at code 4 gives 2.368 GHz and a tank amplitude of 0.42 V at tt. "none" means that the bench printed no figure at that corner because its checks failed; `signoff/pending` says why. The start-up figure at a corner is the worst of six starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, and codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation.
 
 ### Tuning spread
 

@@ -17,3 +17,7 @@ Each finding of the plan's design review, and each case of the second review, wi
 | R3.5 | Starts from enable everywhere put CI over an hour. | Seeded starts for tune, skew and mismatch; short ISF decks. | CI wall time printed by `.ci/run` | about 25 minutes on 8 cores |
 | S2.1 | The opposite rotation may be a stable state, and one seed shows nothing. | The coupling lag; a start toward the opposite rotation of stated size in `startup`. | `startup` cases `c0_reverse` and `c7_reverse`; a development run started at full amplitude in the opposite rotation | at tt the full-amplitude opposite start turned to the designed rotation between 20 and 30 ns, and the 0.2 mA start gave 16.1 and 26.7 ns; at ff_cold code 7 it did not turn within 45 ns (open) |
 | S2.2 | The 50 fF budget omits the in-phase amplitude term w*dC/(3G), which Cc cannot reduce. | Coupling share raised (default 23 %) and Cc raised to 0.65 pF; the term is to enter the model. | `skew`; a development run of skew against the split | held: the first cut read 5.03 deg at tt; now 3.42 to 4.11 deg; the term is not in a model yet (the model is not built) |
+| R4.1, R5.1 | After a 0.2 mA burst toward the opposite rotation the core ran on in it at ff_cold, code 7, lowest split; the tails came on 7 to 13 ns after en, and switching them on in sequence does not set the rotation. | All three tails together, boosted to their current; then `lagrim_start` kicks P1, P2 and P3, tau apart, with a switch four times the smallest that wins. | `startup` (seven cases), `start`, `bias` | every case in the designed rotation at tt (9.0 ns), ss_hot (15.0 ns) and ff_cold (8.5 ns); at ss_cold the old buffer gives no full-swing output, and on the tank nodes every case is in the designed rotation within 13.3 ns; the tails settle later than 3 ns at ss_cold (6.1 ns) and ss_hot (3.9 ns) |
+| R4.2, R5.2 | The tanks floated at vdd with en low and stepped about 1 V at enable; grounding them turns the step around. | LVT followers park the centre taps near the running level while en is low; the footers open only after the tails are off. | `stress`, `bias`, an operating point with en low | parked at 1.00 to 1.06 V (code 0) and 0.77 to 0.91 V (code 7); the tank mean steps 0.2 to 0.33 V at enable and dips about 0.2 V at disable |
+| R4.5 | stress covered only the first enable. | `stress` enables from the disabled state at code 0, steps the code 0 to 7 to 4 while running, disables and enables again, at 1.89 V, over every kit MOS, MIM and resistor. | `stress`, pytest cases in `tests/test_stress.py` | good_phases 6 after the last step at tt and ff_cold; vpair_max_v is set by standard-cell internal nodes (open, `signoff/pending`) |
+| R5.4 | A 5 ns gap tested only bias recovery. | The `startup` bench's re-enable comes 1 ns after a disable, while the tanks still ring; its file starts after the disable. | `startup` case `c7_again` | 4.8 ns at tt, 8.8 ns at ss_hot, 5.0 ns at ff_cold from the second enable |
