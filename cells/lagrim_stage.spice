@@ -47,7 +47,7 @@ xrb1 vb xp vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 xrb2 vb xn vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 
 * start-up kick
-* W=28 sinks about 14 mA from p for the pulse on kick, four times the smallest kick
+* W=28 sinks about 11 mA (tt) from p for the pulse on kick, four times the smallest kick
 * that beats the startup bench's opposite-rotation burst at ff_cold, code 7, lowest
 * split. The n side's twin stays off and only matches the node capacitance.
 xmk1 p kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74

@@ -61,12 +61,12 @@ The figures below are from the `bias` and `start` benches (schematic). tau must 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | tail current, mA | 3.91 | 3.70 | 3.71 | 4.04 |
-| tails within 5 % of their current, ns after en | 2.70 | 6.11 | 3.88 | 1.99 |
-| tails within 2 %, ns after en | 2.74 | 7.27 | 5.51 | 3.33 |
-| tails within 5 %, ns after a re-enable 1 ns after a disable | 2.26 | 5.49 | 3.31 | 2.34 |
+| tails within 5 % of their current, ns after en | 2.69 | 6.20 | 3.86 | 1.99 |
+| tails within 2 %, ns after en | 2.73 | 7.35 | 5.64 | 3.21 |
+| tails within 5 %, ns after a re-enable 1 ns after a disable | 2.26 | 5.55 | 3.26 | 2.24 |
 | tails off, ns after en falls | 1.06 | 1.16 | 1.46 | 0.77 |
 | footers open, ns after en falls | 2.64 | 4.04 | 3.59 | 1.95 |
-| footers closed ahead of the tails, ns | 0.93 | 1.56 | 1.19 | 0.79 |
+| footers closed ahead of the tails, ns | 0.92 | 1.56 | 1.19 | 0.79 |
 | first kick, ns after en | 3.46 | 5.24 | 4.85 | 2.51 |
 | tau, k1 to k2 and k2 to k3, ps | 59.8, 59.2 | 71.5, 75.4 | 80.9, 81.5 | 43.2, 42.7 |
 | pulse width, ns | 0.17 to 0.20 | 0.24 to 0.26 | 0.24 to 0.27 | 0.12 to 0.14 |
@@ -106,6 +106,22 @@ All figures are from the schematic with estimated wire loads, from one run of `s
 | spacing sigma under mismatch, 30 samples at tt (at most 1.5 deg) | 0.49 | | | |
 
 The start-up and terminal-voltage rows predate the start-up kick and the present bias; their figures from the present schematic are under "Present start-up and stress figures" below. The run bench at code 4 gives 2.368 GHz and a tank amplitude of 0.42 V at tt. "none" means that the bench printed no figure at that corner because its checks failed; `signoff/pending` says why. The start-up figure at a corner is the worst of six starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, and codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation.
+
+### Present start-up and stress figures
+
+These are from `signoff sim` runs of the present schematic, one bench and corner at a time, with the buffer of this version.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| startup t_ns, worst of seven cases (at most 40 ns) | 9.00 | none | 15.04 | 8.48 |
+| the same, judged on the tank nodes (90 % of the final amplitude) | 18.92 | 13.31 | 23.46 | 17.24 |
+| stress vpair_max_v at 1.89 V (at most 1.95 V) | 2.457 | 2.358 | 2.475 | 2.369 |
+| stress worst outside standard-cell internal nodes | 2.002 | 2.017 | 2.029 | 2.000 |
+| stress good_phases after the last step | 6 | 6 | 6 | 6 |
+
+At ss_cold this buffer gives no full-swing output (the known miss), so the startup row has no figure there; on the tank nodes every case starts in the designed rotation. The tank figure is later than the output figure because the amplitude creeps to its final value while the outputs are already at full swing. One corner of the startup bench costs 4.3 to 5.5 CPU-minutes (seven runs of 36 ns, the re-enable case 56 ns). The stress figure is set by internal nodes of sky130_fd_sc_hd cells (the decoder's or3 at the code step, and the two-input cells of the splits, the bias and the kick at enable and disable), whose kit netlists carry no junction areas. Outside those nodes the worst pair is this buffer's input pair, drain to body, at enable and disable; the bias's own devices stay at or below 1.95 V except the output of the inverter that drives its mirror-drain keeper (1.976 V at ss_cold, at disable), and the kick's switches and the stages stay at or below 1.78 V. In steady state the worst pairs are 1.94 to 1.96 V (this buffer's predriver and input pair) and 1.90 to 1.91 V (a bank switch, drain to gate).
+
+`make reverse-record` found that a full-amplitude opposite rotation does not turn to the designed one by itself within 40 ns at any corner, at code 0 or code 7 (lowest split): its tank amplitude there is 0.49 and 0.27 V at tt, 0.46 and 0.23 V at ss_cold, 0.43 and 0.17 V at ss_hot and 0.53 and 0.36 V at ff_cold. The design relies on the kick to never enter it.
 
 ### Tuning spread
 

@@ -43,3 +43,9 @@ With the kick moved to 3.6 ns after en, the opposite-rotation burst still won at
 
 ## Kick too late for fast tails
 With the tails at current within 3 ns, a kick 5.3 ns after en (the first delay) met an opposite rotation that the 0.2 mA burst had already grown to 0.47 V at tt, code 0, and the 2 mA kick lost. The kick now comes 2.5 to 5.2 ns after en, close to where the tails settle. Its threshold against the burst depends on the burst's phase at the kick: at ff_cold, code 7, lowest split, a kick switch of W=2 won with the kick 0.4 ns earlier and W=4 won with the burst's sign reversed, while at the chosen delay W=6 lost and W=8 won. The switch is sized four times that threshold (W=28, about 11 mA at tt).
+
+## Floating nodes in the bias over 1.95 V
+The first stress run with code steps and a re-enable read 2.15 V on the bias's own devices at 1.89 V (ff_cold). The boost diode's drain y floated once the boost ended, and pbias rising at disable lifted it 0.26 V above vdd through the PMOS's gate-drain capacitance. The mirror drain x floated between en rising and the tails' release, and the reference's dip at enable (this buffer pulling nbuf) took it to -0.26 V. A PMOS now holds y at vdd between boosts, with 200 fF against the boost's own edge, and an NMOS holds x at ground until the tails are released. Outside standard-cell internal nodes the bias's devices now stay at or below 1.95 V, except the keeper's driving inverter, whose output overshoots to 1.976 V at ss_cold at disable (open).
+
+## Standard-cell internal nodes over 1.95 V
+The stress bench now judges every kit device, standard cells included, through code steps and a re-enable. Internal stack nodes of two-input sky130_fd_sc_hd cells reach 2.1 to 2.46 V across a device at 1.89 V: the decoder's or3 when the code steps from 0 to 7, and the and2 and and2b cells of the splits, the bias and the kick at enable and disable. The kit's cell netlists carry no junction areas, so those nodes have almost no capacitance of their own, and coupling from the cells' gates is the likely cause; it has not been shown with junction areas added. This is not fixed; the row is open in `signoff/pending`.
