@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff tune-corners mismatch-long crossings clean layout node-caps
+.PHONY: setup run test pytest signoff tune-corners mismatch-long crossings reverse-record clean layout node-caps
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -43,6 +43,11 @@ crossings: setup
 	  "signoff sim records/crossings.toml split --corner $(CROSSINGS) -j 4" \
 	  "signoff sim records/crossings.toml buf --corner $(CROSSINGS) -j 4" \
 	  "signoff sim records/crossings.toml start --corner $(CROSSINGS) -j 4"
+
+# whether a full opposite rotation turns by itself, at every corner
+reverse-record: setup
+	$(PYTHON) records/record.py reverse-record \
+	  "signoff sim signoff/lagrim.toml reverse --corner tt,ss_cold,ss_hot,ff_cold -j 4"
 
 clean:
 	rm -rf build

@@ -32,7 +32,8 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 | tuning bank | `cells/lagrim_bank.spice` | seven thermometer branches a side, MIM and NMOS switch, sized for equal frequency steps |
 | decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from sky130_fd_sc_hd cells |
 | tail split | `cells/lagrim_split.spice` | footers that set the coupling pair's share of the stage current |
-| bias | `cells/lagrim_bias.spice` | reference mirror from ibias; turns the tails off when en is low |
+| bias | `cells/lagrim_bias.spice` | reference mirror from ibias, boosted at enable; orders the tails and footers at enable and disable; parks the tanks while en is low |
+| start-up kick | `cells/lagrim_start.spice` | one current pulse a stage after enable, stage 1 first, from sky130_fd_sc_hd cells and RC delays |
 | buffer | `cells/lagrim_buf.spice` | AC-coupled CML stage, CML-to-CMOS conversion, inverter driver |
 | inductor | `cells/lagrim_ind.spice` | lumped centre-tapped model, 3 nH differential, Q = 8 at 2.4 GHz (outside the IP) |
 | core, top | `cells/lagrim_core.spice`, `cells/lagrim.spice` | assemblies |
@@ -49,6 +50,32 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
 | t1p..t3n | analog | tank nodes, for characterisation loads and probes |
 
+## Enable, start-up and disable
+
+When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. For about 2 ns twelve more PMOS diode units and a resistor sink pull pbias from vdd to its running level, after which the 400 uA diode holds it alone. `lagrim_start` waits for the tails with an RC timer and then sends one pulse a stage, k1 first and k2 and k3 each tau later. Each pulse turns on the stage's kick switch (W=28), which sinks about 11 mA from the P node for about half a period. A kick ordered P1, P2, P3 starts the oscillation much closer to the designed rotation than to the opposite one.
+
+When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. A re-enable restarts both timers, whether or not the footers had opened.
+
+The figures below are from the `bias` and `start` benches (schematic). tau must lie between T/12 and T/4 at every code, which is 36.4 to 92.4 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tail current, mA | 3.91 | 3.70 | 3.71 | 4.04 |
+| tails within 5 % of their current, ns after en | 2.69 | 6.20 | 3.86 | 1.99 |
+| tails within 2 %, ns after en | 2.73 | 7.35 | 5.64 | 3.21 |
+| tails within 5 %, ns after a re-enable 1 ns after a disable | 2.26 | 5.55 | 3.26 | 2.24 |
+| tails off, ns after en falls | 1.06 | 1.16 | 1.46 | 0.77 |
+| footers open, ns after en falls | 2.64 | 4.04 | 3.59 | 1.95 |
+| footers closed ahead of the tails, ns | 0.92 | 1.56 | 1.19 | 0.79 |
+| first kick, ns after en | 3.46 | 5.24 | 4.85 | 2.51 |
+| tau, k1 to k2 and k2 to k3, ps | 59.8, 59.2 | 71.5, 75.4 | 80.9, 81.5 | 43.2, 42.7 |
+| pulse width, ns | 0.17 to 0.20 | 0.24 to 0.26 | 0.24 to 0.27 | 0.12 to 0.14 |
+| kick peak current into 0.8 V, mA | 11.2 | 9.4 | 8.9 | 13.7 |
+
+The tails miss the 3 ns target at ss_cold and ss_hot. The boost's resistor sink does not track the PMOS threshold, so at ss_cold pbias lands about 80 mV above its running level and the 400 uA diode takes the rest of the time. The kick comes while the tails are still rising there, and the startup bench's cases all start in the designed rotation at every corner.
+
+The disabled tanks sit at 1.00 to 1.06 V at code 0, where the followers carry almost no current, and at 0.77 to 0.91 V at code 7, where they source what the bank's bias resistors draw (an operating point with en low, all four corners). They run at 0.78 V (code 0) and 0.85 V (code 7) at tt.
+
 ## Running it
 
 You need ngspice 45, the sky130A kit under `$PDK_ROOT` and the sign-off tool `signoff`, which runs every bench at every corner and judges each figure against the specification. Only a last line `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -58,7 +85,7 @@ make run     # the main job: the whole circuit from enable at typical
 make test    # what CI runs: pytest, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner.
+Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner, and `make reverse-record` runs the `reverse` bench at every corner.
 
 ## Results
 
@@ -78,7 +105,23 @@ All figures are from the schematic with estimated wire loads, from one run of `s
 | power at tt (at most 43 mW) | 37.2 | | | |
 | spacing sigma under mismatch, 30 samples at tt (at most 1.5 deg) | 0.49 | | | |
 
-The run bench at code 4 gives 2.368 GHz and a tank amplitude of 0.42 V at tt. "none" means that the bench printed no figure at that corner because its checks failed; `signoff/pending` says why. The start-up figure at a corner is the worst of six starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, and codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation.
+The start-up and terminal-voltage rows predate the start-up kick and the present bias; their figures from the present schematic are under "Present start-up and stress figures" below. The run bench at code 4 gives 2.368 GHz and a tank amplitude of 0.42 V at tt. "none" means that the bench printed no figure at that corner because its checks failed; `signoff/pending` says why. The start-up figure at a corner is the worst of six starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, and codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation.
+
+### Present start-up and stress figures
+
+These are from `signoff sim` runs of the present schematic, one bench and corner at a time, with the buffer of this version.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| startup t_ns, worst of seven cases (at most 40 ns) | 9.00 | none | 15.04 | 8.48 |
+| the same, judged on the tank nodes (90 % of the final amplitude) | 18.92 | 13.31 | 23.46 | 17.24 |
+| stress vpair_max_v at 1.89 V (at most 1.95 V) | 2.457 | 2.358 | 2.475 | 2.369 |
+| stress worst outside standard-cell internal nodes | 2.002 | 2.017 | 2.029 | 2.000 |
+| stress good_phases after the last step | 6 | 6 | 6 | 6 |
+
+At ss_cold this buffer gives no full-swing output (the known miss), so the startup row has no figure there; on the tank nodes every case starts in the designed rotation. The tank figure is later than the output figure because the amplitude creeps to its final value while the outputs are already at full swing. One corner of the startup bench costs 4.3 to 5.5 CPU-minutes (seven runs of 36 ns, the re-enable case 56 ns). The stress figure is set by internal nodes of sky130_fd_sc_hd cells (the decoder's or3 at the code step, and the two-input cells of the splits, the bias and the kick at enable and disable), whose kit netlists carry no junction areas. Outside those nodes the worst pair is this buffer's input pair, drain to body, at enable and disable; the bias's own devices stay at or below 1.95 V except the output of the inverter that drives its mirror-drain keeper (1.976 V at ss_cold, at disable), and the kick's switches and the stages stay at or below 1.78 V. In steady state the worst pairs are 1.94 to 1.96 V (this buffer's predriver and input pair) and 1.90 to 1.91 V (a bank switch, drain to gate).
+
+`make reverse-record` found that a full-amplitude opposite rotation does not turn to the designed one by itself within 40 ns at any corner, at code 0 or code 7 (lowest split): its tank amplitude there is 0.49 and 0.27 V at tt, 0.46 and 0.23 V at ss_cold, 0.43 and 0.17 V at ss_hot and 0.53 and 0.36 V at ff_cold. The design relies on the kick to never enter it.
 
 ### Tuning spread
 
@@ -96,8 +139,11 @@ The split pins set the coupling pair's share of each stage's current. Measured a
 | `tune` | seeded, codes 0 to 7 | f_code0_ghz ... f_code7_ghz, max_step_mhz, amplitudes at codes 0 and 7 |
 | `skew` | seeded, 50 fF on t1p | spacing_err_deg |
 | `mismatch` | seeded, one mismatch sample a run | spacing_dev_deg and the six spacings |
-| `startup` | from enable, six cases, 45 ns each | t_ns and each case's time |
-| `stress` | from enable at 1.89 V, codes 0, 4 and 7, 30 ns | vpair_max_v over every MOS terminal pair, and two bank branch nodes' extremes |
+| `startup` | from enable, seven cases, 36 ns each | t_ns and each case's time |
+| `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, extremes of four named nodes, good_phases at the end |
+| `bias` | `lagrim_bias` alone, three tail devices into 0.8 V | tail_ma, tail settling after the first enable and after a re-enable, tails_off_ns, footers_open_ns, footers_lead_ns |
+| `start` | `lagrim_start` alone, loaded with three kick switches | delay_ns, tau12_ns, tau23_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
+| `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
 | `pnoise` | command: ISF from charge injected at 16 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
 
 A seeded start holds en high and injects a decaying 2 mA burst in the designed rotation, because a `.ic` on the tank nodes aborted ngspice in its first steps. Every bench checks that the tank amplitude held within 10 % over its window and that the rotation is the designed one before it prints a figure; `run` prints its count of good outputs in any case. The measurements are the product modules `lagrim/phase.py` (zero-crossing phase, spacing, duty, amplitude, rotation), `lagrim/isf.py` (impulse-sensitivity function and phase noise after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998) and `lagrim/stress.py` (terminal voltages from the simulated netlist), each with pytest cases in `tests/`.
