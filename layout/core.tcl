@@ -8,8 +8,8 @@ load lagrim_core -silent
 snap internal
 
 # sizes kept as variables
-set kick_w 4
-set kick_nf 2
+set kick_w 28
+set kick_nf 4
 set lag_w 1
 set lag_l 1.2
 set couple_w 6
