@@ -15,10 +15,12 @@ KIT_MOS = re.compile(r"sky130_fd_pr__(special_)?[np]fet")
 KIT_CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
 KIT_RESISTOR = re.compile(r"sky130_fd_pr__res_")
 KIT_PREFIX = "sky130_fd_pr__"
+KIT_CELL_PREFIX = "sky130_fd_sc_"
 CAPACITOR_TERMINALS = ("c0", "c1")
 RESISTOR_TERMINALS = ("r0", "r1")
 
-Device = namedtuple("Device", "path model nodes")
+# cell: the kit standard cell a device sits in, None for the project's own devices
+Device = namedtuple("Device", "path model nodes cell", defaults=(None,))
 Worst = namedtuple("Worst", "volts device model pair nodes time")
 
 
@@ -263,6 +265,8 @@ def flatten(netlist_files, top_lines):
 
 
 def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack):
+    cell = next((model for model in stack if model.startswith(KIT_CELL_PREFIX)), None)
+
     def node(name):
         if name in GROUND:
             return "0"
@@ -283,16 +287,16 @@ def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack):
             if KIT_MOS.match(model):
                 if len(nodes) != 4:
                     raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 4")
-                devices.append(Device(path, model, dict(zip(TERMINALS, map(node, nodes)))))
+                devices.append(Device(path, model, dict(zip(TERMINALS, map(node, nodes))), cell))
             elif KIT_CAPACITOR.match(model):
                 if len(nodes) != 2:
                     raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 2")
-                devices.append(Device(path, model, dict(zip(CAPACITOR_TERMINALS, map(node, nodes)))))
+                devices.append(Device(path, model, dict(zip(CAPACITOR_TERMINALS, map(node, nodes))), cell))
             elif KIT_RESISTOR.match(model):
                 # judge the two ends; a third terminal is the body
                 if len(nodes) not in (2, 3):
                     raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 2 or 3")
-                devices.append(Device(path, model, dict(zip(RESISTOR_TERMINALS, map(node, nodes[:2])))))
+                devices.append(Device(path, model, dict(zip(RESISTOR_TERMINALS, map(node, nodes[:2]))), cell))
             elif model in subcircuits:
                 if model in stack:
                     raise ValueError(f"{path}: {model} instantiates itself")
@@ -308,7 +312,7 @@ def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack):
         elif element.startswith("m"):
             if len(fields) < 6:
                 raise ValueError(f"{prefix}{element}: MOS line with too few fields")
-            devices.append(Device(prefix + element, fields[5], dict(zip(TERMINALS, map(node, fields[1:5])))))
+            devices.append(Device(prefix + element, fields[5], dict(zip(TERMINALS, map(node, fields[1:5]))), cell))
 
 
 # Stress
@@ -384,8 +388,11 @@ def main(argv=None):
                            for kind, pattern in kinds.items())
         report(f"{counts} from " + ", ".join(map(os.path.basename, files)))
 
-        # judge every pair in every run, keep the worst
-        worst = None
+        # judge every pair in every run, keep the worst, and the worst of the own devices
+        # The kit's standard-cell netlists carry no junction areas, so their inner nodes have
+        # no diode to a rail; they are judged with the rest and also shown apart.
+        own = [device for device in devices if device.cell is None]
+        worst, worst_own = None, None
         named = {}
         for raw, shown in zip(raws, arguments.raw):
             waves = read_raw(raw)
@@ -394,6 +401,9 @@ def main(argv=None):
             report(f"{shown}: {found.volts:.4f} V across {found.device} {found.pair}")
             if worst is None or found.volts > worst.volts:
                 worst = found
+            found = worst_pair(own, waves)
+            if worst_own is None or found.volts > worst_own.volts:
+                worst_own = found
             for name in arguments.name:
                 node = re.sub(r"^v\((.*)\)$", r"\1", name.lower())
                 wave = node_wave(node, waves, len(waves.get("time", ())))
@@ -405,8 +415,10 @@ def main(argv=None):
         return 1
 
     print(f"vpair_max_v = {worst.volts:.4f}")
-    at = f" at {worst.time * 1e9:.3f} ns" if worst.time is not None else ""
-    print(f"# worst: {worst.device} {worst.pair} ({worst.nodes[0]}, {worst.nodes[1]}){at}")
+    for label, found in (("worst", worst), ("worst outside kit standard cells", worst_own)):
+        at = f" at {found.time * 1e9:.3f} ns" if found.time is not None else ""
+        print(f"# {label}: {found.device} {found.pair} ({found.nodes[0]}, {found.nodes[1]}){at}")
+    print(f"vpair_own_max_v = {worst_own.volts:.4f}")
     for label, (high, low) in named.items():
         print(f"v_{label}_max = {high:.4f}")
         print(f"v_{label}_min = {low:.4f}")

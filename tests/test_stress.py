@@ -317,6 +317,8 @@ def test_cli_prints_worst_pair_and_named_nodes(tmp_path):
     assert done.stdout.splitlines() == [
         "vpair_max_v = 2.0900",
         "# worst: xdut.xpair.xm3 d-g (xdut.xpair.mid, vdd) at 3.000 ns",
+        "# worst outside kit standard cells: xdut.xpair.xm3 d-g (xdut.xpair.mid, vdd) at 3.000 ns",
+        "vpair_own_max_v = 2.0900",
         "v_xdut_xpair_mid_max = 0.1000",
         "v_xdut_xpair_mid_min = -0.2000",
         "v_outp_max = 1.2000",
@@ -335,6 +337,35 @@ def test_cli_takes_the_worst_of_several_runs_in_either_order(tmp_path):
         lines = done.stdout.splitlines()
         assert lines[0] == "vpair_max_v = 2.0900"
         assert "v_xdut_xpair_mid_min = -0.2000" in lines
+
+
+KIT_CELL = """\
+* a stand-in under a kit standard cell's name, with an inner stack node
+.subckt sky130_fd_sc_hd__nor2_1 A B Y VPWR VGND
+XP1 inner A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1
+XP2 Y B inner VPWR sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1
+XN1 Y A VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
+XN2 Y B VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
+.ends
+"""
+
+
+@pytest.mark.parametrize("inner_peak, own_worst", [(2.3, False), (1.9, True)])
+def test_cli_shows_the_own_devices_apart_from_kit_cells(tmp_path, inner_peak, own_worst):
+    (tmp_path / "cells.spice").write_text(CELLS + KIT_CELL)
+    top = TOP.replace("vdd vdd 0 1.8", "vdd vdd 0 1.8\nXgate outp outn y vdd 0 sky130_fd_sc_hd__nor2_1")
+    (tmp_path / "run.sp").write_text("* run at tt\n.include cells.spice\n" + top)
+    vectors = node_vectors()
+    vectors["v(y)"] = [0.0] * 5
+    vectors["v(xgate.inner)"] = [1.89, 1.89, inner_peak, 1.89, 1.89]
+    write_raw(tmp_path / "stress.raw", vectors)
+
+    # the inner node of the cell against ground is inner_peak; the own worst is 2.09 V
+    done = cli(tmp_path, "stress.raw")
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["vpair_own_max_v"]) == pytest.approx(2.09)
+    assert float(figures["vpair_max_v"]) == pytest.approx(2.09 if own_worst else inner_peak)
 
 
 def test_cli_fails_on_missing_node_and_missing_raw(tmp_path):
