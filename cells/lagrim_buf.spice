@@ -1,92 +1,151 @@
 * LAGRIM output buffer
 .subckt lagrim_buf inp inn out nbuf en vdd vss
 
-* invert enable
-* minimum size: drives only switch gates
+* buffer enable
+* minimum size: en is shared by six buffers and the bias
 Xdisable_n disable en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdisable_p disable en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xenable_n enable disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenable_p enable disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* drive the switches
+* They follow the holds by two stages, so the holds engage before the tails stop.
+Xswitch_off_n switch_off enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswitch_off_p switch_off enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 4 over 8: about 200 fF of switch gates
+Xswitch_n switch_on switch_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswitch_p switch_on switch_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 208 fF: the switches' drains swing at the clock rate and lifted switch_on
+* 70 mV above vdd through their overlap capacitance
+Xswitch_decap switch_on vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+
+* time the hold after enable
+* A current from the mirror empties a MIM capacitor from vdd to about vdd/2. The
+* current follows ibias, not the poly corner, and the threshold rises with vdd
+* where the capacitor falls, so the hold stays within 8 to 14 ns at every corner.
+* W 0.42 L 1: about 8 uA from nbuf; its gate never switches, and its switch sits above it
+Xhold_current ramp_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_start ramp enable ramp_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+* W 2: refills the capacitor within 0.5 ns of a disable
+Xhold_reset ramp enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 1: limits the crossover current on the slow edge
+Xdone_n done ramp vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_p done ramp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwaiting_n waiting done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwaiting_p waiting done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* release the holds
+* release = NOR(disable, waiting); the parallel NMOS engage the holds as en falls.
+Xrelease_p1 release_mid disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrelease_p2 release waiting release_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrelease_n1 release disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrelease_n2 release waiting vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xholding_n holding release vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xholding_p holding release vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* mark the window after enable
+* window_b = NAND(enable, waiting)
+Xwindow_b_p1 window_b enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwindow_b_p2 window_b waiting vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwindow_b_n1 window_b enable window_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwindow_b_n2 window_mid waiting vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwindow_n window window_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwindow_p window window_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias the pair's gates at 0.66 vdd
-* W 4: a few hundred ohm against the 26 kohm divider
-Xdivider_switch divider_top disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 26 kohm over 51 kohm: 1.19 V at 1.8 V, 23 uA
-Xdivider_top divider_top bias vss sky130_fd_pr__res_high_po_0p35 L=55
+* 52 kohm over 102 kohm, always on: 12 uA, so the bias is defined while disabled
+Xdivider_top vdd bias vss sky130_fd_pr__res_high_po_0p35 L=55
 Xdivider_bottom bias vss vss sky130_fd_pr__res_high_po_0p35 L=108.3
-* The speed-up capacitor gives the divider the ratio of its resistors against the
-* coupling capacitors, so the gates reach their bias within about 10 ns of enable.
-Xdivider_speedup bias divider_top sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
-* 10 fF: keeps the floating divider above -0.06 V when the switch's gate falls
-Xdivider_hold divider_top vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+* 2.6 pF, split in the divider's ratio: a 1.1 V common-mode step on both
+* coupling capacitors moves the bias by about 0.18 V
+Xbias_low bias vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+Xbias_high bias vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+
+* stiffen the bias after enable
+* A 1 kohm divider in the window restores the bias within 2 ns of a step, so
+* the gates are at their bias when the holds release.
+Xwindow_top_switch window_top window_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xwindow_top window_top bias vss sky130_fd_pr__res_high_po_1p41 L=6.3
+Xwindow_bottom bias window_bottom vss sky130_fd_pr__res_high_po_1p41 L=12.6
+Xwindow_bottom_switch window_bottom window vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * couple the tank nodes
-* 208 fF: 0.83 of the tank swing reaches the pair; the tank sees about 37 fF
+* 208 fF: 0.82 of the tank swing reaches the pair
 Xcouple_p inp gate_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 Xcouple_n inn gate_n sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-* 29 kohm: keeps the input resistance above 10 kohm at 2.7 GHz
+* 29 kohm: about 43 kohm seen from the tank at 2.4 GHz
 Xgate_bias_p gate_p bias vss sky130_fd_pr__res_high_po_0p35 L=30
 Xgate_bias_n gate_n bias vss sky130_fd_pr__res_high_po_0p35 L=30
 
-* connect the tail mirror
-* W 1 pair: passes nbuf with no current; the tail gates hold 200 fF
-Xtail_pass_n tail_gate en nbuf vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail_pass_p tail_gate disable nbuf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail_off tail_gate disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold the gates at the bias
+* The PMOS alone saturates near 60 uA at ss_cold when a step pulls the gate down,
+* so an NMOS takes over below the bias. Together they pass the 150 uA of a
+* 1.1 V step in 1.5 ns with the gate within 0.4 V of the bias.
+Xhold_p gate_p release bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xhold_n gate_n release bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xhold_p_low gate_p holding bias vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhold_n_low gate_n holding bias vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, seven mirror units of 100 uA
-Xtail1 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xtail2 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xtail3 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xtail4 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xtail5 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xtail6 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xtail7 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail, six mirror units of 100 uA
+Xtail1 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail2 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail3 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail4 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail5 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail6 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The switch sits above the tail, not under it. Under it, the pair lifts the open
+* source to about nbuf - Vt while disabled and the tails take 66 fC from nbuf at
+* enable. Here their sources stay at vss and the channels only leave triode.
+* W 40: 11 mV at 600 uA and ss_cold
+Xtail_switch tail switch_on tail_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * steer the tail current
-* W 32 L 0.2: 1.7 mV offset sigma each, full steering within 0.2 V
+* W 32 L 0.2: 1.7 mV offset sigma each
 Xpair_p cml_n gate_p tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 Xpair_n cml_p gate_n tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* 1.32 kohm: 0.9 V swing; W 2.85 for 0.5 % matching, since 1 % moves the delay 0.15 ps
-Xload_n vdd cml_n vss sky130_fd_pr__res_high_po_2p85 L=10.3
-Xload_p vdd cml_p vss sky130_fd_pr__res_high_po_2p85 L=10.3
-* 54 fF: stands for the converter on the unused side, which otherwise rises 0.1 V above vdd
+* 1.54 kohm: 0.8 V swing; W 2.85 for 0.5 % matching, since 1 % moves the delay 0.2 ps
+Xload_n vdd cml_n vss sky130_fd_pr__res_high_po_2p85 L=12.25
+Xload_p vdd cml_p vss sky130_fd_pr__res_high_po_2p85 L=12.25
+* The bleed keeps 35 uA in the off side, so a load never rests at vdd and the
+* pair's gate-drain capacitance cannot lift it above vdd.
+Xbleed_n cml_n tail vss sky130_fd_pr__res_high_po_0p35 L=40
+Xbleed_p cml_p tail vss sky130_fd_pr__res_high_po_0p35 L=40
+* 54 fF: loads cml_p as the converter loads cml_n
 Xbalance cml_p vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * convert to a square wave
-* 208 fF: 0.75 of the swing reaches the inverter
+* 208 fF: 0.82 of the swing reaches the inverter
 Xsense_couple cml_n sense sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-* 8.2 kohm settles the self-bias within 5 ns; W 1.41 for 0.3 % matching, since 1 % moves the delay 0.18 ps
-Xsense_feedback square sense vss sky130_fd_pr__res_high_po_1p41 L=34.3
-* W 32: the decision's PMOS, 1 mV offset sigma, 0.3 ps of delay sigma
+* The 4.3 kohm feedback settles the self-bias within 5 ns, and its current from the
+* still-low output steepens each falling crossing of sense.
+Xsense_feedback square sense vss sky130_fd_pr__res_high_po_1p41 L=17.3
+* W 32: the decision's PMOS, 2.7 mV offset sigma for 0.3 ps of delay sigma
 Xsense_p square sense vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xsense_n square sense sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-* The footer and the pull-up park sense and square at vdd when disabled, so at enable the
-* coupling capacitor pulls cml_n down, never above vdd.
-Xsense_footer sense_ground en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Xsense_hold square en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsense_footer sense_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xsquare_hold square switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Sense follows cml_n through the hold, so its coupling capacitor carries no
+* charge that a common-mode step could push outside the rails.
+Xsense_hold sense release cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * predrive the output PMOS
-* W 3 PMOS on purpose: the output PMOS releases slowly, so out stays within 1.95 V at 1.89 V
+* W 3 PMOS on purpose: the output PMOS releases slowly
 Xpredrive_up_p pull_up_gate square vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * W 6: its fall starts the output's rising edge, 0.2 ps of delay sigma
 Xpredrive_up_n pull_up_gate square drive_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-Xpredrive_up_hold pull_up_gate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpredrive_up_hold pull_up_gate switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * predrive the output NMOS
-* W 8 over 4: turns the output NMOS on early, which centres the duty cycle
+* W 10 over 4: turns the output NMOS on early, which centres the duty cycle
 Xpredrive_down_p pull_down_gate square vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 Xpredrive_down_n pull_down_gate square drive_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpredrive_down_hold pull_down_gate en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 12: shared footer, twice the predriver NMOS
-Xpredrive_footer drive_ground en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-
-* cancel the predrivers' injection
-* The rising square wave pushes both predriver outputs about 0.1 V above vdd through their
-* gate capacitance. cml_n falls at the same time; 6 fF and 7 fF from it cancel that charge.
-Xcancel_up cml_n pull_up_gate sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6 MF=1
-Xcancel_down cml_n pull_down_gate sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1
+Xpredrive_down_hold pull_down_gate switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 12: shared footer, twice the larger predriver NMOS
+Xpredrive_footer drive_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * drive the output
-* W 10 and 8: 20 fF edges of about 30 ps
+* W 9 and 7: 41 ps rise and 25 ps fall into 20 fF, within the current budget
 Xdriver_p out pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 Xdriver_n out pull_down_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 .ends

@@ -12,6 +12,8 @@ GROUND = {"0", "gnd"}
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 KIT_MOS = re.compile(r"sky130_fd_pr__(special_)?[np]fet")
+KIT_CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m[34]_[12]$")
+CAPACITOR_TERMINALS = ("c0", "c1")
 KIT_PREFIX = "sky130_fd_pr__"
 
 Device = namedtuple("Device", "path model nodes")
@@ -231,8 +233,11 @@ def included_files(deck, kit_root=None):
     return found
 
 
-def flatten(netlist_files, top_lines):
-    """Every kit MOS device under the top-level lines, with its terminals' node names."""
+def flatten(netlist_files, top_lines, capacitors=False):
+    """Every kit MOS device under the top-level lines, with its terminals' node names.
+
+    With capacitors, the kit's MIM capacitors are listed too, with terminals c0 and c1.
+    """
     subcircuits, global_nodes = {}, set()
     sources = []
     for path in netlist_files:
@@ -254,11 +259,11 @@ def flatten(netlist_files, top_lines):
 
     devices = []
     top = definitions(sources[-1])[2]
-    _expand(top, "", {}, subcircuits, global_nodes, devices, ())
+    _expand(top, "", {}, subcircuits, global_nodes, devices, (), capacitors)
     return devices
 
 
-def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack):
+def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack, capacitors=False):
     def node(name):
         if name in GROUND:
             return "0"
@@ -280,6 +285,11 @@ def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack):
                 if len(nodes) != 4:
                     raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 4")
                 devices.append(Device(path, model, dict(zip(TERMINALS, map(node, nodes)))))
+            elif KIT_CAPACITOR.match(model):
+                if len(nodes) != 2:
+                    raise ValueError(f"{path}: {model} with {len(nodes)} terminals, not 2")
+                if capacitors:
+                    devices.append(Device(path, model, dict(zip(CAPACITOR_TERMINALS, map(node, nodes)))))
             elif model in subcircuits:
                 if model in stack:
                     raise ValueError(f"{path}: {model} instantiates itself")
@@ -289,7 +299,7 @@ def _expand(body, prefix, ports, subcircuits, global_nodes, devices, stack):
                                      f"{len(inner.ports)} ports")
                 mapping = dict(zip(inner.ports, map(node, nodes)))
                 _expand(inner.body, path + ".", mapping, subcircuits, global_nodes, devices,
-                        stack + (model,))
+                        stack + (model,), capacitors)
             elif not model.startswith(KIT_PREFIX):
                 raise ValueError(f"{path}: subcircuit {model} is not defined")
         elif element.startswith("m"):
@@ -320,7 +330,8 @@ def worst_pair(devices, waves):
     worst = None
     for device in devices:
         volts = {terminal: node_wave(name, waves, points) for terminal, name in device.nodes.items()}
-        for a, b in PAIRS:
+        pairs = (CAPACITOR_TERMINALS,) if set(device.nodes) == set(CAPACITOR_TERMINALS) else PAIRS
+        for a, b in pairs:
             difference = np.abs(volts[a] - volts[b])
             index = int(np.argmax(difference))
             if worst is None or difference[index] > worst.volts:
@@ -341,6 +352,10 @@ def main(argv=None):
                         help="raw files of one deck, relative to SIGNOFF_DIR when that is set")
     parser.add_argument("--name", action="append", default=[], metavar="NODE",
                         help="also print the highest and lowest voltage of this node")
+    parser.add_argument("--capacitors", action="store_true",
+                        help="judge the kit's MIM capacitors' terminal pairs as well")
+    parser.add_argument("--figure", default="vpair_max_v", metavar="NAME",
+                        help="name of the printed figure (default vpair_max_v)")
     arguments = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     raws = [os.path.join(folder, raw) if folder else raw for raw in arguments.raw]
@@ -355,8 +370,9 @@ def main(argv=None):
             files.append(cells)
         with open(deck) as handle:
             top_lines = handle.readlines()[1:]
-        devices = flatten(files, top_lines)
-        report(f"{len(devices)} MOS devices from " + ", ".join(map(os.path.basename, files)))
+        devices = flatten(files, top_lines, arguments.capacitors)
+        kinds = "MOS and MIM devices" if arguments.capacitors else "MOS devices"
+        report(f"{len(devices)} {kinds} from " + ", ".join(map(os.path.basename, files)))
 
         # judge every pair in every run, keep the worst
         worst = None
@@ -378,7 +394,7 @@ def main(argv=None):
         report(f"no figures: {error}")
         return 1
 
-    print(f"vpair_max_v = {worst.volts:.4f}")
+    print(f"{arguments.figure} = {worst.volts:.4f}")
     at = f" at {worst.time * 1e9:.3f} ns" if worst.time is not None else ""
     print(f"# worst: {worst.device} {worst.pair} ({worst.nodes[0]}, {worst.nodes[1]}){at}")
     for label, (high, low) in named.items():

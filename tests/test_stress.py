@@ -88,6 +88,17 @@ def test_flatten_two_levels_node_by_node(tmp_path):
     assert found == EXPECTED
 
 
+def test_flatten_lists_capacitors_on_request(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    assert {device.path for device in stress.flatten([cells], TOP.splitlines())} == set(EXPECTED)
+    devices = stress.flatten([cells], TOP.splitlines(), capacitors=True)
+    found = {device.path: (device.model, device.nodes) for device in devices}
+    assert found["xdut.xpair.xc1"] == ("sky130_fd_pr__cap_mim_m3_1",
+                                       {"c0": "outp", "c1": "outn"})
+    assert set(found) - {"xdut.xpair.xc1"} == set(EXPECTED)
+
+
 @pytest.mark.parametrize("top, message", [
     ("Xdut a b c d missing_cell", "not defined"),
     ("Xdut a b c core", "ports"),
@@ -275,6 +286,14 @@ def test_cli_takes_the_worst_of_several_runs_in_either_order(tmp_path):
         lines = done.stdout.splitlines()
         assert lines[0] == "vpair_max_v = 2.0900"
         assert "v_xdut_xpair_mid_min = -0.2000" in lines
+
+
+def test_cli_judges_capacitors_under_its_own_figure(tmp_path):
+    run_folder(tmp_path, node_vectors())
+    done = cli(tmp_path, "stress.raw", "--capacitors", "--figure", "vpair_all_v")
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[0] == "vpair_all_v = 2.0900"
+    assert "MOS and MIM devices" in done.stderr
 
 
 def test_cli_fails_on_missing_node_and_missing_raw(tmp_path):
