@@ -94,7 +94,8 @@ foreach index 1 2 3 4
   let stop_time = settle + (cycles + 2)*period
   let window_end = settle + cycles*period
   save all
-  tran 0.5p $&stop_time
+  let keep_from = settle - 1n
+  tran 0.5p $&stop_time $&keep_from
   let fail = 0
 
   * find the mean of inp
@@ -268,8 +269,10 @@ foreach index 1 2
   meas tran gate_p_min min v(xbuf.gate_p)
   meas tran gate_n_max max v(xbuf.gate_n)
   meas tran gate_n_min min v(xbuf.gate_n)
-  meas tran sense_max max v(xbuf.sense)
-  meas tran sense_min min v(xbuf.sense)
+  meas tran sense_n_max max v(xbuf.sense_n)
+  meas tran sense_n_min min v(xbuf.sense_n)
+  meas tran sense_p_max max v(xbuf.sense_p)
+  meas tran sense_p_min min v(xbuf.sense_p)
   meas tran nbuf_rest avg v(nbuf) from=0 to=$&en_up
   let dip_end = en_up + 3n
   meas tran nbuf_low min v(nbuf) from=$&en_up to=$&dip_end
@@ -281,6 +284,14 @@ foreach index 1 2
   let gate_min = gate_p_min
   if gate_n_min lt gate_min
     let gate_min = gate_n_min
+  end
+  let sense_max = sense_n_max
+  if sense_p_max gt sense_max
+    let sense_max = sense_p_max
+  end
+  let sense_min = sense_n_min
+  if sense_p_min lt sense_min
+    let sense_min = sense_p_min
   end
   let nbuf_dip_mv = 1e3*(nbuf_rest - nbuf_low)
   let nbuf_rise_mv = 1e3*(nbuf_high - nbuf_rest)

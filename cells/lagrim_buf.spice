@@ -23,17 +23,21 @@ Xswitch_decap switch_on vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 * A current from the mirror empties a MIM capacitor from vdd to about vdd/2. The
 * current follows ibias, not the poly corner, and the threshold rises with vdd
 * where the capacitor falls, so the hold stays within 8 to 14 ns at every corner.
-* W 0.42 L 1: about 8 uA from nbuf; its gate never switches, and its switch sits above it
-Xhold_current ramp_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 2.5 L 6: 8 uA, a twelfth of a mirror unit; its gate never switches, and its switch sits above it
+Xhold_current ramp_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=6 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xhold_start ramp enable ramp_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+Xhold_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=6.6 L=6.6 MF=1
 * W 2: refills the capacitor within 0.5 ns of a disable
 Xhold_reset ramp enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* L 1: limits the crossover current on the slow edge
-Xdone_n done ramp vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdone_p done ramp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xwaiting_n waiting done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwaiting_p waiting done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* done = NOR(ramp, disable): disable clears it before the refill lifts the ramp,
+* which would otherwise kick it above vdd. L 0.5 limits the crossover current.
+Xdone_p1 done_mid disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdone_p2 done ramp done_mid vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdone_n1 done ramp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_n2 done disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 1 over 2: holds waiting against the gates it drives as release switches
+Xwaiting_n waiting done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwaiting_p waiting done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * release the holds
 * release = NOR(disable, waiting); the parallel NMOS engage the holds as en falls.
@@ -102,50 +106,65 @@ Xtail_switch tail switch_on tail_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 n
 
 * steer the tail current
 * W 32 L 0.2: 1.7 mV offset sigma each
-Xpair_p cml_n gate_p tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-Xpair_n cml_p gate_n tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xpair_p pair_drain_n gate_p tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xpair_n pair_drain_p gate_n tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* The cascodes keep the load swing off the pair's gate-drain capacitance, which
+* would otherwise load each tank node with 30 fF more through the Miller effect.
+* LVT, W 32: 0.55 V of Vgs leaves the load 0.6 V of swing at ss_cold
+Xcascode_n cml_n vdd pair_drain_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xcascode_p cml_p vdd pair_drain_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * 1.54 kohm: 0.8 V swing; W 2.85 for 0.5 % matching, since 1 % moves the delay 0.2 ps
 Xload_n vdd cml_n vss sky130_fd_pr__res_high_po_2p85 L=12.25
 Xload_p vdd cml_p vss sky130_fd_pr__res_high_po_2p85 L=12.25
-* The bleed keeps 35 uA in the off side, so a load never rests at vdd and the
-* pair's gate-drain capacitance cannot lift it above vdd.
-Xbleed_n cml_n tail vss sky130_fd_pr__res_high_po_0p35 L=40
-Xbleed_p cml_p tail vss sky130_fd_pr__res_high_po_0p35 L=40
-* 54 fF: loads cml_p as the converter loads cml_n
-Xbalance cml_p vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
-* convert to a square wave
-* 208 fF: 0.82 of the swing reaches the inverter
-Xsense_couple cml_n sense sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-* The 4.3 kohm feedback settles the self-bias within 5 ns, and its current from the
-* still-low output steepens each falling crossing of sense.
-Xsense_feedback square sense vss sky130_fd_pr__res_high_po_1p41 L=17.3
-* W 32: the decision's PMOS, 2.7 mV offset sigma for 0.3 ps of delay sigma
-Xsense_p square sense vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-Xsense_n square sense sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* convert each side to a square wave
+* Each load is sliced at its own mean, which misplaces the edges as the CML
+* waveform loses its symmetry at large amplitude. The two sides err alike half a
+* period apart, so the cross-coupled inverters below average their edges into a
+* 50 % duty cycle.
+* 208 fF: 0.75 of the swing reaches each inverter
+Xsense_couple_n cml_n sense_n sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+Xsense_couple_p cml_p sense_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* 8.6 kohm: settles the self-bias within 5 ns; W 1.41 for 0.3 % matching
+Xsense_feedback_n square_n sense_n vss sky130_fd_pr__res_high_po_1p41 L=35
+Xsense_feedback_p square_p sense_p vss sky130_fd_pr__res_high_po_1p41 L=35
+* W 16 and 6 a side: the two sides average their offsets, 0.3 ps of delay sigma
+Xsense_n_p square_n sense_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xsense_n_n square_n sense_n sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xsense_p_p square_p sense_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xsense_p_n square_p sense_p sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* a fifth of the converter's strength
+Xcross_n_p square_n square_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xcross_n_n square_n square_p sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xcross_p_p square_p square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xcross_p_n square_p square_n sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* The footer and the pull-ups park both sides at vdd when disabled.
 Xsense_footer sense_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xsquare_hold square switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Sense follows cml_n through the hold, so its coupling capacitor carries no
-* charge that a common-mode step could push outside the rails.
-Xsense_hold sense release cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsquare_hold_n square_n switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsquare_hold_p square_p switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each sense follows its load through the hold, so its coupling capacitor carries
+* no charge that a common-mode step could push outside the rails.
+Xsense_hold_n sense_n release cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsense_hold_p sense_p release cml_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * predrive the output PMOS
-* W 3 PMOS on purpose: the output PMOS releases slowly
-Xpredrive_up_p pull_up_gate square vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W 5 PMOS: the output PMOS releases after the NMOS has taken over, and the
+* node is still held firmly enough against the kick of the rising square wave
+Xpredrive_up_p pull_up_gate square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * W 6: its fall starts the output's rising edge, 0.2 ps of delay sigma
-Xpredrive_up_n pull_up_gate square drive_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xpredrive_up_n pull_up_gate square_n drive_ground vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Xpredrive_up_hold pull_up_gate switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * predrive the output NMOS
 * W 10 over 4: turns the output NMOS on early, which centres the duty cycle
-Xpredrive_down_p pull_down_gate square vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xpredrive_down_n pull_down_gate square drive_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpredrive_down_p pull_down_gate square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xpredrive_down_n pull_down_gate square_n drive_ground vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpredrive_down_hold pull_down_gate switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 12: shared footer, twice the larger predriver NMOS
-Xpredrive_footer drive_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* W 24: shared footer, wide so that it lifts the predrivers' sources little
+Xpredrive_footer drive_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * drive the output
 * W 9 and 7: 41 ps rise and 25 ps fall into 20 fF, within the current budget
 Xdriver_p out pull_up_gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-Xdriver_n out pull_down_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+Xdriver_n out pull_down_gate vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 .ends
