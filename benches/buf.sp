@@ -1,7 +1,9 @@
 LAGRIM buffer unit bench
 .param amp=0.45 freq=2.4g cm_on=0.8 cm_off=0.8 enable=1 sequence=0
 .param t_rise=1n t_fall=22n t_again=23n
+.param sequences=1
 .csparam vsupply={vdd}
+.csparam sequences={sequences}
 
 * supply the buffer alone
 vdd vdd 0 {vdd}
@@ -55,7 +57,8 @@ echo "cin_ff = $&cin_ff"
 echo "rin_kohm = $&rin_kohm"
 destroy all
 
-* run each steady case: amplitude 0.2 and 0.65 V at 2.15 and 2.70 GHz
+* run each steady case: amplitude 0.2 and 0.65 V at 2.15 and 2.70 GHz, and the
+* typical 0.42 V at 2.37 GHz of the run bench
 let fail_any = 0
 let duty_low = 100
 let duty_high = 0
@@ -66,7 +69,12 @@ let out_low_worst = -1
 let out_high_worst = 10
 let settle = 8n
 let cycles = 10
-foreach index 1 2 3 4
+foreach index 1 2 3 4 5
+  if $index = 5
+    set case = typical
+    let a = 0.42
+    let f = 2.37e9
+  end
   if $index = 1
     set case = small_slow
     let a = 0.2
@@ -234,7 +242,12 @@ end
 
 * run enable, disable and a second enable 1 ns later
 * down: the tanks wait at vdd and fall 1.1 V; up: they wait low and rise 1.1 V
+* A mismatch sweep sets sequences=0 and keeps the steady cases alone.
+let runs = 2*sequences
 foreach index 1 2
+  if $index gt runs
+    break
+  end
   if $index = 1
     set direction = down
     let off_level = vsupply
@@ -255,13 +268,20 @@ foreach index 1 2
 
   * time the holds
   meas tran en_up when v(en)=$&half rise=1
-  meas tran release_first when v(xbuf.release)=$&half rise=1
+  meas tran release_first when v(xbuf.done)=$&half rise=1
   meas tran en_down when v(en)=$&half fall=1
-  meas tran engage when v(xbuf.release)=$&half fall=1 from=$&en_down
+  * a hold conducts once its PMOS gate is below a fifth of vdd
+  let hold_level = 0.2*vsupply
+  meas tran engage_gates when v(xbuf.enable)=$&hold_level fall=1 from=$&en_down
+  meas tran engage_senses when v(xbuf.disable)=$&half rise=1 from=$&en_down
   meas tran en_again when v(en)=$&half rise=2
-  meas tran release_again when v(xbuf.release)=$&half rise=2
+  meas tran release_again when v(xbuf.done)=$&half rise=2
   let hold_ns = 1e9*(release_first - en_up)
   let hold_again_ns = 1e9*(release_again - en_again)
+  let engage = engage_gates
+  if engage_senses gt engage
+    let engage = engage_senses
+  end
   let engage_ns = 1e9*(engage - en_down)
 
   * find the coupled gates' extremes and the dip of nbuf at enable

@@ -2,51 +2,49 @@
 .subckt lagrim_buf inp inn out nbuf en vdd vss
 
 * buffer enable
-* minimum size: en is shared by six buffers and the bias
-Xdisable_n disable en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdisable_p disable en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xenable_n enable disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xenable_p enable disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* W 1 over 2: about 5 fF on en, which six buffers and the bias share
+Xdisable_n disable en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdisable_p disable en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keepers: en's 0.1 ns edge lifts disable above vdd through disable_p's own gate
+* capacitance, as disable lifts enable; each keeper's gate moves only a stage later
+Xdisable_keep disable enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 2 over 4: drives the holds' PMOS gates and the switch driver, about 30 fF
+Xenable_n enable disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xenable_p enable disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xenable_keep enable switch_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drive the switches
-* They follow the holds by two stages, so the holds engage before the tails stop.
-Xswitch_off_n switch_off enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswitch_off_p switch_off enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W 4 over 8: about 200 fF of switch gates
-Xswitch_n switch_on switch_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xswitch_p switch_on switch_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 208 fF: the switches' drains swing at the clock rate and lifted switch_on
-* 70 mV above vdd through their overlap capacitance
+* switch_on gates the tail switch, the converter's footer and the square holds.
+* It follows enable by two stages, so the holds engage before the tails stop.
+Xswitch_off_n switch_off enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswitch_off_p switch_off enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 12 over 16: holds switch_on against the switches' drains, which swing at the
+* clock rate
+Xswitch_n switch_on switch_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xswitch_p switch_on switch_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 208 fF: with the driver alone, the swing still lifted switch_on 40 mV above vdd
 Xswitch_decap switch_on vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 
 * time the hold after enable
-* A current from the mirror empties a MIM capacitor from vdd to about vdd/2. The
+* A current from the mirror empties a MIM capacitor from vdd to below vdd/2. The
 * current follows ibias, not the poly corner, and the threshold rises with vdd
 * where the capacitor falls, so the hold stays within 8 to 14 ns at every corner.
-* W 2.5 L 6: 8 uA, a twelfth of a mirror unit; its gate never switches, and its switch sits above it
-Xhold_current ramp_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=6 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xhold_start ramp enable ramp_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=6.6 L=6.6 MF=1
+* W 2.5 L 6: 8 uA, a twelfth of a mirror unit. It conducts at all times, into the
+* refill PMOS while disabled, so nothing on nbuf changes state at enable.
+Xhold_current ramp nbuf vss vss sky130_fd_pr__nfet_01v8 L=6 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xhold_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35 MF=1
 * W 2: refills the capacitor within 0.5 ns of a disable
 Xhold_reset ramp enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* done = NOR(ramp, disable): disable clears it before the refill lifts the ramp,
-* which would otherwise kick it above vdd. L 0.5 limits the crossover current.
-Xdone_p1 done_mid disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xdone_p2 done ramp done_mid vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xdone_n1 done ramp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdone_n2 done disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W 1 over 2: holds waiting against the gates it drives as release switches
+
+* tell the holds when the ramp is done
+* Each hold is a pair of switches in parallel, one on while disabled and one on
+* until the ramp is done, so no logic gate combines a slow edge with a fast one.
+* The refill lifts the ramp while done is high; the 30 fF of switch gates on done
+* absorb that edge.
+Xdone_p done ramp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdone_n done ramp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwaiting_n waiting done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwaiting_p waiting done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* release the holds
-* release = NOR(disable, waiting); the parallel NMOS engage the holds as en falls.
-Xrelease_p1 release_mid disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrelease_p2 release waiting release_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrelease_n1 release disable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrelease_n2 release waiting vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xholding_n holding release vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xholding_p holding release vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * mark the window after enable
 * window_b = NAND(enable, waiting)
@@ -84,12 +82,15 @@ Xgate_bias_n gate_n bias vss sky130_fd_pr__res_high_po_0p35 L=30
 
 * hold the gates at the bias
 * The PMOS alone saturates near 60 uA at ss_cold when a step pulls the gate down,
-* so an NMOS takes over below the bias. Together they pass the 150 uA of a
-* 1.1 V step in 1.5 ns with the gate within 0.4 V of the bias.
-Xhold_p gate_p release bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold_n gate_n release bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhold_p_low gate_p holding bias vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xhold_n_low gate_n holding bias vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* so an NMOS takes over below the bias while the ramp runs. Together they pass
+* the 150 uA of a 1.1 V step in 1.5 ns with the gate within 0.4 V of the bias.
+* While disabled the tanks can only rise, so a PMOS alone holds then.
+Xhold_p_off gate_p enable bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xhold_p_wait gate_p done bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xhold_p_wait_low gate_p waiting bias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xhold_n_off gate_n enable bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xhold_n_wait gate_n done bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xhold_n_wait_low gate_n waiting bias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * tail, six mirror units of 100 uA
 Xtail1 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -105,9 +106,9 @@ Xtail6 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1
 Xtail_switch tail switch_on tail_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * steer the tail current
-* W 32 L 0.2: 1.7 mV offset sigma each
-Xpair_p pair_drain_n gate_p tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-Xpair_n pair_drain_p gate_n tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* W 30 L 0.2: 1.8 mV offset sigma each; wider loads the tank beyond 47 fF
+Xpair_p pair_drain_n gate_p tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=30 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4
+Xpair_n pair_drain_p gate_n tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=30 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4
 * The cascodes keep the load swing off the pair's gate-drain capacitance, which
 * would otherwise load each tank node with 30 fF more through the Miller effect.
 * LVT, W 32: 0.55 V of Vgs leaves the load 0.6 V of swing at ss_cold
@@ -133,35 +134,48 @@ Xsense_n_p square_n sense_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=
 Xsense_n_n square_n sense_n sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Xsense_p_p square_p sense_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 Xsense_p_n square_p sense_p sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-* a fifth of the converter's strength
-Xcross_n_p square_n square_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xcross_n_n square_n square_p sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xcross_p_p square_p square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xcross_p_n square_p square_n sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* The footer and the pull-ups park both sides at vdd when disabled.
+* an eighth of the converter's strength
+Xcross_n_p square_n square_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcross_n_n square_n square_p sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcross_p_p square_p square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcross_p_n square_p square_n sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The footer and the pull-ups park both sides at vdd when disabled, which leaves
+* the driver gates at vss and out at vdd with no switch in the output path.
 Xsense_footer sense_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xsquare_hold_n square_n switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsquare_hold_p square_p switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 2: holds the outputs at vdd while the senses rise with the loads at disable
+Xsquare_hold_n square_n switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsquare_hold_p square_p switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Each sense follows its load through the hold, so its coupling capacitor carries
 * no charge that a common-mode step could push outside the rails.
-Xsense_hold_n sense_n release cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsense_hold_p sense_p release cml_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The coupling capacitor ties sense to its load already, so each switch only
+* carries the feedback current, and a small one puts little channel charge into
+* the load when it lets go (W 0.42 on the one that lets go at enable, while the
+* load still rests at vdd).
+Xsense_hold_n_off sense_n enable cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsense_hold_n_wait sense_n done cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense_hold_p_off sense_p enable cml_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsense_hold_p_wait sense_p done cml_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * predrive the output PMOS
-* W 5 PMOS: the output PMOS releases after the NMOS has taken over, and the
-* node is still held firmly enough against the kick of the rising square wave
-Xpredrive_up_p pull_up_gate square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* W 6: its fall starts the output's rising edge, 0.2 ps of delay sigma
-Xpredrive_up_n pull_up_gate square_n drive_ground vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-Xpredrive_up_hold pull_up_gate switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Each predriver is small against the driver gate it feeds: the gate's own
+* capacitance then absorbs the charge that the square wave's edge pushes through
+* the predriver's overlap capacitance before its NMOS conducts.
+* W 3 PMOS: the output PMOS releases after the NMOS has taken over
+Xpredrive_up_p pull_up_gate square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* LVT: conducts early in the square wave's rise, which shortens that charge's window
+Xpredrive_up_n pull_up_gate square_n vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * predrive the output NMOS
-* W 10 over 4: turns the output NMOS on early, which centres the duty cycle
-Xpredrive_down_p pull_down_gate square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xpredrive_down_n pull_down_gate square_n drive_ground vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpredrive_down_hold pull_down_gate switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* W 24: shared footer, wide so that it lifts the predrivers' sources little
-Xpredrive_footer drive_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* W 6 over 2.5: turns the output NMOS on early, which centres the duty cycle
+Xpredrive_down_p pull_down_gate square_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xpredrive_down_n pull_down_gate square_n vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* keep the driver gates at vdd while out is low
+* The square wave's rise turns each predriver's PMOS off through its own gate
+* capacitance and lifts its node above vdd. A keeper whose gate is out stays on
+* until out has risen, so it holds the node through that edge.
+Xkeep_up pull_up_gate out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkeep_down pull_down_gate out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * drive the output
 * W 9 and 7: 41 ps rise and 25 ps fall into 20 fF, within the current budget
