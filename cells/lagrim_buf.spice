@@ -148,12 +148,12 @@ Xsquare_hold_p square_p switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=
 * Each sense follows its load through the hold, so its coupling capacitor carries
 * no charge that a common-mode step could push outside the rails.
 * The coupling capacitor ties sense to its load already, so each switch only
-* carries the feedback current, and a small one puts little channel charge into
-* the load when it lets go (W 0.42 on the one that lets go at enable, while the
-* load still rests at vdd).
-Xsense_hold_n_off sense_n enable cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* carries the feedback current. The switch for the disabled state is an NMOS:
+* its channel is already gone when it lets go at enable, with sense at vdd, so it
+* puts no charge into the load.
+Xsense_hold_n_off sense_n disable cml_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsense_hold_n_wait sense_n done cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsense_hold_p_off sense_p enable cml_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsense_hold_p_off sense_p disable cml_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsense_hold_p_wait sense_p done cml_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * predrive the output PMOS
