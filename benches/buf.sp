@@ -9,8 +9,9 @@ LAGRIM buffer unit bench
 vdd vdd 0 {vdd}
 
 * build each tank node from a common mode, an envelope and a sine
-* In steady state both waves stay at 1. In a sequence the common mode sits at
-* cm_off while en is low and moves 1.1 V in 1.5 ns once the tails switch.
+* In steady state the envelope stays at 1 and the common mode at cm_on. In a
+* sequence the common mode sits at cm_off while en is low and moves 1.1 V in
+* 1.5 ns once the tails switch.
 vcommon common 0 pwl(0 {sequence ? cm_off : cm_on}
 + {t_rise+0.5n} {sequence ? cm_off : cm_on} {t_rise+2n} {cm_on}
 + {t_fall+0.3n} {cm_on} {t_fall+1.8n} {sequence ? cm_off : cm_on}

@@ -32,14 +32,14 @@ Xswitch_decap switch_on vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 * W 2.5 L 6: 8 uA, a twelfth of a mirror unit. It conducts at all times, into the
 * refill PMOS while disabled, so nothing on nbuf changes state at enable.
 Xhold_current ramp nbuf vss vss sky130_fd_pr__nfet_01v8 L=6 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xhold_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=6.35 L=6.35 MF=1
+Xhold_cap ramp vss sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1
 * W 2: refills the capacitor within 0.5 ns of a disable
 Xhold_reset ramp enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tell the holds when the ramp is done
 * Each hold is a pair of switches in parallel, one on while disabled and one on
 * until the ramp is done, so no logic gate combines a slow edge with a fast one.
-* The refill lifts the ramp while done is high; the 30 fF of switch gates on done
+* The refill lifts the ramp while done is high; the 20 fF of switch gates on done
 * absorb that edge.
 Xdone_p done ramp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdone_n done ramp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,14 +76,14 @@ Xwindow_bottom_switch window_bottom window vss vss sky130_fd_pr__nfet_01v8 L=0.1
 * 208 fF: 0.82 of the tank swing reaches the pair
 Xcouple_p inp gate_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 Xcouple_n inn gate_n sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-* 29 kohm: about 43 kohm seen from the tank at 2.4 GHz
+* 29 kohm: with the pair's own loss, 24 to 33 kohm seen from the tank at 2.4 GHz
 Xgate_bias_p gate_p bias vss sky130_fd_pr__res_high_po_0p35 L=30
 Xgate_bias_n gate_n bias vss sky130_fd_pr__res_high_po_0p35 L=30
 
 * hold the gates at the bias
 * The PMOS alone saturates near 60 uA at ss_cold when a step pulls the gate down,
 * so an NMOS takes over below the bias while the ramp runs. Together they pass
-* the 150 uA of a 1.1 V step in 1.5 ns with the gate within 0.4 V of the bias.
+* the 150 uA of a 1.1 V step in 1.5 ns and keep the gate within 0.7 V of the bias.
 * While disabled the tanks can only rise, so a PMOS alone holds then.
 Xhold_p_off gate_p enable bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xhold_p_wait gate_p done bias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -114,7 +114,8 @@ Xpair_n pair_drain_p gate_n tail vss sky130_fd_pr__nfet_01v8 L=0.2 W=30 nf=8 ad=
 * LVT, W 32: 0.55 V of Vgs leaves the load 0.6 V of swing at ss_cold
 Xcascode_n cml_n vdd pair_drain_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 Xcascode_p cml_p vdd pair_drain_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* 1.54 kohm: 0.8 V swing; W 2.85 for 0.5 % matching, since 1 % moves the delay 0.2 ps
+* 1.54 kohm: 0.56 V swing from the smallest input at tt, 0.67 V at ss_cold;
+* W 2.85 for 0.5 % matching
 Xload_n vdd cml_n vss sky130_fd_pr__res_high_po_2p85 L=12.25
 Xload_p vdd cml_p vss sky130_fd_pr__res_high_po_2p85 L=12.25
 
@@ -129,7 +130,7 @@ Xsense_couple_p cml_p sense_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 * 8.6 kohm: settles the self-bias within 5 ns; W 1.41 for 0.3 % matching
 Xsense_feedback_n square_n sense_n vss sky130_fd_pr__res_high_po_1p41 L=35
 Xsense_feedback_p square_p sense_p vss sky130_fd_pr__res_high_po_1p41 L=35
-* W 16 and 6 a side: the two sides average their offsets, 0.3 ps of delay sigma
+* W 16 and 6 a side: the two sides average their offsets
 Xsense_n_p square_n sense_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 Xsense_n_n square_n sense_n sense_ground vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Xsense_p_p square_p sense_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -146,11 +147,10 @@ Xsense_footer sense_ground switch_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16
 Xsquare_hold_n square_n switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsquare_hold_p square_p switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Each sense follows its load through the hold, so its coupling capacitor carries
-* no charge that a common-mode step could push outside the rails.
-* The coupling capacitor ties sense to its load already, so each switch only
-* carries the feedback current. The switch for the disabled state is an NMOS:
-* its channel is already gone when it lets go at enable, with sense at vdd, so it
-* puts no charge into the load.
+* no charge that a step of the load could push outside the rails. The capacitor
+* ties the two already, so each switch only carries the feedback current. The
+* one for the disabled state is an NMOS: its channel is already gone when it lets
+* go at enable, with sense at vdd, so it puts no charge into the load.
 Xsense_hold_n_off sense_n disable cml_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsense_hold_n_wait sense_n done cml_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsense_hold_p_off sense_p disable cml_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -33,7 +33,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 | decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from sky130_fd_sc_hd cells |
 | tail split | `cells/lagrim_split.spice` | footers that set the coupling pair's share of the stage current |
 | bias | `cells/lagrim_bias.spice` | reference mirror from ibias; turns the tails off when en is low |
-| buffer | `cells/lagrim_buf.spice` | AC-coupled CML stage, CML-to-CMOS conversion, inverter driver |
+| buffer | `cells/lagrim_buf.spice` | AC-coupled cascoded CML stage whose coupled gates are held at their bias for 8 to 14 ns after enable, self-biased converter on both loads with cross-coupled outputs, inverter driver |
 | inductor | `cells/lagrim_ind.spice` | lumped centre-tapped model, 3 nH differential, Q = 8 at 2.4 GHz (outside the IP) |
 | core, top | `cells/lagrim_core.spice`, `cells/lagrim.spice` | assemblies |
 
@@ -43,7 +43,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA reference current into the pin |
-| en | input | CMOS; low turns every tail and buffer off |
+| en | input | CMOS; low turns every tail and buffer off, and a disabled buffer holds its output at vdd |
 | b2 b1 b0 | input | tuning code; 0 is the highest frequency, 7 the lowest |
 | s1 s0 | input | coupling share: 0 = 11 %, 1 = 23 % (default), 2 = 32 %, 3 = 33 % of the stage current (tt, run at code 4) |
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
@@ -99,8 +99,11 @@ The split pins set the coupling pair's share of each stage's current. Measured a
 | `startup` | from enable, six cases, 45 ns each | t_ns and each case's time |
 | `stress` | from enable at 1.89 V, codes 0, 4 and 7, 30 ns | vpair_max_v over every MOS terminal pair, and two bank branch nodes' extremes |
 | `pnoise` | command: ISF from charge injected at 16 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
+| `buf` | one buffer from its own mirror unit: steady cases at 0.2 and 0.65 V and 2.15 and 2.70 GHz and the typical 0.42 V at 2.37 GHz, then enable, a 1.1 V tank common-mode step, disable and enable again 1 ns later | per case duty, delay, current, CML swing and full swing; hold time, hold engage time, coupled-gate extremes, nbuf disturbance, input load, disabled current; vpair_steady_v and vpair_max_v over every MOS and MIM terminal pair |
 
 A seeded start holds en high and injects a decaying 2 mA burst in the designed rotation, because a `.ic` on the tank nodes aborted ngspice in its first steps. Every bench checks that the tank amplitude held within 10 % over its window and that the rotation is the designed one before it prints a figure; `run` prints its count of good outputs in any case. The measurements are the product modules `lagrim/phase.py` (zero-crossing phase, spacing, duty, amplitude, rotation), `lagrim/isf.py` (impulse-sensitivity function and phase noise after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998) and `lagrim/stress.py` (terminal voltages from the simulated netlist), each with pytest cases in `tests/`.
+
+The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
 Two planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node, and stage 2's coupling pair wired with the wrong sign. Each must fail the `function_typical` row.
 
