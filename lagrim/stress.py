@@ -12,7 +12,7 @@ GROUND = {"0", "gnd"}
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 KIT_MOS = re.compile(r"sky130_fd_pr__(special_)?[np]fet")
-KIT_CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
+KIT_CAPACITOR = re.compile(r"sky130_fd_pr__cap_mim_m[34]_[12]$")
 KIT_RESISTOR = re.compile(r"sky130_fd_pr__res_")
 KIT_PREFIX = "sky130_fd_pr__"
 KIT_CELL_PREFIX = "sky130_fd_sc_"
@@ -366,6 +366,9 @@ def main(argv=None):
         description="Largest voltage across any terminal pair of a kit MOS, MIM capacitor or resistor.")
     parser.add_argument("raw", metavar="RAW", nargs="+",
                         help="raw files of one deck, relative to SIGNOFF_DIR when that is set")
+    parser.add_argument("--figure", default="vpair_max_v", metavar="NAME",
+                        help="name of the printed figure (default vpair_max_v); the worst outside "
+                             "kit standard cells is printed as the same name with vpair_own")
     parser.add_argument("--name", action="append", default=[], metavar="NODE",
                         help="also print the highest and lowest voltage of this node")
     arguments = parser.parse_args(argv)
@@ -414,11 +417,13 @@ def main(argv=None):
         report(f"no figures: {error}")
         return 1
 
-    print(f"vpair_max_v = {worst.volts:.4f}")
+    print(f"{arguments.figure} = {worst.volts:.4f}")
     for label, found in (("worst", worst), ("worst outside kit standard cells", worst_own)):
         at = f" at {found.time * 1e9:.3f} ns" if found.time is not None else ""
         print(f"# {label}: {found.device} {found.pair} ({found.nodes[0]}, {found.nodes[1]}){at}")
-    print(f"vpair_own_max_v = {worst_own.volts:.4f}")
+    own_name = re.sub(r"^(vpair)?", lambda match: "vpair_own" if match.group(1) else "own_",
+                      arguments.figure, count=1)
+    print(f"{own_name} = {worst_own.volts:.4f}")
     for label, (high, low) in named.items():
         print(f"v_{label}_max = {high:.4f}")
         print(f"v_{label}_min = {low:.4f}")

@@ -368,6 +368,15 @@ def test_cli_shows_the_own_devices_apart_from_kit_cells(tmp_path, inner_peak, ow
     assert float(figures["vpair_max_v"]) == pytest.approx(2.09 if own_worst else inner_peak)
 
 
+def test_cli_judges_capacitors_under_its_own_figure(tmp_path):
+    run_folder(tmp_path, node_vectors())
+    done = cli(tmp_path, "stress.raw", "--figure", "vpair_all_v")
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[0] == "vpair_all_v = 2.0900"
+    assert "vpair_own_all_v = 2.0900" in done.stdout.splitlines()
+    assert "1 capacitors" in done.stderr
+
+
 def test_cli_fails_on_missing_node_and_missing_raw(tmp_path):
     vectors = node_vectors()
     del vectors["v(xdut.common)"]
