@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from lagrim.waves import (check_window, column, crossings, cycle_extremes, mean_level,
-                          read_wrdata, rising_edges)
+                          read_wrdata, rising_edges, running_mean)
 
 OUTPUTS = ("out0", "out1", "out2", "out3", "out4", "out5")
 TANKS = ("t1p", "t2p", "t3p", "t1n", "t2n", "t3n")
@@ -243,7 +243,9 @@ def tank_check(data, path, window, floor):
 def tank_spacings(data, path, window, floor):
     """Spacings, amplitudes and frequency of six held tank nodes in the designed rotation.
 
-    Each node is measured at its own mean, and all six must share one frequency."""
+    All six must share one frequency. Each node's crossings are taken against its own mean
+    over one period around them: the centre taps settle over tens of ns, and a common mode
+    20 mV apart between nodes would move a crossing at a fixed level by about 1 deg."""
     t = data["time"]
     amps, reasons = tank_check(data, path, window, floor)
     if reasons:
@@ -254,7 +256,8 @@ def tank_spacings(data, path, window, floor):
     if off_frequency(periods):
         raise Refusal("tank nodes at different frequencies: " + " ".join(
             f"{1e-9 / value:.4f}" for value in periods) + " GHz")
-    values = spacings(t, tanks, levels, window)
+    cycle = float(np.median(periods))
+    values = spacings(t, [v - running_mean(t, v, cycle) for v in tanks], 0.0, window)
     if not rotation_ok(values):
         raise Refusal("rotation is not the designed one (tank spacings "
                       + " ".join(f"{value:.1f}" for value in values) + " deg)")

@@ -152,3 +152,16 @@ def cycle_extremes(t, v, rises):
         lows.append(np.min(v[inside]))
         highs.append(np.max(v[inside]))
     return np.array(lows), np.array(highs)
+
+
+def running_mean(t, v, span):
+    """Mean of v over a span centred on each sample, moved inward at the ends of the record.
+
+    Over one period it removes the oscillation and follows a drifting common mode."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not 0 < span <= t[-1] - t[0]:
+        raise ValueError(f"a running mean over {span:.4g} s does not fit the record")
+    integral = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))))
+    start = np.clip(t - span / 2, t[0], t[-1] - span)
+    return (np.interp(start + span, t, integral) - np.interp(start, t, integral)) / span

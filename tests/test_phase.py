@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lagrim import phase
-from lagrim.waves import crossings, read_wrdata
+from lagrim.waves import crossings, read_wrdata, running_mean
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F = 2.4e9
@@ -710,3 +710,46 @@ def test_cli_tank_refuses_missing_or_garbled_file(tmp_path, waveforms, case):
         path.write_text(text[: len(text) - 7])
     code, figures, _ = cli("tank", str(path), "--t0", "6", "--stop", "11")
     assert code != 0 and figures == {}
+
+
+def test_running_mean_removes_the_oscillation_and_follows_a_ramp(waveforms):
+    t = span(10e-9)
+    ramp = 0.7 + 4e6 * t
+    v = ramp + waveforms.sine(t, F, 30, 0.4)
+    mean = running_mean(t, v, 1 / F)
+    inside = (t > 1e-9) & (t < 9e-9)
+    assert np.max(np.abs(mean[inside] - ramp[inside])) < 1e-4
+
+    # a span twice the period leaves the same, and a wrong span of 1.5 periods does not
+    assert np.max(np.abs(running_mean(t, v, 2 / F)[inside] - ramp[inside])) < 1e-4
+    assert np.max(np.abs(running_mean(t, v, 1.5 / F)[inside] - ramp[inside])) > 0.05
+
+
+@pytest.mark.parametrize("span_s", [0.0, -1e-9, 20e-9])
+def test_running_mean_refuses_a_span_that_does_not_fit(span_s, waveforms):
+    t = span(10e-9)
+    with pytest.raises(ValueError):
+        running_mean(t, waveforms.sine(t, F, 0), span_s)
+
+
+@pytest.mark.parametrize("drifting", ["t2n", "t3p"])
+def test_cli_tank_reads_spacing_through_a_drifting_common_mode(tmp_path, waveforms, drifting):
+    t = span(11e-9)
+    columns = tank_columns(t, DESIGNED)
+
+    # one node's common mode falls 40 mV over the window, which a fixed level reads as phase
+    columns[f"v({drifting})"] = columns[f"v({drifting})"] - 8e6 * (t - 6e-9)
+    path = waveforms.write_wrdata(tmp_path / "core.txt", columns)
+    code, figures, _ = cli("tank", str(path), "--t0", "6", "--stop", "11")
+    assert code == 0
+    assert figures["spacing_err_deg"] < 0.05
+
+    # a real phase step of 0.3 deg on the same node is still read
+    lags = [lag + (0.3 if name == drifting else 0.0)
+            for lag, name in zip(DESIGNED, ("t1p", "t2p", "t3p", "t1n", "t2n", "t3n"))]
+    columns = tank_columns(t, lags)
+    columns[f"v({drifting})"] = columns[f"v({drifting})"] - 8e6 * (t - 6e-9)
+    path = waveforms.write_wrdata(tmp_path / "moved.txt", columns)
+    code, figures, _ = cli("tank", str(path), "--t0", "6", "--stop", "11")
+    assert code == 0
+    assert figures["spacing_err_deg"] == pytest.approx(0.3, abs=0.03)
