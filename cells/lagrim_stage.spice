@@ -48,8 +48,8 @@ xrb1 vb xp vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 xrb2 vb xn vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 
 * start-up kick
-* W=4 sinks about 2 mA from p for the pulse on kick; the n side's twin stays off and
-* only matches the node capacitance
-xmk1 p kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmk2 n vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* W=28 nf=4 sinks the kick current from p for the pulse on kick; the n side's twin
+* stays off and only matches the node capacitance
+xmk1 p kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmk2 n vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 .ends

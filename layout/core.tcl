@@ -8,40 +8,55 @@ load lagrim_core -silent
 snap internal
 
 # sizes kept as variables
-set kick_w 4
-set kick_nf 2
+set kick_w 28
+set kick_nf 4
 set lag_w 1
 set lag_l 1.2
 set couple_w 6
 
-# rows and tracks
+# tile rows, tile-local y
 set rail_y0 0.0
 set rail_y1 2.0
 set base_y 3.0
 set track_y0 76.0
 set track_pitch 1.0
-set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k gp gn xp xn vb}
+set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k xp xn vb}
 set global_tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7}
-set tank_y0 97.0
-set tank_pitch 4.0
-set tank_top [expr {$tank_y0 + 6 * $tank_pitch + 0.4}]
-set tank_names {p1 p2 p3 n1 n2 n3}
-set strap_p_y [expr {$tank_top + 2.6}]
-set strap_n_y [expr {$strap_p_y + 4.0}]
-set mim_y [expr {$strap_n_y + 3.0}]
-set tank_trim {p1 39 p2 23 p3 22 n1 103 n2 110 n3 97}
+set low_tracks {gp 13.5 gn 14.5}
+set strap_lo_p 20.0
+set strap_lo_n 32.0
+set strap_hi_p 95.5
+set mim_y 97.5
+set strap_hi_n 123.5
+set tile_pitch 128.0
+set tile_x 17.5
+
+# node capacitance trims, extra met5 strap in um
+set tank_trim {p1 0 p2 0 p3 0 n1 0 n2 0 n3 0}
 
 # Drawing helpers
 
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 
+# Everything is drawn relative to the origin of the tile being drawn (ox, oy).
+set ox 0.0
+set oy 0.0
+
 proc rect {layer x1 y1 x2 y2} {
-    set a [q [expr {min($x1, $x2)}]]
-    set b [q [expr {min($y1, $y2)}]]
-    set c [q [expr {max($x1, $x2)}]]
-    set d [q [expr {max($y1, $y2)}]]
+    global ox oy
+    set a [q [expr {min($x1, $x2) + $ox}]]
+    set b [q [expr {min($y1, $y2) + $oy}]]
+    set c [q [expr {max($x1, $x2) + $ox}]]
+    set d [q [expr {max($y1, $y2) + $oy}]]
     box $a $b $c $d
     paint $layer
+}
+
+proc mark {x y} {
+    global ox oy
+    set x [q [expr {$x + $ox}]]
+    set y [q [expr {$y + $oy}]]
+    box $x $y $x $y
 }
 
 # Paint a square via with its two metals, each pad wider than the cut area.
@@ -59,36 +74,41 @@ proc via {type x y} {
     rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 
-# Centre of a tank track: vss shields 0.4 um wide at every pitch, tracks midway
-proc tank_y {net} {
-    global tank_y0 tank_pitch tank_names
-    return [expr {$tank_y0 + $tank_pitch * ([lsearch $tank_names $net] + 0.5) + 0.2}]
+# Wire of width w along a list of x y corners
+proc wire {layer w points} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} { break }
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
 }
 
-# Vertical met3 drop from an m2 point (or from met3 when from3 is set) up to a net.
+proc track_y {net} {
+    global tracks track_y0 track_pitch low_tracks
+    if {[dict exists $low_tracks $net]} { return [dict get $low_tracks $net] }
+    set i [lsearch $tracks $net]
+    if {$i < 0} { error "no track $net" }
+    return [expr {$track_y0 + $track_pitch * $i}]
+}
+
+# Vertical met3 drop from an m2 point (or from met3 when from3 is set) to a track,
+# or up to the low tank strap of the tile's own P or N.
 proc drop {x y net {from3 0}} {
-    global tracks track_y0 track_pitch tank_names tank_y0 strap_p_y strap_n_y
+    global strap_lo_p strap_lo_n extent used4
     if {!$from3} { via via2 $x $y }
-    if {[lsearch $tracks $net] >= 0} {
-        global extent
-        lappend extent($net) $x
-        set ty [expr {$track_y0 + $track_pitch * [lsearch $tracks $net]}]
-        rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
-        via via2 $x $ty
-    } elseif {[lsearch $tank_names $net] >= 0} {
-        set ty [tank_y $net]
-        global tank_top
-        rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] [expr {$tank_top - 0.2}]
-        via via3 $x $ty
-    } elseif {$net eq "P" || $net eq "N"} {
-        set ty [expr {$net eq "P" ? $strap_p_y : $strap_n_y}]
+    if {$net eq "P" || $net eq "N"} {
+        set ty [expr {$net eq "P" ? $strap_lo_p : $strap_lo_n}]
         rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
         via via3 $x $ty
         via via4 $x $ty
-        global used4
         lappend used4 $x
+        lappend extent($net) $x
     } else {
-        error "no net $net"
+        set ty [track_y $net]
+        lappend extent($net) $x
+        rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $ty
+        via via2 $x $ty
     }
     claim3 $x
 }
@@ -117,11 +137,12 @@ proc to_rail {x y} {
     rect metal2 [expr {$x-0.2}] $rail_y0 [expr {$x+0.2}] $y
 }
 
-# Move a generated cell so that its centre is at cx cy
+# Move a generated cell so that its centre is at cx cy of the tile
 proc place_at {name cx cy} {
+    global ox oy
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [q [expr {$cx - ($x2 - $x1) / 2.0}]] [q [expr {$cy - ($y2 - $y1) / 2.0}]]
+    move to [q [expr {$cx + $ox - ($x2 - $x1) / 2.0}]] [q [expr {$cy + $oy - ($y2 - $y1) / 2.0}]]
     select clear
 }
 
@@ -239,14 +260,6 @@ proc res_bottom {r {side 1}} {
     return [list $x2 $y]
 }
 
-# vss shield in met3 from the rail up to just under the tank region
-proc shield {x} {
-    via via2 $x 1.0
-    global strap_p_y
-    rect metal3 [expr {$x-0.2}] 1.0 [expr {$x+0.2}] [expr {$strap_p_y - 1.5}]
-    claim3 $x
-}
-
 # MIM capacitor of side s with its bottom plate's lower edge at base.
 # Returns the top plate's centre and span, and the bottom plate's span.
 proc mim {name s cx base} {
@@ -258,14 +271,14 @@ proc mim {name s cx base} {
     set left [expr {$cx - ($s + 1.86) / 2.0}]
     set cl [expr {$left + 0.2}]
     return [dict create cx $cx cy $cy tl [expr {$cl + 0.3}] tr [expr {$cl + $s - 0.3}] \
-                tb [expr {$cy - $s / 2.0 + 0.25}] bl [expr {$left + 0.3}] \
-                br [expr {$cx + ($s + 1.86) / 2.0 - 0.3}] bb [expr {$cy - $s / 2.0 - 0.2}]]
+                tb [expr {$cy - $s / 2.0 + 0.25}] tt [expr {$cy + $s / 2.0 - 0.25}] \
+                bl [expr {$left + 0.3}] br [expr {$cx + ($s + 1.86) / 2.0 - 0.3}] \
+                bb [expr {$cy - $s / 2.0 - 0.2}]]
 }
 
-# Top plate down to a local strap in met4, at the free x nearest the plate's centre
+# Top plate to its tank strap: P from the strap below the row, N from the one above
 proc mim_top {c net} {
-    global used4 strap_p_y strap_n_y
-    set ty [expr {$net eq "P" ? $strap_p_y : $strap_n_y}]
+    global used4 strap_hi_p strap_hi_n
     set mid [expr {([dict get $c tl] + [dict get $c tr]) / 2.0}]
     set x ""
     for {set n 0} {$n < 400} {incr n} {
@@ -274,7 +287,13 @@ proc mim_top {c net} {
         if {[free4 $try]} { set x $try; break }
     }
     if {$x eq ""} { error "no room for the top link of [dict get $c cx]" }
-    rect metal4 [expr {$x-1.0}] [expr {$ty-0.8}] [expr {$x+1.0}] [expr {[dict get $c tb] + 1.0}]
+    if {$net eq "P"} {
+        set ty $strap_hi_p
+        rect metal4 [expr {$x-1.0}] [expr {$ty-0.8}] [expr {$x+1.0}] [expr {[dict get $c tb] + 1.0}]
+    } else {
+        set ty $strap_hi_n
+        rect metal4 [expr {$x-1.0}] [expr {[dict get $c tt] - 1.0}] [expr {$x+1.0}] [expr {$ty+0.8}]
+    }
     via via4 $x $ty
     lappend used4 $x
 }
@@ -301,15 +320,15 @@ proc mim_bottom {c net {want ""} {stop ""}} {
 }
 
 # Stage tile
+# Each tile is drawn in its own coordinates. Its tank nodes P and N are a low strap pair
+# over the pairs and the kick, and a high strap pair either side of the MIM row; one
+# vertical link joins the two straps of each node.
 
 proc stage {k x0} {
     global base_y used3 used4 kick_w kick_nf lag_w lag_l couple_w extent
     set used3 {}
     set used4 {}
     array unset extent
-    set prev [expr {$k == 1 ? 3 : $k - 1}]
-    set cp [expr {$k == 1 ? "p3" : "n$prev"}]
-    set cn [expr {$k == 1 ? "n3" : "p$prev"}]
     set x $x0
 
     # tail mirror
@@ -320,10 +339,9 @@ proc stage {k x0} {
     drop [expr {[dict get $m cx] - [dict get $m x0]}] [dict get $m dy] ct
     drop [dict get $m cx] [dict get $m sy] vdd
     set x [expr {$x + 37.0}]
+    set pair_x0 $x
 
     # regeneration pair, ABAB with end dummies
-    # A vss shield runs up beside every unit, so that each gate drop has its own drain on
-    # one side and ground on the other, alike on the p and the n side.
     set pitch 3.0
     set units {D A B A B A B A B D}
     set i 0
@@ -333,7 +351,6 @@ proc stage {k x0} {
             tie_all [mos mrd${k}_$i nfet_01v8 5 0.15 2 $cx $base_y]
         } else {
             set m [mos mr${k}_$i nfet_01v8 5 0.15 2 $cx $base_y]
-            shield [expr {$cx - 1.5}]
             lassign [gate_pad $m] gx gy
             drop [expr {$cx - 0.48}] [dict get $m dy] [expr {$u eq "A" ? "P" : "N"}]
             drop $gx $gy [expr {$u eq "A" ? "N" : "P"}]
@@ -357,7 +374,6 @@ proc stage {k x0} {
             tie_all [mos mcd${k}_$i nfet_01v8 $couple_w 0.15 2 $cx $base_y]
         } else {
             set m [mos mc${k}_$i nfet_01v8 $couple_w 0.15 2 $cx $base_y]
-            shield [expr {$cx - 1.5}]
             lassign [gate_pad $m] gx gy
             drop [expr {$cx - 0.48}] [dict get $m dy] [expr {$u eq "A" ? "P" : "N"}]
             drop $gx $gy [expr {$u eq "A" ? "gp" : "gn"}]
@@ -373,34 +389,33 @@ proc stage {k x0} {
     drop [expr {$s1 - 0.3}] $sy sc
     set x [expr {$x + $pitch * 10 + 1.0}]
 
-    # coupling lag resistors, between vss shields so that cp and cn see alike
-    shield [expr {$x + 0.0}]
-    shield [expr {$x + 6.8}]
+    # coupling lag resistors, their tops fed from the stage before
     set r [res rl1$k $lag_w $lag_l [expr {$x + 1.0}] $base_y]
-    lassign [res_top $r] rx ry
-    drop $rx $ry $cp
+    set feed_cp [res_top $r]
     lassign [res_bottom $r] rx ry
     drop $rx $ry gp
     set r [res rl2$k $lag_w $lag_l [expr {$x + 5.8}] $base_y]
-    lassign [res_top $r] rx ry
-    drop $rx $ry $cn
+    set feed_cn [res_top $r]
     lassign [res_bottom $r -1] rx ry
     drop $rx $ry gn
+    claim3 [lindex $feed_cp 0]
+    claim3 [lindex $feed_cn 0]
     set x [expr {$x + 7.5}]
 
     # start-up kick and its dummy twin
     set kw [expr {$kick_w / double($kick_nf)}]
-    set m [mos mk1$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 1.5}] $base_y]
+    set m [mos mk1$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 2.25}] $base_y]
     tie_source $m
     lassign [gate_pad $m] gx gy
     drop [expr {[dict get $m cx] - [dict get $m x0]}] [dict get $m dy] P
     drop $gx $gy k
-    set m [mos mk2$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 4.5}] $base_y]
+    set m [mos mk2$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 6.75}] $base_y]
     tie_source $m
     lassign [gate_pad $m] gx gy
     drop [expr {[dict get $m cx] - [dict get $m x0]}] [dict get $m dy] N
     drop $gx $gy vss
-    set x [expr {$x + 7.0}]
+    set x [expr {$x + 9.5}]
+    set pair_x1 $x
 
     # fixed-capacitor NMOS pair, five units a side, ABAB with end dummies
     set pitch 11.7
@@ -489,57 +504,64 @@ proc stage {k x0} {
         }
     }
 
-    # local tank straps and their links to the tank tracks
-    global strap_p_y strap_n_y tank_y0
-    set x1 [expr {$x0 - 3.0}]
-    rect metal5 $x1 [expr {$strap_p_y-1.0}] $x [expr {$strap_p_y+1.0}]
-    rect metal5 $x1 [expr {$strap_n_y-1.0}] $x [expr {$strap_n_y+1.0}]
     # tile tracks run only between their outermost drops
-    global tracks global_tracks track_y0 track_pitch
-    foreach net $tracks {
+    global tracks global_tracks low_tracks
+    foreach net [concat $tracks [dict keys $low_tracks]] {
         if {[lsearch $global_tracks $net] >= 0 || ![info exists extent($net)]} { continue }
-        set y [expr {$track_y0 + $track_pitch * [lsearch $tracks $net]}]
+        set y [track_y $net]
         set a [expr {[tcl::mathfunc::min {*}$extent($net)] - 1.0}]
         set b [expr {[tcl::mathfunc::max {*}$extent($net)] + 1.0}]
         rect metal2 $a [expr {$y-0.25}] $b [expr {$y+0.25}]
-        box $a $y $a $y
+        mark $a $y
         label $net$k c metal2
     }
 
-    lappend used4 [expr {$x0 - 2.0}] $x0
-    foreach {net sy lx} [list p$k $strap_p_y [expr {$x0 - 2.0}] n$k $strap_n_y [expr {$x0 + 0.0}]] {
-        via via4 $lx $sy
-        via via3 $lx $sy
-        set ty [tank_y $net]
-        rect metal3 [expr {$lx-0.2}] [expr {$tank_y0 + 0.2}] [expr {$lx+0.2}] $sy
-        via via3 $lx $ty
+    # high tank straps either side of the MIM row
+    global strap_lo_p strap_lo_n strap_hi_p strap_hi_n
+    set x1 [expr {$x0 - 3.0}]
+    rect metal5 $x1 [expr {$strap_hi_p-1.0}] [expr {$x + 2.0}] [expr {$strap_hi_p+1.0}]
+    rect metal5 $x1 [expr {$strap_hi_n-1.0}] [expr {$x + 2.0}] [expr {$strap_hi_n+1.0}]
+
+    # low straps over the pairs; P rises in met5 at the left end, N in met4 through a MIM gap
+    set link_p [expr {$pair_x0 - 1.5}]
+    set link_n ""
+    for {set i 1} {$i < 8} {incr i} {
+        set g [expr {$x0 + $span * $i / 8.0}]
+        if {$g > $pair_x1 + 2.0} { set link_n $g; break }
     }
-    return $x
+    set p_end [expr {[tcl::mathfunc::max {*}$extent(P)] + 1.0}]
+    set n_start [expr {[tcl::mathfunc::min {*}$extent(N)] - 1.0}]
+    rect metal5 [expr {$link_p - 1.0}] [expr {$strap_lo_p-1.0}] $p_end [expr {$strap_lo_p+1.0}]
+    rect metal5 $n_start [expr {$strap_lo_n-1.0}] [expr {$link_n + 1.0}] [expr {$strap_lo_n+1.0}]
+    rect metal5 [expr {$link_p - 1.0}] $strap_lo_p [expr {$link_p + 1.0}] $strap_hi_p
+    via via4 $link_n $strap_lo_n
+    rect metal4 [expr {$link_n - 0.5}] $strap_lo_n [expr {$link_n + 0.5}] $strap_hi_n
+    via via4 $link_n $strap_hi_n
+
+    # gap in the MIM row left of the lag resistors, for the P feed from below
+    set gap ""
+    for {set i 7} {$i >= 1} {incr i -1} {
+        set g [expr {$x0 + $span * $i / 8.0}]
+        if {$g < [lindex $feed_cp 0] - 2.0} { set gap $g; break }
+    }
+    return [dict create end [expr {$x + 2.0}] cp $feed_cp cn $feed_cn gap $gap]
 }
 
 # Ring block
 # Six caps in two rows of three, folded so that every junction joins two neighbours:
 # C1 C2 C3 on top, C6 C5 C4 below, bottom plates facing the next cap in ring order.
 # The lower row is mirrored, so that its bottom-plate strips face left.
+# Returns where each node meets the block: p2 and p3 from above, n3 and n2 from below,
+# p1 from the left and n1 from the right.
 
-# m3 tap from a point on m4 down to a tank track
-proc tap {x y net} {
-    global tank_y0
-    set ty [tank_y $net]
-    via via3 $x $y
-    rect metal3 [expr {$x-0.2}] [expr {$tank_y0 + 0.2}] [expr {$x+0.2}] $y
-    via via3 $x $ty
-}
-
-proc ring_block {rx} {
+proc ring_block {rx ym} {
     set s 17.9
     set cw [expr {$s + 1.86}]
     set ch [expr {$s + 0.4}]
     set px 26.0
     set py 25.0
-    global tank_top
-    set y0 [expr {$tank_top + 2.0 + $ch / 2.0}]
-    set y1 [expr {$y0 + $py}]
+    set y0 [expr {$ym - $py / 2.0}]
+    set y1 [expr {$ym + $py / 2.0}]
     foreach c {0 1 2} { set cx($c) [expr {$rx + $cw / 2.0 + $c * $px}] }
 
     # caps, the lower row mirrored
@@ -557,29 +579,24 @@ proc ring_block {rx} {
     set strip [expr {$cw / 2.0 - 0.46}]
     set plate [expr {$cw / 2.0 - 0.4}]
     set half [expr {$s / 2.0}]
+    set taps [dict create]
 
     # upper row junctions p2, p3: strip of the left cap to the top plate of the right one
     foreach {left net} {0 p2 1 p3} {
         set x1 [expr {$cx($left) + $strip - 0.24}]
         set x2 [expr {$cx([expr {$left + 1}]) - $plate + 1.0}]
         rect metal4 $x1 [expr {$y1-1.0}] $x2 [expr {$y1+1.0}]
-        tap [expr {$cx($left) + $cw / 2.0 + 2.0}] $y1 $net
+        set x [expr {$cx($left) + $cw / 2.0 + 2.0}]
+        via via4 $x $y1
+        dict set taps $net [list $x $y1]
     }
 
-    # vss shields between the upper and lower taps that share a gap
-    global tank_y0
-    foreach left {0 1} {
-        set x [expr {$cx($left) + $cw / 2.0 + 3.25}]
-        via via3 $x [expr {$tank_y0 + 0.2}]
-        rect metal3 [expr {$x-0.2}] [expr {$tank_y0 + 0.2}] [expr {$x+0.2}] [expr {$y1 - $ch / 2.0 + 0.5}]
-    }
-
-    # lower row junctions n2, n3, mirrored
+    # lower row junctions n3, n2, mirrored
     foreach {left net} {0 n3 1 n2} {
         set x1 [expr {$cx($left) + $plate - 1.0}]
         set x2 [expr {$cx([expr {$left + 1}]) - $strip + 0.24}]
         rect metal4 $x1 [expr {$y0-1.0}] $x2 [expr {$y0+1.0}]
-        tap [expr {$cx($left) + $cw / 2.0 + 4.5}] $y0 $net
+        dict set taps $net [list [expr {$cx($left) + $cw / 2.0 + 4.5}] $y0]
     }
 
     # side junctions: n1 joins C3's strip down to C4's plate, p1 joins C6's strip up to C1's plate
@@ -588,9 +605,8 @@ proc ring_block {rx} {
     set yt [expr {$y0 + $half - 0.195 - 1.0}]
     rect metal4 [expr {$xs-0.24}] [expr {$yb-0.3}] [expr {$xs+0.24}] [expr {$yb+0.3}]
     rect metal4 [expr {$cx(2)+7.9}] $yt [expr {$xs+0.24}] [expr {$yb-0.2}]
-    set ym [expr {($y0 + $y1) / 2.0}]
     rect metal4 [expr {$cx(2)+7.9}] [expr {$ym-1.0}] [expr {$cx(2) + $cw / 2.0 + 2.0}] [expr {$ym+1.0}]
-    tap [expr {$cx(2) + $cw / 2.0 + 1.5}] $ym n1
+    dict set taps n1 [list [expr {$cx(2) + $cw / 2.0 + 1.5}] $ym]
 
     set xs [expr {$cx(0) - $strip}]
     set yb [expr {$y0 + $half + 0.14}]
@@ -598,83 +614,134 @@ proc ring_block {rx} {
     rect metal4 [expr {$xs-0.24}] [expr {$yb-0.3}] [expr {$xs+0.24}] [expr {$yb+0.3}]
     rect metal4 [expr {$xs-0.24}] [expr {$yb+0.2}] [expr {$cx(0)-7.9}] $yt
     rect metal4 [expr {$cx(0) - $cw / 2.0 - 2.0}] [expr {$ym-1.0}] [expr {$cx(0)-7.9}] [expr {$ym+1.0}]
-    tap [expr {$cx(0) - $cw / 2.0 - 1.5}] $ym p1
+    set x [expr {$cx(0) - $cw / 2.0 - 1.5}]
+    via via4 $x $ym
+    dict set taps p1 [list $x $ym]
 
-    return [expr {$rx + 2 * $px + $cw}]
+    dict set taps top [expr {$y1 + $ch / 2.0}]
+    dict set taps bottom [expr {$y0 - $ch / 2.0}]
+    dict set taps right [expr {$cx(2) + $cw / 2.0}]
+    return $taps
 }
 
 # Assemble
-# Every m3 that joins a tank node to its track spans the whole track region, so that
-# each node crosses every other node's track alike and the tracks couple them evenly.
+# Tiles 1 to 3 are stacked upwards, and the ring block sits right of tile 2.
 
-set tile_x {}
-set x 8.0
-foreach k {1 2 3} {
-    lappend tile_x $x
-    set end [stage $k $x]
-    lappend tile_end $end
-    set x [expr {$end + 8.0}]
+set tile {}
+for {set k 1} {$k <= 3} {incr k} {
+    set oy [expr {($k - 1) * $tile_pitch}]
+    dict set tile $k [stage $k $tile_x]
+}
+set oy 0.0
+set tile_end [dict get $tile 1 end]
+proc tile_y {k y} {
+    global tile_pitch
+    return [expr {($k - 1) * $tile_pitch + $y}]
 }
 
-# ring block
-set ring_x [expr {$x + 4.0}]
-set core_x1 [expr {[ring_block $ring_x] + 6.0}]
-
-# vss rail
-rect metal2 0 $rail_y0 $core_x1 $rail_y1
-
-# channel tracks that run the whole width
+# vss rails and the nets that all tiles share, joined by met3 columns at the left edge
+set core_x0 0.0
 set i 0
-foreach net $tracks {
-    set y [expr {$track_y0 + $track_pitch * $i}]
-    if {[lsearch $global_tracks $net] >= 0} {
-        rect metal2 0 [expr {$y-0.25}] $core_x1 [expr {$y+0.25}]
+foreach net $global_tracks {
+    set cx [expr {1.0 + 0.9 * $i}]
+    set column($net) $cx
+    for {set k 1} {$k <= 3} {incr k} {
+        set y [tile_y $k [track_y $net]]
+        rect metal2 $core_x0 [expr {$y-0.25}] $tile_end [expr {$y+0.25}]
+        via via2 $cx $y
     }
+    rect metal3 [expr {$cx-0.2}] [tile_y 1 [track_y $net]] [expr {$cx+0.2}] [tile_y 3 [track_y $net]]
     incr i
 }
-
-# vss track to the rail at the left edge
-via via2 1.0 $track_y0
-rect metal3 0.8 $rail_y0 1.2 $track_y0
-via via2 1.0 1.0
-
-# tank tracks with vss shields between them, shields tied at the left edge
-# Each track runs on past the ring by its trim length, which evens out the node
-# capacitances that the stage tiles leave unequal (tank_trim, in um).
-set trim_max 0.0
-foreach {net length} $tank_trim { set trim_max [expr {max($trim_max, $length)}] }
-for {set j 0} {$j < 7} {incr j} {
-    set y [expr {$tank_y0 + $tank_pitch * $j}]
-    rect metal4 2.0 $y [expr {$core_x1 + $trim_max}] [expr {$y+0.4}]
+for {set k 1} {$k <= 3} {incr k} {
+    rect metal2 $core_x0 [tile_y $k $rail_y0] $tile_end [tile_y $k $rail_y1]
+    via via2 $column(vss) [tile_y $k 1.0]
 }
-foreach net $tank_names {
-    set y [tank_y $net]
-    rect metal4 4.0 [expr {$y-0.3}] [expr {$core_x1 + [dict get $tank_trim $net]}] [expr {$y+0.3}]
+rect metal3 [expr {$column(vss)-0.2}] 1.0 [expr {$column(vss)+0.2}] [tile_y 1 [track_y vss]]
+
+# coupling feeds: stages 2 and 3 take theirs from the high straps of the tile below
+foreach k {2 3} {
+    set prev [expr {$k - 1}]
+    lassign [dict get $tile $k cp] x y
+    set y [tile_y $k $y]
+    set yn [tile_y $prev $strap_hi_n]
+    via via4 $x $yn
+    via via3 $x $yn
+    rect metal3 [expr {$x-0.2}] $yn [expr {$x+0.2}] $y
+    via via2 $x $y
+    lassign [dict get $tile $k cn] xc yc
+    set yc [tile_y $k $yc]
+    set g [dict get $tile $k gap]
+    set yp [tile_y $prev $strap_hi_p]
+    via via4 $g $yp
+    wire metal4 0.6 [list $g $yp $g $yc $xc $yc]
+    via via3 $xc $yc
+    via via2 $xc $yc
 }
-rect metal4 2.0 $tank_y0 2.8 $tank_top
-via via3 2.4 [expr {$tank_y0 + 0.2}]
-rect metal3 2.2 $track_y0 2.6 [expr {$tank_y0 + 0.2}]
-via via2 2.4 $track_y0
+
+# stage 1 takes p3 and n3 down the left edge
+set left_p [expr {$tile_x - 6.5}]
+set left_n [expr {$tile_x - 5.0}]
+lassign [dict get $tile 1 cp] x y
+set yp [tile_y 3 $strap_hi_p]
+rect metal5 [expr {$left_p - 1.0}] [expr {$yp-1.0}] [expr {$tile_x - 3.0}] [expr {$yp+1.0}]
+via via4 $left_p $yp
+wire metal4 0.6 [list $left_p $yp $left_p [expr {$y - 3.0}] $x [expr {$y - 3.0}]]
+via via3 $x [expr {$y - 3.0}]
+rect metal3 [expr {$x-0.2}] [expr {$y - 3.0}] [expr {$x+0.2}] $y
+via via2 $x $y
+lassign [dict get $tile 1 cn] x y
+set yn [tile_y 3 $strap_hi_n]
+rect metal5 [expr {$left_n - 1.0}] [expr {$yn-1.0}] [expr {$tile_x - 3.0}] [expr {$yn+1.0}]
+via via4 $left_n $yn
+wire metal4 0.6 [list $left_n $yn $left_n [expr {$y - 1.5}] $x [expr {$y - 1.5}]]
+via via3 $x [expr {$y - 1.5}]
+rect metal3 [expr {$x-0.2}] [expr {$y - 1.5}] [expr {$x+0.2}] $y
+via via2 $x $y
+
+# ring block and the six tank links
+set rx [expr {$tile_end + 22.0}]
+set taps [ring_block $rx [tile_y 2 70.0]]
+set ring_right [dict get $taps right]
+set channel_n2 [expr {$tile_end + 6.0}]
+set channel_n3 [expr {$tile_end + 10.0}]
+set channel_p1 [expr {$tile_end + 15.0}]
+set below_n3 [expr {[dict get $taps bottom] - 4.0}]
+set below_n2 [expr {[dict get $taps bottom] - 7.0}]
+set start [expr {$tile_end - 1.0}]
+
+lassign [dict get $taps p1] x y
+wire metal5 2.0 [list $start [tile_y 1 $strap_hi_p] $channel_p1 [tile_y 1 $strap_hi_p] $channel_p1 $y $x $y]
+lassign [dict get $taps p2] x y
+wire metal5 2.0 [list $start [tile_y 2 $strap_hi_p] $x [tile_y 2 $strap_hi_p] $x $y]
+lassign [dict get $taps p3] x y
+wire metal5 2.0 [list $start [tile_y 3 $strap_hi_p] $x [tile_y 3 $strap_hi_p] $x $y]
+
+foreach k {1 2 3} { via via4 $tile_end [tile_y $k $strap_hi_n] }
+lassign [dict get $taps n1] x y
+set out [expr {$ring_right + 6.0}]
+wire metal4 2.0 [list $tile_end [tile_y 1 $strap_hi_n] $out [tile_y 1 $strap_hi_n] $out $y $x $y]
+lassign [dict get $taps n2] x y
+wire metal4 1.0 [list $tile_end [tile_y 2 $strap_hi_n] $channel_n2 [tile_y 2 $strap_hi_n] \
+    $channel_n2 $below_n2 $x $below_n2 $x $y]
+lassign [dict get $taps n3] x y
+wire metal4 1.0 [list $tile_end [tile_y 3 $strap_hi_n] $channel_n3 [tile_y 3 $strap_hi_n] \
+    $channel_n3 $below_n3 $x $below_n3 $x $y]
+set core_x1 [expr {$out + 3.0}]
 
 # Port labels on metal
 
 proc pin {net layer x y} {
-    box $x $y $x $y
+    box [q $x] [q $y] [q $x] [q $y]
     label $net c $layer
 }
-set i 0
-foreach net $tracks {
-    set y [expr {$track_y0 + $track_pitch * $i}]
-    if {[lsearch $global_tracks $net] >= 0 && $net ne "vss"} {
-        pin $net metal2 [expr {$core_x1 - 1.0}] $y
-    }
-    incr i
+foreach net $global_tracks {
+    if {$net ne "vss"} { pin $net metal2 [expr {$tile_end - 1.0}] [track_y $net] }
 }
-pin vss metal2 [expr {$core_x1 - 1.0}] 1.0
-set j 0
-foreach net $tank_names {
-    pin $net metal4 [expr {$core_x1 - 1.0}] [tank_y $net]
-    incr j
+pin vss metal2 [expr {$tile_end - 1.0}] 1.0
+for {set k 1} {$k <= 3} {incr k} {
+    pin p$k metal5 [expr {$tile_end - 1.0}] [tile_y $k $strap_hi_p]
+    pin n$k metal5 [expr {$tile_end - 1.0}] [tile_y $k $strap_hi_n]
 }
 
 select top cell
