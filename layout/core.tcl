@@ -23,13 +23,13 @@ set track_pitch 1.0
 set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k xp xn vb}
 set global_tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7}
 set low_tracks {gp 13.5 gn 14.5}
-set strap_lo_p 20.0
-set strap_lo_n 32.0
-set strap_hi_p 95.5
-set mim_y 97.5
-set strap_hi_n 123.5
-set tile_pitch 128.0
-set tile_x 17.5
+set strap_lo_p 17.0
+set strap_lo_n 27.0
+set strap_hi_p 95.0
+set mim_y 98.5
+set strap_hi_n 125.5
+set tile_pitch 130.0
+set tile_x 13.5
 
 # node capacitance trims, extra met5 strap in um
 set tank_trim {p1 0 p2 0 p3 0 n1 0 n2 0 n3 0}
@@ -522,7 +522,7 @@ proc stage {k x0} {
     rect metal5 $x1 [expr {$strap_hi_p-1.0}] [expr {$x + 2.0}] [expr {$strap_hi_p+1.0}]
     rect metal5 $x1 [expr {$strap_hi_n-1.0}] [expr {$x + 2.0}] [expr {$strap_hi_n+1.0}]
 
-    # low straps over the pairs; P rises in met5 at the left end, N in met4 through a MIM gap
+    # low straps over the pairs, linked up: P in met5 at the left end, N in met4 through a MIM gap
     set link_p [expr {$pair_x0 - 1.5}]
     set link_n ""
     for {set i 1} {$i < 8} {incr i} {
@@ -531,9 +531,9 @@ proc stage {k x0} {
     }
     set p_end [expr {[tcl::mathfunc::max {*}$extent(P)] + 1.0}]
     set n_start [expr {[tcl::mathfunc::min {*}$extent(N)] - 1.0}]
-    rect metal5 [expr {$link_p - 1.0}] [expr {$strap_lo_p-1.0}] $p_end [expr {$strap_lo_p+1.0}]
+    rect metal5 [expr {$link_p - 0.8}] [expr {$strap_lo_p-1.0}] $p_end [expr {$strap_lo_p+1.0}]
     rect metal5 $n_start [expr {$strap_lo_n-1.0}] [expr {$link_n + 1.0}] [expr {$strap_lo_n+1.0}]
-    rect metal5 [expr {$link_p - 1.0}] $strap_lo_p [expr {$link_p + 1.0}] $strap_hi_p
+    rect metal5 [expr {$link_p - 0.8}] $strap_lo_p [expr {$link_p + 0.8}] $strap_hi_p
     via via4 $link_n $strap_lo_n
     rect metal4 [expr {$link_n - 0.5}] $strap_lo_n [expr {$link_n + 0.5}] $strap_hi_n
     via via4 $link_n $strap_hi_n
@@ -544,7 +544,9 @@ proc stage {k x0} {
         set g [expr {$x0 + $span * $i / 8.0}]
         if {$g < [lindex $feed_cp 0] - 2.0} { set gap $g; break }
     }
-    return [dict create end [expr {$x + 2.0}] cp $feed_cp cn $feed_cn gap $gap]
+    return [dict create end [expr {$x + 2.0}] cp $feed_cp cn $feed_cn gap $gap \
+                first_gap [expr {$x0 + $span / 8.0}] p_start [expr {$link_p - 0.8}] \
+                n_first [tcl::mathfunc::min {*}$extent(N)]]
 }
 
 # Ring block
@@ -679,25 +681,23 @@ foreach k {2 3} {
     via via2 $xc $yc
 }
 
-# stage 1 takes p3 and n3 down the left edge
-set left_p [expr {$tile_x - 6.5}]
-set left_n [expr {$tile_x - 5.0}]
-lassign [dict get $tile 1 cp] x y
-set yp [tile_y 3 $strap_hi_p]
-rect metal5 [expr {$left_p - 1.0}] [expr {$yp-1.0}] [expr {$tile_x - 3.0}] [expr {$yp+1.0}]
-via via4 $left_p $yp
-wire metal4 0.6 [list $left_p $yp $left_p [expr {$y - 3.0}] $x [expr {$y - 3.0}]]
-via via3 $x [expr {$y - 3.0}]
-rect metal3 [expr {$x-0.2}] [expr {$y - 3.0}] [expr {$x+0.2}] $y
-via via2 $x $y
-lassign [dict get $tile 1 cn] x y
-set yn [tile_y 3 $strap_hi_n]
-rect metal5 [expr {$left_n - 1.0}] [expr {$yn-1.0}] [expr {$tile_x - 3.0}] [expr {$yn+1.0}]
-via via4 $left_n $yn
-wire metal4 0.6 [list $left_n $yn $left_n [expr {$y - 1.5}] $x [expr {$y - 1.5}]]
-via via3 $x [expr {$y - 1.5}]
-rect metal3 [expr {$x-0.2}] [expr {$y - 1.5}] [expr {$x+0.2}] $y
-via via2 $x $y
+# stage 1 takes p3 and n3 from the low straps of tile 3, down through the first MIM gap
+# of tiles 2 and 1, then across above its pairs
+set g [dict get $tile 3 first_gap]
+set down_p [expr {$g - 2.0}]
+set down_n [expr {$g + 0.5}]
+set ys [tile_y 3 $strap_lo_p]
+rect metal5 [expr {$down_p - 0.8}] [expr {$ys-1.0}] [dict get $tile 3 p_start] [expr {$ys+1.0}]
+via via4 $down_p $ys
+set ys [tile_y 3 $strap_lo_n]
+wire metal4 0.4 [list [dict get $tile 3 n_first] $ys $down_n $ys]
+foreach {net down ys across} [list cp $down_p [tile_y 3 $strap_lo_p] 45.0 cn $down_n $ys 57.0] {
+    lassign [dict get $tile 1 $net] x y
+    wire metal4 0.4 [list $down $ys $down $across $x $across]
+    via via3 $x $across
+    rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $across
+    via via2 $x $y
+}
 
 # ring block and the six tank links
 set rx [expr {$tile_end + 22.0}]
@@ -720,7 +720,7 @@ wire metal5 2.0 [list $start [tile_y 3 $strap_hi_p] $x [tile_y 3 $strap_hi_p] $x
 foreach k {1 2 3} { via via4 $tile_end [tile_y $k $strap_hi_n] }
 lassign [dict get $taps n1] x y
 set out [expr {$ring_right + 6.0}]
-wire metal4 2.0 [list $tile_end [tile_y 1 $strap_hi_n] $out [tile_y 1 $strap_hi_n] $out $y $x $y]
+wire metal4 1.0 [list $tile_end [tile_y 1 $strap_hi_n] $out [tile_y 1 $strap_hi_n] $out $y $x $y]
 lassign [dict get $taps n2] x y
 wire metal4 1.0 [list $tile_end [tile_y 2 $strap_hi_n] $channel_n2 [tile_y 2 $strap_hi_n] \
     $channel_n2 $below_n2 $x $below_n2 $x $y]
