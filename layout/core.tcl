@@ -15,7 +15,7 @@ set lag_l 1.2
 set couple_w 6
 
 # tile rows, tile-local y
-set rail_y0 0.0
+set rail_y0 -2.5
 set rail_y1 2.0
 set base_y 3.0
 set track_y0 76.0
@@ -23,16 +23,16 @@ set track_pitch 1.0
 set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k xp xn vb}
 set global_tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7}
 set low_tracks {gp 13.5 gn 14.5}
-set strap_lo_p 17.0
-set strap_lo_n 27.0
+set strap_lo_p 27.0
+set strap_lo_n 17.0
 set strap_hi_p 95.0
 set mim_y 98.5
 set strap_hi_n 125.5
 set tile_pitch 130.0
 set tile_x 13.5
 
-# node capacitance trims, extra met5 strap in um
-set tank_trim {p1 0 p2 0 p3 0 n1 0 n2 0 n3 0}
+# node capacitance trims, in um of met3 over a vss rail
+set tank_trim {p1 81.4 p2 90.5 p3 7.8 n1 72.4 n2 77.2 n3 0}
 
 # Drawing helpers
 
@@ -546,7 +546,7 @@ proc stage {k x0} {
     }
     return [dict create end [expr {$x + 2.0}] cp $feed_cp cn $feed_cn gap $gap \
                 first_gap [expr {$x0 + $span / 8.0}] p_start [expr {$link_p - 0.8}] \
-                n_first [tcl::mathfunc::min {*}$extent(N)]]
+                n_first [tcl::mathfunc::min {*}$extent(N)] link_p $link_p]
 }
 
 # Ring block
@@ -697,6 +697,37 @@ foreach {net down ys across} [list cp $down_p [tile_y 3 $strap_lo_p] 45.0 cn $do
     via via3 $x $across
     rect metal3 [expr {$x-0.2}] $y [expr {$x+0.2}] $across
     via via2 $x $y
+}
+
+# node trims on the vss rails
+# P of a tile drops from its low strap to its own rail; N of a tile extends the met3 of its
+# coupling feed along the rail of the tile above. Tile 3's N has no rail above, and is the
+# heaviest node, so it takes none.
+for {set k 1} {$k <= 3} {incr k} {
+    set length [dict get $tank_trim p$k]
+    if {$length > 0} {
+        set x [dict get $tile $k link_p]
+        set y [tile_y $k $strap_lo_p]
+        via via4 $x $y
+        via via3 $x $y
+        rect metal3 [expr {$x-0.2}] [tile_y $k 0.0] [expr {$x+0.2}] $y
+        set own [expr {min($length, 100.0)}]
+        set left [expr {max($tile_x - 2.0, $x - $own)}]
+        rect metal3 $left [tile_y $k -2.3] [expr {$left + $own}] [tile_y $k 1.8]
+    }
+    # the rest goes left along the rail above from the crossing of the coupling feed
+    set rest [expr {$length - 100.0}]
+    if {$rest > 0 && $k < 3} {
+        set x [dict get $tile [expr {$k + 1}] gap]
+        set y [tile_y [expr {$k + 1}] -0.25]
+        via via3 $x $y
+        rect metal3 [expr {$x - $rest}] [tile_y [expr {$k + 1}] -2.3] [expr {$x+0.2}] [tile_y [expr {$k + 1}] 1.8]
+    }
+    set length [dict get $tank_trim n$k]
+    if {$length > 0} {
+        set x [lindex [dict get $tile [expr {$k + 1}] cp] 0]
+        rect metal3 [expr {$x-0.2}] [tile_y [expr {$k + 1}] -2.3] [expr {$x + $length}] [tile_y [expr {$k + 1}] 1.8]
+    }
 }
 
 # ring block and the six tank links
