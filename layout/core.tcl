@@ -32,7 +32,7 @@ set tile_pitch 130.0
 set tile_x 13.5
 
 # node capacitance trims, in um of met3 over a vss rail
-set tank_trim {p1 81.4 p2 90.5 p3 7.8 n1 72.4 n2 77.2 n3 0}
+set tank_trim {p1 80.9 p2 91.2 p3 0.5 n1 70.9 n2 76.1 n3 0}
 
 # Drawing helpers
 
@@ -325,7 +325,7 @@ proc mim_bottom {c net {want ""} {stop ""}} {
 # vertical link joins the two straps of each node.
 
 proc stage {k x0} {
-    global base_y used3 used4 kick_w kick_nf lag_w lag_l couple_w extent
+    global base_y used3 used4 kick_w kick_nf lag_w lag_l couple_w extent strap_lo_p strap_lo_n
     set used3 {}
     set used4 {}
     array unset extent
@@ -353,7 +353,21 @@ proc stage {k x0} {
             set m [mos mr${k}_$i nfet_01v8 5 0.15 2 $cx $base_y]
             lassign [gate_pad $m] gx gy
             drop [expr {$cx - 0.48}] [dict get $m dy] [expr {$u eq "A" ? "P" : "N"}]
-            drop $gx $gy [expr {$u eq "A" ? "N" : "P"}]
+            set net [expr {$u eq "A" ? "N" : "P"}]
+            if {$i < 8} {
+                # Move the gate's drop 0.6 um off its own drain's, which carries the other
+                # node, and bridge it in met4 to the next unit's drain via, too close for a via4.
+                set xd [expr {$gx + 0.6}]
+                set ty [expr {$net eq "P" ? $strap_lo_p : $strap_lo_n}]
+                rect metal2 [expr {$gx-0.2}] [expr {$gy-0.2}] [expr {$xd+0.2}] [expr {$gy+0.2}]
+                via via2 $xd $gy
+                rect metal3 [expr {$xd-0.2}] $gy [expr {$xd+0.2}] $ty
+                via via3 $xd $ty
+                rect metal4 [expr {$xd-0.26}] [expr {$ty-0.26}] [expr {$cx + $pitch - 0.48}] [expr {$ty+0.26}]
+                claim3 $xd
+            } else {
+                drop $gx $gy $net
+            }
             set last $m
         }
         incr i
@@ -681,17 +695,16 @@ foreach k {2 3} {
     via via2 $xc $yc
 }
 
-# stage 1 takes p3 and n3 from the low straps of tile 3, down through the first MIM gap
-# of tiles 2 and 1, then across above its pairs
-set g [dict get $tile 3 first_gap]
-set down_p [expr {$g - 2.0}]
-set down_n [expr {$g + 0.5}]
-set ys [tile_y 3 $strap_lo_p]
-rect metal5 [expr {$down_p - 0.8}] [expr {$ys-1.0}] [dict get $tile 3 p_start] [expr {$ys+1.0}]
-via via4 $down_p $ys
-set ys [tile_y 3 $strap_lo_n]
-wire metal4 0.4 [list [dict get $tile 3 n_first] $ys $down_n $ys]
-foreach {net down ys across} [list cp $down_p [tile_y 3 $strap_lo_p] 45.0 cn $down_n $ys 57.0] {
+# stage 1 takes p3 and n3 from the low straps of tile 3, p3 down the left edge of the tiles
+# and n3 through their first MIM gap, then across above its pairs
+set down_p [expr {$tile_x - 1.5}]
+set down_n [dict get $tile 3 first_gap]
+set yp [tile_y 3 $strap_lo_p]
+rect metal5 [expr {$down_p - 0.8}] [expr {$yp-1.0}] [dict get $tile 3 p_start] [expr {$yp+1.0}]
+via via4 $down_p $yp
+set yn [tile_y 3 $strap_lo_n]
+wire metal4 0.4 [list [dict get $tile 3 n_first] $yn $down_n $yn]
+foreach {net down ys across} [list cp $down_p $yp 45.0 cn $down_n $yn 57.0] {
     lassign [dict get $tile 1 $net] x y
     wire metal4 0.4 [list $down $ys $down $across $x $across]
     via via3 $x $across
