@@ -40,6 +40,38 @@ def node_totals(caps, nodes=TANKS):
     return totals, shares
 
 
+def split_shares(node, shares):
+    """A node's capacitance to vss, its complement, its x node, the other tank nodes,
+    its bank branches and the rest, in fF."""
+    side, stage = node[0], node[1]
+    complement = ("n" if side == "p" else "p") + stage
+    groups = {"vss": 0.0, "complement": 0.0, "x node": 0.0, "tanks": 0.0, "bank": 0.0, "other": 0.0}
+    for other, c in shares[node].items():
+        if other == "vss":
+            key = "vss"
+        elif other == complement:
+            key = "complement"
+        elif other == f"xs{stage}_x{side}":
+            key = "x node"
+        elif other in TANKS:
+            key = "tanks"
+        elif other.startswith(f"xb{stage}_{side}"):
+            key = "bank"
+        else:
+            key = "other"
+        groups[key] += c * 1e15
+    return groups
+
+
+def print_table(totals, shares):
+    columns = ("vss", "complement", "x node", "tanks", "bank", "other")
+    print("node    total  " + "  ".join(f"{name:>10}" for name in columns))
+    for node in TANKS:
+        groups = split_shares(node, shares)
+        cells = "  ".join(f"{groups[name]:10.1f}" for name in columns)
+        print(f"{node:4} {totals[node] * 1e15:8.1f}  {cells}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tank node capacitances of the extracted core.")
     parser.add_argument("netlist", nargs="?", default="build/extracted/lagrim_core.spice")
@@ -53,6 +85,7 @@ def main(argv=None):
         largest = sorted(shares[node].items(), key=lambda item: -item[1])[: arguments.top]
         detail = ", ".join(f"{other} {c * 1e15:.1f}" for other, c in largest)
         print(f"cap_{node}_ff = {totals[node] * 1e15:.2f}    ({detail})")
+    print_table(totals, shares)
     spread = (max(totals.values()) - min(totals.values())) * 1e15
     print(f"cap_spread_ff = {spread:.2f}")
     if spread > LIMIT_FF:
