@@ -32,7 +32,7 @@ set tile_pitch 130.0
 set tile_x 13.5
 
 # node capacitance trims, in um of met3 over a vss rail
-set tank_trim {p1 80.9 p2 91.2 p3 0.5 n1 70.9 n2 76.1 n3 0}
+set tank_trim {p1 78.8 p2 89.3 p3 0.5 n1 69.0 n2 73.8 n3 0}
 
 # Drawing helpers
 
@@ -744,14 +744,14 @@ for {set k 1} {$k <= 3} {incr k} {
 }
 
 # ring block and the six tank links
-set rx [expr {$tile_end + 22.0}]
+set rx [expr {$tile_end + 30.0}]
 set taps [ring_block $rx [tile_y 2 70.0]]
 set ring_right [dict get $taps right]
-set channel_n2 [expr {$tile_end + 6.0}]
-set channel_n3 [expr {$tile_end + 10.0}]
-set channel_p1 [expr {$tile_end + 15.0}]
+set channel_n2 [expr {$tile_end + 4.0}]
+set channel_n3 [expr {$tile_end + 12.0}]
+set channel_p1 [expr {$tile_end + 22.0}]
 set below_n3 [expr {[dict get $taps bottom] - 4.0}]
-set below_n2 [expr {[dict get $taps bottom] - 7.0}]
+set below_n2 [expr {[dict get $taps bottom] - 10.0}]
 set start [expr {$tile_end - 1.0}]
 
 lassign [dict get $taps p1] x y
