@@ -35,7 +35,10 @@ def main(gds, png):
         props.dither_pattern = 0
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(png, 1600, 240)
+    box = view.active_cellview().layout().top_cell().bbox()
+    width = 1200
+    height = max(200, min(1600, round(width * box.height() / max(box.width(), 1))))
+    view.save_image(png, width, height)
     print(f"picture: wrote {png}")
 
 
