@@ -763,15 +763,14 @@ wire metal5 2.0 [list $start [tile_y 3 $strap_hi_p] $x [tile_y 3 $strap_hi_p] $x
 
 foreach k {1 2 3} { via via4 $tile_end [tile_y $k $strap_hi_n] }
 lassign [dict get $taps n1] x y
-set out [expr {$ring_right + 6.0}]
-wire metal4 1.0 [list $tile_end [tile_y 1 $strap_hi_n] $out [tile_y 1 $strap_hi_n] $out $y $x $y]
+set around [expr {$ring_right + 6.0}]
+wire metal4 1.0 [list $tile_end [tile_y 1 $strap_hi_n] $around [tile_y 1 $strap_hi_n] $around $y $x $y]
 lassign [dict get $taps n2] x y
 wire metal4 1.0 [list $tile_end [tile_y 2 $strap_hi_n] $channel_n2 [tile_y 2 $strap_hi_n] \
     $channel_n2 $below_n2 $x $below_n2 $x $y]
 lassign [dict get $taps n3] x y
 wire metal4 1.0 [list $tile_end [tile_y 3 $strap_hi_n] $channel_n3 [tile_y 3 $strap_hi_n] \
     $channel_n3 $below_n3 $x $below_n3 $x $y]
-set core_x1 [expr {$out + 3.0}]
 
 # Port labels on metal
 
