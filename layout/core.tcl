@@ -31,8 +31,8 @@ set strap_hi_n 125.5
 set tile_pitch 130.0
 set tile_x 13.5
 
-# node capacitance trims, in um of met3 over a vss rail
-set tank_trim {p1 78.8 p2 89.3 p3 0.5 n1 69.0 n2 73.8 n3 0}
+# node capacitance trims: P in um of plate height, N in um of met3 along a vss rail
+set tank_trim {p1 15.6 p2 19.7 p3 0 n1 65.2 n2 67.2 n3 0}
 
 # Drawing helpers
 
@@ -698,13 +698,13 @@ foreach k {2 3} {
 # stage 1 takes p3 and n3 from the low straps of tile 3, p3 down the left edge of the tiles
 # and n3 through their first MIM gap, then across above its pairs
 set down_p [expr {$tile_x - 1.5}]
-set down_n [dict get $tile 3 first_gap]
+set down_n [expr {[dict get $tile 3 first_gap] - 1.4}]
 set yp [tile_y 3 $strap_lo_p]
 rect metal5 [expr {$down_p - 0.8}] [expr {$yp-1.0}] [dict get $tile 3 p_start] [expr {$yp+1.0}]
 via via4 $down_p $yp
 set yn [tile_y 3 $strap_lo_n]
 wire metal4 0.4 [list [dict get $tile 3 n_first] $yn $down_n $yn]
-foreach {net down ys across} [list cp $down_p $yp 45.0 cn $down_n $yn 57.0] {
+foreach {net down ys across} [list cp $down_p $yp 59.5 cn $down_n $yn 72.5] {
     lassign [dict get $tile 1 $net] x y
     wire metal4 0.4 [list $down $ys $down $across $x $across]
     via via3 $x $across
@@ -712,29 +712,23 @@ foreach {net down ys across} [list cp $down_p $yp 45.0 cn $down_n $yn 57.0] {
     via via2 $x $y
 }
 
-# node trims on the vss rails
-# P of a tile drops from its low strap to its own rail; N of a tile extends the met3 of its
-# coupling feed along the rail of the tile above. Tile 3's N has no rail above, and is the
-# heaviest node, so it takes none.
+# node trims
+# P of a tile trims with a met3 plate over a vss met2 plate above its regeneration pair,
+# fed from its low-to-high link. N of a tile extends the met3 of its coupling feed along
+# the rail of the tile above. Tile 3's N has no rail above, and is the heaviest node, so
+# it takes none.
 for {set k 1} {$k <= 3} {incr k} {
-    set length [dict get $tank_trim p$k]
-    if {$length > 0} {
-        set x [dict get $tile $k link_p]
-        set y [tile_y $k $strap_lo_p]
-        via via4 $x $y
-        via via3 $x $y
-        rect metal3 [expr {$x-0.2}] [tile_y $k 0.0] [expr {$x+0.2}] $y
-        set own [expr {min($length, 100.0)}]
-        set left [expr {max($tile_x - 2.0, $x - $own)}]
-        rect metal3 $left [tile_y $k -2.3] [expr {$left + $own}] [tile_y $k 1.8]
-    }
-    # the rest goes left along the rail above from the crossing of the coupling feed
-    set rest [expr {$length - 100.0}]
-    if {$rest > 0 && $k < 3} {
-        set x [dict get $tile [expr {$k + 1}] gap]
-        set y [tile_y [expr {$k + 1}] -0.25]
-        via via3 $x $y
-        rect metal3 [expr {$x - $rest}] [tile_y [expr {$k + 1}] -2.3] [expr {$x+0.2}] [tile_y [expr {$k + 1}] 1.8]
+    set x [dict get $tile $k link_p]
+    set height [dict get $tank_trim p$k]
+    if {$height > 0} {
+        set oy [tile_y $k 0.0]
+        rect metal2 [expr {$x + 2.5}] 31.0 [expr {$x + 26.5}] 58.0
+        rect metal2 [expr {$x + 2.5}] 58.0 [expr {$x + 4.5}] [track_y vss]
+        via via4 $x 32.0
+        via via3 $x 32.0
+        rect metal3 [expr {$x - 0.2}] 31.5 [expr {$x + 3.0}] 32.5
+        rect metal3 [expr {$x + 3.0}] 31.5 [expr {$x + 26.0}] [expr {31.5 + $height}]
+        set oy 0.0
     }
     set length [dict get $tank_trim n$k]
     if {$length > 0} {
