@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff tune-corners mismatch-long crossings reverse-record clean layout node-caps
+.PHONY: setup run test pytest signoff tune-corners mismatch-long crossings reverse-record blocks clean layout node-caps
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -47,7 +47,12 @@ crossings: setup
 # whether a full opposite rotation turns by itself, at every corner
 reverse-record: setup
 	$(PYTHON) records/record.py reverse-record \
-	  "signoff sim signoff/lagrim.toml reverse --corner tt,ss_cold,ss_hot,ff_cold -j 4"
+	  "signoff sim records/blocks.toml reverse --corner tt,ss_cold,ss_hot,ff_cold -j 4"
+
+# the block benches at every corner: buffer, bias, kick timing, split shares
+blocks: setup
+	$(PYTHON) records/record.py blocks \
+	  "signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4"
 
 clean:
 	rm -rf build

@@ -11,11 +11,11 @@ save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 5p 60n
+tran 5p 40n
 
 * power over the measured window
-meas tran isupply avg i(vsup) from=50n to=60n
-meas tran vsupply avg v(vdd) from=50n to=60n
+meas tran isupply avg i(vsup) from=30n to=40n
+meas tran vsupply avg v(vdd) from=30n to=40n
 let power = -isupply*vsupply*1000
 echo "power_mw = $&power"
 

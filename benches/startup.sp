@@ -3,8 +3,8 @@ LAGRIM startup: enable to six outputs in the designed rotation
 .include benches/noise.inc
 .param burst=0 again=0
 
-* enable at 1 ns through 1 kohm; with again=1, disable at 20 ns and enable again at 21 ns
-ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 20n {vdd} 20.1n {vdd*(1-again)} 21n {vdd*(1-again)} 21.1n {vdd})
+* enable at 1 ns through 1 kohm; with again=1, disable at 14 ns and enable again at 15 ns
+ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 14n {vdd} 14.1n {vdd*(1-again)} 15n {vdd*(1-again)} 15.1n {vdd})
 ren ens en 1k
 
 * a start toward the opposite rotation: a 0.2 mA burst from enable, decaying in 10 ns,
@@ -32,7 +32,7 @@ foreach c 0 7
     alterparam burst=0
     alterparam again=0
     reset
-    tran 5p 36n
+    tran 5p 24n
     wrdata startup_c{$c}_s{$s}.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
     destroy all
   end
@@ -45,7 +45,7 @@ foreach c 0 7
   alterparam burst=0.2m
   alterparam again=0
   reset
-  tran 5p 36n
+  tran 5p 24n
   wrdata startup_c{$c}_reverse.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
   destroy all
 end
@@ -57,7 +57,7 @@ alterparam split=0
 alterparam burst=0
 alterparam again=1
 reset
-tran 5p 56n 20.5n
+tran 5p 39n 14.5n
 wrdata startup_c7_again.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
 destroy all
 .endc

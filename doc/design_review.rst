@@ -1,0 +1,136 @@
+Design review
+=============
+
+Each finding of the three design reviews and each case of the second review, with its fix, the
+run or test that shows it and where it stands. The sign-off run is ``signoff run
+signoff/lagrim.toml`` on a clean clone of this version (``.ci/run``); its figures are from the
+schematic of every block with estimated tank wiring, except those marked extracted, which come from
+``signoff run signoff/lagrim_core.toml`` on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30 16 16
+
+   * - id
+     - failing case
+     - fix
+     - shown by
+     - status
+   * - R1.1
+     - Coupling devices gated by the same-side node of the previous stage let the 0/180 stage
+       mode win.
+     - Phasor rule in ``lagrim_core``: P(k) is gated from N(k-1), stage 1's P side from P3.
+     - ``run``; planted fault ``coupling_sign``
+     - shown: six outputs in the designed rotation at every corner; the fault fails
+       ``function_typical``
+   * - R1.2, R2.1, R3.1
+     - Binary bank steps exceed 70 MHz, and corner spread moves the frequency 5 to 6 %.
+     - Thermometer decoder, seven branches for equal steps, fixed capacitance as MIM in series
+       with an inverted NMOS gate.
+     - ``tune`` at every corner
+     - met on the schematic (README); the extracted core is not yet in ``lagrim.toml``
+   * - R1.3
+     - A DC-coupled NMOS buffer has no headroom at the tank's mean.
+     - AC-coupled cascoded CML buffer with its own input bias.
+     - ``run``, ``buf``
+     - met: full swing and duty 48.0 to 50.7 % at every corner
+   * - R1.4, R2.2
+     - Starts from enable with silent devices start from rounding error.
+     - Fixed-seed trrandom noise on every tank node; figures only after the amplitude held and
+       the rotation is right.
+     - ``run``, ``startup``, ``stress``; pytest
+     - done
+   * - R1.5, R2.5
+     - Off bank branches swing outside the rails.
+     - Off branch nodes held at the tank mean through 50 kohm to the centre tap.
+     - ``stress`` names two branch nodes
+     - branch nodes stay within -0.18 to 1.33 V at 1.89 V
+   * - R2.3
+     - At the lowest split the rotations differ by a few percent in gain.
+     - Coupling lag; the opposite rotation is now entered from no enable (R4.1, R5.1).
+     - ``startup`` (burst cases), ``reverse``
+     - the opposite rotation is a stable state at every corner (``make reverse-record``); every
+       start ends in the designed rotation
+   * - R2.4
+     - A seeded bench prints a frequency for a dying oscillation.
+     - Amplitude held within 10 % and the designed rotation before any figure.
+     - ``lagrim.phase`` and its pytest cases
+     - done
+   * - R3.2, S2.2
+     - 50 fF on one node gives 5.5 to 5.9 deg with Cc = 0.2 pF; the budget omitted the in-phase
+       amplitude term.
+     - Cc = 0.65 pF and a coupling share of 20 % at the default split.
+     - ``skew``
+     - met on the schematic at every corner (README); the term is not in a model yet
+   * - R3.3
+     - Swing, current and power disagree.
+     - 3 nH, 4 mA a stage.
+     - ``run``
+     - 37.6 mW at tt
+   * - R3.4
+     - A 30-sample sigma reads 21 % high one time in twenty.
+     - True sigma budget 1.24 deg.
+     - ``mismatch`` row; ``make mismatch-long``
+     - row met (README); the 300-sample record is not made yet
+   * - R3.5, R4.8
+     - CI over an hour; on a 2-core machine over its 120 minutes.
+     - Seeded starts, short ISF decks; CI within 150 CPU-minutes.
+     - ``.ci/run`` prints wall and CPU time
+     - see the README's last CI run
+   * - S2.1, R4.1, R5.1
+     - The opposite rotation is a stable state and the burst had a head start while the tails
+       came on 7 to 13 ns after en; sequenced tails do not set the rotation.
+     - All tails together with a boosted bias, then ``lagrim_start`` kicks P1, P2 and P3 tau
+       apart, with a switch four times the smallest that wins.
+     - ``startup`` (seven cases), ``start``, ``bias``
+     - every case in the designed rotation at every corner; tau 43 to 82 ps inside T/12 to T/4;
+       the tails settle later than 3 ns at ss_cold and ss_hot (open)
+   * - R4.2, R5.2, R5.5
+     - Buffer tails starved at ss_cold; AC-coupled gates pushed outside the rails at enable;
+       overshoot above vdd; no amplitude margin at code 7.
+     - Tail gates on nbuf, a switch above the tail, coupled gates held at bias from en falling to
+       8 to 14 ns after it rises, tanks parked near their running level, no cancelling
+       capacitors.
+     - ``run``, ``buf``, ``stress``, ``tune``
+     - function and duty met at every corner; own devices within 1.98 V and kit standard-cell
+       inner nodes up to 2.47 V at 1.89 V (open); code-7 amplitude against the buffer's 0.2 V in
+       the README
+   * - R4.3
+     - The kit's gate capacitor has no channel loss, so the fixed capacitor's Q is 21 by hand.
+     - Fixed-capacitor NMOS at L = 0.4, W = 700: Q about 104 at tt and 64 at ss_hot, code 0, by
+       hand.
+     - README
+     - done
+   * - R4.4
+     - Correlated inductor noise is counted as independent in the phase-noise estimate.
+     - To sum the sources coherently.
+     - ``pnoise``
+     - open (next work)
+   * - R4.5
+     - ``stress`` covered only the first enable.
+     - Enable at code 0, steps 0 to 7 to 4, disable and re-enable at 1.89 V, every MOS, MIM and
+       resistor pair.
+     - ``stress``; own row ``rotation_after_steps``
+     - six outputs in the designed rotation after the last step at every corner
+   * - R4.6
+     - Split settings 2 and 3 read 32 and 33 %.
+     - Coupling pair W = 48 and a fourth footer on s0 and s1 together.
+     - ``split``
+     - 10.0, 19.9, 30.0 and 40.1 % at tt
+   * - R4.7, R5.3
+     - No figure for the ring's symmetry; node capacitances within 2 % allow 3 to 6 deg.
+     - Core row at most 0.5 deg; tank nodes within 5 fF; bottom plates in ring order.
+     - ``signoff/lagrim_core.toml``, ``make node-caps``
+     - extracted: 0.15 to 0.17 deg over three corners; nodes within 0.6 fF
+   * - R4.9
+     - The phase extractor accepts a dropped pulse, an unlocked stage, outputs that die and a
+       record cut short.
+     - One common frequency pulse for pulse, a bound on the spread of per-cycle lags, good cycles
+       to the end of the record, the bench's stop time and a whole last line.
+     - pytest cases in ``tests/test_phase.py``
+     - done
+   * - R5.4
+     - A 5 ns gap tested only bias recovery.
+     - Re-enable 1 ns after a disable, while the tanks still ring.
+     - ``startup`` case ``c7_again``
+     - in the designed rotation at every corner

@@ -1,8 +1,8 @@
 # LAGRIM
 
-LAGRIM is a six-phase 2.4 GHz LC clock source for the clock-and-data-recovery lane of a SKY130 serial link. Three cross-coupled NMOS LC stages run 60 deg apart. They are locked to each other by coupling transistors and by a ring of six cap_mim_m3_1 capacitors, which adds coupling current in phase with the tank voltage, as in "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. A 3-bit code selects one of eight tuning steps from about 2.62 to 2.19 GHz, and six CML-to-CMOS buffers drive the phase interpolator.
+LAGRIM is a six-phase 2.4 GHz LC clock source for the clock-and-data-recovery lane of a SKY130 serial link. Three cross-coupled NMOS LC stages run 60 deg apart. They are locked to each other by coupling transistors and by a ring of six cap_mim_m3_1 capacitors, which adds coupling current in phase with the tank voltage, as in "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. A 3-bit code selects one of eight tuning steps from about 2.59 to 2.17 GHz, and six CML-to-CMOS buffers drive the phase interpolator.
 
-The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a schematic today: the core is not drawn yet, and every figure below is from the schematic with estimated wire loads.
+The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (three stages, the ring and three banks) is drawn in Magic from the kit's device generators by `layout/core.tcl`, passes DRC and LVS, and is simulated extracted on its own; the whole circuit is still signed off on the schematic with estimated tank wiring (see "Drawn core").
 
 ## Block diagram
 
@@ -11,7 +11,8 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
               |    |                         |                |
           +---v----v---+   pbias   +---------v---+   +--------v-------+
           | lagrim_bias|---------->| lagrim_dec  |   | lagrim_split x3|
-          +------------+           +------+------+   +--------^-------+
+          +------------+ ensplit   +------+------+   +--------^-------+
+          | lagrim_start|--k1 k2 k3-->(kick switches in the stages)
                | nbuf                     | t1..t7            | sr, sc
                |        +-----------------v-------------------+----+
                |        | lagrim_core (drawn unit)                  |
@@ -27,7 +28,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 
 | block | file | function |
 |---|---|---|
-| LC stage | `cells/lagrim_stage.spice` | PMOS tail mirror into the centre tap, regeneration pair, coupling pair behind a 45 deg poly-resistor lag, fixed tank capacitance |
+| LC stage | `cells/lagrim_stage.spice` | PMOS tail mirror into the centre tap, regeneration pair, coupling pair behind a 40 to 45 deg poly-resistor lag, fixed tank capacitance, kick switch on p and its dummy on n |
 | coupling ring | `cells/lagrim_ring.spice` | six 0.65 pF MIM capacitors between adjacent phases |
 | tuning bank | `cells/lagrim_bank.spice` | seven thermometer branches a side, MIM and NMOS switch, sized for equal frequency steps |
 | decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from sky130_fd_sc_hd cells |
@@ -44,9 +45,9 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. It is a sch
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA reference current into the pin |
-| en | input | CMOS; low turns every tail and buffer off, and a disabled buffer holds its output at vdd |
+| en | input | CMOS through the source's resistance. Rising: footers closed, tails at current 2.0 to 6.2 ns later over the corners, kicks from 2.5 to 5.2 ns, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.5 ns, footers open 2 to 4 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code; 0 is the highest frequency, 7 the lowest |
-| s1 s0 | input | coupling share: 0 = 11 %, 1 = 23 % (default), 2 = 32 %, 3 = 33 % of the stage current (tt, run at code 4) |
+| s1 s0 | input | coupling share: 0 = 10.0 %, 1 = 19.9 % (default), 2 = 30.0 %, 3 = 40.1 % of the stage current (`split` bench, tt, code 4) |
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
 | t1p..t3n | analog | tank nodes, for characterisation loads and probes |
 

@@ -27,7 +27,7 @@ The first cut (Cc = 0.5 pF, coupling share 15 % at the default split) read 5.03 
 At enable the buffers' tail gates, switched onto nbuf, took its charge and pulled it from 1.0 to 0.2 V; nbuf and with it pbias then recovered on 100 uA, so the tails came on only 10 to 15 ns after en and code 7 needed 27 ns at tt. The PMOS reference now runs at 400 uA, and the start-up bench runs 45 ns. The charge sharing in the buffer's enable path is still there.
 
 ## Buffer short of full swing at ss_cold
-With the buffer of this version the run bench finds no output at full swing at ss_cold, although the tanks oscillate in the designed rotation there (tune and skew both pass at ss_cold). The buffer's unit bench shows this version holding out high for about 35 ns after enable at ss_cold and taking cml_n to about 2.0 V during start-up, from the pass gate between nbuf and the tail gates and the slow input bias. Whether that alone explains the miss 50 to 60 ns after enable has not been checked on the whole circuit. A revision that ties the tail gates to nbuf and precharges the input bias is not yet judged on the whole circuit; the row is open.
+With the buffer of the first circuit the run bench found no output at full swing at ss_cold, although the tanks oscillated in the designed rotation there. A W=1 pass gate between nbuf and the buffer's tail gates was nearly off at ss_cold, so the tails ran at half current, and the slow input bias held the output high for about 35 ns after enable. The tail gates now sit on nbuf with nothing in series, the coupled gates are held at their bias through the enable, and the run bench gives six outputs at full swing at every corner.
 
 ## Mirrored boost kicked the reference
 The first boost for pbias switched twelve mirrored units of the 100 uA reference onto pbias for 2.5 ns. Switching a mirror's drain between ground and saturation moves its channel charge onto the gate, and the shared reference node rose by 50 to 100 mV at the start and fell by 55 mV at the end (bias bench, tt). pbias landed 60 to 150 mV below its final level and the tails ran up to 55 % over their current, then took 5 to 7 ns to recover through the 400 uA diode. The boost sink is now a resistor, which touches no reference node. A resistor does not track the PMOS threshold, so pbias lands about 80 mV high at ss_cold and the tails settle there only 6 ns after en (open).
@@ -49,3 +49,30 @@ The first stress run with code steps and a re-enable read 2.15 V on the bias's o
 
 ## Standard-cell internal nodes over 1.95 V
 The stress bench now judges every kit device, standard cells included, through code steps and a re-enable. Internal stack nodes of two-input sky130_fd_sc_hd cells reach 2.1 to 2.46 V across a device at 1.89 V: the decoder's or3 when the code steps from 0 to 7, and the and2 and and2b cells of the splits, the bias and the kick at enable and disable. The kit's cell netlists carry no junction areas, so those nodes have almost no capacitance of their own, and coupling from the cells' gates is the likely cause; it has not been shown with junction areas added. This is not fixed; the row is open in `signoff/pending`.
+
+## Switch under the buffer tail took charge from nbuf
+With the coupled gates held at their bias while disabled, a disable switch under the tails let the input pair lift the open node under them to about nbuf minus a threshold. At enable the six tail units drew about 66 fC from nbuf, a 325 mV dip in the buffer bench at tt. The switch now sits between the tail's drain and the pair, and nbuf rises 50 to 80 mV at enable instead.
+
+## Buffer duty at large amplitude
+Slicing one CML load at its own mean gave 40.7 % duty at ff_cold with 0.65 V at the input, because that waveform falls on current and rises on its RC. One self-biased converter on each load, with cross-coupled outputs, averages the two edges and gives 47.3 to 51.5 % over the corners.
+
+## Buffer overshoot at ff_cold
+Every buffer node held at a rail by a device whose own gate moved fast overshot by 40 to 100 mV at ff_cold (the driver PMOS gate reached 1.997 V). The cancelling capacitors of the first buffer hid this at one corner only. Parallel hold switches, keepers whose gates move a stage later and LVT predriver NMOS now keep every buffer pair within 1.947 V through enable, disable and re-enable. In steady state the driver PMOS gate still reaches 1.938 V at ff_cold, over the 1.90 V target.
+
+## Buffer hold timer spread
+A poly RC read against vdd minus a PMOS threshold held the coupled gates for 8.6 ns at ff_cold but 17.6 ns at ss_hot. A mirror current from nbuf into a MIM capacitor gives 8.7 to 13.1 ns over the corners and the crossings. Its first mirror device (W=0.42 L=1) drifted against the W=5 unit and read 15 ns at ss_cold; W=2.5 L=6 fixed it.
+
+## Split's top setting short of 40 %
+The coupling share saturated at 33 % with the widest footer, because the coupling pair (W=28) was narrower than the regeneration pair and its share with no footer resistance is only about that. The coupling pair is now W=48, whose share tends to about 50 %, and a fourth footer, on only when s0 and s1 are both high, sets the top step on its own: the split bench reads 10.0, 19.9, 30.0 and 40.1 % at tt.
+
+## Core drawn as one long row
+The first drawing placed the three stage tiles in one 1.5 mm row with the ring at its far end, so six met4 tank tracks with vss shields ran the length of the core. Each tank node carried about 0.9 pF of wiring and the extracted core ran at 2.05 GHz instead of 2.42 GHz at code 4. The tiles are now stacked with the ring beside the middle one and no tank tracks or shields; each node carries about 501 fF, of which about 300 fF is the MIM generators' own plate-to-plate parasitic, and the core bench runs at 2.23 GHz at tt.
+
+## Layout slips found by DRC and LVS
+Generated devices overlapped because `magic::gencell` places a cell's lower-left corner at the box, not its centre; each cell is now moved to its intended centre. Wide source and drain bars on met2 need 0.28 um, and were 0.14 um apart. Bank MIMs at a 12.5 um pitch put each capm 0.9 um from the next plate's met3, under the 1.34 um rule; the pitch is 13.5 um. A P link on met4 crossed stage 1's met4 feeds and shorted p1 to p3 and n3; P links are on met5.
+
+## Unequal tank node capacitances and a static spacing error
+Unmirrored neighbours (the sr and sc drops beside the P side, the kick gate, the strap order) put the P and N nodes 24 fF apart, and the p3 and n3 feeds of stage 1 coupled 51 fF to each other where they ran 0.9 um apart for 350 um. The feeds now run apart, each node is trimmed by a plate over its own devices, and the six nodes agree within 0.6 fF. Trims placed over the rails first sat 1.2 um from the next tile's N strap and added 2.9 fF between nodes 120 deg apart, which raised the spacing error; they now sit over their own regeneration pairs.
+
+## Tank spacing read through the centre taps' settling
+The core bench read 1.3 deg at ss_cold on the schematic, while the tanks were locked within 0.05 deg. Its crossings were taken at each node's mean over the 6 to 11 ns window, and in that window the centre taps are still settling, with node means up to 20 mV apart, which moves a crossing by about 1 deg. The crossings are now taken against each node's mean over one period around them, and the extracted core reads 0.15 to 0.17 deg.
