@@ -13,7 +13,7 @@ run: setup
 	signoff sim signoff/lagrim.toml run --corner tt
 
 # what CI runs: unit tests, then the sign-off of every configuration
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -32,7 +32,7 @@ foreach c 0 7
     alterparam burst=0
     alterparam again=0
     reset
-    tran 5p 24n
+    tran 5p 18n
     wrdata startup_c{$c}_s{$s}.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
     destroy all
   end
@@ -45,7 +45,7 @@ foreach c 0 7
   alterparam burst=0.2m
   alterparam again=0
   reset
-  tran 5p 24n
+  tran 5p 18n
   wrdata startup_c{$c}_reverse.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
   destroy all
 end
@@ -57,7 +57,7 @@ alterparam split=0
 alterparam burst=0
 alterparam again=1
 reset
-tran 5p 39n 14.5n
+tran 5p 33n 14.5n
 wrdata startup_c7_again.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
 destroy all
 .endc

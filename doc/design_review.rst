@@ -33,7 +33,7 @@ schematic of every block with estimated tank wiring, except those marked extract
      - A DC-coupled NMOS buffer has no headroom at the tank's mean.
      - AC-coupled cascoded CML buffer with its own input bias.
      - ``run``, ``buf``
-     - met: full swing and duty 48.0 to 50.7 % at every corner
+     - met: full swing and duty 48.0 to 50.8 % at every corner
    * - R1.4, R2.2
      - Starts from enable with silent devices start from rounding error.
      - Fixed-seed trrandom noise on every tank node; figures only after the amplitude held and
@@ -49,8 +49,8 @@ schematic of every block with estimated tank wiring, except those marked extract
      - At the lowest split the rotations differ by a few percent in gain.
      - Coupling lag; the opposite rotation is now entered from no enable (R4.1, R5.1).
      - ``startup`` (burst cases), ``reverse``
-     - the opposite rotation is a stable state at every corner (``make reverse-record``); every
-       start ends in the designed rotation
+     - the opposite rotation is a stable state at every corner (a development run of
+       ``reverse``); every start but one ends in the designed rotation (R4.1)
    * - R2.4
      - A seeded bench prints a frequency for a dying oscillation.
      - Amplitude held within 10 % and the designed rotation before any figure.
@@ -66,12 +66,12 @@ schematic of every block with estimated tank wiring, except those marked extract
      - Swing, current and power disagree.
      - 3 nH, 4 mA a stage.
      - ``run``
-     - 37.6 mW at tt
+     - met at tt (README)
    * - R3.4
      - A 30-sample sigma reads 21 % high one time in twenty.
      - True sigma budget 1.24 deg.
      - ``mismatch`` row; ``make mismatch-long``
-     - row met (README); the 300-sample record is not made yet
+     - 0.47 deg over 30 samples; the 300-sample record is not made yet
    * - R3.5, R4.8
      - CI over an hour; on a 2-core machine over its 120 minutes.
      - Seeded starts, short ISF decks; CI within 150 CPU-minutes.
@@ -83,8 +83,10 @@ schematic of every block with estimated tank wiring, except those marked extract
      - All tails together with a boosted bias, then ``lagrim_start`` kicks P1, P2 and P3 tau
        apart, with a switch four times the smallest that wins.
      - ``startup`` (seven cases), ``start``, ``bias``
-     - every case in the designed rotation at every corner; tau 43 to 82 ps inside T/12 to T/4;
-       the tails settle later than 3 ns at ss_cold and ss_hot (open)
+     - every case in the designed rotation within 7.7 ns at every corner, except code 0,
+       lowest split, after the burst at ss_cold and ss_hot, which ends in the opposite rotation
+       (open); tau 43
+       to 82 ps inside T/12 to T/4; the tails settle later than 3 ns at ss_cold and ss_hot (open)
    * - R4.2, R5.2, R5.5
      - Buffer tails starved at ss_cold; AC-coupled gates pushed outside the rails at enable;
        overshoot above vdd; no amplitude margin at code 7.

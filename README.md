@@ -57,7 +57,7 @@ When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits'
 
 When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. A re-enable restarts both timers, whether or not the footers had opened.
 
-The figures below are from the `bias` and `start` benches (schematic). tau must lie between T/12 and T/4 at every code, which is 36.4 to 92.4 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
+The figures below are from development runs of the `bias` and `start` benches (`signoff sim`, schematic, every corner), made with the buffer and split of the previous version; `make blocks` runs both again. tau must lie between T/12 and T/4 at every code, which is 36.4 to 92.4 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -83,77 +83,86 @@ You need ngspice 45, the sky130A kit under `$PDK_ROOT` and the sign-off tool `si
 
 ```
 make run     # the main job: the whole circuit from enable at typical
-make test    # what CI runs: pytest, then signoff run on every configuration in signoff/
+make test    # what CI runs: the core's GDS from layout/core.tcl, pytest, then signoff run on every configuration in signoff/
 ```
 
 Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner, and `make reverse-record` runs the `reverse` bench at every corner.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one run of `signoff run signoff/lagrim.toml` on a clean clone of this version (`.ci/run`). None is from an extracted layout or from the model, neither of which exists yet. Rows that are not met are listed with their reasons in `signoff/pending`.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` on the schematic of every block, with 30 fF of estimated wiring on each tank node, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core. The figures below are from the CI run of this version (`.ci/run` on a clean clone, all four corners) unless a row names another run. None is from the model, which is not built. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| outputs at full swing in the designed rotation (6) | 6 | 0 | 6 | 6 |
-| frequency at code 0 (at least 2.50 GHz) | 2.626 | 2.560 | 2.557 | 2.704 |
-| frequency at code 7 (at most 2.30 GHz) | 2.195 | 2.103 | 2.106 | 2.292 |
-| largest step (at most 70 MHz) | 63.0 | 67.3 | 65.7 | 60.9 |
-| spacing error, 50 fF on t1p (at most 5 deg; stretch 2) | 3.51 | 4.11 | 3.42 | 3.62 |
-| phase noise at 1 MHz, estimate (at most -102 dBc/Hz; stretch -108 at tt) | -119.9 | -117.6 | -119.8 | -122.3 |
-| duty cycle, lowest and highest (45 to 55 %) | 49.98 | none | 50.96 | 48.92 |
-| start-up from enable (at most 40 ns) | 26.7 | none | none | none |
-| largest terminal voltage at 1.89 V (at most 1.95 V) | 2.68 | 2.00 | 2.71 | 2.65 |
+| outputs at full swing in the designed rotation (6) | 6 | 6 | 6 | 6 |
+| frequency at code 0 (at least 2.50 GHz) | 2.588 | 2.528 | 2.521 | 2.664 |
+| frequency at code 7 (at most 2.30 GHz) | 2.171 | 2.082 | 2.084 | 2.268 |
+| largest step (at most 70 MHz) | 60.9 | 65.6 | 63.3 | 58.9 |
+| spacing error, 50 fF on t1p (at most 5 deg; stretch 2) | 3.62 | 3.94 | 3.36 | 3.36 |
+| spacing sigma under mismatch, 30 samples at tt (at most 1.5 deg) | 0.47 | | | |
+| phase noise at 1 MHz, estimate (at most -102 dBc/Hz; stretch -108 at tt) | -121.6 | -118.4 | -120.4 | -125.4 |
+| start-up from enable, worst case (at most 40 ns) | 7.7 | none | none | 5.8 |
+| duty cycle, lowest and highest (45 to 55 %) | 49.44, 49.44 | 50.15, 50.16 | 50.79, 50.79 | 48.00, 48.00 |
 | power at tt (at most 43 mW) | 37.2 | | | |
-| spacing sigma under mismatch, 30 samples at tt (at most 1.5 deg) | 0.49 | | | |
+| largest terminal voltage at 1.89 V (at most 1.95 V) | 2.457 | 2.358 | 2.475 | 2.369 |
+| the same outside the kit's standard cells (not a row) | 1.959 | 1.984 | 1.963 | 1.964 |
+| outputs in the designed rotation after code steps, disable and re-enable (own row, 6) | 6 | 6 | 6 | 6 |
+| core alone, worst adjacent spacing error, no load, extracted (own configuration, at most 0.5 deg) | 0.15 | 0.15 | | 0.17 |
 
-The start-up and terminal-voltage rows predate the start-up kick and the present bias; their figures from the present schematic are under "Present start-up and stress figures" below. The run bench at code 4 gives 2.368 GHz and a tank amplitude of 0.42 V at tt. "none" means that the bench printed no figure at that corner because its checks failed; `signoff/pending` says why. The start-up figure at a corner is the worst of six starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, and codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation.
+"none" means that the bench printed no figure at that corner because its checks failed. The start-up figure is the worst of seven starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation, and a re-enable 1 ns after a disable. At ss_cold and ss_hot the burst case at code 0 ends in the opposite rotation (`doc/failures.md`); every other case there starts within 6.3 ns. The run bench at code 4 gives 2.350 GHz and a tank amplitude of 0.41 V at tt, and power is taken over its last 10 ns (30 to 40 ns after enable). The core row is from `signoff run signoff/lagrim_core.toml` in the same CI run, whose corners are tt, ss_cold and ff_cold. The terminal-voltage figure is set by inner stack nodes of sky130_fd_sc_hd cells, whose kit netlists carry no junction areas; outside the kit's cells the worst pair is 1.96 to 1.98 V (the stress bench's vpair_own_max_v).
 
-### Present start-up and stress figures
+### Tuning spread and amplitude
 
-These are from `signoff sim` runs of the present schematic, one bench and corner at a time, with the buffer of this version.
+At a fixed code the frequency moves by -2.6 % to +2.9 % at code 0 and by -4.1 % to +4.5 % at code 7 from tt (`tune`, four corners). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 700 um the channel resistance 1/(12 gds0) is 0.39 ohm at tt and 0.59 ohm at ss_hot (gds0 from an operating point at the gate bias), which gives the series capacitor a Q of about 104 at 2.4 GHz at tt and 64 at ss_hot, code 0. At L = 1 um it was 20.
 
-| figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| startup t_ns, worst of seven cases (at most 40 ns) | 9.00 | none | 15.04 | 8.48 |
-| the same, judged on the tank nodes (90 % of the final amplitude) | 18.92 | 13.31 | 23.46 | 17.24 |
-| stress vpair_max_v at 1.89 V (at most 1.95 V) | 2.457 | 2.358 | 2.475 | 2.369 |
-| stress worst outside standard-cell internal nodes | 2.002 | 2.017 | 2.029 | 2.000 |
-| stress good_phases after the last step | 6 | 6 | 6 | 6 |
-
-At ss_cold this buffer gives no full-swing output (the known miss), so the startup row has no figure there; on the tank nodes every case starts in the designed rotation. The tank figure is later than the output figure because the amplitude creeps to its final value while the outputs are already at full swing. One corner of the startup bench costs 4.3 to 5.5 CPU-minutes (seven runs of 36 ns, the re-enable case 56 ns). The stress figure is set by internal nodes of sky130_fd_sc_hd cells (the decoder's or3 at the code step, and the two-input cells of the splits, the bias and the kick at enable and disable), whose kit netlists carry no junction areas. Outside those nodes the worst pair is this buffer's input pair, drain to body, at enable and disable; the bias's own devices stay at or below 1.95 V except the output of the inverter that drives its mirror-drain keeper (1.976 V at ss_cold, at disable), and the kick's switches and the stages stay at or below 1.78 V. In steady state the worst pairs are 1.94 to 1.96 V (this buffer's predriver and input pair) and 1.90 to 1.91 V (a bank switch, drain to gate).
-
-`make reverse-record` found that a full-amplitude opposite rotation does not turn to the designed one by itself within 40 ns at any corner, at code 0 or code 7 (lowest split): its tank amplitude there is 0.49 and 0.27 V at tt, 0.46 and 0.23 V at ss_cold, 0.43 and 0.17 V at ss_hot and 0.53 and 0.36 V at ff_cold. The design relies on the kick to never enter it.
-
-### Tuning spread
-
-The tuning spread against corner was the principal risk and was measured first (the `tune` bench, codes 0 to 7 from a seeded start, whole circuit). At a fixed code the frequency moves by -2.6 % to +3.0 % at code 0 and by -4.2 % to +4.4 % at code 7 from tt. The fixed part of each tank node's capacitance is a MIM capacitor in series with an inverted NMOS gate, biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises; with MIM alone the spread at code 0 was -5.2 % to +6.0 % (see `docs/failures.md`).
+The code-7 tank amplitude is 0.33 V at tt and 0.24 V at ss_hot (`tune`). The buffer bench gives full swing from 0.2 V at every corner, so the margin at ss_hot is 20 %, short of the 30 % that the plan asks (listed in `signoff/pending`).
 
 ### Coupling share
 
-The split pins set the coupling pair's share of each stage's current. Measured at tt in a development run of the skew bench (50 fF on t1p, code 4, schematic, with an earlier version of the buffer and of the fixed tank capacitance), the share and the worst spacing error were 10.6 % and 4.76 deg at s = 0, 23.0 % and 3.75 deg at s = 1 (the default), 31.6 % and 3.34 deg at s = 2, and 32.6 % and 3.30 deg at s = 3. The top setting falls short of the planned 40 % because the widest footer saturates.
+The split bench (seeded, code 4, tt) reads the coupling pair's share of the stage current as 10.0, 19.9, 30.0 and 40.1 % for s = 0 to 3. The coupling pair (W=48) is wider than the regeneration pair, so that its share with no footer resistance tends to about 50 %, and a fourth footer, on only when s0 and s1 are both high, sets the top step.
+
+### Drawn core
+
+`make layout` runs `layout/core.tcl` in Magic and writes `build/layout/lagrim_core.gds` and the picture `doc/lagrim_core.png`. The three stage tiles are stacked, each with its bank beside its tank nodes, and the ring's six capacitors sit in a folded block beside the middle tile with every bottom plate on the same side in ring order. The core is 566.8 x 389 um and passes Magic's and KLayout's DRC and netgen LVS (`signoff run signoff/lagrim_core.toml`, which also catches the planted layout fault).
+
+![core layout](doc/lagrim_core.png)
+
+`make node-caps` sums each tank node's capacitance in the extracted netlist:
+
+| node | p1 | n1 | p2 | n2 | p3 | n3 |
+|---|---|---|---|---|---|---|
+| extracted capacitance, fF | 501.4 | 500.9 | 501.2 | 500.8 | 500.8 | 501.0 |
+
+They agree within 0.6 fF. About 181 fF of each is the fixed MIMs' own plate-to-plate parasitic, which Magic extracts on top of the device, and about 113 fF more comes from the ring and bank MIMs. The core bench (the drawn core alone, lumped inductors, a bench bias through a kit PMOS diode, no added load) reads a worst adjacent spacing error of 0.15 deg at tt, 0.15 at ss_cold and 0.17 at ff_cold on the extracted core, against the core's own limit of 0.5 deg, at 2.23, 2.15 and 2.31 GHz. The same bench on the schematic runs at 2.41 GHz at tt, so the whole circuit is not yet signed off extracted: the fixed capacitor must first be re-centred for the drawn wiring (`signoff/pending`).
+
+### Records
+
+Runs too long for CI are make targets that append their output, failures included, to `doc/records.md`: `make mismatch-long` (300 mismatch samples at tt), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself) and `make blocks` (the buffer, bias, kick and split benches at every corner). None has been recorded for this version yet. A development run of `reverse` found that a full-amplitude opposite rotation does not turn by itself within 40 ns at any corner, so the design relies on the kick never to enter it.
 
 ## Benches
 
 | bench | start | what it prints |
 |---|---|---|
-| `run` | from enable, with fixed-seed tank noise, 60 ns, code 4, default split | good_phases, f_ghz, amp_v, duty_min_pct, duty_max_pct, spacing_err_deg, power_mw |
+| `run` | from enable, with fixed-seed tank noise, 40 ns, code 4, default split | good_phases, f_ghz, amp_v, duty_min_pct, duty_max_pct, spacing_err_deg, power_mw |
 | `tune` | seeded, codes 0 to 7 | f_code0_ghz ... f_code7_ghz, max_step_mhz, amplitudes at codes 0 and 7 |
 | `skew` | seeded, 50 fF on t1p | spacing_err_deg |
 | `mismatch` | seeded, one mismatch sample a run | spacing_dev_deg and the six spacings |
-| `startup` | from enable, seven cases, 36 ns each | t_ns and each case's time |
-| `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, extremes of four named nodes, good_phases at the end |
+| `startup` | from enable, seven cases, 18 ns each after their enable | t_ns and each case's time |
+| `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, vpair_own_max_v outside the kit's standard cells, extremes of four named nodes, good_phases at the end (the project's row rotation_after_steps) |
 | `bias` | `lagrim_bias` alone, three tail devices into 0.8 V | tail_ma, tail settling after the first enable and after a re-enable, tails_off_ns, footers_open_ns, footers_lead_ns |
 | `start` | `lagrim_start` alone, loaded with three kick switches | delay_ns, tau12_ns, tau23_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
-| `pnoise` | command: ISF from charge injected at 16 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
+| `pnoise` | command: ISF from charge injected at 8 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
+| `split` | seeded, the four split settings at code 4 | share_s0_pct ... share_s3_pct |
+| `core` | the drawn core alone (`signoff/lagrim_core.toml`), seeded, no added load | spacing_err_deg on the tank nodes, amp_v, f_ghz |
 | `buf` | one buffer from its own mirror unit: steady cases at 0.2 and 0.65 V and 2.15 and 2.70 GHz and the typical 0.42 V at 2.37 GHz, then enable, a 1.1 V tank common-mode step, disable and enable again 1 ns later | per case duty, delay, current, CML swing and full swing; hold time, hold engage time, coupled-gate extremes, nbuf disturbance, input load, disabled current; vpair_steady_v and vpair_max_v over every MOS and MIM terminal pair |
 
 A seeded start holds en high and injects a decaying 2 mA burst in the designed rotation, because a `.ic` on the tank nodes aborted ngspice in its first steps. Every bench checks that the tank amplitude held within 10 % over its window and that the rotation is the designed one before it prints a figure; `run` prints its count of good outputs in any case. The measurements are the product modules `lagrim/phase.py` (zero-crossing phase, spacing, duty, amplitude, rotation), `lagrim/isf.py` (impulse-sensitivity function and phase noise after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998) and `lagrim/stress.py` (terminal voltages from the simulated netlist), each with pytest cases in `tests/`.
 
-The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
+The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Two planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node, and stage 2's coupling pair wired with the wrong sign. Each must fail the `function_typical` row.
+Three planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node and stage 2's coupling pair wired with the wrong sign, each of which must fail the `function_typical` row, and a ring junction strapped to the wrong tank node in `layout/core.tcl`, which LVS must catch.
 
 ## Not done yet
 
-The core is not drawn, so there is no DRC, LVS or extracted simulation, and every row that the specification holds on the extracted core is judged on the schematic. The Python model, the split sweep, the decoder's SystemVerilog and flow, the datasheet and three planted faults are not built. The block benches have not been run at the crossings of the ranges. `signoff/pending` lists each of these.
+The whole circuit is signed off on the schematic, not yet on the extracted core. The Python model, the split sweep, the decoder's SystemVerilog and flow, the datasheet, two planted faults and the records are not built or not yet run. `signoff/pending` lists each of these with every row that is not met.

@@ -76,3 +76,6 @@ Unmirrored neighbours (the sr and sc drops beside the P side, the kick gate, the
 
 ## Tank spacing read through the centre taps' settling
 The core bench read 1.3 deg at ss_cold on the schematic, while the tanks were locked within 0.05 deg. Its crossings were taken at each node's mean over the 6 to 11 ns window, and in that window the centre taps are still settling, with node means up to 20 mV apart, which moves a crossing by about 1 deg. The crossings are now taken against each node's mean over one period around them, and the extracted core reads 0.15 to 0.17 deg.
+
+## Opposite rotation after the burst at ss, code 0
+With the wider coupling pair and the new split, the startup bench's case at code 0, lowest split, ends in the opposite rotation after the 0.2 mA burst toward it at ss_cold and ss_hot: the tank spacings read 300 deg. The kick comes 4.9 to 5.2 ns after en at the ss corners, while the tails reach their current only at 3.9 to 6.2 ns, so the burst keeps driving a tank whose gain is still low after the kick has passed. Every other case at every corner starts in the designed rotation. This is not fixed (first attempt); a boost that tracks the PMOS threshold, so that the tails are at current before the kick, is the next attempt.
