@@ -90,7 +90,7 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first. 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` on the schematic of every block, with 30 fF of estimated wiring on each tank node, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core. The figures below are from the CI run of this version (`.ci/run` on a clean clone, all four corners) unless a row names another run. None is from the model, which is not built. Rows that are not met are listed with their reasons in `signoff/pending`.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` on the schematic of every block, with 30 fF of estimated wiring on each tank node, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core. The figures below are from the CI run of this version (`.ci/run` on a clean clone, all four corners) unless a row names another run. None is from the model, which is not built. Rows that are not met are listed with their reasons in `signoff/pending`. That CI run took 1174 s of wall time and 123 CPU-minutes on 8 cores.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
