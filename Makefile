@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff tune-corners mismatch-long crossings reverse-record blocks clean layout node-caps
+.PHONY: setup run test pytest signoff extract tune-corners mismatch-long startup-seeds crossings reverse-record blocks clean layout node-caps
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -13,7 +13,7 @@ run: setup
 	signoff sim signoff/lagrim.toml run --corner tt
 
 # what CI runs: unit tests, then the sign-off of every configuration
-test: setup layout pytest signoff
+test: setup layout extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +44,11 @@ crossings: setup
 	  "signoff sim records/crossings.toml buf --corner $(CROSSINGS) -j 4" \
 	  "signoff sim records/crossings.toml start --corner $(CROSSINGS) -j 4"
 
+# start-up from tank noise, twenty seeds at each corner
+startup-seeds: setup
+	$(PYTHON) records/record.py startup-seeds \
+	  "signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold -j 4"
+
 # whether a full opposite rotation turns by itself, at every corner
 reverse-record: setup
 	$(PYTHON) records/record.py reverse-record \
@@ -65,7 +70,12 @@ layout:
 	grep "lagrim_core:" build/layout.log
 	$(PYTHON_EXE) layout/picture.py build/layout/lagrim_core.gds doc/lagrim_core.png
 
+# the netlist that the sign-off simulates: Magic's extraction with parallel fingers merged
+extract:
+	rm -f build/extracted/lagrim_core.spice build/extracted/lagrim_core_merged.spice
+	signoff extract layout/extract.toml lagrim_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lagrim_core.spice build/extracted/lagrim_core_merged.spice
+
 # tank node capacitances of the extracted core
-node-caps:
-	signoff extract signoff/lagrim_core.toml lagrim_core
-	$(PYTHON) layout/node_caps.py build/extracted/lagrim_core.spice
+node-caps: extract
+	$(PYTHON) layout/node_caps.py build/extracted/lagrim_core_merged.spice

@@ -7,14 +7,6 @@
 
 xdut vdd 0 ibias en b0 b1 b2 s0 s1 out0 out1 out2 out3 out4 out5 t1p t1n t2p t2n t3p t3n lagrim
 
-* estimated tank wiring, while the benches simulate the core's schematic
-cw1 t1p 0 30f
-cw2 t1n 0 30f
-cw3 t2p 0 30f
-cw4 t2n 0 30f
-cw5 t3p 0 30f
-cw6 t3n 0 30f
-
 * supply and bias current
 vsup vdd 0 {vdd}
 ibias vdd ibias 100u

@@ -25,20 +25,21 @@ xmc2 n gn sc vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.3
 * fixed tank capacitance
 * MIM in series with an inverted NMOS gate: the gate oxide's -3.7 % at ss offsets
 * the MIM's +13 %, so this part of the node C moves only about 3 % with the corner.
-* 4.1 pF MIM and 2.7 pF gate give 1.6 pF; the gate side holds 0.6 of the swing.
-* MIM as four 22.4 um units a side, the generator's largest square being 30 um
-xcm1a p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcm1b p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcm1c p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcm1d p xp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcm2a n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcm2b n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcm2c n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-xcm2d n xn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+* 2.8 pF MIM and 1.9 pF gate give 1.14 pF; the gate side holds 0.6 of the swing.
+* Sized for the drawn core, whose extracted wiring adds about 0.45 pF a node.
+* MIM as four 18.6 um units a side, in the layout's common-centroid row
+xcm1a p xp sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
+xcm1b p xp sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
+xcm1c p xp sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
+xcm1d p xp sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
+xcm2a n xn sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
+xcm2b n xn sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
+xcm2c n xn sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
+xcm2d n xn sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6 MF=1
 * L=0.4: the channel resistance L/(12 W mu Cox Vov) falls as L^2 at fixed area, which
-* takes the hand-computed Q from 20 at L=1 to about 100
-xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=700 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
-xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=700 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.9
+* takes the hand-computed Q from 20 at L=1 to about 105
+xmg1 vss xp vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+xmg2 vss xn vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
 
 * gate bias at 0.62 vdd: the gate stays inverted at the trough at 1.71 V and under
 * 1.95 V from the source at the crest at 1.89 V

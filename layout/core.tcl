@@ -277,14 +277,17 @@ proc mim {name s cx base} {
 }
 
 # Top plate to its tank strap: P from the strap below the row, N from the one above
+# Only other top links share the MIM row's band: the drops in used4 end at the low straps.
 proc mim_top {c net} {
-    global used4 strap_hi_p strap_hi_n
+    global used4 used4_hi strap_hi_p strap_hi_n
     set mid [expr {([dict get $c tl] + [dict get $c tr]) / 2.0}]
     set x ""
     for {set n 0} {$n < 400} {incr n} {
         set try [expr {$mid + ($n % 2 ? -1 : 1) * 0.05 * (($n + 1) / 2)}]
         if {$try - 1.0 < [dict get $c tl] || $try + 1.0 > [dict get $c tr]} { continue }
-        if {[free4 $try]} { set x $try; break }
+        set clear 1
+        foreach u $used4_hi { if {abs($u - $try) < 2.2} { set clear 0 } }
+        if {$clear} { set x $try; break }
     }
     if {$x eq ""} { error "no room for the top link of [dict get $c cx]" }
     if {$net eq "P"} {
@@ -296,6 +299,7 @@ proc mim_top {c net} {
     }
     via via4 $x $ty
     lappend used4 $x
+    lappend used4_hi $x
 }
 
 # Bottom plate down in met3 to a net or a met2 point, at a free x inside the plate
@@ -325,9 +329,10 @@ proc mim_bottom {c net {want ""} {stop ""}} {
 # vertical link joins the two straps of each node.
 
 proc stage {k x0} {
-    global base_y used3 used4 kick_w kick_nf lag_w lag_l couple_w extent strap_lo_p strap_lo_n
+    global base_y used3 used4 used4_hi kick_w kick_nf lag_w lag_l couple_w extent strap_lo_p strap_lo_n
     set used3 {}
     set used4 {}
+    set used4_hi {}
     array unset extent
     set x $x0
 
@@ -442,7 +447,7 @@ proc stage {k x0} {
             set x [expr {$x + 3.5}]
         } else {
             set cx [expr {$x + $pitch / 2.0}]
-            set m [mos mg${k}_$i nfet_01v8 10 0.4 14 $cx $base_y]
+            set m [mos mg${k}_$i nfet_01v8 10 0.4 10 $cx $base_y]
             tie_source $m
             set xs [expr {$cx - [dict get $m x0]}]
             rect metal2 [expr {$xs-0.2}] [dict get $m sy] [expr {$xs+0.2}] [dict get $m dy]
@@ -485,7 +490,7 @@ proc stage {k x0} {
     set i 0
     foreach u {A B B A A B B A} {
         set cx [expr {$x0 + $span * ($i + 0.5) / 8.0}]
-        set c [mim cm${k}_$i 22.4 $cx $mim_y]
+        set c [mim cm${k}_$i 18.6 $cx $mim_y]
         mim_top $c [expr {$u eq "A" ? "P" : "N"}]
         mim_bottom $c [expr {$u eq "A" ? "xp" : "xn"}]
         incr i
