@@ -20,8 +20,8 @@ set rail_y1 2.0
 set base_y 3.0
 set track_y0 76.0
 set track_pitch 1.0
-set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k xp xn vb}
-set global_tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7}
+set tracks {vss pbias vdd t1 t2 t3 t4 t5 t6 t7 ct sr sc k xp xn vb}
+set global_tracks {vss pbias vdd t1 t2 t3 t4 t5 t6 t7}
 set low_tracks {gp 13.5 gn 14.5}
 set strap_lo_p 27.0
 set strap_lo_n 17.0

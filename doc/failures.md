@@ -79,3 +79,12 @@ The core bench read 1.3 deg at ss_cold on the schematic, while the tanks were lo
 
 ## Opposite rotation after the burst at ss, code 0
 With the wider coupling pair and the new split, the startup bench's case at code 0, lowest split, ends in the opposite rotation after the 0.2 mA burst toward it at ss_cold and ss_hot: the tank spacings read 300 deg. The kick comes 4.9 to 5.2 ns after en at the ss corners, while the tails reach their current only at 3.9 to 6.2 ns, so the burst keeps driving a tank whose gain is still low after the kick has passed. Every other case at every corner starts in the designed rotation. This is not fixed (first attempt); a boost that tracks the PMOS threshold, so that the tails are at current before the kick, is the next attempt.
+
+## Fixed capacitor sized for the schematic
+With the whole circuit simulated on the extracted core, the tuning bench read 2.366 GHz at code 0 at tt against the 2.50 GHz floor. The drawn core adds about 0.47 pF a tank node over the schematic (wiring, and the MIMs' plate-to-plate parasitic that the kit's model leaves out), where the schematic had carried an estimate of 30 fF. The fixed capacitor is now four 18.6 um MIM units a side over an NMOS gate of W=500 (from 22.4 um and W=700), which keeps the gate's share of the swing at 0.6 and its hand Q near 105. Tuning then reads 2.523 to 2.663 GHz at code 0 and 2.095 to 2.279 GHz at code 7 over the corners, with about 0.9 % of margin at both ends.
+
+## Extracted core too slow for CI
+Magic extracts each finger of a multi-finger device as its own transistor, so the core's netlist held 996 devices and ran about 13 times slower than its schematic. `layout/merge_fingers.py` writes fingers that share all four terminals, model, w and l as one device with m and mult set to their count and the fingers' mean junction areas. The merged netlist gives the same core-bench figures as Magic's to the last printed digit, runs about three times faster, and passes LVS against the schematic.
+
+## Thermometer line lifted by pbias at disable
+On the extracted core the stress bench read 2.023 V across a bank switch's gate and source at ff_cold after a disable. The t1 track ran beside the pbias track for the length of each tile and coupled 108 fF to it, so pbias rising to vdd at disable lifted t1 to 2.016 V against its driver. The pbias track now lies between the vss and vdd tracks, its coupling to t1 is 0.8 fF, and the worst pair outside the kit's cells is 1.963 V at a split footer.
