@@ -44,10 +44,11 @@ crossings: setup
 	  "signoff sim records/crossings.toml buf --corner $(CROSSINGS) -j 4" \
 	  "signoff sim records/crossings.toml start --corner $(CROSSINGS) -j 4"
 
-# start-up from tank noise, twenty seeds at each corner
+# start-up from tank noise, twenty seeds at each corner; signoff draws each seed as a
+# sample, so that each run also has its own mismatch
 startup-seeds: setup
 	$(PYTHON) records/record.py startup-seeds \
-	  "signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold -j 4"
+	  "signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold --samples 20 -j 4"
 
 # whether a full opposite rotation turns by itself, at every corner
 reverse-record: setup
