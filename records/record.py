@@ -13,7 +13,9 @@ RECORDS = os.path.join(ROOT, "doc", "records.md")
 HEADER = """# Records
 
 Runs too long for CI, each written here by `records/record.py` from the make target named in
-its heading, failures included. Every figure is from the schematic unless the run says otherwise.
+its heading, failures included. From the first record of 2026-12-23 on, the core (three stages,
+the ring and three banks) is simulated from its extracted layout and every other block from its
+schematic; each heading names the commit that was run.
 """
 # lines of a signoff sim log worth keeping: each bench's figures and each row's verdict
 KEPT = re.compile(r"^(\S+ \S+: |row |sample )")
@@ -48,10 +50,12 @@ def main():
         verdict = "finished" if code == 0 else f"FAILED (exit {code})"
         sections.append(f"`{command}`: {verdict}\n\n```\n" + "\n".join(lines) + "\n```\n")
 
-    # append the record
+    # append the record, with the commit that was run
     today = datetime.date.today().isoformat()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "no commit"
     text = open(RECORDS).read() if os.path.exists(RECORDS) else HEADER
-    text += f"\n## make {arguments.target}, {today}\n\n" + "\n".join(sections)
+    text += f"\n## make {arguments.target}, {today}, commit {commit}\n\n" + "\n".join(sections)
     with open(RECORDS, "w") as handle:
         handle.write(text)
     say(f"appended to {os.path.relpath(RECORDS, ROOT)}; {failed} of {len(arguments.commands)} commands failed")
