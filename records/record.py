@@ -42,6 +42,10 @@ def main():
     parser.add_argument("commands", nargs="+", help="each command, quoted")
     arguments = parser.parse_args()
 
+    # name the commit before the run, since later commits may land while it runs
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "no commit"
+
     # run every command, even after a failure, so that the record is whole
     sections, failed = [], 0
     for command in arguments.commands:
@@ -50,10 +54,8 @@ def main():
         verdict = "finished" if code == 0 else f"FAILED (exit {code})"
         sections.append(f"`{command}`: {verdict}\n\n```\n" + "\n".join(lines) + "\n```\n")
 
-    # append the record, with the commit that was run
+    # append the record
     today = datetime.date.today().isoformat()
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "no commit"
     text = open(RECORDS).read() if os.path.exists(RECORDS) else HEADER
     text += f"\n## make {arguments.target}, {today}, commit {commit}\n\n" + "\n".join(sections)
     with open(RECORDS, "w") as handle:
