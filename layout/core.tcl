@@ -32,7 +32,7 @@ set tile_pitch 130.0
 set tile_x 13.5
 
 # node capacitance trims: P in um of plate height, N in um of met3 along a vss rail
-set tank_trim {p1 15.6 p2 19.7 p3 0 n1 65.2 n2 67.2 n3 0}
+set tank_trim {p1 15.6 p2 19.7 p3 0 n1 61.0 n2 63.1 n3 0}
 
 # Drawing helpers
 
