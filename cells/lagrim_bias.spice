@@ -9,9 +9,13 @@ xrn ibias nbuf vss sky130_fd_pr__res_high_po W=1 L=2
 * buffer enable
 xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_2
 xeni en vss vss vdd vdd eni sky130_fd_sc_hd__inv_2
+* 20 fF: enb rose 70 mV above vdd at the start of its fall
+xcenb enb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * enable the tails only once the footers are closed
-xtail enb ensplit vss vss vdd vdd tailen sky130_fd_sc_hd__and2_2
+* ensplit at the top of the NMOS stack: below enb, its fall 2 ns after enb's pushed
+* the isolated inner node 0.3 V below vss
+xtail ensplit enb vss vss vdd vdd tailen sky130_fd_sc_hd__and2_2
 
 * mirror 4x into the PMOS diode, which the three stage tails copy 10x each
 xmn1 x ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

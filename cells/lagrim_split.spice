@@ -6,9 +6,13 @@
 .subckt lagrim_split sr sc s0 s1 en vdd vss
 
 * gate the share bits with en
-xg0 s0 en vss vss vdd vdd g0 sky130_fd_sc_hd__and2_1
-xg1 s1 en vss vss vdd vdd g1 sky130_fd_sc_hd__and2_1
-xg3 s0 s1 en vss vss vdd vdd g3 sky130_fd_sc_hd__and3_1
+* en drives the top of each NMOS stack. At the bottom, with its share bit low, en's
+* fall left the stack's inner node between two off devices and pushed it 0.3 V below vss.
+xg0 en s0 vss vss vdd vdd g0 sky130_fd_sc_hd__and2_1
+xg1 en s1 vss vss vdd vdd g1 sky130_fd_sc_hd__and2_1
+xg3 en s0 s1 vss vss vdd vdd g3 sky130_fd_sc_hd__and3_1
+* 20 fF: the and2's output rose 80 mV above vdd as en fell, with only the W=2.6 gate on it
+xcg0 g0 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * regeneration footer, about 6 ohm at 3 mA
 xmr sr en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06

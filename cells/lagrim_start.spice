@@ -4,6 +4,8 @@
 * buffer enable
 xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_1
 xeni en vss vss vdd vdd eni sky130_fd_sc_hd__inv_1
+* 20 fF: eni rose 90 mV above vdd at the start of its fall, with only the W=2 gate on it
+xceni eni vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * wait for the tails
 * 23 kohm and 130 fF: the kicks start 2.5 to 5.2 ns after en over the corners, about where
