@@ -18,6 +18,8 @@ Xenable_keep enable switch_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 a
 * It follows enable by two stages, so the holds engage before the tails stop.
 Xswitch_off_n switch_off enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xswitch_off_p switch_off enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 9 fF: enable's rise at a re-enable lifted switch_off 60 mV above vdd at ss_cold and 1.89 V
+Xswitch_off_decap switch_off vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 * W 12 over 16: holds switch_on against the switches' drains, which swing at the
 * clock rate
 Xswitch_n switch_on switch_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -52,6 +54,8 @@ Xwindow_b_p1 window_b enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 
 Xwindow_b_p2 window_b waiting vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xwindow_b_n1 window_b enable window_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xwindow_b_n2 window_mid waiting vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 9 fF: enable's rise at a re-enable lifted window_b 62 mV above vdd at ss_cold and 1.89 V
+Xwindow_b_decap window_b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 Xwindow_n window window_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwindow_p window window_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -118,6 +122,11 @@ Xcascode_p cml_p vdd pair_drain_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=32 nf
 * W 2.85 for 0.5 % matching
 Xload_n vdd cml_n vss sky130_fd_pr__res_high_po_2p85 L=12.25
 Xload_p vdd cml_p vss sky130_fd_pr__res_high_po_2p85 L=12.25
+* Once disabled, the feedback resistors pull each sense up and their current returns
+* through the load, which lifted cml 66 mV above vdd at ff_cold. W 4 clamps cml to vdd
+* while disabled.
+Xload_clamp_n cml_n switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_clamp_p cml_p switch_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * convert each side to a square wave
 * Each load is sliced at its own mean, which misplaces the edges as the CML
@@ -174,8 +183,9 @@ Xpredrive_down_n pull_down_gate square_n vss vss sky130_fd_pr__nfet_01v8_lvt L=0
 * The square wave's rise turns each predriver's PMOS off through its own gate
 * capacitance and lifts its node above vdd. A keeper whose gate is out stays on
 * until out has risen, so it holds the node through that edge.
-Xkeep_up pull_up_gate out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xkeep_down pull_down_gate out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* W 4: at W 2.5 the driver gates still rose 63 mV above vdd at ss_cold and 1.89 V
+Xkeep_up pull_up_gate out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xkeep_down pull_down_gate out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drive the output
 * W 9 and 7: 41 ps rise and 25 ps fall into 20 fF, within the current budget
