@@ -48,7 +48,10 @@ With the tails at current within 3 ns, a kick 5.3 ns after en (the first delay) 
 The first stress run with code steps and a re-enable read 2.15 V on the bias's own devices at 1.89 V (ff_cold). The boost diode's drain y floated once the boost ended, and pbias rising at disable lifted it 0.26 V above vdd through the PMOS's gate-drain capacitance. The mirror drain x floated between en rising and the tails' release, and the reference's dip at enable (this buffer pulling nbuf) took it to -0.26 V. A PMOS now holds y at vdd between boosts, with 200 fF against the boost's own edge, and an NMOS holds x at ground until the tails are released. Outside standard-cell internal nodes the bias's devices now stay at or below 1.95 V, except the keeper's driving inverter, whose output overshoots to 1.976 V at ss_cold at disable (open).
 
 ## Standard-cell internal nodes over 1.95 V
-The stress bench now judges every kit device, standard cells included, through code steps and a re-enable. Internal stack nodes of two-input sky130_fd_sc_hd cells reach 2.1 to 2.46 V across a device at 1.89 V: the decoder's or3 when the code steps from 0 to 7, and the and2 and and2b cells of the splits, the bias and the kick at enable and disable. The kit's cell netlists carry no junction areas, so those nodes have almost no capacitance of their own, and coupling from the cells' gates is the likely cause; it has not been shown with junction areas added. This is not fixed; the row is open in `signoff/pending`.
+The stress bench judges every kit device, standard cells included, through code steps and a re-enable. Internal stack nodes of sky130_fd_sc_hd cells reach 2.36 to 2.47 V across a device at 1.89 V: the decoder's or3, or2, a21o and o21a when the code steps from 0 to 7, and the and2 and and2b cells of the splits, the bias and the kick at disable. A standalone deck of the kit's or3_1 and and2_1 (ff_cold, 1.89 V, inputs through 1 kohm with 100 ps edges) shows the cause. When the or3's three inputs rise together, their edges first lift the whole PMOS stack through the gate capacitance of its still conducting devices, and the stack's inner nodes are then cut off at up to 2.39 V while the NOR node falls to ground, so 2.37 V lies across the device next to it. With junction areas added to every device of the cell (ad and as of 0.29 W) the same deck reads 2.37 V, so the missing areas are not the cause. Slower inputs help little (2.03 V with a 4 ns RC on each). In an and2 whose other input is low, en falling at the bottom of the NMOS stack cuts off the inner node and pushes it to -0.31 V, 2.20 V across the top device (2.08 V with junction areas). With en at the top of the stack the inner node stays between the rails (1.94 V worst in the same deck). The splits' and2 and and3 cells and the bias's tail and2 now take en or ensplit on their top input. The decoder's cells, the kick's and2b cells and the bias's boost and2b are still open. A stack whose inputs all switch at once can only be kept inside the rails by a fixed input order (for the decoder, b0 then b1 then b2 with each cell's pins assigned to suit), which costs a delay on b1 and b2 and passes the bank through intermediate codes.
+
+## Kit-cell outputs lifted the project's gates
+At 1.89 V the outputs of the kick's inv_1 (its timer switch), the bias's buf_2 (enb) and the splits' and2_1 (the 2.6 um footer) rose 60 to 95 mV above vdd at the start of their own fall, and the project's gates on them read 1.955 to 1.984 V. The input edge couples through the cell's output stage before its NMOS conducts, and each of these outputs carried only one small gate and no junction capacitance of its own. A 20 fF MIM capacitor on each of these three outputs now keeps the gates within 1.95 V.
 
 ## Switch under the buffer tail took charge from nbuf
 With the coupled gates held at their bias while disabled, a disable switch under the tails let the input pair lift the open node under them to about nbuf minus a threshold. At enable the six tail units drew about 66 fC from nbuf, a 325 mV dip in the buffer bench at tt. The switch now sits between the tail's drain and the pair, and nbuf rises 50 to 80 mV at enable instead.
@@ -58,6 +61,8 @@ Slicing one CML load at its own mean gave 40.7 % duty at ff_cold with 0.65 V at 
 
 ## Buffer overshoot at ff_cold
 Every buffer node held at a rail by a device whose own gate moved fast overshot by 40 to 100 mV at ff_cold (the driver PMOS gate reached 1.997 V). The cancelling capacitors of the first buffer hid this at one corner only. Parallel hold switches, keepers whose gates move a stage later and LVT predriver NMOS now keep every buffer pair within 1.947 V through enable, disable and re-enable. In steady state the driver PMOS gate still reaches 1.938 V at ff_cold, over the 1.90 V target.
+
+On the stress bench, where every corner runs at 1.89 V, the driver gates still rose to 1.953 V at ss_cold in steady state and 1.958 V at disable, because the W=2.5 keepers could not carry the charge that the predrivers' PMOS push onto them as the square wave rises. The keepers are now W=4, which moves the buffer bench's duty cycle down by about 2 % (46.3 % at worst). At disable the feedback resistors pull each sense up and their current returned through the load, which lifted cml to 1.956 V at ff_cold; a W=4 PMOS now clamps each load to vdd while disabled. The re-enable lifted window_b to 1.952 V and switch_off to 1.950 V at ss_cold, and each now carries 9 fF of MIM.
 
 ## Buffer hold timer spread
 A poly RC read against vdd minus a PMOS threshold held the coupled gates for 8.6 ns at ff_cold but 17.6 ns at ss_hot. A mirror current from nbuf into a MIM capacitor gives 8.7 to 13.1 ns over the corners and the crossings. Its first mirror device (W=0.42 L=1) drifted against the W=5 unit and read 15 ns at ss_cold; W=2.5 L=6 fixed it.
