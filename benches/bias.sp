@@ -1,5 +1,5 @@
 LAGRIM bias: tail current from enable, lagrim_bias alone
-xdut ibias en pbias nbuf ensplit ct1 ct2 ct3 vdd 0 lagrim_bias
+xdut ibias en pbias nbuf ensplit ready ct1 ct2 ct3 vdd 0 lagrim_bias
 vsup vdd 0 {vdd}
 ibias vdd ibias 100u
 
@@ -27,8 +27,14 @@ vsc1 sc1 0 0.05
 vsc2 sc2 0 0.05
 vsc3 sc3 0 0.05
 
+* the kick it releases, into three kick switches at the tank's running level
+xkick ready k1 k2 k3 vdd 0 lagrim_start
+xm1 tank k1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm2 tank k2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm3 tank k3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+
 .control
-save v(vdd) v(en) v(pbias) v(ensplit) i(vt1) i(vt2) i(vt3)
+save v(vdd) v(en) v(pbias) v(ensplit) v(ready) v(k1) i(vt1) i(vt2) i(vt3)
 tran 2p 40n
 let half = v(vdd)[0]/2
 let itail = i(vt1)
@@ -52,6 +58,18 @@ let tail_settle_again_ns = 1e9*(vecmax(time*second*(error gt 0.05)) - again)
 echo "tail_settle_ns = $&tail_settle_ns"
 echo "tail_settle2_ns = $&tail_settle2_ns"
 echo "tail_settle_again_ns = $&tail_settle_again_ns"
+
+* kick against the settled tails, after the first enable and after the re-enable
+meas tran kick when v(k1)=$&half rise=1
+meas tran kick_again when v(k1)=$&half rise=3
+let kick_ns = 1e9*(kick - enable)
+let kick_again_ns = 1e9*(kick_again - again)
+let kick_lead_ns = kick_ns - tail_settle_ns
+let kick_lead_again_ns = kick_again_ns - tail_settle_again_ns
+echo "kick_ns = $&kick_ns"
+echo "kick_again_ns = $&kick_again_ns"
+echo "kick_lead_ns = $&kick_lead_ns"
+echo "kick_lead_again_ns = $&kick_lead_again_ns"
 
 * tails off before the footers open
 let off_level = 0.02*ifinal

@@ -1,8 +1,8 @@
-LAGRIM start: kick pulses from enable, lagrim_start alone
+LAGRIM start: kick pulses from the bias's ready signal, lagrim_start alone
 xdut en k1 k2 k3 vdd 0 lagrim_start
 vsup vdd 0 {vdd}
 
-* enable at 1 ns, disable at 12 ns, enable again 1 ns later
+* ready at 1 ns, low at 12 ns, high again 1 ns later
 ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 12n {vdd} 12.1n 0 13n 0 13.1n {vdd})
 ren ens en 1k
 

@@ -19,8 +19,8 @@ xsp2 sr2 sc2 s0 s1 ensplit vdd vss lagrim_split
 xsp3 sr3 sc3 s0 s1 ensplit vdd vss lagrim_split
 
 * bias, start-up kick and decoder
-xbias ibias en pbias nbuf ensplit ct1 ct2 ct3 vdd vss lagrim_bias
-xstart en k1 k2 k3 vdd vss lagrim_start
+xbias ibias en pbias nbuf ensplit ready ct1 ct2 ct3 vdd vss lagrim_bias
+xstart ready k1 k2 k3 vdd vss lagrim_start
 xdec b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_dec
 
 * buffers, each on its phase and the complement

@@ -1,50 +1,49 @@
 * Bias, enable order and disabled state
-.subckt lagrim_bias ibias en pbias nbuf ensplit ct1 ct2 ct3 vdd vss
+.subckt lagrim_bias ibias en pbias nbuf ensplit ready ct1 ct2 ct3 vdd vss
 
 * NMOS unit diode, W=5 L=1, on whether or not en is high
 xmn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * isolate the diode from the buffer tails' kickback
 xrn ibias nbuf vss sky130_fd_pr__res_high_po W=1 L=2
 
+* copy the reference onto its own diode
+* The tail sink's gate sits on a separate diode, fed by an always-on copy of the
+* reference, so the sink's channel charge at release never reaches ibias or nbuf.
+* The PMOS copy has L=2 because its two drains sit up to 0.5 V apart.
+xmr1 pr ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmr2 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmr3 nb pr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmr4 nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * buffer enable
 xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_2
 xeni en vss vss vdd vdd eni sky130_fd_sc_hd__inv_2
 
 * enable the tails only once the footers are closed
-xtail enb ensplit vss vss vdd vdd tailen sky130_fd_sc_hd__and2_2
+xtail enb ensplit vss vss vdd vdd tailen sky130_fd_sc_hd__and2_4
 
-* mirror 4x into the PMOS diode, which the three stage tails copy 10x each
-xmn1 x ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmne pbias tailen x vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror 16x into the PMOS diode
+* L=0.5 lets nb recover from the sink's own release within about 1 ns; at L=1 the
+* slower recovery put the tails 15 % over their current for 2 ns.
+xmn1 x nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45
+xmne pbias tailen x vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=37.16 ps=46.45
 * hold x at ground until the tails are released; floating, the mirror's gate-drain
-* coupling took it to -0.26 V when the reference dipped at enable
+* coupling took it below ground at enable
 xtaili tailen vss vss vdd vdd taileni sky130_fd_sc_hd__inv_1
 xmnx x taileni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS diode, four LVT units W=5 L=0.5: Vsg near 1.0 V at 100 uA a unit
-xmp0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* PMOS diode, sixteen LVT units W=5 L=0.5, which the three stage tails copy 2.5x each
+* At 1.6 mA the diode settles pbias's load without a boost, and the tails reach their
+* current 1.7 to 2.6 ns after en over the corners.
+xmp0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16 ad=11.6 as=12.18 pd=84.64 ps=88.84
 
-* time the boost
-* 10 kohm and 200 fF: the boost lasts about 2 ns at tt; W=2 empties the timer when en
-* falls, so a re-enable 1 ns later is boosted again
-xrt tailen twait vss sky130_fd_pr__res_high_po W=0.35 L=10
-xct twait vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xmt twait eni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbt twait tailen vss vss vdd vdd boost sky130_fd_sc_hd__and2b_1
-
-* boost the diode
-* Twelve more diode units take pbias down on about 1.5 mA. The sink is a resistor, not a
-* mirror, because a switched mirror kicks its channel charge into the reference. At tt
-* the boost lands pbias within a few mV of its final level; at ss_cold it lands about
-* 80 mV high, and the four units then need about 4 ns to settle.
-xmbs pbias boost z vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xrb z vss vss sky130_fd_pr__res_high_po W=2 L=5.5
-xmbp y pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xmbd y boost pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* hold y at vdd between boosts; floating, it rose 0.26 V above vdd when pbias rose.
-* The 200 fF keeps the boost's own edge from lifting y before xmbd conducts.
-xmby y boost vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcy y vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* tell the kick that the tails are on
+* One tail unit's replica against three quarters of the reference: ready rises once the
+* tails pass 75 % of their current, at the same point of the settling at every corner,
+* and falls as soon as pbias rises at disable.
+xmd1 det pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd2 det nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdet det vss vss vdd vdd ready sky130_fd_sc_hd__buf_1
 
 * disable
 * W=10 turns the tails off within about 1 ns of en falling

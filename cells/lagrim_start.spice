@@ -1,19 +1,11 @@
 * Start-up kick
 .subckt lagrim_start en k1 k2 k3 vdd vss
 
-* buffer enable
-xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_1
-xeni en vss vss vdd vdd eni sky130_fd_sc_hd__inv_1
-
-* wait for the tails
-* 23 kohm and 130 fF: the kicks start 2.5 to 5.2 ns after en over the corners, about where
-* the tails settle, because a later kick meets a larger burst in the opposite rotation
-xrw enb wait vss sky130_fd_pr__res_high_po W=0.35 L=22
-xcw wait vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
-* W=2 empties the timer within 0.2 ns of en falling, so a quick re-enable waits again
-xmw wait eni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgo wait vss vss vdd vdd go sky130_fd_sc_hd__buf_1
-xlaunch go vss vss vdd vdd launch sky130_fd_sc_hd__buf_4
+* launch once the bias reports the tails on
+* The bias raises its ready output at three quarters of the tail current, shortly
+* before the tails settle at every corner, so the gate delays here are the whole wait.
+xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_2
+xlaunch enb vss vss vdd vdd launch sky130_fd_sc_hd__buf_4
 
 * space the three stages and end each pulse
 * Poly and MIM move about 30 % with the corner against 2 to 4x for a gate chain, so tau

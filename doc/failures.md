@@ -79,3 +79,9 @@ The core bench read 1.3 deg at ss_cold on the schematic, while the tanks were lo
 
 ## Opposite rotation after the burst at ss, code 0
 With the wider coupling pair and the new split, the startup bench's case at code 0, lowest split, ends in the opposite rotation after the 0.2 mA burst toward it at ss_cold and ss_hot: the tank spacings read 300 deg. The kick comes 4.9 to 5.2 ns after en at the ss corners, while the tails reach their current only at 3.9 to 6.2 ns, so the burst keeps driving a tank whose gain is still low after the kick has passed. Every other case at every corner starts in the designed rotation. This is not fixed (first attempt); a boost that tracks the PMOS threshold, so that the tails are at current before the kick, is the next attempt.
+
+## Boost ends that moved pbias
+A boost sink mirrored from the reference, with its gate on a separate diode so that its channel charge stayed off ibias, landed pbias at its final level at every corner, but its end moved pbias again. With the sink switched at its source, the sink charged its own source node from pbias as it turned off, and the twelve boost units' drain rose to vdd through their gate-drain capacitance, so the tails ran 27 % over their current after the boost at tt (bias bench). Tying the boost units' own diode node to pbias through a switch ended cleanly, but the switch's 400 ohm slowed pbias's approach, and the tails settled 4.0 to 5.0 ns after en. The boost is gone. A diode of sixteen units at 1.6 mA, pulled down by a 16x mirror whose gate sits on its own diode, settles the tails 1.7 to 2.6 ns after en at every corner. Twelve units at 1.2 mA took 3.2 ns at ss_hot. A sink at L=1 recovered too slowly from its own release and put the tails 15 % over their current.
+
+## Kick timer set by its driving buffer
+With the tails settling within 3 ns, shortening the kick's RC timer moved the kick very little at ss_cold. Its resistor was driven by a buf_1, whose output resistance, not the poly, set the wait (the kit cell's output took 4 ns to charge the 130 fF at ss_cold). The wait therefore spread 2.1x over the corners, against 1.5x for the tails' settling. The kick now starts from the bias's ready output, which rises when a replica of one tail unit passes three quarters of its current. The kick lands 0.37 to 1.11 ns after the tails settle at every corner, and the same after a re-enable 1 ns after a disable.
