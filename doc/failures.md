@@ -85,3 +85,6 @@ A boost sink mirrored from the reference, with its gate on a separate diode so t
 
 ## Kick timer set by its driving buffer
 With the tails settling within 3 ns, shortening the kick's RC timer moved the kick very little at ss_cold. Its resistor was driven by a buf_1, whose output resistance, not the poly, set the wait (the kit cell's output took 4 ns to charge the 130 fF at ss_cold). The wait therefore spread 2.1x over the corners, against 1.5x for the tails' settling. The kick now starts from the bias's ready output, which rises when a replica of one tail unit passes three quarters of its current. The kick lands 0.37 to 1.11 ns after the tails settle at every corner, and the same after a re-enable 1 ns after a disable.
+
+## Opposite rotation after the burst with the kick after the settled tails
+With the tails at current 1.7 to 2.5 ns after en and the kick 0.4 to 1.1 ns after that, the burst case at code 0, lowest split, starts in the designed rotation at tt and ss_hot but still ends in the opposite rotation at ss_cold, and now also at ff_cold (startup bench). At ss_cold the burst alone holds the tanks at 0.13 V in the opposite rotation 2 ns after en, and the tails grow it to about 0.45 V by the kick. A kick about 0.3 ns earlier (ready at half the tail current, one buffer less in lagrim_start) won at ff_cold and still lost at ss_cold, both in single runs of that case. This is not fixed.
