@@ -18,6 +18,8 @@ xmr4 nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * buffer enable
 xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_2
 xeni en vss vss vdd vdd eni sky130_fd_sc_hd__inv_2
+* 20 fF: the en edge lifted eni 70 mV above vdd through the inverter at the start of its fall
+xceni eni vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * 20 fF: enb rose 70 mV above vdd at the start of its fall
 xcenb enb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
@@ -34,6 +36,8 @@ xmne pbias tailen x vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 
 * hold x at ground until the tails are released; floating, the mirror's gate-drain
 * coupling took it below ground at enable
 xtaili tailen vss vss vdd vdd taileni sky130_fd_sc_hd__inv_1
+* 20 fF: taileni rose 70 mV above vdd at the start of its fall at a re-enable
+xctaili taileni vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 xmnx x taileni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, sixteen LVT units W=5 L=0.5, which the three stage tails copy 2.5x each
