@@ -20,7 +20,7 @@ set rail_y1 2.0
 set base_y 3.0
 set track_y0 76.0
 set track_pitch 1.0
-set tracks {vss pbias vdd t1 t2 t3 t4 t5 t6 t7 ct sr sc k xp xn vb}
+set tracks {vss pbias vdd t1 t2 t3 t4 t5 t6 t7 ct sr sc k kn xp xn vb}
 set global_tracks {vss pbias vdd t1 t2 t3 t4 t5 t6 t7}
 set low_tracks {gp 13.5 gn 14.5}
 set strap_lo_p 27.0
@@ -421,7 +421,7 @@ proc stage {k x0} {
     claim3 [lindex $feed_cn 0]
     set x [expr {$x + 7.5}]
 
-    # start-up kick and its dummy twin
+    # start-up kicks, P and N
     set kw [expr {$kick_w / double($kick_nf)}]
     set m [mos mk1$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 2.25}] $base_y]
     tie_source $m
@@ -432,7 +432,7 @@ proc stage {k x0} {
     tie_source $m
     lassign [gate_pad $m] gx gy
     drop [expr {[dict get $m cx] - [dict get $m x0]}] [dict get $m dy] N
-    drop $gx $gy vss
+    drop $gx $gy kn
     set x [expr {$x + 9.5}]
     set pair_x1 $x
 
@@ -532,7 +532,8 @@ proc stage {k x0} {
         set b [expr {[tcl::mathfunc::max {*}$extent($net)] + 1.0}]
         rect metal2 $a [expr {$y-0.25}] $b [expr {$y+0.25}]
         mark $a $y
-        label $net$k c metal2
+        # the N kicks are the core's k4 to k6
+        label [expr {$net eq "kn" ? "k[expr {$k + 3}]" : "$net$k"}] c metal2
     }
 
     # high tank straps either side of the MIM row
