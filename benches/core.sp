@@ -2,7 +2,7 @@ LAGRIM core: tank spacing of the drawn core alone, no added load
 .include cells/lagrim_ind.spice
 .param code=4
 
-xcore t1p t1n t2p t2n t3p t3n ct1 ct2 ct3 sr1 sc1 sr2 sc2 sr3 sc3 pbias 0 0 0
+xcore t1p t1n t2p t2n t3p t3n ct1 ct2 ct3 sr1 sc1 sr2 sc2 sr3 sc3 pbias 0 0 0 0 0 0
 + c1 c2 c3 c4 c5 c6 c7 vdd 0 lagrim_core
 xl1 t1p t1n ct1 lagrim_ind
 xl2 t2p t2n ct2 lagrim_ind

@@ -1,5 +1,5 @@
 LAGRIM start: kick pulses from the bias's ready signal, lagrim_start alone
-xdut en k1 k2 k3 vdd 0 lagrim_start
+xdut en k1 k2 k3 k4 k5 k6 vdd 0 lagrim_start
 vsup vdd 0 {vdd}
 
 * ready at 1 ns, low at 12 ns, high again 1 ns later
@@ -10,12 +10,18 @@ ren ens en 1k
 vtank1 tank1 0 0.8
 vtank2 tank2 0 0.8
 vtank3 tank3 0 0.8
+vtank4 tank4 0 0.8
+vtank5 tank5 0 0.8
+vtank6 tank6 0 0.8
 xm1 tank1 k1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xm2 tank2 k2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xm3 tank3 k3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm4 tank4 k4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm5 tank5 k5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm6 tank6 k6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 
 .control
-save v(vdd) v(en) v(k1) v(k2) v(k3) i(vtank1) i(vtank2) i(vtank3)
+save v(vdd) v(en) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) i(vtank1) i(vtank2) i(vtank3)
 tran 1p 24n
 let half = v(vdd)[0]/2
 
@@ -24,9 +30,15 @@ meas tran delay trig v(en) val=$&half rise=1 targ v(k1) val=$&half rise=1
 meas tran rise1 when v(k1)=$&half rise=1
 meas tran rise2 when v(k2)=$&half rise=1
 meas tran rise3 when v(k3)=$&half rise=1
+meas tran rise4 when v(k4)=$&half rise=1
+meas tran rise5 when v(k5)=$&half rise=1
+meas tran rise6 when v(k6)=$&half rise=1
 meas tran fall1 when v(k1)=$&half fall=1
 meas tran fall2 when v(k2)=$&half fall=1
 meas tran fall3 when v(k3)=$&half fall=1
+meas tran fall4 when v(k4)=$&half fall=1
+meas tran fall5 when v(k5)=$&half fall=1
+meas tran fall6 when v(k6)=$&half fall=1
 
 * peak current and charge of the first kick
 meas tran kick_peak min i(vtank1) from=1n to=12n
@@ -48,9 +60,15 @@ meas tran idle_max max v(k1) from=12.2n to=13n
 let delay_ns = delay*1e9
 let tau12_ns = (rise2 - rise1)*1e9
 let tau23_ns = (rise3 - rise2)*1e9
+let tau34_ns = (rise4 - rise3)*1e9
+let tau45_ns = (rise5 - rise4)*1e9
+let tau56_ns = (rise6 - rise5)*1e9
 let width1_ns = (fall1 - rise1)*1e9
 let width2_ns = (fall2 - rise2)*1e9
 let width3_ns = (fall3 - rise3)*1e9
+let width4_ns = (fall4 - rise4)*1e9
+let width5_ns = (fall5 - rise5)*1e9
+let width6_ns = (fall6 - rise6)*1e9
 let delay_again_ns = delay_again*1e9
 let tau12_again_ns = (again2 - again1)*1e9
 let tau23_again_ns = (again3 - again2)*1e9
@@ -58,9 +76,15 @@ let idle_max_v = idle_max
 echo "delay_ns = $&delay_ns"
 echo "tau12_ns = $&tau12_ns"
 echo "tau23_ns = $&tau23_ns"
+echo "tau34_ns = $&tau34_ns"
+echo "tau45_ns = $&tau45_ns"
+echo "tau56_ns = $&tau56_ns"
 echo "width1_ns = $&width1_ns"
 echo "width2_ns = $&width2_ns"
 echo "width3_ns = $&width3_ns"
+echo "width4_ns = $&width4_ns"
+echo "width5_ns = $&width5_ns"
+echo "width6_ns = $&width6_ns"
 echo "delay_again_ns = $&delay_again_ns"
 echo "tau12_again_ns = $&tau12_again_ns"
 echo "tau23_again_ns = $&tau23_again_ns"

@@ -6,7 +6,7 @@
 
 * core
 xcore t1p t1n t2p t2n t3p t3n ct1 ct2 ct3 sr1 sc1 sr2 sc2 sr3 sc3 pbias
-+ k1 k2 k3 t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_core
++ k1 k2 k3 k4 k5 k6 t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_core
 
 * tank inductors
 xl1 t1p t1n ct1 lagrim_ind
@@ -20,7 +20,7 @@ xsp3 sr3 sc3 s0 s1 ensplit vdd vss lagrim_split
 
 * bias, start-up kick and decoder
 xbias ibias en pbias nbuf ensplit ready ct1 ct2 ct3 vdd vss lagrim_bias
-xstart ready k1 k2 k3 vdd vss lagrim_start
+xstart ready k1 k2 k3 k4 k5 k6 vdd vss lagrim_start
 xdec b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd vss lagrim_dec
 
 * buffers, each on its phase and the complement

@@ -1,6 +1,6 @@
 * LC stage, top-biased
 * The tail PMOS feeds the inductor's centre tap ct; both NMOS pairs return through sr and sc.
-.subckt lagrim_stage vdd vss p n ct cp cn sr sc pbias kick
+.subckt lagrim_stage vdd vss p n ct cp cn sr sc pbias kick kickn
 
 * tail mirror, 40 x the LVT bias unit (W=5 L=0.5 at 100 uA): 4 mA
 * LVT because a plain pfet_01v8 needs 1.6 V of Vsg at this density
@@ -48,9 +48,11 @@ xrb1 vb xp vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 xrb2 vb xn vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 
 * start-up kick
-* W=28 sinks about 11 mA (tt) from p for the pulse on kick, four times the smallest kick
-* that beats the startup bench's opposite-rotation burst at ff_cold, code 7, lowest
-* split. The n side's twin stays off and only matches the node capacitance.
+* The kick needs both sides: a P-side pulse alone saturates near 0.2 V of designed
+* rotation, because a wider switch only clamps p to vss, and that lost to the 0.3 V the
+* opposite-rotation burst grows by the kick at ss_cold and ff_cold. The n switch, pulsed
+* half a period after p, doubles the push. W=28 sinks about 11 mA (tt) and leaves the
+* tank capacitance as it was with the n switch as a dummy.
 xmk1 p kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xmk2 n vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xmk2 n kickn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 .ends

@@ -20,7 +20,7 @@ set rail_y1 2.0
 set base_y 3.0
 set track_y0 76.0
 set track_pitch 1.0
-set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k xp xn vb}
+set tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7 ct sr sc k kn xp xn vb}
 set global_tracks {vss vdd pbias t1 t2 t3 t4 t5 t6 t7}
 set low_tracks {gp 13.5 gn 14.5}
 set strap_lo_p 27.0
@@ -416,7 +416,7 @@ proc stage {k x0} {
     claim3 [lindex $feed_cn 0]
     set x [expr {$x + 7.5}]
 
-    # start-up kick and its dummy twin
+    # start-up kick, p and n
     set kw [expr {$kick_w / double($kick_nf)}]
     set m [mos mk1$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 2.25}] $base_y]
     tie_source $m
@@ -427,7 +427,7 @@ proc stage {k x0} {
     tie_source $m
     lassign [gate_pad $m] gx gy
     drop [expr {[dict get $m cx] - [dict get $m x0]}] [dict get $m dy] N
-    drop $gx $gy vss
+    drop $gx $gy kn
     set x [expr {$x + 9.5}]
     set pair_x1 $x
 

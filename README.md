@@ -12,7 +12,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
           +---v----v---+   pbias   +---------v---+   +--------v-------+
           | lagrim_bias|---------->| lagrim_dec  |   | lagrim_split x3|
           +------------+ ensplit   +------+------+   +--------^-------+
-          | lagrim_start|--k1 k2 k3-->(kick switches in the stages)
+          | lagrim_start|--k1..k6-->(kick switches in the stages)
                | nbuf                     | t1..t7            | sr, sc
                |        +-----------------v-------------------+----+
                |        | lagrim_core (drawn unit)                  |
@@ -28,13 +28,13 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 
 | block | file | function |
 |---|---|---|
-| LC stage | `cells/lagrim_stage.spice` | PMOS tail mirror into the centre tap, regeneration pair, coupling pair behind a 40 to 45 deg poly-resistor lag, fixed tank capacitance, kick switch on p and its dummy on n |
+| LC stage | `cells/lagrim_stage.spice` | PMOS tail mirror into the centre tap, regeneration pair, coupling pair behind a 40 to 45 deg poly-resistor lag, fixed tank capacitance, kick switches on p and n |
 | coupling ring | `cells/lagrim_ring.spice` | six 0.65 pF MIM capacitors between adjacent phases |
 | tuning bank | `cells/lagrim_bank.spice` | seven thermometer branches a side, MIM and NMOS switch, sized for equal frequency steps |
 | decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from sky130_fd_sc_hd cells |
 | tail split | `cells/lagrim_split.spice` | footers that set the coupling pair's share of the stage current |
 | bias | `cells/lagrim_bias.spice` | reference mirror from ibias with the tails at current within 3 ns of en; tells the kick when the tails are on; orders the tails and footers at enable and disable; parks the tanks while en is low |
-| start-up kick | `cells/lagrim_start.spice` | one current pulse a stage once the bias reports the tails on, stage 1 first, from sky130_fd_sc_hd cells and RC delays |
+| start-up kick | `cells/lagrim_start.spice` | one current pulse a tank node once the bias reports the tails on, in the order P1 P2 P3 N1 N2 N3, from sky130_fd_sc_hd cells and RC delays |
 | buffer | `cells/lagrim_buf.spice` | AC-coupled cascoded CML stage whose coupled gates are held at their bias for 8 to 14 ns after enable, self-biased converter on both loads with cross-coupled outputs, inverter driver |
 | inductor | `cells/lagrim_ind.spice` | lumped centre-tapped model, 3 nH differential, Q = 8 at 2.4 GHz (outside the IP) |
 | core, top | `cells/lagrim_core.spice`, `cells/lagrim.spice` | assemblies |
@@ -53,7 +53,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 
 ## Enable, start-up and disable
 
-When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a stage, k1 first and k2 and k3 each tau later. Because ready follows the tails themselves, the kick lands 0.4 to 1.1 ns after they settle at every corner. Each pulse turns on the stage's kick switch (W=28), which sinks about 11 mA from the P node for about half a period. A kick ordered P1, P2, P3 starts the oscillation much closer to the designed rotation than to the opposite one.
+When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.3 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=28), which sinks about 11 mA from its node for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
 
 When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, so a re-enable waits for the tails again, whether or not the footers had opened.
 
@@ -149,8 +149,8 @@ Runs too long for CI are make targets that append their output, failures include
 | `mismatch` | seeded, one mismatch sample a run | spacing_dev_deg and the six spacings |
 | `startup` | from enable, seven cases, 18 ns each after their enable | t_ns and each case's time |
 | `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, vpair_own_max_v outside the kit's standard cells, extremes of four named nodes, good_phases at the end (the project's row rotation_after_steps) |
-| `bias` | `lagrim_bias` with three tail devices into 0.8 V and the `lagrim_start` it releases | tail_ma, tail settling after the first enable and after a re-enable, the first kick and its lead over the settling (kick_ns, kick_lead_ns, the same after the re-enable), tails_off_ns, footers_open_ns, footers_lead_ns |
-| `start` | `lagrim_start` alone from a ready edge, loaded with three kick switches | delay_ns, tau12_ns, tau23_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
+| `bias` | `lagrim_bias` with three tail devices into 0.8 V and the `lagrim_start` it releases, into six kick switches | tail_ma, tail settling after the first enable and after a re-enable, the first kick and its lead over the settling (kick_ns, kick_lead_ns, the same after the re-enable), tails_off_ns, footers_open_ns, footers_lead_ns |
+| `start` | `lagrim_start` alone from a ready edge, loaded with six kick switches | delay_ns, tau12_ns to tau56_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
 | `pnoise` | command: ISF from charge injected at 8 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
 | `split` | seeded, the four split settings at code 4 | share_s0_pct ... share_s3_pct |

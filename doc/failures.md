@@ -88,3 +88,6 @@ With the tails settling within 3 ns, shortening the kick's RC timer moved the ki
 
 ## Opposite rotation after the burst with the kick after the settled tails
 With the tails at current 1.7 to 2.5 ns after en and the kick 0.4 to 1.1 ns after that, the burst case at code 0, lowest split, starts in the designed rotation at tt and ss_hot but still ends in the opposite rotation at ss_cold, and now also at ff_cold (startup bench). At ss_cold the burst alone holds the tanks at 0.13 V in the opposite rotation 2 ns after en, and the tails grow it to about 0.45 V by the kick. A kick about 0.3 ns earlier (ready at half the tail current, one buffer less in lagrim_start) won at ff_cold and still lost at ss_cold, both in single runs of that case. This is not fixed.
+
+## Wider kick switch against the burst
+A wider P-side kick switch did not win the startup bench's burst case at code 0, lowest split. At W=42, 56 and 84 it still lost at ss_cold and ff_cold, and with the same buf_4 driver it lost at tt as well. With the driver scaled to buf_8 (W=56) and buf_12 (W=84) it won at tt only. The switch can only pull its p node toward vss for about half a period, so the designed rotation it leaves stayed at 0.16 to 0.21 V at ss_cold for every width, while the burst had grown the opposite rotation to about 0.3 V by then. The n switch, which had been a dummy, now gets its own pulse, and the six pulses go P1, P2, P3, N1, N2, N3, each tau after the one before. This doubles the push without adding tank capacitance. The buffer that drives the twelve RC branches is now a buf_8, because a buf_4 put the kick 0.65 ns later at ss_cold. The case now starts in 4.2 to 7.4 ns at the four corners.
