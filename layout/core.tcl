@@ -532,8 +532,7 @@ proc stage {k x0} {
         set b [expr {[tcl::mathfunc::max {*}$extent($net)] + 1.0}]
         rect metal2 $a [expr {$y-0.25}] $b [expr {$y+0.25}]
         mark $a $y
-        # the N kicks are the core's k4 to k6
-        label [expr {$net eq "kn" ? "k[expr {$k + 3}]" : "$net$k"}] c metal2
+        label $net$k c metal2
     }
 
     # high tank straps either side of the MIM row
