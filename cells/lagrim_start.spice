@@ -22,12 +22,12 @@ xr3 launch d3 vss sky130_fd_pr__res_high_po W=0.35 L=4.9
 xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=6.2
 xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=7.8
 xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=9.5
-xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.6
-xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
-xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=10.0
-xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=11.2
-xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=12.9
-xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=14.6
+xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.8
+xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=8.8
+xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=10.9
+xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=11.4
+xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=13.4
+xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=15.5
 xc1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
