@@ -29,12 +29,12 @@ vsc3 sc3 0 0.05
 
 * the kick it releases, into six kick switches at the tank's running level
 xkick ready k1 k2 k3 k4 k5 k6 vdd 0 lagrim_start
-xm1 tank k1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm2 tank k2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm3 tank k3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm4 tank k4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm5 tank k5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm6 tank k6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm1 tank k1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm2 tank k2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm3 tank k3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm4 tank k4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm5 tank k5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm6 tank k6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 .control
 save v(vdd) v(en) v(pbias) v(ensplit) v(ready) v(k1) i(vt1) i(vt2) i(vt3)

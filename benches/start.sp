@@ -13,12 +13,12 @@ vtank3 tank3 0 0.8
 vtank4 tank4 0 0.8
 vtank5 tank5 0 0.8
 vtank6 tank6 0 0.8
-xm1 tank1 k1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm2 tank2 k2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm3 tank3 k3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm4 tank4 k4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm5 tank5 k5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xm6 tank6 k6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+xm1 tank1 k1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm2 tank2 k2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm3 tank3 k3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm4 tank4 k4 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm5 tank5 k5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm6 tank6 k6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 .control
 save v(vdd) v(en) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) i(vtank1) i(vtank2) i(vtank3)

@@ -52,8 +52,8 @@ xrb2 vb xn vss sky130_fd_pr__res_high_po W=0.35 L=20.5
 * The kick needs both sides: a P-side pulse alone saturates near 0.2 V of designed
 * rotation, because a wider switch only clamps p to vss, and that lost to the 0.3 V the
 * opposite-rotation burst grows by the kick at ss_cold and ff_cold. The n switch, pulsed
-* half a period after p, doubles the push. W=28 sinks about 11 mA (tt) and leaves the
-* tank capacitance as it was with the n switch as a dummy.
-xmk1 p kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xmk2 n kickn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+* half a period after p, doubles the push. On the extracted core W=28 still lost the
+* burst case at ss_cold; W=42 on a buf_6 wins it at every corner.
+xmk1 p kick vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xmk2 n kickn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 .ends

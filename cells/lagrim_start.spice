@@ -61,11 +61,11 @@ xp4 l4 s4 vss vss vdd vdd p4 sky130_fd_sc_hd__and2b_1
 xp5 l5 s5 vss vss vdd vdd p5 sky130_fd_sc_hd__and2b_1
 xp6 l6 s6 vss vss vdd vdd p6 sky130_fd_sc_hd__and2b_1
 
-* drive the kick gates, about 60 fF each
-xk1 p1 vss vss vdd vdd k1 sky130_fd_sc_hd__buf_4
-xk2 p2 vss vss vdd vdd k2 sky130_fd_sc_hd__buf_4
-xk3 p3 vss vss vdd vdd k3 sky130_fd_sc_hd__buf_4
-xk4 p4 vss vss vdd vdd k4 sky130_fd_sc_hd__buf_4
-xk5 p5 vss vss vdd vdd k5 sky130_fd_sc_hd__buf_4
-xk6 p6 vss vss vdd vdd k6 sky130_fd_sc_hd__buf_4
+* drive the kick gates, about 90 fF each
+xk1 p1 vss vss vdd vdd k1 sky130_fd_sc_hd__buf_6
+xk2 p2 vss vss vdd vdd k2 sky130_fd_sc_hd__buf_6
+xk3 p3 vss vss vdd vdd k3 sky130_fd_sc_hd__buf_6
+xk4 p4 vss vss vdd vdd k4 sky130_fd_sc_hd__buf_6
+xk5 p5 vss vss vdd vdd k5 sky130_fd_sc_hd__buf_6
+xk6 p6 vss vss vdd vdd k6 sky130_fd_sc_hd__buf_6
 .ends

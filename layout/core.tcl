@@ -8,8 +8,8 @@ load lagrim_core -silent
 snap internal
 
 # sizes kept as variables
-set kick_w 28
-set kick_nf 4
+set kick_w 42
+set kick_nf 6
 set lag_w 1
 set lag_l 1.2
 set couple_w 6
@@ -423,17 +423,17 @@ proc stage {k x0} {
 
     # start-up kicks, P and N
     set kw [expr {$kick_w / double($kick_nf)}]
-    set m [mos mk1$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 2.25}] $base_y]
+    set m [mos mk1$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 2.75}] $base_y]
     tie_source $m
     lassign [gate_pad $m] gx gy
     drop [expr {[dict get $m cx] - [dict get $m x0]}] [dict get $m dy] P
     drop $gx $gy k
-    set m [mos mk2$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 6.75}] $base_y]
+    set m [mos mk2$k nfet_01v8 $kw 0.15 $kick_nf [expr {$x + 7.75}] $base_y]
     tie_source $m
     lassign [gate_pad $m] gx gy
     drop [expr {[dict get $m cx] - [dict get $m x0]}] [dict get $m dy] N
     drop $gx $gy kn
-    set x [expr {$x + 9.5}]
+    set x [expr {$x + 10.5}]
     set pair_x1 $x
 
     # fixed-capacitor NMOS pair, five units a side, ABAB with end dummies
