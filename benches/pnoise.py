@@ -2,7 +2,8 @@
 
 # An estimate, not a periodic noise analysis: ngspice has none, and its devices are silent in
 # transient. The impulse sensitivity function (ISF) comes from charge injected in transient,
-# the noise densities from .noise at the cycle's bias points, and lagrim.isf adds them up
+# the noise from .noise with the tank nodes and centre taps held at points of the cycle, its
+# currents summed with each node's ISF as weight, and lagrim.isf adds up the terms
 # (A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators",
 # IEEE Journal of Solid-State Circuits, 1998).
 
@@ -28,20 +29,24 @@ from lagrim.waves import bare_name, column, crossings, mean_level, read_wrdata  
 # circuit
 FIXTURE = ("benches/top.inc", "benches/seeded.inc")
 TAPS = ("xdut.ct1", "xdut.ct2", "xdut.ct3")
+HELD = TANKS + TAPS
 INJECTED_TANK = "t1p"
 INJECTED_TAP = "xdut.ct1"
 
 # schedule
 SETTLE_S = 6e-9
 PRERUN_S = 2.5e-9
-TANK_PHASES = 8
-TAP_PHASES = 8
+TANK_PHASES = 6
 SLOT_CYCLES = 6
 MEASURE_CYCLES = 2
-# The centre tap goes first. Its steps are a tenth of a tank node's, and at ss_hot their
-# amplitude-to-phase tails last some 15 cycles, longer than a slot: each tap step is read
-# at the slot's end, and their sum, which fixes Gamma's mean, after this gap.
-GAP_CYCLES = 12
+# The centre tap takes one period of constant current first, which steps the phase by Gamma's
+# mean alone. At ss_hot its amplitude-to-phase tail lasts some 15 cycles, so the step is read
+# after this gap, before the tank slots. Placed after them it also read the last tank step's
+# tail, and its mean moved by 5 % with the tank phases.
+GAP_CYCLES = 16
+# Eight times a tank pulse's charge gave a second-order part of 10 % of the tap step and read
+# 5 % more per charge than four times did.
+TAP_CHARGE_FACTOR = 4
 
 # injection: a trapezoid, 2 ps edges and 4 ps flat, about 1 % of q_max
 EDGE_S = 2e-12
@@ -61,8 +66,9 @@ PARALLEL_RUNS = 2
 
 # noise
 OFFSET_HZ = 1e6
-TANK_COUNT = 6
-TAP_COUNT = 3
+# Eight bias points 45 deg apart fall at 0, 15, 30 and 45 deg of the 60 deg over which the
+# six-phase core repeats itself; 24 points read the same sums to 0.01 dB at tt.
+NOISE_POINTS = 8
 FLOOR_LIMIT = 0.1
 MATTERS_FRACTION = 0.25
 
@@ -101,13 +107,13 @@ def deck_head(settings, title):
     return lines
 
 
-def pulse_train(starts, current):
+def pulse_train(starts, current, flat):
     """PWL points of one trapezoid a start; zero current keeps the same breakpoints."""
     points = ["0 0"]
     for start, amps in zip(starts, current):
         points += [f"{start:.6e} 0", f"{start + EDGE_S:.6e} {amps:.6e}",
-                   f"{start + EDGE_S + FLAT_S:.6e} {amps:.6e}",
-                   f"{start + 2 * EDGE_S + FLAT_S:.6e} 0"]
+                   f"{start + EDGE_S + flat:.6e} {amps:.6e}",
+                   f"{start + 2 * EDGE_S + flat:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -133,37 +139,65 @@ def transient_deck(settings, name, stop, saved, tank_pulses, tap_pulses):
     return lines
 
 
-def noise_deck(settings, bias_points):
-    """Every tank node and centre tap held at each bias point; .noise into the injected ones."""
-    held = list(TANKS) + list(TAPS)
-    lines = deck_head(settings, "noise")
-    lines += ["* hold the tank nodes and centre taps"]
-    for k, node in enumerate(held):
-        lines.append(f"vhold{k} {node} 0 dc 0 ac 0")
+def hold_lines(nodes):
+    """A zero-volt source on each node, vhold0 first; its current is the node's noise current."""
+    return [f"vhold{k} {node} 0 dc 0 ac 0" for k, node in enumerate(nodes)]
 
-    # sense the two injected nodes' currents noiselessly
-    tank = held.index(INJECTED_TANK)
-    tap = held.index(INJECTED_TAP)
-    lines += [f"hsenset senset 0 vhold{tank} 1", f"hsensec sensec 0 vhold{tap} 1"]
+
+def weighted_sum(name, weights):
+    """A chain of current-controlled voltage sources whose top node carries sum_k w_k I(vhold_k).
+
+    Controlled sources make no noise, so the sum adds nothing of its own."""
+    weights = [float(weight) for weight in weights]
+    if not weights or not all(math.isfinite(weight) for weight in weights):
+        raise BenchFailure(f"weights for {name} must be finite numbers, not {weights}")
+    lines, low = [], "0"
+    for k, weight in enumerate(weights):
+        high = name if k == len(weights) - 1 else f"{name}_{k}"
+        lines.append(f"h{name}_{k} {high} {low} vhold{k} {weight:.9e}")
+        low = high
+    return lines
+
+
+def noise_lines(output, frequency, file):
+    """One .noise run into v(output) at the offset and the carrier, written to file."""
+    return [f"noise v({output}) vhold0 lin 2 {OFFSET_HZ:.6e} {frequency:.6e}",
+            "setplot noise1",
+            f"wrdata {file} onoise_spectrum",
+            "destroy all"]
+
+
+def noise_deck(settings, name, points, sums, outputs):
+    """Every tank node and centre tap held at each bias point, and .noise into each named sum.
+
+    sums maps a name to its weights, or to a function of the point's index giving them;
+    outputs lists (sum name, file prefix) pairs run at every point."""
+    lines = deck_head(settings, name)
+    lines += ["* hold the tank nodes and centre taps"] + hold_lines(HELD)
+    lines += ["* weighted sums of the held currents"]
+    for sum_name, weights in sums.items():
+        if callable(weights):
+            for j in range(len(points)):
+                lines += weighted_sum(f"{sum_name}{j}", weights(j))
+        else:
+            lines += weighted_sum(sum_name, weights)
     lines += [".options sparse", ".control", "set num_threads=1", "set wr_vecnames"]
-    for j, (kind, voltages) in enumerate(bias_points):
-        source = tank if kind == "tank" else tap
-        sense = "senset" if kind == "tank" else "sensec"
-        lines += [f"alter vhold{k} = {voltages[node]:.6f}" for k, node in enumerate(held)]
-        lines += [f"noise v({sense}) vhold{source} lin 2 {OFFSET_HZ:.6e} {bias_points.frequency:.6e}",
-                  "setplot noise1",
-                  f"wrdata noise{j}.txt onoise_spectrum",
-                  "destroy all"]
+    for j, voltages in enumerate(points):
+        lines += [f"alter vhold{k} = {voltages[node]:.6f}" for k, node in enumerate(HELD)]
+        for sum_name, prefix in outputs:
+            output = f"{sum_name}{j}" if callable(sums[sum_name]) else sum_name
+            lines += noise_lines(output, points.frequency, f"{prefix}{j}.txt")
     lines += [".endc", ".end"]
     return lines
 
 
 class BiasPoints(list):
-    """(kind, node voltages) pairs, with the carrier frequency."""
+    """Node voltages at each bias point, with the carrier frequency and each tank node's phase."""
 
     def __init__(self, frequency):
         super().__init__()
         self.frequency = frequency
+        self.phases = {}
 
 
 # Runs
@@ -190,15 +224,16 @@ def run(settings, name, lines):
             CHILDREN.append(child)
         code = child.wait()
 
-    # refuse errors, aborts and a missing sparse solver in the noise run
+    # refuse errors, aborts, ignored netlist lines and a noise run without the sparse solver
     text = open(log).read()
     problems = [line for line in text.splitlines()
-                if re.search(r"\berror\b|aborted|timestep too small|singular", line, re.I)]
+                if re.search(r"\berror\b|aborted|timestep too small|singular|not a valid",
+                             line, re.I)]
     if code != 0 or problems:
         detail = problems[0].strip() if problems else f"exit {code}"
         raise BenchFailure(f"{name}: ngspice failed ({detail}); see {log}")
-    if name == "noise" and "Using SPARSE" not in text:
-        raise BenchFailure("noise: the run did not use the sparse solver")
+    if name in ("noise", "coherent") and "Using SPARSE" not in text:
+        raise BenchFailure(f"{name}: the run did not use the sparse solver")
     say(f"{name} done")
     return text
 
@@ -253,21 +288,22 @@ def run_steps(reference, perturbed, levels, frequency, windows):
 def schedule(first_rise, period):
     """Pulses (kind, theta, start) in time order, each kind's window ends and the stop time.
 
-    A kind's window ends come one before its first pulse and one after each pulse."""
-    slots, ends, rise = [], {}, first_rise
-    for kind, count in (("tap", TAP_PHASES), ("tank", TANK_PHASES)):
-        ends[kind] = []
-        for j in range(count):
-            # centre the pulse on theta in the slot's first cycle; a rise is theta = 3 pi / 2
-            theta = 2 * math.pi * j / count
-            delay = np.mod(theta - 1.5 * math.pi, 2 * math.pi) / (2 * math.pi) * period
-            start = rise + delay - PULSE_S / 2
-            ends[kind].append(start)
-            slots.append((kind, theta, start))
-            rise += SLOT_CYCLES * period
-        ends[kind].append(rise)
-        if kind == "tap":
-            rise += GAP_CYCLES * period
+    The centre tap's window ends come one before its pulse and one at the end of the gap, the
+    tank node's one before its first pulse and one after each pulse."""
+    # hold the centre tap's current for exactly one period from the first rise
+    slots = [("tap", 1.5 * math.pi, first_rise)]
+    ends = {"tap": [first_rise, first_rise + period + 2 * EDGE_S + GAP_CYCLES * period], "tank": []}
+
+    rise = first_rise + (GAP_CYCLES + 2) * period
+    for j in range(TANK_PHASES):
+        # centre the pulse on theta in the slot's first cycle; a rise is theta = 3 pi / 2
+        theta = 2 * math.pi * j / TANK_PHASES
+        delay = np.mod(theta - 1.5 * math.pi, 2 * math.pi) / (2 * math.pi) * period
+        start = rise + delay - PULSE_S / 2
+        ends["tank"].append(start)
+        slots.append(("tank", theta, start))
+        rise += SLOT_CYCLES * period
+    ends["tank"].append(rise)
     return slots, ends, rise + period / 2
 
 
@@ -316,7 +352,7 @@ def check_oscillation(name, data, window):
 def prerun(settings):
     """Carrier period, tank amplitude and the first rise to plan from, after settling."""
     stop = SETTLE_S + PRERUN_S
-    nothing = ([], [])
+    nothing = ([], [], FLAT_S)
     run(settings, "prerun", transient_deck(settings, "prerun", stop, [INJECTED_TANK], nothing, nothing))
     data = waveform(settings, "prerun", stop)
     window = (SETTLE_S, stop)
@@ -333,27 +369,32 @@ def prerun(settings):
 
 
 def simulate(settings, plan):
-    """The reference, +q and -q runs and the noise deck, two at a time."""
-    slots, stop = plan["slots"], plan["stop"]
-    starts = [start for _, _, start in slots]
+    """The reference, +q and -q runs, and the held-node densities, two at a time."""
+    slots, stop, cycle = plan["slots"], plan["stop"], plan["cycle"]
+    tank_starts = [start for kind, _, start in slots if kind == "tank"]
+    tap_starts = [start for kind, _, start in slots if kind == "tap"]
     peak = plan["charge"] / (EDGE_S + FLAT_S)
+    tap_current = TAP_CHARGE_FACTOR * plan["charge"] / cycle
 
     def deck(name, sign, saved):
-        def pulses(kind):
-            return starts, [sign * peak if slot_kind == kind else 0.0 for slot_kind, _, _ in slots]
-        return transient_deck(settings, name, stop, saved, pulses("tank"), pulses("tap"))
+        tank = (tank_starts, [sign * peak] * len(tank_starts), FLAT_S)
+        tap = (tap_starts, [sign * tap_current] * len(tap_starts), cycle - EDGE_S)
+        return transient_deck(settings, name, stop, saved, tank, tap)
 
-    # run the reference and +q, then -q and the noise deck
+    # run the reference and +q, then -q and the node densities
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         try:
-            jobs = [pool.submit(run, settings, "reference", deck("reference", 0.0, TANKS + TAPS)),
+            jobs = [pool.submit(run, settings, "reference", deck("reference", 0.0, HELD)),
                     pool.submit(run, settings, "plus", deck("plus", 1.0, TANKS))]
             jobs[0].result()
             jobs.append(pool.submit(run, settings, "minus", deck("minus", -1.0, TANKS)))
             reference = waveform(settings, "reference", stop)
             check_oscillation("reference", reference, (SETTLE_S, stop))
-            jobs.append(pool.submit(run, settings, "noise",
-                                    noise_deck(settings, bias_points(plan, reference))))
+            points = bias_points(plan, reference)
+            jobs.append(pool.submit(run, settings, "noise", noise_deck(
+                settings, "noise", points,
+                {"sensetank": unit(INJECTED_TANK), "sensetap": unit(INJECTED_TAP)},
+                [("sensetank", "tank"), ("sensetap", "tap")])))
             for job in jobs:
                 job.result()
         except BaseException:
@@ -361,7 +402,12 @@ def simulate(settings, plan):
             stop_children()
             pool.shutdown(cancel_futures=True)
             raise
-    return reference, waveform(settings, "plus", stop), waveform(settings, "minus", stop)
+    return reference, waveform(settings, "plus", stop), waveform(settings, "minus", stop), points
+
+
+def unit(node):
+    """Weights that pick one held node's current."""
+    return [1.0 if held == node else 0.0 for held in HELD]
 
 
 def carrier(reference, stop):
@@ -373,21 +419,31 @@ def carrier(reference, stop):
 
 
 def bias_points(plan, reference):
-    """Tank node and centre tap voltages of the reference at each pulse centre."""
-    _, frequency = carrier(reference, plan["stop"])
+    """Node voltages of the reference at NOISE_POINTS times spread over one cycle before the
+    first pulse, and each tank node's own phase there."""
+    levels, frequency = carrier(reference, plan["stop"])
+    t = reference["time"]
+    rises = crossings(t, reference[INJECTED_TANK], levels[INJECTED_TANK], "rise")
+    rises = rises[rises >= SETTLE_S]
+    times = rises[0] + np.arange(NOISE_POINTS) / NOISE_POINTS / frequency
+    first_pulse = min(start for _, _, start in plan["slots"])
+    if times[-1] >= first_pulse:
+        raise BenchFailure("no whole cycle between settling and the first pulse")
     points = BiasPoints(frequency)
-    for kind, _, start in plan["slots"]:
-        centre = start + PULSE_S / 2
-        voltages = {node: float(np.interp(centre, reference["time"],
-                                          column(reference, bare_name(f"v({node})"), "reference")))
-                    for node in TANKS + TAPS}
-        points.append((kind, voltages))
+    for time in times:
+        points.append({node: float(np.interp(time, t, column(reference, bare_name(f"v({node})"),
+                                                              "reference")))
+                       for node in HELD})
+    for node in TANKS:
+        node_rises = crossings(t, reference[node], levels[node], "rise")
+        points.phases[node] = isf.injection_phase(times, node_rises, frequency)
     return points
 
 
-def analyse(settings, plan, reference, plus, minus):
-    """The estimate and its figures from the three runs and the noise files."""
+def analyse(plan, reference, plus, minus):
+    """The tank node's Gamma and the centre tap's Gamma mean from the three runs."""
     slots, stop, cycle, charge = plan["slots"], plan["stop"], plan["cycle"], plan["charge"]
+    tank = np.array([kind == "tank" for kind, _, _ in slots])
     starts = np.array([start for _, _, start in slots])
     window = (SETTLE_S, stop)
     amps = check_oscillation("reference", reference, window)
@@ -398,24 +454,20 @@ def analyse(settings, plan, reference, plus, minus):
     say(f"reference: {frequency / 1e9:.4f} GHz, tank amplitude {amp_v:.4f} V, designed rotation")
 
     # read each kind's phase steps against the reference, and the drift over their last cycles
-    # The tap's list ends with the gap: its last step is what the tails add by then.
     steps, drift = {}, {}
-    for kind, ends in (("tap", plan["ends"]["tap"] + plan["ends"]["tank"][:1]),
-                       ("tank", plan["ends"]["tank"])):
-        windows, earlier = windows_ending(ends, cycle)
+    for kind in ("tank", "tap"):
+        windows, earlier = windows_ending(plan["ends"][kind], cycle)
         drifts = {}
         for name, data in (("plus", plus), ("minus", minus)):
             steps[kind, name] = run_steps(reference, data, levels, frequency, windows)
             drifts[name] = (run_phases(reference, data, levels, frequency, windows[1:])
                             - run_phases(reference, data, levels, frequency, earlier[1:]))
         drift[kind] = (drifts["plus"] - drifts["minus"]) / 2
-    odd = {kind: (steps[kind, "plus"] - steps[kind, "minus"]) / 2 for kind in ("tap", "tank")}
-    even = np.concatenate([(steps[kind, "plus"] + steps[kind, "minus"]) / 2 for kind in ("tap", "tank")])
-    tail = odd["tap"][-1]
-    odd["tap"] = odd["tap"][:-1]
+    odd = {kind: (steps[kind, "plus"] - steps[kind, "minus"]) / 2 for kind in ("tank", "tap")}
+    even = np.concatenate([(steps[kind, "plus"] + steps[kind, "minus"]) / 2 for kind in ("tank", "tap")])
 
     # judge the reference floor against the smallest step that matters
-    every_odd = np.concatenate([odd["tap"], odd["tank"]])
+    every_odd = np.concatenate([odd["tank"], odd["tap"]])
     matters = np.abs(every_odd) >= MATTERS_FRACTION * np.max(np.abs(every_odd))
     smallest = float(np.min(np.abs(every_odd[matters])))
     floor = float(np.max(np.abs(even)))
@@ -434,21 +486,16 @@ def analyse(settings, plan, reference, plus, minus):
         raise BenchFailure(f"tank steps still drift by {unsettled:.3f} of their rms at the end "
                            f"of a slot")
 
-    # judge the tap steps' sum, settled by the end of the gap
-    tap_rms = float(np.sqrt(np.mean(odd["tap"] ** 2)))
-    settled = float(np.sum(odd["tap"]) + tail)
-    scale = max(abs(settled), tap_rms)
-    slot_drift = float(np.sqrt(np.mean(drift["tap"][:-1] ** 2))) / tap_rms
-    say(f"tap steps: rms {tap_rms * 1e3:.4f} mrad, drifting by {slot_drift:.3f} of it over a "
-        f"slot's last cycles; their sum {settled * 1e3:+.4f} mrad after the gap, of which the "
-        f"tails {tail * 1e3:+.4f}, drifting by {abs(drift['tap'][-1]) / scale:.3f} of the larger")
-    if abs(drift["tap"][-1]) > FLOOR_LIMIT * scale:
-        raise BenchFailure(f"the tap steps' sum still drifts by {abs(drift['tap'][-1]) / scale:.3f} "
-                           f"at the end of the gap")
+    # judge the tap step's settling against the step, or a tenth of a tank step if smaller
+    tap_step = float(odd["tap"][0])
+    scale = max(abs(tap_step), FLOOR_LIMIT * tank_rms)
+    tap_drift = abs(float(drift["tap"][0])) / scale
+    say(f"tap step {tap_step * 1e3:+.4f} mrad after the gap, drifting by {tap_drift:.3f} of "
+        f"{'it' if scale == abs(tap_step) else 'a tenth of the tank steps rms'}")
+    if tap_drift > FLOOR_LIMIT:
+        raise BenchFailure(f"the tap step still drifts by {tap_drift:.3f} at the end of the gap")
 
     # measure the node capacitance and q_max on the injected tank node
-    tank = np.array([kind == "tank" for kind, _, _ in slots])
-    tap = ~tank
     pulse_ends = starts[tank] + PULSE_S
     jumps = {name: np.interp(pulse_ends, data["time"], data[INJECTED_TANK])
              - np.interp(pulse_ends, reference["time"], reference[INJECTED_TANK])
@@ -463,49 +510,89 @@ def analyse(settings, plan, reference, plus, minus):
 
     # find Gamma at the phase of the tank node's own waveform
     rises = crossings(reference["time"], reference[INJECTED_TANK], levels[INJECTED_TANK], "rise")
-    theta = isf.injection_phase(starts + PULSE_S / 2, rises, frequency)
-    gamma = np.empty(len(slots))
-    for kind, mask in (("tank", tank), ("tap", tap)):
-        plus_steps, minus_steps = steps[kind, "plus"], steps[kind, "minus"]
-        if kind == "tap":
-            plus_steps, minus_steps = plus_steps[:-1], minus_steps[:-1]
-        gamma[mask] = isf.isf(plus_steps, minus_steps, charge, q_max)
+    theta = isf.injection_phase(starts[tank] + PULSE_S / 2, rises, frequency)
+    gamma = isf.isf(steps["tank", "plus"], steps["tank", "minus"], charge, q_max)
+    tap_mean = q_max * tap_step / (TAP_CHARGE_FACTOR * charge)
+    for k in range(len(gamma)):
+        say(f"tank theta {math.degrees(theta[k]):6.1f} deg  Gamma {gamma[k]:+.4f}")
+    say(f"Gamma rms: tank node {isf.gamma_rms(gamma, theta):.4f}; mean: tank node "
+        f"{isf.gamma_mean(gamma, theta):+.4f}, centre tap {tap_mean:+.4f}")
+    return {"gamma": gamma, "theta": theta, "tap_mean": tap_mean, "q_max": q_max,
+            "amp_v": amp_v, "frequency": frequency}
 
-    # shift the tap's Gamma by the tails' share, so that its mean is the settled sum's
-    gamma[tap] += q_max * tail / charge / TAP_PHASES
 
-    # read the densities
-    # The flicker part is what the offset adds to the carrier's white level: device flicker,
-    # and also the inductor loss's thermal noise, which the coil no longer blocks at 1 MHz.
-    densities = np.array([read_noise(os.path.join(settings["SIGNOFF_DIR"], f"noise{j}.txt"), frequency)
-                          for j in range(len(slots))])
-    offset_density, carrier_density = densities[:, 0], densities[:, 1]
+def node_densities(settings, prefix, points):
+    """Densities at the offset and at the carrier, A^2/Hz, from one noise file a point."""
+    densities = np.array([read_noise(os.path.join(settings["SIGNOFF_DIR"], f"{prefix}{j}.txt"),
+                                     points.frequency) for j in range(len(points))])
+    return densities[:, 0], densities[:, 1]
+
+
+def flicker_part(offset_density, carrier_density, label):
+    """What the offset adds to the carrier's white level, taken as zero where it is negative.
+
+    This holds device flicker, and also the inductor loss's thermal noise, which the coil no
+    longer blocks at the offset."""
     flicker = offset_density - carrier_density
     if np.any(flicker < 0):
-        say(f"{np.count_nonzero(flicker < 0)} bias points read less at {OFFSET_HZ / 1e6:g} MHz than "
-            f"at the carrier; their flicker part is taken as zero")
-    flicker = np.maximum(flicker, 0.0)
-    for k, (kind, _, _) in enumerate(slots):
-        say(f"{kind:4s} theta {math.degrees(theta[k]):6.1f} deg  Gamma {gamma[k]:+.4f}  "
-            f"S(f0) {carrier_density[k]:.3e}  S({OFFSET_HZ / 1e6:g} MHz) {offset_density[k]:.3e} A^2/Hz")
+        say(f"{label}: {np.count_nonzero(flicker < 0)} bias points read less at "
+            f"{OFFSET_HZ / 1e6:g} MHz than at the carrier; their flicker part is taken as zero")
+    return np.maximum(flicker, 0.0)
 
-    # add the six tank nodes and three centre taps
-    terms = {}
-    for kind, mask, count in (("tank", tank, TANK_COUNT), ("tap", tap, TAP_COUNT)):
-        terms[f"{kind} white"] = count * isf.white_term(gamma[mask], carrier_density[mask], q_max,
-                                                        OFFSET_HZ, theta[mask])
-        terms[f"{kind} flicker"] = count * isf.flicker_term(gamma[mask], flicker[mask], q_max,
-                                                            OFFSET_HZ, theta[mask])
-    for name, term in terms.items():
-        shown = f"{10 * math.log10(term):.2f} dBc/Hz" if term > 0 else "none"
-        say(f"{name} part: {shown}")
-    result = isf.phase_noise_dbc(list(terms.values()))
-    gamma_tank = isf.gamma_rms(gamma[tank], theta[tank])
-    say(f"Gamma rms: tank node {gamma_tank:.4f}, centre tap {isf.gamma_rms(gamma[tap], theta[tap]):.4f}; "
-        f"mean: tank node {isf.gamma_mean(gamma[tank], theta[tank]):+.4f}, "
-        f"centre tap {isf.gamma_mean(gamma[tap], theta[tap]):+.4f}")
-    return {"l1m_dbc": result, "amp_v": amp_v, "f_ghz": frequency / 1e9,
-            "gamma_rms": gamma_tank, "qmax_pc": q_max * 1e12}
+
+def estimate(settings, points, found):
+    """Phase noise from the held nodes' currents summed coherently, and summed as independent."""
+    gamma_at = isf.periodic_fit(found["theta"], found["gamma"])
+    q_max, tap_mean = found["q_max"], found["tap_mean"]
+    theta = points.phases[INJECTED_TANK]
+
+    # read the injected nodes' own densities
+    tank_offset, tank_carrier = node_densities(settings, "tank", points)
+    tap_offset, tap_carrier = node_densities(settings, "tap", points)
+    tank_flicker = flicker_part(tank_offset, tank_carrier, INJECTED_TANK)
+    tap_flicker = flicker_part(tap_offset, tap_carrier, INJECTED_TAP)
+    tank_gamma = gamma_at(theta)
+    for j in range(len(points)):
+        say(f"point theta {math.degrees(theta[j]):6.1f} deg  Gamma {tank_gamma[j]:+.4f}  "
+            f"{INJECTED_TANK} S(f0) {tank_carrier[j]:.3e} S({OFFSET_HZ / 1e6:g} MHz) "
+            f"{tank_offset[j]:.3e}  {INJECTED_TAP} S(f0) {tap_carrier[j]:.3e} "
+            f"S({OFFSET_HZ / 1e6:g} MHz) {tap_offset[j]:.3e} A^2/Hz")
+
+    # weight each node by its ISF at each point, and by its Gamma_eff for flicker
+    # Every tank node takes the injected node's Gamma at its own phase, and every centre tap the
+    # injected tap's mean; the tap's shape beyond its mean moved the white part by 0.03 dB at tt.
+    def white_weights(j):
+        tanks = [gamma_at(points.phases[node][j])[0] for node in TANKS]
+        return tanks + [tap_mean] * len(TAPS)
+    tank_eff = isf.effective_gamma(tank_gamma, tank_flicker, theta)
+    flicker_weights = [tank_eff] * len(TANKS) + [tap_mean] * len(TAPS)
+    say(f"Gamma_eff for flicker: tank node {tank_eff:+.4f}, centre tap {tap_mean:+.4f}")
+    run(settings, "coherent", noise_deck(settings, "coherent", points,
+                                         {"white": white_weights, "flicker": flicker_weights},
+                                         [("white", "white"), ("flicker", "flicker")]))
+    _, white = node_densities(settings, "white", points)
+    flicker_offset, flicker_carrier = node_densities(settings, "flicker", points)
+    flicker = flicker_part(flicker_offset, flicker_carrier, "flicker sum")
+    coherent = {"white": isf.white_sum(white, q_max, OFFSET_HZ, theta),
+                "flicker": isf.flicker_sum(flicker, q_max, OFFSET_HZ, theta)}
+
+    # add the nodes as independent, for comparison
+    taps = np.full(len(points), tap_mean)
+    independent = {
+        "tank white": len(TANKS) * isf.white_term(tank_gamma, tank_carrier, q_max, OFFSET_HZ, theta),
+        "tank flicker": len(TANKS) * isf.flicker_term(tank_gamma, tank_flicker, q_max, OFFSET_HZ,
+                                                      theta),
+        "tap white": len(TAPS) * isf.white_term(taps, tap_carrier, q_max, OFFSET_HZ, theta),
+        "tap flicker": len(TAPS) * isf.flicker_term(taps, tap_flicker, q_max, OFFSET_HZ, theta)}
+    for label, terms in (("coherent", coherent), ("independent", independent)):
+        for name, term in terms.items():
+            shown = f"{10 * math.log10(term):.2f} dBc/Hz" if term > 0 else "none"
+            say(f"{label} {name} part: {shown}")
+    result = isf.phase_noise_dbc(list(coherent.values()))
+    apart = isf.phase_noise_dbc(list(independent.values()))
+    say(f"coherent sum {result:.2f} dBc/Hz; as independent nodes {apart:.2f} dBc/Hz "
+        f"({apart - result:+.2f} dB)")
+    return result
 
 
 def main():
@@ -520,22 +607,23 @@ def main():
     plan = {"slots": slots, "ends": ends, "stop": stop, "cycle": cycle, "charge": charge}
     with open(os.path.join(settings["SIGNOFF_DIR"], "plan.json"), "w") as handle:
         json.dump(plan, handle, indent=1)
-    say(f"{TAP_PHASES} injections into {INJECTED_TAP}, then after {GAP_CYCLES} cycles {TANK_PHASES} "
-        f"into {INJECTED_TANK}, {SLOT_CYCLES} cycles apart, to {stop * 1e9:.2f} ns; "
+    say(f"one period into {INJECTED_TAP} read after {GAP_CYCLES} cycles, then {TANK_PHASES} "
+        f"injections into {INJECTED_TANK}, {SLOT_CYCLES} cycles apart, to {stop * 1e9:.2f} ns; "
         f"q {charge * 1e15:.2f} fC")
 
-    reference, plus, minus = simulate(settings, plan)
-    figures = analyse(settings, plan, reference, plus, minus)
+    reference, plus, minus, points = simulate(settings, plan)
+    found = analyse(plan, reference, plus, minus)
+    l1m = estimate(settings, points, found)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"ngspice used {(used.ru_utime + used.ru_stime) / 60:.2f} core-minutes")
-    say(f"estimate at {OFFSET_HZ / 1e6:g} MHz offset: {figures['l1m_dbc']:.2f} dBc/Hz")
+    say(f"estimate at {OFFSET_HZ / 1e6:g} MHz offset: {l1m:.2f} dBc/Hz")
 
     # print the figures
-    print(f"l1m_dbc = {figures['l1m_dbc']:.2f}")
-    print(f"amp_v = {figures['amp_v']:.4f}")
-    print(f"f_ghz = {figures['f_ghz']:.4f}")
-    print(f"gamma_rms = {figures['gamma_rms']:.4f}")
-    print(f"qmax_pc = {figures['qmax_pc']:.4f}", flush=True)
+    print(f"l1m_dbc = {l1m:.2f}")
+    print(f"amp_v = {found['amp_v']:.4f}")
+    print(f"f_ghz = {found['frequency'] / 1e9:.4f}")
+    print(f"gamma_rms = {isf.gamma_rms(found['gamma'], found['theta']):.4f}")
+    print(f"qmax_pc = {found['q_max'] * 1e12:.4f}", flush=True)
 
 
 if __name__ == "__main__":

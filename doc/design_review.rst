@@ -105,9 +105,11 @@ schematic of every block with estimated tank wiring, except those marked extract
      - done
    * - R4.4
      - Correlated inductor noise is counted as independent in the phase-noise estimate.
-     - To sum the sources coherently.
-     - ``pnoise``
-     - open (next work)
+     - One ``.noise`` output a bias point, the sum of the held nodes' currents weighted by each
+       node's ISF; the flicker part weighted by each node's ISF mean.
+     - ``pnoise``; pytest ``tests/test_coherent.py``
+     - done: the white part falls about 3 dB and the flicker part, from the bias line shared by
+       the three tails, rises about 4.6 dB (README)
    * - R4.5
      - ``stress`` covered only the first enable.
      - Enable at code 0, steps 0 to 7 to 4, disable and re-enable at 1.89 V, every MOS, MIM and

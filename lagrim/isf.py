@@ -176,8 +176,8 @@ def node_capacitance(step_plus, step_minus, charge):
 #     L(dw) = 10 log10( c0^2 / q_max^2 * (i_f^2/df) / (8 dw^2) ).
 # A cyclostationary source, S(theta) = S0 alpha(theta)^2, uses Gamma_eff = Gamma * alpha, so
 # Gamma_rms^2 S0 becomes mean(Gamma^2 S(theta)) and (c0/2)^2 S0 becomes
-# mean(Gamma sqrt(S(theta)))^2. Each node's terms add; sources on different nodes are
-# taken as uncorrelated.
+# mean(Gamma sqrt(S(theta)))^2. white_term and flicker_term take one node's own noise, as if
+# no other node shared its sources.
 
 def white_term(gamma, density, q_max, offset, theta=None):
     """mean(Gamma^2 * S) / (2 q_max^2 (2 pi df)^2), S single-sided in A^2/Hz at the carrier."""
@@ -203,6 +203,80 @@ def flicker_term(gamma, density, q_max, offset, theta=None):
     omega = 2 * math.pi * positive(offset, "offset")
     weights = phase_weights(theta, len(gamma))
     return float(np.sum(weights * gamma * np.sqrt(density)) ** 2 / (2 * q_max ** 2 * omega ** 2))
+
+
+def periodic_fit(theta, values):
+    """Trigonometric interpolation through samples round the cycle, as a function of phase.
+
+    N samples fix the mean, the harmonics below N/2 and, for even N, the cosine at N/2."""
+    theta = finite_array(theta, "theta", minimum=3)
+    values = finite_array(values, "values", minimum=3)
+    same_length(("theta", theta), ("values", values))
+    count = len(theta)
+    phase_weights(theta, count)
+
+    def basis(phase):
+        phase = np.atleast_1d(np.asarray(phase, dtype=float))
+        columns = [np.ones_like(phase)]
+        for k in range(1, (count - 1) // 2 + 1):
+            columns += [np.cos(k * phase), np.sin(k * phase)]
+        if count % 2 == 0:
+            columns.append(np.cos(count // 2 * phase))
+        return np.column_stack(columns)
+
+    matrix = basis(theta)
+    if np.linalg.cond(matrix) > 1e6:
+        raise ValueError("the phases are too uneven to fit round the cycle")
+    coefficients = np.linalg.solve(matrix, values)
+
+    def at(phase):
+        return basis(phase) @ coefficients
+    return at
+
+
+# Correlated nodes
+#
+# One generator can push current into several held nodes at once: the inductor's loss into p,
+# n and the centre tap, a pair device into p and n. Its kicks add before they are squared, so a
+# .noise run whose output is sum_k w_k i_k, with w_k the ISF of node k at that bias point, gives
+# sum_s |sum_k w_k h_ks|^2 S_s, the white density to average round the cycle. For flicker each
+# node's weight is its Gamma mean seen through its own noise, Gamma_eff = mean(Gamma sqrt(S)) /
+# mean(sqrt(S)); with a single node this gives flicker_term again.
+
+def effective_gamma(gamma, density, theta=None):
+    """mean(Gamma * sqrt(S)) / mean(sqrt(S)), or the plain mean where S is zero throughout."""
+    gamma = finite_array(gamma, "Gamma", minimum=2)
+    density = finite_array(density, "density", minimum=2)
+    same_length(("Gamma", gamma), ("density", density))
+    if np.any(density < 0):
+        raise ValueError("a noise density is negative")
+    weights = phase_weights(theta, len(gamma)) * np.sqrt(density)
+    if np.sum(weights) == 0:
+        return gamma_mean(gamma, theta)
+    return float(np.sum(weights * gamma) / np.sum(weights))
+
+
+def white_sum(density, q_max, offset, theta=None):
+    """mean(S_w) / (2 q_max^2 (2 pi df)^2), S_w the white density of the ISF-weighted sum."""
+    density = finite_array(density, "weighted white density", minimum=2)
+    if np.any(density < 0):
+        raise ValueError("a noise density is negative")
+    q_max = positive(q_max, "q_max")
+    omega = 2 * math.pi * positive(offset, "offset")
+    weights = phase_weights(theta, len(density))
+    return float(np.sum(weights * density) / (2 * q_max ** 2 * omega ** 2))
+
+
+def flicker_sum(density, q_max, offset, theta=None):
+    """mean(sqrt(S_f))^2 / (2 q_max^2 (2 pi df)^2), S_f the flicker density of the sum weighted
+    by each node's Gamma_eff."""
+    density = finite_array(density, "weighted flicker density", minimum=2)
+    if np.any(density < 0):
+        raise ValueError("a noise density is negative")
+    q_max = positive(q_max, "q_max")
+    omega = 2 * math.pi * positive(offset, "offset")
+    weights = phase_weights(theta, len(density))
+    return float(np.sum(weights * np.sqrt(density)) ** 2 / (2 * q_max ** 2 * omega ** 2))
 
 
 def phase_noise_dbc(terms):

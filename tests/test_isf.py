@@ -340,19 +340,27 @@ def test_plan_phases_and_windows():
     first_rise = 7e-9
     slots, ends, stop = pnoise.schedule(first_rise, PERIOD)
     kinds = [kind for kind, _, _ in slots]
-    assert kinds == ["tap"] * pnoise.TAP_PHASES + ["tank"] * pnoise.TANK_PHASES
-    assert len(ends["tap"]) == pnoise.TAP_PHASES + 1 and len(ends["tank"]) == pnoise.TANK_PHASES + 1
+    assert kinds == ["tap"] + ["tank"] * pnoise.TANK_PHASES
+    assert len(ends["tap"]) == 2 and len(ends["tank"]) == pnoise.TANK_PHASES + 1
 
-    # each pulse's centre sits at its planned phase of the tank node's waveform
+    # each tank pulse's centre sits at its planned phase of the tank node's waveform
     rises = first_rise + PERIOD * np.arange(400)
-    starts = np.array([start for _, _, start in slots])
+    starts = np.array([start for kind, _, start in slots if kind == "tank"])
     theta = isf.injection_phase(starts + pnoise.PULSE_S / 2, rises, FREQUENCY)
-    planned = np.array([value for _, value, _ in slots])
+    planned = np.array([value for kind, value, _ in slots if kind == "tank"])
     assert np.allclose(np.mod(theta - planned + math.pi, 2 * math.pi) - math.pi, 0, atol=1e-9)
 
+    # the tap's current starts at the first rise and ends before the tank node's first window
+    tap_start = slots[0][2]
+    tap_end = tap_start + PERIOD + 2 * pnoise.EDGE_S
+    assert tap_start == pytest.approx(first_rise) and ends["tap"][0] == pytest.approx(tap_start)
+    assert tap_end < ends["tank"][0] - MEASURE_CYCLES * PERIOD
+
     # no window holds a pulse, and the run outlasts the last window
+    pulses = [(start, start + pnoise.PULSE_S) for start in starts] + [(tap_start, tap_end)]
     for kind in ("tap", "tank"):
         windows, earlier = pnoise.windows_ending(ends[kind], PERIOD)
         for t0, t1 in windows + earlier[1:]:
-            assert not np.any((starts < t1) & (starts + pnoise.PULSE_S > t0))
-    assert stop > ends["tank"][-1]
+            assert not any(begin < t1 and end > t0 for begin, end in pulses)
+    assert ends["tap"][1] - tap_end == pytest.approx(pnoise.GAP_CYCLES * PERIOD)
+    assert stop > ends["tank"][-1] > ends["tap"][-1]

@@ -1,0 +1,2 @@
+* A resistor line cut short
+rn a

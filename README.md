@@ -121,6 +121,17 @@ The code-7 tank amplitude is 0.33 V at tt and 0.24 V at ss_hot (`tune`). The buf
 
 The split bench (seeded, code 4, tt) reads the coupling pair's share of the stage current as 10.0, 19.9, 30.0 and 40.1 % for s = 0 to 3. The coupling pair (W=48) is wider than the regeneration pair, so that its share with no footer resistance tends to about 50 %, and a fourth footer, on only when s0 and s1 are both high, sets the top step.
 
+### Phase noise
+
+ngspice has no periodic noise analysis, so `pnoise` gives an estimate after Hajimiri and Lee. The ISF of a tank node is read from a charge of about 1 % of q_max injected into t1p at six phases, six cycles apart, with +q and -q runs against a reference. The centre tap's ISF enters only through its mean, which one period of constant current into ct1 gives as a phase step, read 16 cycles later. The noise comes from `.noise` with the six tank nodes and the three centre taps held at their voltages at eight points of one cycle. At each point the output is the sum of the nine held currents, each weighted by its node's ISF at that instant, so that a source driving several nodes adds in amplitude rather than in power. For the flicker part each node is weighted by its ISF mean as seen through its own noise.
+
+Summed this way, the white part is about 3 dB lower than with the nodes taken as independent, because the inductor's loss pushes correlated currents into p, n and the centre tap. The flicker part is about 4.6 dB higher, because the flicker of the pbias line, which all three tails share, reaches the three centre taps in phase: at 1 MHz the three taps' summed current is 8.7 times one tap's in power at tt. At ss_cold this bias-line flicker sets the estimate. The bench prints both sums, and these are its figures from `signoff sim` runs of this version on the schematic:
+
+| corner | coherent sum (dBc/Hz) | nodes as independent (dBc/Hz) | white part | flicker part |
+|---|---|---|---|---|
+| tt | -120.65 | -121.73 | -126.43 | -121.98 |
+| ss_cold | -114.93 | -118.40 | -126.88 | -115.22 |
+
 ### Drawn core
 
 `make layout` runs `layout/core.tcl` in Magic and writes `build/layout/lagrim_core.gds` and the picture `doc/lagrim_core.png`. The three stage tiles are stacked, each with its bank beside its tank nodes, and the ring's six capacitors sit in a folded block beside the middle tile with every bottom plate on the same side in ring order. The core is 566.8 x 389 um and passes Magic's and KLayout's DRC and netgen LVS (`signoff run signoff/lagrim_core.toml`, which also catches the planted layout fault).
@@ -152,7 +163,7 @@ Runs too long for CI are make targets that append their output, failures include
 | `bias` | `lagrim_bias` alone, three tail devices into 0.8 V | tail_ma, tail settling after the first enable and after a re-enable, tails_off_ns, footers_open_ns, footers_lead_ns |
 | `start` | `lagrim_start` alone, loaded with three kick switches | delay_ns, tau12_ns, tau23_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
-| `pnoise` | command: ISF from charge injected at 8 tank phases and 8 centre-tap phases, densities from `.noise` | l1m_dbc (an estimate), gamma_rms, qmax_pc |
+| `pnoise` | command: ISF from one period of current into the centre tap and charge injected at 6 tank phases, then `.noise` at 8 points of the cycle with the held nodes' currents summed under their ISF | l1m_dbc (an estimate), gamma_rms, qmax_pc |
 | `split` | seeded, the four split settings at code 4 | share_s0_pct ... share_s3_pct |
 | `core` | the drawn core alone (`signoff/lagrim_core.toml`), seeded, no added load | spacing_err_deg on the tank nodes, amp_v, f_ghz |
 | `buf` | one buffer from its own mirror unit: steady cases at 0.2 and 0.65 V and 2.15 and 2.70 GHz and the typical 0.42 V at 2.37 GHz, then enable, a 1.1 V tank common-mode step, disable and enable again 1 ns later | per case duty, delay, current, CML swing and full swing; hold time, hold engage time, coupled-gate extremes, nbuf disturbance, input load, disabled current; vpair_steady_v and vpair_max_v over every MOS and MIM terminal pair |

@@ -79,3 +79,6 @@ The core bench read 1.3 deg at ss_cold on the schematic, while the tanks were lo
 
 ## Opposite rotation after the burst at ss, code 0
 With the wider coupling pair and the new split, the startup bench's case at code 0, lowest split, ends in the opposite rotation after the 0.2 mA burst toward it at ss_cold and ss_hot: the tank spacings read 300 deg. The kick comes 4.9 to 5.2 ns after en at the ss corners, while the tails reach their current only at 3.9 to 6.2 ns, so the burst keeps driving a tank whose gain is still low after the kick has passed. Every other case at every corner starts in the designed rotation. This is not fixed (first attempt); a boost that tracks the PMOS threshold, so that the tails are at current before the kick, is the next attempt.
+
+## Centre-tap step of the phase-noise bench
+When the eight centre-tap pulses were replaced by one period of constant current, the first version carried eight times a tank pulse's charge and came after the tank slots. At tt its second-order part was 10 % of the step, which the bench's floor check took for a reference floor and refused, and the step also took in the tail of the last tank step, so that the tap's ISF mean moved by 5 % when the tank phases went from eight to six. The current now carries four times a tank pulse's charge and comes before the tank slots, and the mean reads 0.0063 at tt against 0.0065 from the eight pulses.
