@@ -108,8 +108,9 @@ schematic of every block with estimated tank wiring, except those marked extract
      - One ``.noise`` output a bias point, the sum of the held nodes' currents weighted by each
        node's ISF; the flicker part weighted by each node's ISF mean.
      - ``pnoise``; pytest ``tests/test_coherent.py``
-     - done: the white part falls about 3 dB and the flicker part, from the bias line shared by
-       the three tails, rises about 4.6 dB (README)
+     - done: the white part falls 2.6 to 3.0 dB and the flicker part, from the bias line shared
+       by the three tails, rises 4.5 to 5.3 dB; -114.9 dBc/Hz at ss_cold, the worst corner
+       (README)
    * - R4.5
      - ``stress`` covered only the first enable.
      - Enable at code 0, steps 0 to 7 to 4, disable and re-enable at 1.89 V, every MOS, MIM and

@@ -125,12 +125,14 @@ The split bench (seeded, code 4, tt) reads the coupling pair's share of the stag
 
 ngspice has no periodic noise analysis, so `pnoise` gives an estimate after Hajimiri and Lee. The ISF of a tank node is read from a charge of about 1 % of q_max injected into t1p at six phases, six cycles apart, with +q and -q runs against a reference. The centre tap's ISF enters only through its mean, which one period of constant current into ct1 gives as a phase step, read 16 cycles later. The noise comes from `.noise` with the six tank nodes and the three centre taps held at their voltages at eight points of one cycle. At each point the output is the sum of the nine held currents, each weighted by its node's ISF at that instant, so that a source driving several nodes adds in amplitude rather than in power. For the flicker part each node is weighted by its ISF mean as seen through its own noise.
 
-Summed this way, the white part is about 3 dB lower than with the nodes taken as independent, because the inductor's loss pushes correlated currents into p, n and the centre tap. The flicker part is about 4.6 dB higher, because the flicker of the pbias line, which all three tails share, reaches the three centre taps in phase: at 1 MHz the three taps' summed current is 8.7 times one tap's in power at tt. At ss_cold this bias-line flicker sets the estimate. The bench prints both sums, and these are its figures from `signoff sim` runs of this version on the schematic:
+Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken as independent, because the inductor's loss pushes correlated currents into p, n and the centre tap. The flicker part is 4.5 to 5.3 dB higher, because the flicker of the pbias line, which all three tails share, reaches the three centre taps in phase. Fully shared noise on three taps would add 4.8 dB. At ss_cold this bias-line flicker sets the estimate. The bench prints both sums, and these are its figures from `signoff sim` runs of this version on the schematic:
 
-| corner | coherent sum (dBc/Hz) | nodes as independent (dBc/Hz) | white part | flicker part |
+| corner | coherent sum (dBc/Hz) | nodes as independent (dBc/Hz) | coherent white part | coherent flicker part |
 |---|---|---|---|---|
 | tt | -120.65 | -121.73 | -126.43 | -121.98 |
 | ss_cold | -114.93 | -118.40 | -126.88 | -115.22 |
+| ss_hot | -121.74 | -120.42 | -123.71 | -126.13 |
+| ff_cold | -126.97 | -125.20 | -128.12 | -133.31 |
 
 ### Drawn core
 
