@@ -241,7 +241,9 @@ def periodic_fit(theta, values):
 # .noise run whose output is sum_k w_k i_k, with w_k the ISF of node k at that bias point, gives
 # sum_s |sum_k w_k h_ks|^2 S_s, the white density to average round the cycle. For flicker each
 # node's weight is its Gamma mean seen through its own noise, Gamma_eff = mean(Gamma sqrt(S)) /
-# mean(sqrt(S)); with a single node this gives flicker_term again.
+# mean(sqrt(S)); with a single node this gives flicker_term again. That weight is exact for a
+# source whose share of a node's noise keeps one shape round the cycle (the bias line's into the
+# centre taps) and an estimate where sources of different shapes mix.
 
 def effective_gamma(gamma, density, theta=None):
     """mean(Gamma * sqrt(S)) / mean(sqrt(S)), or the plain mean where S is zero throughout."""
