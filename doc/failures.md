@@ -105,3 +105,6 @@ Magic extracts each finger of a multi-finger device as its own transistor, so th
 
 ## Thermometer line lifted by pbias at disable
 On the extracted core the stress bench read 2.023 V across a bank switch's gate and source at ff_cold after a disable. The t1 track ran beside the pbias track for the length of each tile and coupled 108 fF to it, so pbias rising to vdd at disable lifted t1 to 2.016 V against its driver. The pbias track now lies between the vss and vdd tracks, its coupling to t1 is 0.8 fF, and the worst pair outside the kit's cells is 1.963 V at a split footer.
+
+## Centre-tap step of the phase-noise bench
+When the eight centre-tap pulses were replaced by one period of constant current, the first version carried eight times a tank pulse's charge and came after the tank slots. At tt its second-order part was 10 % of the step, which the bench's floor check took for a reference floor and refused, and the step also took in the tail of the last tank step, so that the tap's ISF mean moved by 5 % when the tank phases went from eight to six. The current now carries four times a tank pulse's charge and comes before the tank slots, and the mean reads 0.0063 at tt against 0.0065 from the eight pulses.
