@@ -3,9 +3,10 @@ Design review
 
 Each finding of the three design reviews and each case of the second review, with its fix, the
 run or test that shows it and where it stands. The sign-off run is ``signoff run
-signoff/lagrim.toml`` on a clean clone of this version (``.ci/run``); its figures are from the
-schematic of every block with estimated tank wiring, except those marked extracted, which come from
-``signoff run signoff/lagrim_core.toml`` on the drawn core.
+signoff/lagrim.toml`` on a clean clone of this version (``.ci/run``); it simulates the core
+(three stages, the ring and three banks) from its extracted layout, with parallel fingers merged,
+and every other block on its schematic. The core row comes from ``signoff run
+signoff/lagrim_core.toml`` on the extracted core alone.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ schematic of every block with estimated tank wiring, except those marked extract
      - Thermometer decoder, seven branches for equal steps, fixed capacitance as MIM in series
        with an inverted NMOS gate.
      - ``tune`` at every corner
-     - met on the schematic (README); the extracted core is not yet in ``lagrim.toml``
+     - met at every corner with the core extracted (README)
    * - R1.3
      - A DC-coupled NMOS buffer has no headroom at the tank's mean.
      - AC-coupled cascoded CML buffer with its own input bias.
@@ -61,7 +62,7 @@ schematic of every block with estimated tank wiring, except those marked extract
        amplitude term.
      - Cc = 0.65 pF and a coupling share of 20 % at the default split.
      - ``skew``
-     - met on the schematic at every corner (README); the term is not in a model yet
+     - met at every corner with the core extracted (README); the term is not in a model yet
    * - R3.3
      - Swing, current and power disagree.
      - 3 nH, 4 mA a stage.
@@ -71,7 +72,8 @@ schematic of every block with estimated tank wiring, except those marked extract
      - A 30-sample sigma reads 21 % high one time in twenty.
      - True sigma budget 1.24 deg.
      - ``mismatch`` row; ``make mismatch-long``
-     - 0.47 deg over 30 samples; the 300-sample record is not made yet
+     - met over 30 samples in CI (README); 0.70 deg over 300 samples at tt (``make mismatch-long``,
+       ``doc/records.md``)
    * - R3.5, R4.8
      - CI over an hour; on a 2-core machine over its 120 minutes.
      - Seeded starts, short ISF decks; CI within 150 CPU-minutes.
@@ -80,13 +82,12 @@ schematic of every block with estimated tank wiring, except those marked extract
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
        came on 7 to 13 ns after en; sequenced tails do not set the rotation.
-     - All tails together with a boosted bias, then ``lagrim_start`` kicks P1, P2 and P3 tau
-       apart, with a switch four times the smallest that wins.
+     - All tails together from a fast 1.6 mA diode (1.7 to 2.6 ns after en), then, once a
+       replica tail reports them on, ``lagrim_start`` kicks P1, P2, P3, N1, N2 and N3 tau apart
+       through W=42 switches; a wider P-only kick did not win.
      - ``startup`` (seven cases), ``start``, ``bias``
-     - every case in the designed rotation within 7.7 ns at every corner, except code 0,
-       lowest split, after the burst at ss_cold and ss_hot, which ends in the opposite rotation
-       (open); tau 43
-       to 82 ps inside T/12 to T/4; the tails settle later than 3 ns at ss_cold and ss_hot (open)
+     - startup row in the README at every corner, the burst cases included; tau 44 to 88 ps
+       over the corners, inside T/12 to T/4
    * - R4.2, R5.2, R5.5
      - Buffer tails starved at ss_cold; AC-coupled gates pushed outside the rails at enable;
        overshoot above vdd; no amplitude margin at code 7.
@@ -94,13 +95,13 @@ schematic of every block with estimated tank wiring, except those marked extract
        8 to 14 ns after it rises, tanks parked near their running level, no cancelling
        capacitors.
      - ``run``, ``buf``, ``stress``, ``tune``
-     - function and duty met at every corner; own devices within 1.98 V and kit standard-cell
-       inner nodes up to 2.47 V at 1.89 V (open); code-7 amplitude against the buffer's 0.2 V in
-       the README
+     - function and duty met at every corner; own devices and kit standard-cell inner nodes at
+       1.89 V in the README (the kit cells' stack nodes are open); code-7 amplitude against the
+       buffer's 0.2 V in the README (open)
    * - R4.3
      - The kit's gate capacitor has no channel loss, so the fixed capacitor's Q is 21 by hand.
-     - Fixed-capacitor NMOS at L = 0.4, W = 700: Q about 104 at tt and 64 at ss_hot, code 0, by
-       hand.
+     - Fixed-capacitor NMOS at L = 0.4, W = 500 (sized for the drawn core): Q about 105 at tt
+       and 65 at ss_hot, code 0, by hand.
      - README
      - done
    * - R4.4

@@ -2,7 +2,7 @@
 
 LAGRIM is a six-phase 2.4 GHz LC clock source for the clock-and-data-recovery lane of a SKY130 serial link. Three cross-coupled NMOS LC stages run 60 deg apart. They are locked to each other by coupling transistors and by a ring of six cap_mim_m3_1 capacitors, which adds coupling current in phase with the tank voltage, as in "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. A 3-bit code selects one of eight tuning steps from about 2.59 to 2.17 GHz, and six CML-to-CMOS buffers drive the phase interpolator.
 
-The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (three stages, the ring and three banks) is drawn in Magic from the kit's device generators by `layout/core.tcl`, passes DRC and LVS, and is simulated extracted on its own; the whole circuit is still signed off on the schematic with estimated tank wiring (see "Drawn core").
+The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (three stages, the ring and three banks) is drawn in Magic from the kit's device generators by `layout/core.tcl`, passes DRC and LVS, and is signed off from its extraction, inside the whole circuit as well as on its own; the other blocks are simulated on their schematics (see "Drawn core").
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA reference current into the pin |
-| en | input | CMOS through the source's resistance. Rising: footers closed, tails at current 2.0 to 6.2 ns later over the corners, kicks from 2.5 to 5.2 ns, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.5 ns, footers open 2 to 4 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
+| en | input | CMOS through the source's resistance. Rising: footers closed, tails at current 1.7 to 2.6 ns later over the corners, six kicks from 2.0 to 3.4 ns, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.5 ns, footers open 2 to 4 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code; 0 is the highest frequency, 7 the lowest |
 | s1 s0 | input | coupling share: 0 = 10.0 %, 1 = 19.9 % (default), 2 = 30.0 %, 3 = 40.1 % of the stage current (`split` bench, tt, code 4) |
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
@@ -53,27 +53,26 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 
 ## Enable, start-up and disable
 
-When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.3 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=28), which sinks about 11 mA from its node for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
+When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.3 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a buf_6), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
 
 When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, so a re-enable waits for the tails again, whether or not the footers had opened.
 
-The figures below are from development runs of the `bias` and `start` benches (`signoff sim`, schematic, every corner), made with the buffer and split of the previous version; `make blocks` runs both again. tau must lie between T/12 and T/4 at every code, which is 36.4 to 92.4 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
+The figures below are from development runs of the `bias` and `start` benches (`signoff sim`, schematic blocks, every corner) made while the bias and kick were designed, with kick switches of W=28 in the bias bench; `make blocks` runs both again and has not been run on this version. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| tail current, mA | 3.91 | 3.70 | 3.71 | 4.04 |
-| tails within 5 % of their current, ns after en | 2.69 | 6.20 | 3.86 | 1.99 |
-| tails within 2 %, ns after en | 2.73 | 7.35 | 5.64 | 3.21 |
-| tails within 5 %, ns after a re-enable 1 ns after a disable | 2.26 | 5.55 | 3.26 | 2.24 |
-| tails off, ns after en falls | 1.06 | 1.16 | 1.46 | 0.77 |
-| footers open, ns after en falls | 2.64 | 4.04 | 3.59 | 1.95 |
-| footers closed ahead of the tails, ns | 0.92 | 1.56 | 1.19 | 0.79 |
-| first kick, ns after en | 3.46 | 5.24 | 4.85 | 2.51 |
-| tau, k1 to k2 and k2 to k3, ps | 59.8, 59.2 | 71.5, 75.4 | 80.9, 81.5 | 43.2, 42.7 |
-| pulse width, ns | 0.17 to 0.20 | 0.24 to 0.26 | 0.24 to 0.27 | 0.12 to 0.14 |
-| kick peak current into 0.8 V, mA | 11.2 | 9.4 | 8.9 | 13.7 |
+| tail current, mA | 3.96 | 3.75 | 3.66 | 4.16 |
+| tails within 5 % of their current, ns after en | 2.03 | 2.32 | 2.54 | 1.70 |
+| tails within 2 %, ns after en | 2.29 | 2.57 | 2.87 | 1.91 |
+| tails within 5 %, ns after a re-enable 1 ns after a disable | 1.55 | 1.45 | 1.84 | 1.33 |
+| first kick, ns after en | 2.51 | 3.37 | 3.25 | 2.04 |
+| tails off, ns after en falls | 0.89 | 0.97 | 1.19 | 0.67 |
+| footers open, ns after en falls | 2.65 | 4.04 | 3.59 | 1.95 |
+| footers closed ahead of the tails, ns | 0.47 | 0.68 | 0.59 | 0.38 |
+| tau over the six pulses, ps (start bench, W=42 loads) | 61.1 to 63.2 | 74.8 to 84.9 | 84.6 to 88.1 | 43.8 to 45.2 |
+| first pulse width, ns | 0.20 | 0.27 | 0.28 | 0.14 |
 
-The tails miss the 3 ns target at ss_cold and ss_hot. The boost's resistor sink does not track the PMOS threshold, so at ss_cold pbias lands about 80 mV above its running level and the 400 uA diode takes the rest of the time. The kick comes while the tails are still rising there, and the startup bench's cases all start in the designed rotation at every corner.
+The peak tail current equals its final value at every corner. The always-on 1.6 mA diode and the reference copy cost about 2.7 mW at tt over the earlier boosted bias.
 
 The disabled tanks sit at 1.00 to 1.06 V at code 0, where the followers carry almost no current, and at 0.77 to 0.91 V at code 7, where they source what the bank's bias resistors draw (an operating point with en low, all four corners). They run at 0.78 V (code 0) and 0.85 V (code 7) at tt.
 
@@ -83,7 +82,7 @@ You need ngspice 45, the sky130A kit under `$PDK_ROOT` and the sign-off tool `si
 
 ```
 make run     # the main job: the whole circuit from enable at typical
-make test    # what CI runs: the core's GDS from layout/core.tcl, pytest, then signoff run on every configuration in signoff/
+make test    # what CI runs: the core's GDS from layout/core.tcl and its merged extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
 Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner, and `make reverse-record` runs the `reverse` bench at every corner.
@@ -113,9 +112,9 @@ The rows of the specification are judged by `signoff run signoff/lagrim.toml` on
 
 ### Tuning spread and amplitude
 
-At a fixed code the frequency moves by -2.6 % to +2.9 % at code 0 and by -4.1 % to +4.5 % at code 7 from tt (`tune`, four corners). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 700 um the channel resistance 1/(12 gds0) is 0.39 ohm at tt and 0.59 ohm at ss_hot (gds0 from an operating point at the gate bias), which gives the series capacitor a Q of about 104 at 2.4 GHz at tt and 64 at ss_hot, code 0. At L = 1 um it was 20.
+At a fixed code the frequency moves by -2.6 % to +2.9 % at code 0 and by -4.1 % to +4.5 % at code 7 from tt (`tune`, four corners). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
-The code-7 tank amplitude is 0.33 V at tt and 0.24 V at ss_hot (`tune`). The buffer bench gives full swing from 0.2 V at every corner, so the margin at ss_hot is 20 %, short of the 30 % that the plan asks (listed in `signoff/pending`).
+The code-7 tank amplitude on the extracted core is given in the results table (`tune`). The buffer bench gives full swing from 0.2 V at every corner, so the margin at ss_hot is about 15 %, short of the 30 % that the plan asks (listed in `signoff/pending`). More tail current would raise it, but power at tt is already 40.9 mW against the 43 mW row.
 
 ### Coupling share
 
@@ -125,7 +124,7 @@ The split bench (seeded, code 4, tt) reads the coupling pair's share of the stag
 
 ngspice has no periodic noise analysis, so `pnoise` gives an estimate after Hajimiri and Lee. The ISF of a tank node is read from a charge of about 1 % of q_max injected into t1p at six phases, six cycles apart, with +q and -q runs against a reference. The centre tap's ISF enters only through its mean, which one period of constant current into ct1 gives as a phase step, read 16 cycles later. The noise comes from `.noise` with the six tank nodes and the three centre taps held at their voltages at eight points of one cycle. At each point the output is the sum of the nine held currents, each weighted by its node's ISF at that instant, so that a source driving several nodes adds in amplitude rather than in power. For the flicker part each node is weighted by its ISF mean as seen through its own noise.
 
-Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken as independent, because the inductor's loss pushes correlated currents into p, n and the centre tap. The flicker part is 4.5 to 5.3 dB higher, because the flicker of the pbias line, which all three tails share, reaches the three centre taps in phase. Fully shared noise on three taps would add 4.8 dB. At ss_cold this bias-line flicker sets the estimate. The bench prints both sums, and these are its figures from `signoff sim` runs of this version on the schematic:
+Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken as independent, because the inductor's loss pushes correlated currents into p, n and the centre tap. The flicker part is 4.5 to 5.3 dB higher, because the flicker of the pbias line, which all three tails share, reaches the three centre taps in phase. Fully shared noise on three taps would add 4.8 dB. At ss_cold this bias-line flicker sets the estimate. The bench prints both sums. These are its figures from `signoff sim` development runs on the core's schematic with estimated wiring, before the core was simulated extracted; the results table has the CI figures on the extracted core:
 
 | corner | coherent sum (dBc/Hz) | nodes as independent (dBc/Hz) | coherent white part | coherent flicker part |
 |---|---|---|---|---|
@@ -136,21 +135,23 @@ Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken
 
 ### Drawn core
 
-`make layout` runs `layout/core.tcl` in Magic and writes `build/layout/lagrim_core.gds` and the picture `doc/lagrim_core.png`. The three stage tiles are stacked, each with its bank beside its tank nodes, and the ring's six capacitors sit in a folded block beside the middle tile with every bottom plate on the same side in ring order. The core is 566.8 x 389 um and passes Magic's and KLayout's DRC and netgen LVS (`signoff run signoff/lagrim_core.toml`, which also catches the planted layout fault).
+`make layout` runs `layout/core.tcl` in Magic and writes `build/layout/lagrim_core.gds` and the picture `doc/lagrim_core.png`. The three stage tiles are stacked, each with its bank beside its tank nodes, and the ring's six capacitors sit in a folded block beside the middle tile with every bottom plate on the same side in ring order. The core is about 568 x 389 um and passes Magic's and KLayout's DRC and netgen LVS (`signoff run signoff/lagrim_core.toml`, which also catches the planted layout fault).
 
 ![core layout](doc/lagrim_core.png)
+
+`make extract` writes the netlist that both configurations simulate. `signoff extract` (through `layout/extract.toml`) gives Magic's flat netlist with capacitance only, and `layout/merge_fingers.py` writes the fingers of each multi-finger device that share all four terminals, model, w and l as one device with m and mult set to their count. m multiplies the device, and the kit's mult scales its mismatch as the fingers' whole area. The merged netlist (186 devices in place of 888) passes LVS against the schematic, gave the same core-bench figures as Magic's own to the last printed digit, and runs about three times faster. `signoff/lagrim.toml` lists `lagrim_core` with this netlist (`extracted`) in place of its three children, and carries no estimated wire loads.
 
 `make node-caps` sums each tank node's capacitance in the extracted netlist:
 
 | node | p1 | n1 | p2 | n2 | p3 | n3 |
 |---|---|---|---|---|---|---|
-| extracted capacitance, fF | 501.4 | 500.9 | 501.2 | 500.8 | 500.8 | 501.0 |
+| extracted capacitance, fF | 448.8 | 448.2 | 448.6 | 448.2 | 448.0 | 449.8 |
 
-They agree within 0.6 fF. About 181 fF of each is the fixed MIMs' own plate-to-plate parasitic, which Magic extracts on top of the device, and about 113 fF more comes from the ring and bank MIMs. The core bench (the drawn core alone, lumped inductors, a bench bias through a kit PMOS diode, no added load) reads a worst adjacent spacing error of 0.15 deg at tt, 0.15 at ss_cold and 0.17 at ff_cold on the extracted core, against the core's own limit of 0.5 deg, at 2.23, 2.15 and 2.31 GHz. The same bench on the schematic runs at 2.41 GHz at tt, so the whole circuit is not yet signed off extracted: the fixed capacitor must first be re-centred for the drawn wiring (`signoff/pending`).
+They agree within 1.9 fF. About 127 fF of each is the fixed MIMs' own plate-to-plate parasitic, which Magic extracts on top of the device, and about 118 fF more comes from the ring and bank MIMs. The thermometer lines run beside the vss and vdd tracks only: beside the pbias track, t1 took 108 fF of coupling from it and rose above vdd at disable (`doc/failures.md`). The core row (the drawn core alone, lumped inductors, a bench bias through a kit PMOS diode, no added load) is in the results table.
 
 ### Records
 
-Runs too long for CI are make targets that append their output, failures included, to `doc/records.md`: `make mismatch-long` (300 mismatch samples at tt), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself) and `make blocks` (the buffer, bias, kick and split benches at every corner). None has been recorded for this version yet. A development run of `reverse` found that a full-amplitude opposite rotation does not turn by itself within 40 ns at any corner, so the design relies on the kick never to enter it.
+Runs too long for CI are make targets that append their output, failures included, to `doc/records.md` with the date and the commit: `make mismatch-long` (300 mismatch samples at tt), `make startup-seeds` (the noise starts at codes 0 and 7, lowest split, as twenty signoff samples at each corner; signoff refuses `setseed` in a deck, so each seed is a sample and also draws its own mismatch), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself) and `make blocks` (the buffer, bias, kick and split benches at every corner). Only `make mismatch-long` has been recorded: a spacing sigma of 0.70 deg over 300 samples at tt on the extracted core, against 1.5 deg, at a commit before the six-pulse kick (which does not change the running circuit). A development run of `reverse` on an earlier version found that a full-amplitude opposite rotation does not turn by itself within 40 ns at any corner, so the design relies on the kick never to enter it.
 
 ## Benches
 
@@ -172,10 +173,10 @@ Runs too long for CI are make targets that append their output, failures include
 
 A seeded start holds en high and injects a decaying 2 mA burst in the designed rotation, because a `.ic` on the tank nodes aborted ngspice in its first steps. Every bench checks that the tank amplitude held within 10 % over its window and that the rotation is the designed one before it prints a figure; `run` prints its count of good outputs in any case. The measurements are the product modules `lagrim/phase.py` (zero-crossing phase, spacing, duty, amplitude, rotation), `lagrim/isf.py` (impulse-sensitivity function and phase noise after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998) and `lagrim/stress.py` (terminal voltages from the simulated netlist), each with pytest cases in `tests/`.
 
-The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
+The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
 Three planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node and stage 2's coupling pair wired with the wrong sign, each of which must fail the `function_typical` row, and a ring junction strapped to the wrong tank node in `layout/core.tcl`, which LVS must catch.
 
 ## Not done yet
 
-The whole circuit is signed off on the schematic, not yet on the extracted core. The Python model, the split sweep, the decoder's SystemVerilog and flow, the datasheet, two planted faults and the records are not built or not yet run. `signoff/pending` lists each of these with every row that is not met.
+The Python model, the split sweep, the decoder's SystemVerilog and flow, the datasheet and two planted faults are not built. The terminal-voltage row is not met inside the kit's standard cells, the amplitude margin and the buffer's budgets are short, and three of the four records have not been run on this version. `signoff/pending` lists each of these with every row that is not met.

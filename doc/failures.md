@@ -108,3 +108,6 @@ On the extracted core the stress bench read 2.023 V across a bank switch's gate 
 
 ## Centre-tap step of the phase-noise bench
 When the eight centre-tap pulses were replaced by one period of constant current, the first version carried eight times a tank pulse's charge and came after the tank slots. At tt its second-order part was 10 % of the step, which the bench's floor check took for a reference floor and refused, and the step also took in the tail of the last tank step, so that the tap's ISF mean moved by 5 % when the tank phases went from eight to six. The current now carries four times a tank pulse's charge and comes before the tank slots, and the mean reads 0.0063 at tt against 0.0065 from the eight pulses.
+
+## Six-pulse kick short on the extracted core
+With the core simulated extracted, the six-pulse kick at W=28 again lost the burst case at code 0, lowest split, at ss_cold; it won at ff_cold. Three spacings of the N pulses (the first N pulse 3.2 to 3.6 tau after P1 at ss_cold) all lost there, so the pulses' timing was not the cause. Both kick switches are now W=42 on buf_6 drivers, the width that had won with margin on the schematic, and the case starts in the designed rotation in 9.2 ns at ss_cold and 4.9 ns at ff_cold (development runs of that case alone). The pulse resistors were also respaced so that tau is 44 to 45 ps over all six pulses at ff_cold, where the last one had been 36 ps, under T/12 at code 7.
