@@ -78,7 +78,7 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - CI over an hour; on a 2-core machine over its 120 minutes.
      - Seeded starts, short ISF decks; CI within 150 CPU-minutes.
      - ``.ci/run`` prints wall and CPU time
-     - 1174 s wall and 123 CPU-minutes on 8 cores (README)
+     - 1150 s wall and about 124 CPU-minutes on 8 cores (README)
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
        came on 7 to 13 ns after en; sequenced tails do not set the rotation.

@@ -89,26 +89,36 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first. 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` on the schematic of every block, with 30 fF of estimated wiring on each tank node, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core. The figures below are from the CI run of this version (`.ci/run` on a clean clone, all four corners) unless a row names another run. None is from the model, which is not built. Rows that are not met are listed with their reasons in `signoff/pending`. That CI run took 1174 s of wall time and 123 CPU-minutes on 8 cores.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of this version (`.ci/run` on a clean clone, 1150 s of wall time and 7418 CPU-seconds, about 124 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core). None is from the model, which is not built. Rows that are not met, and the two circuit faults whose schematic-only patches no longer reach the extracted core, are listed with their reasons in `signoff/pending`.
 
-| row (limit) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| outputs at full swing in the designed rotation (6) | 6 | 6 | 6 | 6 |
-| frequency at code 0 (at least 2.50 GHz) | 2.588 | 2.528 | 2.521 | 2.664 |
-| frequency at code 7 (at most 2.30 GHz) | 2.171 | 2.082 | 2.084 | 2.268 |
-| largest step (at most 70 MHz) | 60.9 | 65.6 | 63.3 | 58.9 |
-| spacing error, 50 fF on t1p (at most 5 deg; stretch 2) | 3.62 | 3.94 | 3.36 | 3.36 |
-| spacing sigma under mismatch, 30 samples at tt (at most 1.5 deg) | 0.47 | | | |
-| phase noise at 1 MHz, estimate (at most -102 dBc/Hz; stretch -108 at tt) | -121.6 | -118.4 | -120.4 | -125.4 |
-| start-up from enable, worst case (at most 40 ns) | 7.7 | none | none | 5.8 |
-| duty cycle, lowest and highest (45 to 55 %) | 49.44, 49.44 | 50.15, 50.16 | 50.79, 50.79 | 48.00, 48.00 |
-| power at tt (at most 43 mW) | 37.2 | | | |
-| largest terminal voltage at 1.89 V (at most 1.95 V) | 2.457 | 2.358 | 2.475 | 2.369 |
-| the same outside the kit's standard cells (not a row) | 1.959 | 1.984 | 1.963 | 1.964 |
-| outputs in the designed rotation after code steps, disable and re-enable (own row, 6) | 6 | 6 | 6 | 6 |
-| core alone, worst adjacent spacing error, no load, extracted (own configuration, at most 0.5 deg) | 0.15 | 0.15 | | 0.17 |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| outputs at full swing in the designed rotation, typical corner alone | at least 6 | 6 | outputs | tt | 6 | 6 | met on the schematic |
+| outputs at full swing in the designed rotation, every corner | at least 6 | 6 | outputs | tt | 6 | 6 | met on the schematic |
+| frequency at the highest tuning code | at most 2.3 | 2.2756 | GHz | ff_cold | 2.0918 | 2.2756 | met on the schematic |
+| frequency at the lowest tuning code | at least 2.5 | 2.5173 | GHz | ss_hot | 2.5173 | 2.6567 | met on the schematic |
+| largest frequency step between adjacent codes | at most 70 | 62.134 | MHz | ss_cold | 57.233 | 62.134 | met on the schematic |
+| worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | met on the schematic |
+| stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | missed on the schematic (stretch) |
+| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.74229 | deg | tt, sigma of 30 samples | 0.74229 | 0.74229 | met on the schematic |
+| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.75 | dBc/Hz | ss_cold | -123.74 | -110.75 | met on the schematic |
+| stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -114.85 | dBc/Hz | tt | -114.85 | -114.85 | met on the schematic (stretch) |
+| enable to all six outputs at full swing in the designed rotation | at most 40 | 9.18 | ns | ss_cold | 4.824 | 9.18 | met on the schematic |
+| lowest duty cycle of the six outputs | at least 45 | 46.717 | % | ff_cold | 46.717 | 48.535 | met on the schematic |
+| highest duty cycle of the six outputs | at most 55 | 48.547 | % | ss_cold | 46.728 | 48.547 | met on the schematic |
+| power from the supply, buffers and bias included | at most 43 | 40.916 | mW | tt | 40.916 | 40.916 | met on the schematic |
+| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 2.475 | V | ss_hot vdd=1.89 | 2.3578 | 2.475 | missed on the schematic |
+| model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 |  | deg |  |  |  | not measured |
+| self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 |  | mismatches |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and design-rule violations of the routed decoder | at most 0 |  | violations |  |  |  | not measured |
+| outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
 
-"none" means that the bench printed no figure at that corner because its checks failed. The start-up figure is the worst of seven starts: codes 0 and 7 at the lowest and highest split from seeded tank noise, codes 0 and 7 at the lowest split after a 0.2 mA burst toward the opposite rotation, and a re-enable 1 ns after a disable. At ss_cold and ss_hot the burst case at code 0 ends in the opposite rotation (`doc/failures.md`); every other case there starts within 6.3 ns. The run bench at code 4 gives 2.350 GHz and a tank amplitude of 0.41 V at tt, and power is taken over its last 10 ns (30 to 40 ns after enable). The core row is from `signoff run signoff/lagrim_core.toml` in the same CI run, whose corners are tt, ss_cold and ff_cold. The terminal-voltage figure is set by inner stack nodes of sky130_fd_sc_hd cells, whose kit netlists carry no junction areas; outside the kit's cells the worst pair is 1.96 to 1.98 V (the stress bench's vpair_own_max_v).
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | 0.1346 | deg | ff_cold | 0.1251 | 0.1346 | met |
 
 ### Tuning spread and amplitude
 
