@@ -258,27 +258,27 @@ def effective_gamma(gamma, density, theta=None):
     return float(np.sum(weights * gamma) / np.sum(weights))
 
 
-def white_sum(density, q_max, offset, theta=None):
-    """mean(S_w) / (2 q_max^2 (2 pi df)^2), S_w the white density of the ISF-weighted sum."""
-    density = finite_array(density, "weighted white density", minimum=2)
+def summed_density(density, name, q_max, offset, theta):
+    """The checked density of a weighted sum, its phase weights and 2 q_max^2 (2 pi df)^2."""
+    density = finite_array(density, name, minimum=2)
     if np.any(density < 0):
         raise ValueError("a noise density is negative")
     q_max = positive(q_max, "q_max")
     omega = 2 * math.pi * positive(offset, "offset")
-    weights = phase_weights(theta, len(density))
-    return float(np.sum(weights * density) / (2 * q_max ** 2 * omega ** 2))
+    return density, phase_weights(theta, len(density)), 2 * q_max ** 2 * omega ** 2
+
+
+def white_sum(density, q_max, offset, theta=None):
+    """mean(S_w) / (2 q_max^2 (2 pi df)^2), S_w the white density of the ISF-weighted sum."""
+    density, weights, scale = summed_density(density, "weighted white density", q_max, offset, theta)
+    return float(np.sum(weights * density) / scale)
 
 
 def flicker_sum(density, q_max, offset, theta=None):
     """mean(sqrt(S_f))^2 / (2 q_max^2 (2 pi df)^2), S_f the flicker density of the sum weighted
     by each node's Gamma_eff."""
-    density = finite_array(density, "weighted flicker density", minimum=2)
-    if np.any(density < 0):
-        raise ValueError("a noise density is negative")
-    q_max = positive(q_max, "q_max")
-    omega = 2 * math.pi * positive(offset, "offset")
-    weights = phase_weights(theta, len(density))
-    return float(np.sum(weights * np.sqrt(density)) ** 2 / (2 * q_max ** 2 * omega ** 2))
+    density, weights, scale = summed_density(density, "weighted flicker density", q_max, offset, theta)
+    return float(np.sum(weights * np.sqrt(density)) ** 2 / scale)
 
 
 def phase_noise_dbc(terms):
