@@ -124,7 +124,7 @@ The rows of the specification are judged by `signoff run signoff/lagrim.toml` wi
 
 At a fixed code the frequency moves by -2.6 % to +2.9 % at code 0 and by -4.1 % to +4.5 % at code 7 from tt (`tune`, four corners). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
-The code-7 tank amplitude on the extracted core is given in the results table (`tune`). The buffer bench gives full swing from 0.2 V at every corner, so the margin at ss_hot is about 15 %, short of the 30 % that the plan asks (listed in `signoff/pending`). More tail current would raise it, but power at tt is already 40.9 mW against the 43 mW row.
+The code-7 tank amplitude on the extracted core is given in the results table (`tune`). The buffer bench gives full swing from 0.2 V at every corner, so the margin at ss_hot is about 10 % (0.22 V in CI), short of the 30 % that the plan asks (listed in `signoff/pending`). More tail current would raise it, but power at tt is already 40.9 mW against the 43 mW row.
 
 ### Coupling share
 
