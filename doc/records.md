@@ -3,7 +3,9 @@
 Runs too long for CI, each written here by `records/record.py` from the make target named in
 its heading, failures included. From the first record of 2026-12-23 on, the core (three stages,
 the ring and three banks) is simulated from its extracted layout and every other block from its
-schematic; each heading names the commit that was run.
+schematic; each heading names the commit that was run. A commit marked `-dirty` differed from
+the tree that was run only by this file, to which the earlier records of the same session had
+been appended.
 
 ## make mismatch-long, 2026-12-23, commit 348cd89
 
@@ -11,4 +13,80 @@ schematic; each heading names the commit that was run.
 
 ```
 row spacing_mismatch, met on the schematic: 0.7044858 deg (at most 1.5) at tt, sigma of 300 samples
+```
+
+## make startup-seeds, 2026-12-23, commit 980f970
+
+`signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold --samples 20 -j 4`: finished
+
+```
+startup_seeds tt mismatch: t_seeds_c0_ns=3.222..4.399(sigma 0.345), t_seeds_c7_ns=3.248..6.086(sigma 0.663), t_ns=3.248..6.086(sigma 0.649)
+startup_seeds ss_cold mismatch: t_seeds_c0_ns=4.735..7.605(sigma 0.732), t_seeds_c7_ns=4.66..7.677(sigma 0.732), t_ns=4.914..7.677(sigma 0.737)
+startup_seeds ss_hot mismatch: t_seeds_c0_ns=4.224..7.437(sigma 0.871), t_seeds_c7_ns=4.22..7.15(sigma 0.671), t_ns=4.608..7.437(sigma 0.774)
+startup_seeds ff_cold mismatch: t_seeds_c0_ns=2.621..4.559(sigma 0.542), t_seeds_c7_ns=2.65..7.548(sigma 1.16), t_ns=2.65..7.548(sigma 1.16)
+Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
+```
+
+## make crossings, 2026-12-23, commit 980f970-dirty
+
+`signoff sim records/crossings.toml tune --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+tune x_ss_cold_rc_low: f_code0_ghz=2.6658, f_code1_ghz=2.6138, f_code2_ghz=2.5598, f_code3_ghz=2.505, f_code4_ghz=2.4492, f_code5_ghz=2.3925, f_code6_ghz=2.3346, f_code7_ghz=2.2778, amp_code0_v=0.5499, amp_code7_v=0.3424, max_step_mhz=57.884
+tune x_ss_hot_rc_low: f_code0_ghz=2.6613, f_code1_ghz=2.6103, f_code2_ghz=2.5571, f_code3_ghz=2.503, f_code4_ghz=2.4479, f_code5_ghz=2.3917, f_code6_ghz=2.3341, f_code7_ghz=2.2776, amp_code0_v=0.5007, amp_code7_v=0.2881, max_step_mhz=57.532
+tune x_ff_hot_1v71: f_code0_ghz=2.5157, f_code1_ghz=2.4557, f_code2_ghz=2.3946, f_code3_ghz=2.3333, f_code4_ghz=2.2719, f_code5_ghz=2.2106, f_code6_ghz=2.1489, f_code7_ghz=2.0891, amp_code0_v=0.4615, amp_code7_v=0.2238, max_step_mhz=61.706
+tune x_ff_cold_rc_high: f_code0_ghz=2.5115, f_code1_ghz=2.4525, f_code2_ghz=2.3924, f_code3_ghz=2.3321, f_code4_ghz=2.2714, f_code5_ghz=2.2104, f_code6_ghz=2.1489, f_code7_ghz=2.0893, amp_code0_v=0.5504, amp_code7_v=0.3531, max_step_mhz=61.494
+row tune_highest_code, met on the schematic: 2.27779 GHz (at most 2.3) at x_ss_cold_rc_low; 4 values from 2.0891 to 2.2778
+row tune_lowest_code, met on the schematic: 2.51148 GHz (at least 2.5) at x_ff_cold_rc_high; 4 values from 2.5115 to 2.6658
+row tune_step, met on the schematic: 61.706 MHz (at most 70) at x_ff_hot_1v71; 4 values from 57.532 to 61.706
+```
+
+`signoff sim records/crossings.toml split --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+split x_ss_cold_rc_low: regen_s0=0.003229, couple_s0=0.00033754, share_s0_pct=9.4641, regen_s1=0.0029045, couple_s1=0.00065752, share_s1_pct=18.459, regen_s2=0.0026014, couple_s2=0.00098134, share_s2_pct=27.39, regen_s3=0.0023067, couple_s3=0.0013158, share_s3_pct=36.323
+split x_ss_hot_rc_low: regen_s0=0.003179, couple_s0=0.00029242, share_s0_pct=8.4237, regen_s1=0.0028675, couple_s1=0.00060831, share_s1_pct=17.501, regen_s2=0.0025205, couple_s2=0.00097554, share_s2_pct=27.904, regen_s3=0.0021551, couple_s3=0.0013763, share_s3_pct=38.973
+split x_ff_hot_1v71: regen_s0=0.0033455, couple_s0=0.00037075, share_s0_pct=9.9765, regen_s1=0.0029915, couple_s1=0.00075771, share_s1_pct=20.21, regen_s2=0.0026068, couple_s2=0.0011778, share_s2_pct=31.122, regen_s3=0.0022225, couple_s3=0.0015968, share_s3_pct=41.809
+split x_ff_cold_rc_high: regen_s0=0.0037257, couple_s0=0.00040366, share_s0_pct=9.7752, regen_s1=0.0034017, couple_s1=0.00075986, share_s1_pct=18.259, regen_s2=0.0030983, couple_s2=0.0010976, share_s2_pct=26.159, regen_s3=0.0027867, couple_s3=0.0014496, share_s3_pct=34.219
+```
+
+`signoff sim records/crossings.toml buf --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+buf x_ss_cold_rc_low: cin_ff=42.437, rin_kohm=25.218, inp_mean=0.79991..0.80005, input_rise=8.0247e-09..1.2567e-08, output_rise=8.2091e-09..1.2776e-08, output_fall=8.4176e-09..1.3001e-08, next_rise=8.631e-09..1.3241e-08, low=-0.029958..-0.017599, high=1.7526..1.7566, cml_low=0.83801..1.0059, cml_high=1.5826..1.6003, supply_avg=-0.0013811..-0.0012092, duty_small_slow_pct=48.374, delay_small_slow_ps=208.55, ibuf_small_slow_ma=1.2092, cml_swing_small_slow_v=0.59481, full_swing_small_slow=1, duty_small_fast_pct=47.25, delay_small_fast_ps=216.7, ibuf_small_fast_ma=1.3347, cml_swing_small_fast_v=0.59436, full_swing_small_fast=1, duty_large_slow_pct=49.313, delay_large_slow_ps=177.57, ibuf_large_slow_ma=1.2574, cml_swing_large_slow_v=0.74397, full_swing_large_slow=1, duty_large_fast_pct=50.002, delay_large_fast_ps=183.07, ibuf_large_fast_ma=1.3811 and 57 more
+buf x_ss_hot_rc_low: cin_ff=41.547, rin_kohm=26.079, inp_mean=0.79991..0.80005, input_rise=8.0244e-09..1.2567e-08, output_rise=8.208e-09..1.2761e-08, output_fall=8.4112e-09..1.2983e-08, next_rise=8.6299e-09..1.3226e-08, low=-0.036543..-0.028763, high=1.7495..1.7515, cml_low=0.90095..1.0631, cml_high=1.5462..1.5687, supply_avg=-0.0015465..-0.0013528, duty_small_slow_pct=47.686, delay_small_slow_ps=194.45, ibuf_small_slow_ma=1.3528, cml_swing_small_slow_v=0.48443, full_swing_small_slow=1, duty_small_fast_pct=47.322, delay_small_fast_ps=196.29, ibuf_small_fast_ma=1.4965, cml_swing_small_fast_v=0.49339, full_swing_small_fast=1, duty_large_slow_pct=48.141, delay_large_slow_ps=180.34, ibuf_large_slow_ma=1.4013, cml_swing_large_slow_v=0.66699, full_swing_large_slow=1, duty_large_fast_pct=48.361, delay_large_fast_ps=183.12, ibuf_large_fast_ma=1.5465 and 57 more
+buf x_ff_hot_1v71: cin_ff=45.534, rin_kohm=21.751, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2567e-08, output_rise=8.1843e-09..1.2734e-08, output_fall=8.3952e-09..1.2966e-08, next_rise=8.6062e-09..1.32e-08, low=-0.028161..-0.023318, high=1.742..1.7429, cml_low=0.83366..0.95228, cml_high=1.4656..1.5135, supply_avg=-0.0017774..-0.0016016, duty_small_slow_pct=49.691, delay_small_slow_ps=167.02, ibuf_small_slow_ma=1.606, cml_swing_small_slow_v=0.54139, full_swing_small_slow=1, duty_small_fast_pct=49.563, delay_small_fast_ps=165.88, ibuf_small_fast_ma=1.7773, cml_swing_small_fast_v=0.51347, full_swing_small_fast=1, duty_large_slow_pct=50.068, delay_large_slow_ps=158.14, ibuf_large_slow_ma=1.6016, cml_swing_large_slow_v=0.67931, full_swing_large_slow=1, duty_large_fast_pct=50.207, delay_large_fast_ps=159.01, ibuf_large_fast_ma=1.7774 and 57 more
+buf x_ff_cold_rc_high: cin_ff=46.348, rin_kohm=30.221, inp_mean=0.7999..0.80005, input_rise=8.0253e-09..1.2568e-08, output_rise=8.1547e-09..1.2705e-08, output_fall=8.3558e-09..1.2927e-08, next_rise=8.5766e-09..1.317e-08, low=-0.0303..-0.0248, high=1.9316..1.9326, cml_low=0.95903..1.0886, cml_high=1.6661..1.7065, supply_avg=-0.0017319..-0.0015602, duty_small_slow_pct=47.673, delay_small_slow_ps=137.15, ibuf_small_slow_ma=1.5602, cml_swing_small_slow_v=0.59763, full_swing_small_slow=1, duty_small_fast_pct=47.517, delay_small_fast_ps=136.58, ibuf_small_fast_ma=1.7319, cml_swing_small_fast_v=0.57771, full_swing_small_fast=1, duty_large_slow_pct=47.574, delay_large_slow_ps=128.68, ibuf_large_slow_ma=1.5608, cml_swing_large_slow_v=0.74681, full_swing_large_slow=1, duty_large_fast_pct=47.866, delay_large_fast_ps=130.38, ibuf_large_fast_ma=1.7255 and 57 more
+```
+
+`signoff sim records/crossings.toml start --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: FAILED (exit 1)
+
+```
+start x_ss_cold_rc_low: the measure rise4, rise5, rise6, fall4, fall5 and 2 more found nothing, and other figures rest on it; see build/signoff/crossings.sim.start/spec/start/x_ss_cold_rc_low/run.log
+start x_ss_hot_rc_low: the measure rise5, rise6, fall5, fall6, again3 found nothing, and other figures rest on it; see build/signoff/crossings.sim.start/spec/start/x_ss_hot_rc_low/run.log
+start x_ff_hot_1v71: delay=7.0064e-10, rise1=1.7521e-09, rise2=1.8379e-09, rise3=1.9198e-09, rise4=2.0042e-09, rise5=2.0878e-09, rise6=2.1716e-09, fall1=1.9931e-09, fall2=2.0595e-09, fall3=2.1272e-09, fall4=2.2003e-09, fall5=2.275e-09, fall6=2.3515e-09, kick_peak=-0.016242, kick_charge=-2.8028e-12, kick_ma=16.242, kick_pc=2.8028, delay_again=6.2495e-10, again1=1.3676e-08, again2=1.3754e-08, again3=1.3819e-08, idle_max=2.2916e-05, delay_ns=0.70064, tau12_ns=0.085847, tau23_ns=0.081826, tau34_ns=0.084428, tau45_ns=0.083623, tau56_ns=0.083749, width1_ns=0.24097, width2_ns=0.22159 and 8 more
+start x_ff_cold_rc_high: delay=5.9807e-10, rise1=1.6496e-09, rise2=1.7268e-09, rise3=1.7998e-09, rise4=1.8747e-09, rise5=1.9484e-09, rise6=2.022e-09, fall1=1.8638e-09, fall2=1.9226e-09, fall3=1.9823e-09, fall4=2.0465e-09, fall5=2.112e-09, fall6=2.1788e-09, kick_peak=-0.026707, kick_charge=-4.1394e-12, kick_ma=26.707, kick_pc=4.1394, delay_again=5.4564e-10, again1=1.3597e-08, again2=1.3669e-08, again3=1.3731e-08, idle_max=1.9347e-05, delay_ns=0.59807, tau12_ns=0.07725, tau23_ns=0.072999, tau34_ns=0.074831, tau45_ns=0.073742, tau56_ns=0.073581, width1_ns=0.2142, width2_ns=0.19576 and 8 more
+```
+
+## make blocks, 2026-12-23, commit 980f970-dirty
+
+`signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4`: finished
+
+```
+buf tt: cin_ff=43.895, rin_kohm=28.321, inp_mean=0.7999..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1788e-09..1.273e-08, output_fall=8.3804e-09..1.2951e-08, next_rise=8.6007e-09..1.3195e-08, low=-0.034521..-0.027931, high=1.8431..1.8444, cml_low=0.92166..1.0528, cml_high=1.6046..1.6378, supply_avg=-0.0016078..-0.0014393, duty_small_slow_pct=47.576, delay_small_slow_ps=162.69, ibuf_small_slow_ma=1.4392, cml_swing_small_slow_v=0.5602, full_swing_small_slow=1, duty_small_fast_pct=47.346, delay_small_fast_ps=163.36, ibuf_small_fast_ma=1.5973, cml_swing_small_fast_v=0.55194, full_swing_small_fast=1, duty_large_slow_pct=47.771, delay_large_slow_ps=152.09, ibuf_large_slow_ma=1.4534, cml_swing_large_slow_v=0.71538, full_swing_large_slow=1, duty_large_fast_pct=48.03, delay_large_fast_ps=154.5, ibuf_large_fast_ma=1.6078 and 57 more
+buf ss_cold: cin_ff=44.989, rin_kohm=24.122, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2568e-08, output_rise=8.2237e-09..1.2786e-08, output_fall=8.4271e-09..1.3007e-08, next_rise=8.6456e-09..1.3251e-08, low=-0.028003..-0.020397, high=1.7574..1.7603, cml_low=0.75002..0.87736, cml_high=1.5302..1.5403, supply_avg=-0.0013824..-0.0012113, duty_small_slow_pct=47.473, delay_small_slow_ps=218.1, ibuf_small_slow_ma=1.2113, cml_swing_small_slow_v=0.67344, full_swing_small_slow=1, duty_small_fast_pct=46.654, delay_small_fast_ps=222.71, ibuf_small_fast_ma=1.3402, cml_swing_small_fast_v=0.6603, full_swing_small_fast=1, duty_large_slow_pct=48.212, delay_large_slow_ps=194.48, ibuf_large_slow_ma=1.2516, cml_swing_large_slow_v=0.7895, full_swing_large_slow=1, duty_large_fast_pct=48.333, delay_large_fast_ps=200.21, ibuf_large_fast_ma=1.3824 and 57 more
+buf ss_hot: cin_ff=44.089, rin_kohm=23.808, inp_mean=0.7999..0.80005, input_rise=8.0248e-09..1.2567e-08, output_rise=8.225e-09..1.2779e-08, output_fall=8.4294e-09..1.3002e-08, next_rise=8.6469e-09..1.3244e-08, low=-0.033628..-0.028533, high=1.7517..1.7536, cml_low=0.80466..0.94183, cml_high=1.4922..1.5173, supply_avg=-0.00153..-0.0013282, duty_small_slow_pct=47.898, delay_small_slow_ps=211.76, ibuf_small_slow_ma=1.3282, cml_swing_small_slow_v=0.57262, full_swing_small_slow=1, duty_small_fast_pct=47.163, delay_small_fast_ps=211.97, ibuf_small_fast_ma=1.4853, cml_swing_small_fast_v=0.55048, full_swing_small_fast=1, duty_large_slow_pct=48.606, delay_large_slow_ps=198.43, ibuf_large_slow_ma=1.3686, cml_swing_large_slow_v=0.7121, full_swing_large_slow=1, duty_large_fast_pct=48.222, delay_large_fast_ps=200.72, ibuf_large_fast_ma=1.53 and 57 more
+buf ff_cold: cin_ff=43.076, rin_kohm=32.235, inp_mean=0.79991..0.80005, input_rise=8.0249e-09..1.2568e-08, output_rise=8.1412e-09..1.2689e-08, output_fall=8.3387e-09..1.2908e-08, next_rise=8.5632e-09..1.3154e-08, low=-0.031502..-0.024179, high=1.9269..1.9303, cml_low=1.0727..1.2299, cml_high=1.7224..1.7586, supply_avg=-0.0018133..-0.0016495, duty_small_slow_pct=47.176, delay_small_slow_ps=121.36, ibuf_small_slow_ma=1.6495, cml_swing_small_slow_v=0.49825, full_swing_small_slow=1, duty_small_fast_pct=47.112, delay_small_fast_ps=122.66, ibuf_small_fast_ma=1.7966, cml_swing_small_fast_v=0.50289, full_swing_small_fast=1, duty_large_slow_pct=46.254, delay_large_slow_ps=115.87, ibuf_large_slow_ma=1.6761, cml_swing_large_slow_v=0.68515, full_swing_large_slow=1, duty_large_fast_pct=46.934, delay_large_fast_ps=118.43, ibuf_large_fast_ma=1.8133 and 57 more
+bias tt: ifinal=0.0039595, tail_ma=3.9595, enable=1.0553e-09, again=2.9055e-08, tail_settle_ns=2.1257, tail_settle2_ns=2.3817, tail_settle_again_ns=1.5977, kick=3.6784e-09, kick_again=3.1143e-08, kick_ns=2.6231, kick_again_ns=2.0877, kick_lead_ns=0.49737, kick_lead_again_ns=0.49001, disable=1.2055e-08, off=1.3024e-08, open=1.4745e-08, tails_off_ns=0.9689, footers_open_ns=2.6901, close=1.8599e-08, on=1.9059e-08, footers_lead_ns=0.46018
+bias ss_cold: ifinal=0.0037499, tail_ma=3.7498, enable=1.0544e-09, again=2.9054e-08, tail_settle_ns=2.5526, tail_settle2_ns=2.7946, tail_settle_again_ns=1.5648, kick=4.6804e-09, kick_again=3.1671e-08, kick_ns=3.626, kick_again_ns=2.617, kick_lead_ns=1.0734, kick_lead_again_ns=1.0523, disable=1.2054e-08, off=1.3134e-08, open=1.6153e-08, tails_off_ns=1.08, footers_open_ns=4.0987, close=1.8899e-08, on=1.9572e-08, footers_lead_ns=0.67307
+bias ss_hot: ifinal=0.0036634, tail_ma=3.6634, enable=1.0551e-09, again=2.9055e-08, tail_settle_ns=2.6999, tail_settle2_ns=3.0299, tail_settle_again_ns=1.8959, kick=4.4877e-09, kick_again=3.1661e-08, kick_ns=3.4326, kick_again_ns=2.6059, kick_lead_ns=0.73266, kick_lead_again_ns=0.71001, disable=1.2055e-08, off=1.3371e-08, open=1.5717e-08, tails_off_ns=1.3161, footers_open_ns=3.662, close=1.8775e-08, on=1.9365e-08, footers_lead_ns=0.58983
+bias ff_cold: ifinal=0.0041645, tail_ma=4.1645, enable=1.0556e-09, again=2.9056e-08, tail_settle_ns=1.7554, tail_settle2_ns=1.9614, tail_settle_again_ns=1.3594, kick=3.175e-09, kick_again=3.0776e-08, kick_ns=2.1193, kick_again_ns=1.7205, kick_lead_ns=0.36396, kick_lead_again_ns=0.36106, disable=1.2055e-08, off=1.2777e-08, open=1.403e-08, tails_off_ns=0.7217, footers_open_ns=1.9752, close=1.8505e-08, on=1.8875e-08, footers_lead_ns=0.36953
+start tt: delay=7.0164e-10, rise1=1.753e-09, rise2=1.8158e-09, rise3=1.8769e-09, rise4=1.9402e-09, rise5=2.0026e-09, rise6=2.0645e-09, fall1=1.9359e-09, fall2=1.9836e-09, fall3=2.0321e-09, fall4=2.0844e-09, fall5=2.1376e-09, fall6=2.1917e-09, kick_peak=-0.016736, kick_charge=-2.0725e-12, kick_ma=16.736, kick_pc=2.0725, delay_again=6.5394e-10, again1=1.3705e-08, again2=1.3767e-08, again3=1.3824e-08, idle_max=2.268e-05, delay_ns=0.70164, tau12_ns=0.062803, tau23_ns=0.06115, tau34_ns=0.063265, tau45_ns=0.062356, tau56_ns=0.06199, width1_ns=0.18287, width2_ns=0.16779 and 8 more
+start ss_cold: delay=1.1666e-09, rise1=2.2176e-09, rise2=2.2925e-09, rise3=2.3708e-09, rise4=2.4548e-09, rise5=2.5393e-09, rise6=2.6242e-09, fall1=2.4455e-09, fall2=2.5123e-09, fall3=2.5799e-09, fall4=2.6528e-09, fall5=2.7273e-09, fall6=2.8033e-09, kick_peak=-0.013791, kick_charge=-2.0027e-12, kick_ma=13.791, kick_pc=2.0027, delay_again=9.8774e-10, again1=1.4039e-08, again2=1.4118e-08, again3=1.4191e-08, idle_max=1.5333e-05, delay_ns=1.1666, tau12_ns=0.074837, tau23_ns=0.078348, tau34_ns=0.08403, tau45_ns=0.084447, tau56_ns=0.084901, width1_ns=0.22785, width2_ns=0.21979 and 8 more
+start ss_hot: delay=9.8133e-10, rise1=2.0326e-09, rise2=2.1182e-09, rise3=2.2029e-09, rise4=2.2911e-09, rise5=2.3783e-09, rise6=2.4652e-09, fall1=2.2917e-09, fall2=2.3596e-09, fall3=2.4285e-09, fall4=2.5026e-09, fall5=2.5778e-09, fall6=2.6545e-09, kick_peak=-0.013568, kick_charge=-2.3671e-12, kick_ma=13.568, kick_pc=2.3671, delay_again=8.4737e-10, again1=1.3899e-08, again2=1.3979e-08, again3=1.4047e-08, idle_max=2.1429e-05, delay_ns=0.98133, tau12_ns=0.085666, tau23_ns=0.084654, tau34_ns=0.088177, tau45_ns=0.087231, tau56_ns=0.086896, width1_ns=0.25909, width2_ns=0.24135 and 8 more
+start ff_cold: delay=5.4656e-10, rise1=1.5981e-09, rise2=1.6433e-09, rise3=1.6871e-09, rise4=1.7321e-09, rise5=1.7761e-09, rise6=1.8196e-09, fall1=1.7143e-09, fall2=1.747e-09, fall3=1.7801e-09, fall4=1.8157e-09, fall5=1.8521e-09, fall6=1.8893e-09, kick_peak=-0.019289, kick_charge=-1.6176e-12, kick_ma=19.289, kick_pc=1.6176, delay_again=5.3042e-10, again1=1.3582e-08, again2=1.3627e-08, again3=1.367e-08, idle_max=2.2322e-05, delay_ns=0.54656, tau12_ns=0.045242, tau23_ns=0.043793, tau34_ns=0.044963, tau45_ns=0.044007, tau56_ns=0.043574, width1_ns=0.11626, width2_ns=0.10368 and 8 more
+split tt: regen_s0=0.0035016, couple_s0=0.00036435, share_s0_pct=9.4246, regen_s1=0.0031745, couple_s1=0.00071892, share_s1_pct=18.465, regen_s2=0.0028419, couple_s2=0.001079, share_s2_pct=27.52, regen_s3=0.002507, couple_s3=0.0014421, share_s3_pct=36.518
+split ss_cold: regen_s0=0.0032445, couple_s0=0.00032466, share_s0_pct=9.0961, regen_s1=0.0029668, couple_s1=0.00064235, share_s1_pct=17.798, regen_s2=0.0026878, couple_s2=0.0009607, share_s2_pct=26.331, regen_s3=0.0024091, couple_s3=0.0012817, share_s3_pct=34.727
+split ss_hot: regen_s0=0.0031934, couple_s0=0.0002838, share_s0_pct=8.1617, regen_s1=0.002913, couple_s1=0.00059901, share_s1_pct=17.056, regen_s2=0.0025792, couple_s2=0.00097021, share_s2_pct=27.334, regen_s3=0.0022111, couple_s3=0.0013794, share_s3_pct=38.419
+split ff_cold: regen_s0=0.0037329, couple_s0=0.00042236, share_s0_pct=10.165, regen_s1=0.0033319, couple_s1=0.00080378, share_s1_pct=19.435, regen_s2=0.002959, couple_s2=0.0011784, share_s2_pct=28.482, regen_s3=0.0025769, couple_s3=0.0015951, share_s3_pct=38.233
 ```
