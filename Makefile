@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff extract tune-corners mismatch-long startup-seeds crossings reverse-record blocks clean layout node-caps
+.PHONY: setup run test pytest signoff extract tune-corners mismatch-long startup-seeds crossings reverse-record blocks clean layout node-caps plots
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -59,6 +59,10 @@ reverse-record: setup
 blocks: setup
 	$(PYTHON) records/record.py blocks \
 	  "signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4"
+
+# the datasheet's plots from the last sign-off run of signoff/lagrim.toml
+plots: setup
+	$(PYTHON) records/plots.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,114 @@
+"""Datasheet plots"""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def printed(path):
+    """Figures a bench printed as name = value lines."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def tuning(spec, out):
+    """Frequency against code at each corner, from the tune bench."""
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for corner in CORNERS:
+        values = printed(spec / "tune" / corner / "post.log")
+        freqs = [values[f"f_code{code}_ghz"] for code in range(8)]
+        ax.plot(range(8), freqs, marker="o", markersize=3, label=corner)
+    ax.axhline(2.5, color="grey", linewidth=0.8, linestyle="--")
+    ax.axhline(2.3, color="grey", linewidth=0.8, linestyle="--")
+    ax.text(7, 2.505, "code 0 at least 2.5", fontsize=7, ha="right", va="bottom", color="grey")
+    ax.text(0, 2.295, "code 7 at most 2.3", fontsize=7, ha="left", va="top", color="grey")
+    ax.set_xlabel("tuning code b[2:0]")
+    ax.set_ylabel("frequency (GHz)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    print(f"plots: wrote {out}")
+
+
+def startup(spec, out, corner="tt", stop_ns=12.0):
+    """The six outputs from enable, from the run bench."""
+    path = spec / "run" / corner / "run.txt"
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    time_ns = data[:, 0] * 1e9
+    keep = time_ns <= stop_ns
+    fig, ax = plt.subplots(figsize=(6, 3.8), dpi=110)
+    for k in range(6):
+        column = names.index(f"v(out{k})")
+        ax.plot(time_ns[keep], data[keep, column] + 2.2 * (5 - k), linewidth=0.7)
+        ax.text(stop_ns + 0.1, 2.2 * (5 - k) + 0.6, f"out{k}", fontsize=7, va="center")
+    ax.set_xlabel("time (ns)")
+    ax.set_yticks([])
+    ax.set_xlim(0, stop_ns + 0.9)
+    ax.set_title(f"outputs from enable, code 4, {corner}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    print(f"plots: wrote {out}")
+
+
+def table(spec, limits):
+    """Every row of the specification with its figure at each corner, as a Markdown table."""
+    rows = tomllib.loads(Path(limits).read_text())["spec"]
+    found = {}
+    with open(spec / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0].rstrip(",")
+            found.setdefault(record["row"], {})[corner] = f"{float(record['value']):.4g}"
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for row in rows:
+        bound = f"at most {row['max']}" if "max" in row else f"at least {row['min']}"
+        if row.get("stretch"):
+            bound = "stretch: " + bound
+        values = found.get(row["name"], {})
+        cells = [values.get(corner, "") for corner in CORNERS]
+        lines.append(f"| {row['name']} | {bound} | {row['unit']} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default="build/signoff/lagrim/spec",
+                        help="the spec folder of a signoff run of signoff/lagrim.toml")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--table", action="store_true",
+                        help="print the rows at each corner as a Markdown table and stop")
+    args = parser.parse_args(argv)
+    spec = Path(args.spec)
+    out = Path(args.out)
+    if not spec.is_dir():
+        sys.exit(f"plots: no sign-off run at {spec}")
+    if args.table:
+        print(table(spec, "signoff/lagrim.limits.toml"))
+        return
+    tuning(spec, out / "frequency_code.png")
+    startup(spec, out / "startup.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -111,3 +111,6 @@ When the eight centre-tap pulses were replaced by one period of constant current
 
 ## Six-pulse kick short on the extracted core
 With the core simulated extracted, the six-pulse kick at W=28 again lost the burst case at code 0, lowest split, at ss_cold; it won at ff_cold. Three spacings of the N pulses (the first N pulse 3.2 to 3.6 tau after P1 at ss_cold) all lost there, so the pulses' timing was not the cause. Both kick switches are now W=42 on buf_6 drivers, the width that had won with margin on the schematic, and the case starts in the designed rotation in 9.2 ns at ss_cold and 4.9 ns at ff_cold (development runs of that case alone). The pulse resistors were also respaced so that tau is 44 to 45 ps over all six pulses at ff_cold, where the last one had been 36 ps, under T/12 at code 7.
+
+## Kick pulses lost at the slow crossing
+`make crossings` ran the start bench with ss devices at 1.71 V and the kit's low resistor and capacitor values, a pairing that the locked corners leave out (ss there comes with high values). The RC gap between each pulse's start and end, 4.6 squares, gave only about 0.10 ns there, and the and2b cells, slowest at that corner, turned it into runts of 1.5 V at their output that the kick drivers did not pass: pulses 4 to 6 were lost at -40 C and 105 C. The gap is now 6.0 squares. The start bench then gives all six pulses at both crossings (0.14 and 0.17 ns wide) and 0.16 to 0.33 ns over the four corners, and the startup bench at every corner starts in 3.4 to 6.4 ns (development runs, extracted core), within its row.
