@@ -52,14 +52,23 @@ xl3 e3 vss vss vdd vdd l3 sky130_fd_sc_hd__buf_1
 xl4 e4 vss vss vdd vdd l4 sky130_fd_sc_hd__buf_1
 xl5 e5 vss vss vdd vdd l5 sky130_fd_sc_hd__buf_1
 xl6 e6 vss vss vdd vdd l6 sky130_fd_sc_hd__buf_1
+xlb1 l1 vss vss vdd vdd lb1 sky130_fd_sc_hd__inv_1
+xlb2 l2 vss vss vdd vdd lb2 sky130_fd_sc_hd__inv_1
+xlb3 l3 vss vss vdd vdd lb3 sky130_fd_sc_hd__inv_1
+xlb4 l4 vss vss vdd vdd lb4 sky130_fd_sc_hd__inv_1
+xlb5 l5 vss vss vdd vdd lb5 sky130_fd_sc_hd__inv_1
+xlb6 l6 vss vss vdd vdd lb6 sky130_fd_sc_hd__inv_1
 
 * cut each pulse
-xp1 l1 s1 vss vss vdd vdd p1 sky130_fd_sc_hd__and2b_1
-xp2 l2 s2 vss vss vdd vdd p2 sky130_fd_sc_hd__and2b_1
-xp3 l3 s3 vss vss vdd vdd p3 sky130_fd_sc_hd__and2b_1
-xp4 l4 s4 vss vss vdd vdd p4 sky130_fd_sc_hd__and2b_1
-xp5 l5 s5 vss vss vdd vdd p5 sky130_fd_sc_hd__and2b_1
-xp6 l6 s6 vss vss vdd vdd p6 sky130_fd_sc_hd__and2b_1
+* The start sk falls first at disable, so it takes the and2's top input. On the bottom,
+* with lbk already low, its edge left the stack's inner node below ground. The inv_1
+* on lk stands in for the and2b's own inverter.
+xp1 s1 lb1 vss vss vdd vdd p1 sky130_fd_sc_hd__and2_1
+xp2 s2 lb2 vss vss vdd vdd p2 sky130_fd_sc_hd__and2_1
+xp3 s3 lb3 vss vss vdd vdd p3 sky130_fd_sc_hd__and2_1
+xp4 s4 lb4 vss vss vdd vdd p4 sky130_fd_sc_hd__and2_1
+xp5 s5 lb5 vss vss vdd vdd p5 sky130_fd_sc_hd__and2_1
+xp6 s6 lb6 vss vss vdd vdd p6 sky130_fd_sc_hd__and2_1
 
 * drive the kick gates, about 90 fF each
 xk1 p1 vss vss vdd vdd k1 sky130_fd_sc_hd__buf_6

@@ -48,7 +48,7 @@ With the tails at current within 3 ns, a kick 5.3 ns after en (the first delay) 
 The first stress run with code steps and a re-enable read 2.15 V on the bias's own devices at 1.89 V (ff_cold). The boost diode's drain y floated once the boost ended, and pbias rising at disable lifted it 0.26 V above vdd through the PMOS's gate-drain capacitance. The mirror drain x floated between en rising and the tails' release, and the reference's dip at enable (this buffer pulling nbuf) took it to -0.26 V. A PMOS now holds y at vdd between boosts, with 200 fF against the boost's own edge, and an NMOS holds x at ground until the tails are released. Outside standard-cell internal nodes the bias's devices now stay at or below 1.95 V, except the keeper's driving inverter, whose output overshoots to 1.976 V at ss_cold at disable (open).
 
 ## Standard-cell internal nodes over 1.95 V
-The stress bench judges every kit device, standard cells included, through code steps and a re-enable. Internal stack nodes of sky130_fd_sc_hd cells reach 2.36 to 2.47 V across a device at 1.89 V: the decoder's or3, or2, a21o and o21a when the code steps from 0 to 7, and the and2 and and2b cells of the splits, the bias and the kick at disable. A standalone deck of the kit's or3_1 and and2_1 (ff_cold, 1.89 V, inputs through 1 kohm with 100 ps edges) shows the cause. When the or3's three inputs rise together, their edges first lift the whole PMOS stack through the gate capacitance of its still conducting devices, and the stack's inner nodes are then cut off at up to 2.39 V while the NOR node falls to ground, so 2.37 V lies across the device next to it. With junction areas added to every device of the cell (ad and as of 0.29 W) the same deck reads 2.37 V, so the missing areas are not the cause. Slower inputs help little (2.03 V with a 4 ns RC on each). In an and2 whose other input is low, en falling at the bottom of the NMOS stack cuts off the inner node and pushes it to -0.31 V, 2.20 V across the top device (2.08 V with junction areas). With en at the top of the stack the inner node stays between the rails (1.94 V worst in the same deck). The splits' and2 and and3 cells and the bias's tail and2 now take en or ensplit on their top input. The decoder's cells, the kick's and2b cells and the bias's boost and2b are still open. A stack whose inputs all switch at once can only be kept inside the rails by a fixed input order (for the decoder, b0 then b1 then b2 with each cell's pins assigned to suit), which costs a delay on b1 and b2 and passes the bank through intermediate codes.
+The stress bench judges every kit device, standard cells included, through code steps and a re-enable. Internal stack nodes of sky130_fd_sc_hd cells reach 2.36 to 2.47 V across a device at 1.89 V: the decoder's or3, or2, a21o and o21a when the code steps from 0 to 7, and the and2 and and2b cells of the splits, the bias and the kick at disable. A standalone deck of the kit's or3_1 and and2_1 (ff_cold, 1.89 V, inputs through 1 kohm with 100 ps edges) shows the cause. When the or3's three inputs rise together, their edges first lift the whole PMOS stack through the gate capacitance of its still conducting devices, and the stack's inner nodes are then cut off at up to 2.39 V while the NOR node falls to ground, so 2.37 V lies across the device next to it. With junction areas added to every device of the cell (ad and as of 0.29 W) the same deck reads 2.37 V, so the missing areas are not the cause. Slower inputs help little (2.03 V with a 4 ns RC on each). In an and2 whose other input is low, en falling at the bottom of the NMOS stack cuts off the inner node and pushes it to -0.31 V, 2.20 V across the top device (2.08 V with junction areas). With en at the top of the stack the inner node stays between the rails (1.94 V worst in the same deck). The splits' and2 and and3 cells and the bias's tail and2 now take en or ensplit on their top input. The decoder's cells and the kick's and2b cells are covered in the next sections. A stack whose inputs all switch at once can only be kept inside the rails by a fixed input order (for the decoder, b0 then b1 then b2 with each cell's pins assigned to suit), which costs a delay on b1 and b2 and passes the bank through intermediate codes.
 
 ## Kit-cell outputs lifted the project's gates
 At 1.89 V the outputs of the kick's inv_1 (its timer switch), the bias's buf_2 (enb) and the splits' and2_1 (the 2.6 um footer) rose 60 to 95 mV above vdd at the start of their own fall, and the project's gates on them read 1.955 to 1.984 V. The input edge couples through the cell's output stage before its NMOS conducts, and each of these outputs carried only one small gate and no junction capacitance of its own. A 20 fF MIM capacitor on each of these three outputs now keeps the gates within 1.95 V.
@@ -111,3 +111,15 @@ When the eight centre-tap pulses were replaced by one period of constant current
 
 ## Six-pulse kick short on the extracted core
 With the core simulated extracted, the six-pulse kick at W=28 again lost the burst case at code 0, lowest split, at ss_cold; it won at ff_cold. Three spacings of the N pulses (the first N pulse 3.2 to 3.6 tau after P1 at ss_cold) all lost there, so the pulses' timing was not the cause. Both kick switches are now W=42 on buf_6 drivers, the width that had won with margin on the schematic, and the case starts in the designed rotation in 9.2 ns at ss_cold and 4.9 ns at ff_cold (development runs of that case alone). The pulse resistors were also respaced so that tau is 44 to 45 ps over all six pulses at ff_cold, where the last one had been 36 ps, under T/12 at code 7.
+
+## Kick and2b stack at disable
+At disable the start sk falls before the end lk, and in the and2b it sat on the bottom of the NMOS stack while the top input (the cell's own inverted lk) was already low. Its edge left the inner node below ground, 2.26 to 2.27 V across the top device at ff_cold. The kick now uses an and2 with sk on the top input and lk through an inv_1 on the bottom one, and its stack stays inside the rails at every corner. Tau is unchanged (61.1 to 63.3 ps at tt, 43.6 to 45.1 ps at ff_cold, `start` bench), but the pulses are longer, 0.218 ns against 0.183 ns for the first pulse at tt. The inv_1 output carries only one gate and rises to 2.02 to 2.06 V at the start of its fall. A 2 um MIM on each inv_1 output kept it inside the rails, but widened the first pulse to 0.28 ns at tt and 0.41 ns at ss_hot, close to a period. A 2 um MIM on each sk as well lost the last three pulses at ff_cold. Neither capacitor is kept.
+
+## Decoder stacks at the code step
+When all three bits step together, every multi-input stack of the decoder sees its inputs switch at once (2.34 to 2.47 V in the or3, or2, a21o and o21a at 0 to 7). The bits now reach the cells in turn through buf_1 copies, one buffer apart, and each stack takes its earliest input next to the rail and its latest next to the output. A device cut off next to the rail then still leaves its inner node a path to the output. The o21a takes b2 before b1, because its output stays high until b2 rises and its PMOS pair must not be cut off at vdd before then. The opposite pin order, with the last input next to the rail, reads 2.18 to 2.23 V on the same steps (decoder alone, ff_cold). Two slips came with the spacing. dlygate4sd1 spacers lifted their own inner node to 2.07 V and let b2c fall to -0.17 V while the cells it drives switched. buf_1 spacers with a 3.8 um MIM on each copy fixed both. The bench's fast pin edges lifted the first buf_1's inner node to 1.976 V, so each pin now has a kit resistor (W=0.35 L=6.4) and a 3.8 um MIM ahead of it. On the stress bench's steps (0 to 7, then 7 to 4) the decoder alone now reads 1.914 to 1.930 V over the four corners.
+
+Ordering does not cover every step. A device next to the rail that is cut off while its neighbour is already off leaves the inner node beyond the rail, and every stack of two independent bits meets that on some single-bit step (the and2 of t6 at 2 to 0, for example). The `dec` bench's 56 steps, 12 ns apart, read up to 2.36 V at ff_cold, and 42 steps go over 1.95 V (a development run with `lagrim.stress` on its raw file). A NAND, NOR or mux2 form has the same two-input stacks, so it was not simulated. Stranded nodes leak back to the rails within microseconds, so for a code that changes rarely the excursion is brief. The inner nodes still reach up to 2.36 V.
+
+## Kit-cell nodes lifted by their input edge
+With the stacks fixed, the stress bench's worst pairs are kit-cell nodes lifted past a rail by a fast edge at their input, and these pairs were hidden before. They are the kick's inv_1 outputs (2.02 to 2.06 V), the bias's ready output and the kick's enb (1.99 to 2.04 V), the inner nodes of the kick's buf_6 and buf_8 (1.97 to 1.99 V) and, at ss_hot, the decoder's t7 to t5 lines. At enable the tanks' first swing drives those lines below ground through the bank switches (2.02 V across t7's driver). A MIM on a cell output helps, as in "Kit-cell outputs lifted the project's gates", but in the kick each one slows a timed edge. Inner nodes of the kit cells can only be helped by slower input edges.
+
