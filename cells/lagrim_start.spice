@@ -14,22 +14,22 @@ xlaunch enb vss vss vdd vdd launch sky130_fd_sc_hd__buf_8
 * p side by half a period.
 * Poly and MIM move about 30 % with the corner against 2 to 4x for a gate chain, so tau
 * comes from RC branches: equal MIMs, resistors in steps, the starts d1..d6 tau apart.
-* Each end e1..e6 lies a fixed RC after its start, so the pulse lasts 0.16 to 0.33 ns
+* Each end e1..e6 lies a fixed RC after its start, so the pulse lasts 0.17 to 0.34 ns
 * over the corners, near half a period, where it puts most of its charge into the tank's
 * fundamental. A gap of 4.6 squares (0.10 ns with ss devices at 1.71 V and low resistor
 * and capacitor values) left runt pulses that the kick drivers did not pass.
 xr1 launch d1 vss sky130_fd_pr__res_high_po W=0.35 L=1.6
 xr2 launch d2 vss sky130_fd_pr__res_high_po W=0.35 L=3.2
 xr3 launch d3 vss sky130_fd_pr__res_high_po W=0.35 L=4.9
-xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=7.6
-xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=9.2
-xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=10.9
+xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=6.9
+xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=8.5
+xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=10.2
 xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.8
 xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=8.8
 xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=10.9
-xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=12.8
-xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=14.8
-xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=16.9
+xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=12.1
+xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=14.1
+xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=16.2
 xc1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1

@@ -124,4 +124,4 @@ Ordering does not cover every step. A device next to the rail that is cut off wh
 With the stacks fixed, the stress bench's worst pairs are kit-cell nodes lifted past a rail by a fast edge at their input, and these pairs were hidden before. They are the kick's inv_1 outputs (2.02 to 2.06 V), the bias's ready output and the kick's enb (1.99 to 2.04 V), the inner nodes of the kick's buf_6 and buf_8 (1.97 to 1.99 V) and, at ss_hot, the decoder's t7 to t5 lines. At enable the tanks' first swing drives those lines below ground through the bank switches (2.02 V across t7's driver). A MIM on a cell output helps, as in "Kit-cell outputs lifted the project's gates", but in the kick each one slows a timed edge. Inner nodes of the kit cells can only be helped by slower input edges.
 
 ## Kick pulses lost at the slow crossing
-`make crossings` ran the start bench with ss devices at 1.71 V and the kit's low resistor and capacitor values, a pairing that the locked corners leave out (ss there comes with high values). The RC gap between each pulse's start and end, 4.6 squares, gave only about 0.10 ns there, and the and2b cells, slowest at that corner, turned it into runts of 1.5 V at their output that the kick drivers did not pass: pulses 4 to 6 were lost at -40 C and 105 C. The gap is now 6.0 squares. The start bench then gives all six pulses at both crossings (0.14 and 0.17 ns wide) and 0.16 to 0.33 ns over the four corners, and the startup bench at every corner starts in 3.4 to 6.4 ns (development runs, extracted core), within its row.
+`make crossings` ran the start bench with ss devices at 1.71 V and the kit's low resistor and capacitor values, a pairing that the locked corners leave out (ss there comes with high values). The RC gap between each pulse's start and end, 4.6 squares, gave only about 0.10 ns there, and the and2b cells, slowest at that corner, turned it into runts of 1.5 V at their output that the kick drivers did not pass: pulses 4 to 6 were lost at -40 C and 105 C. A gap of 6.0 squares gave all six pulses at both crossings (0.14 and 0.17 ns wide) and 0.16 to 0.33 ns over the four corners, and the startup bench at every corner started in 3.4 to 6.4 ns (development runs, extracted core), within its row. With the and2b cells replaced by an and2 and an inv_1 (see "Kick and2b stack at disable") the pulses grew by about 0.03 ns, so the gap is now 5.3 squares: the start bench gives 0.17 and 0.20 ns at the two crossings and 0.17 ns (ff_cold) to 0.34 ns (ss_hot) over the corners.
