@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup run test pytest signoff extract tune-corners mismatch-long startup-seeds crossings reverse-record blocks clean layout node-caps
+.PHONY: setup run test pytest signoff extract tune-corners mismatch-long startup-seeds crossings reverse-record blocks sweep-split clean layout node-caps
 
 # install the Python packages that the measurements and tests import
 setup:
@@ -59,6 +59,16 @@ reverse-record: setup
 blocks: setup
 	$(PYTHON) records/record.py blocks \
 	  "signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4"
+
+# spacing under 50 fF and phase noise at every split setting, with the ring and with Cc to
+# ground in its place, transistors and model side by side; both on the schematic core
+SWEEP := model pnoise --corner tt --schematic --at split=0,1,2,3 -j 1
+
+sweep-split: setup
+	$(PYTHON) records/record.py sweep-split \
+	  "signoff sim records/blocks.toml $(SWEEP) --out build/sweep_ring" \
+	  "signoff sim records/blocks.toml $(SWEEP) --at ring=0 --out build/sweep_ground" \
+	  "$(PYTHON) records/sweep_split.py build/sweep_ring build/sweep_ground doc/sweep_split.png"
 
 clean:
 	rm -rf build

@@ -96,7 +96,8 @@ def environment():
 # Decks
 
 def prepare_netlist(settings):
-    """The netlist the decks include: as given, or with the ring moved to ground."""
+    """The netlist the decks include, as given or with the ring moved to ground, and the
+    given netlist's text, from which the ring's capacitors are read in both cases."""
     text = open(settings["SIGNOFF_NETLIST"]).read()
     if settings["ring"]:
         return settings["SIGNOFF_NETLIST"], text
@@ -108,7 +109,7 @@ def prepare_netlist(settings):
     with open(path, "w") as handle:
         handle.write(moved)
     say("ring moved to ground: each tank node carries one Cc to ground")
-    return path, moved
+    return path, text
 
 
 def circuit_head(settings, title, path):
@@ -460,6 +461,7 @@ def main():
             drive = drive_measure(table(settings, f"{name}.txt"), frequency, ring_branches)
             drives.append(drive)
             share = drive["dc_coupling"] / (drive["dc_coupling"] + drive["dc_regeneration"])
+            drive["share"] = share
             say(f"{name}: {drive['amplitude']:.4f} V, regeneration "
                 f"{abs(drive['regeneration']) * 1e3:.4f} mS at {math.degrees(np.angle(drive['regeneration'])):+.2f} deg, "
                 f"coupling {abs(drive['coupling']) * 1e3:.4f} mS at "
@@ -518,6 +520,7 @@ def main():
     print(f"amp_model_v = {float(np.mean(loaded.amplitudes)):.4f}")
     print(f"amp_sim_v = {amp:.4f}")
     print(f"leeson_l1m_dbc = {leeson:.2f}")
+    print(f"coupling_share_pct = {100 * np.mean([drive['share'] for drive in drives]):.1f}")
     print(f"cpu_s = {cpu:.1f}", flush=True)
 
 

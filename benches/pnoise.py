@@ -22,6 +22,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import netlist  # noqa: E402
 from lagrim import isf  # noqa: E402
 from lagrim.phase import TANKS, amplitude, amplitude_held, period, rotation_ok, spacings  # noqa: E402
 from lagrim.waves import bare_name, column, crossings, mean_level, read_wrdata  # noqa: E402
@@ -94,6 +97,19 @@ def environment():
     for path in FIXTURE:
         if not os.path.isfile(os.path.join(ROOT, path)):
             raise BenchFailure(f"missing fixture {path}")
+
+    # take the split setting and, for the split sweep, the ring moved to ground
+    settings["split"] = int(float(os.environ.get("SIGNOFF_SPLIT", "1")))
+    if os.environ.get("SIGNOFF_RING", "1") not in ("1", "1.0"):
+        moved = os.path.join(settings["SIGNOFF_DIR"], "grounded.spice")
+        try:
+            text = netlist.grounded_ring(open(settings["SIGNOFF_NETLIST"]).read())
+        except ValueError as error:
+            raise BenchFailure(str(error)) from None
+        with open(moved, "w") as handle:
+            handle.write(text)
+        settings["SIGNOFF_NETLIST"] = moved
+        say("ring moved to ground: each tank node carries one Cc to ground")
     return settings
 
 
@@ -104,7 +120,7 @@ def deck_head(settings, title):
              f".include {settings['SIGNOFF_HEADER']}",
              f".include {settings['SIGNOFF_NETLIST']}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in FIXTURE]
-    return lines
+    return lines + [f".param split={settings['split']}"]
 
 
 def pulse_train(starts, current, flat):

@@ -17,8 +17,9 @@ its heading, failures included. From the first record of 2026-12-23 on, the core
 the ring and three banks) is simulated from its extracted layout and every other block from its
 schematic; each heading names the commit that was run.
 """
-# lines of a signoff sim log worth keeping: each bench's figures and each row's verdict
-KEPT = re.compile(r"^(\S+ \S+: |row |sample )")
+# lines of a signoff sim log worth keeping: each bench's figures, each row's verdict and
+# the lines of a result table
+KEPT = re.compile(r"^(\S+ \S+: |row |sample |\|)")
 
 
 def say(message):
