@@ -89,7 +89,7 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first. 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of this version (`.ci/run` on a clean clone, 1150 s of wall time and 7418 CPU-seconds, about 124 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core). None is from the model, which is not built. Rows that are not met, and the two circuit faults whose schematic-only patches no longer reach the extracted core, are listed with their reasons in `signoff/pending`.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of this version (`.ci/run` on a clean clone, 1150 s of wall time and 7418 CPU-seconds, about 124 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core). The model's row was measured after that run; its figures are in the Model section below. Rows that are not met, and the two circuit faults whose schematic-only patches no longer reach the extracted core, are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -143,6 +143,21 @@ Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken
 | ss_hot | -121.74 | -120.42 | -123.71 | -126.13 |
 | ff_cold | -126.97 | -125.20 | -128.12 | -133.31 |
 
+### Model
+
+`lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives a Leeson-form phase noise from the stage's noise density at the carrier, white noise only.
+
+The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures come from development runs of the bench (`signoff sim signoff/lagrim.toml model --corner ...`), extracted core, code 4, default split:
+
+| corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | Leeson at 1 MHz (dBc/Hz) | bench CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.31 | 3.33 | 0.01 | 2.358 / 2.353 | 0.411 / 0.411 | -126.5 | 77 |
+| ss_cold | 3.03 | 3.79 | 0.76 | 2.271 / 2.272 | 0.354 / 0.364 | -126.1 | 84 |
+| ss_hot | 2.99 | 3.22 | 0.23 | 2.271 / 2.271 | 0.297 / 0.309 | -122.6 | 79 |
+| ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | -128.2 | 88 |
+
+At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). The Leeson figure leaves out flicker upconversion and lies 8 to 12 dB below the ISF estimate of `pnoise`, which carries it.
+
 ### Drawn core
 
 `make layout` runs `layout/core.tcl` in Magic and writes `build/layout/lagrim_core.gds` and the picture `doc/lagrim_core.png`. The three stage tiles are stacked, each with its bank beside its tank nodes, and the ring's six capacitors sit in a folded block beside the middle tile with every bottom plate on the same side in ring order. The core is about 568 x 389 um and passes Magic's and KLayout's DRC and netgen LVS (`signoff run signoff/lagrim_core.toml`, which also catches the planted layout fault).
@@ -177,6 +192,7 @@ Runs too long for CI are make targets that append their output, failures include
 | `start` | `lagrim_start` alone from a ready edge, loaded with six kick switches | delay_ns, tau12_ns to tau56_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
 | `pnoise` | command: ISF from one period of current into the centre tap and charge injected at 6 tank phases, then `.noise` at 8 points of the cycle with the held nodes' currents summed under their ISF | l1m_dbc (an estimate), gamma_rms, qmax_pc |
+| `model` | command: `.ac` of the inductor and ring capacitors, three driven transients, `.noise` at four held points, and skew's case on the transistors | spacing_model_deg, spacing_sim_deg, spacing_gap_deg (the row), f_model_ghz, f_sim_ghz, amp_model_v, amp_sim_v, leeson_l1m_dbc, coupling_share_pct, cpu_s |
 | `split` | seeded, the four split settings at code 4 | share_s0_pct ... share_s3_pct |
 | `core` | the drawn core alone (`signoff/lagrim_core.toml`), seeded, no added load | spacing_err_deg on the tank nodes, amp_v, f_ghz |
 | `buf` | one buffer from its own mirror unit: steady cases at 0.2 and 0.65 V and 2.15 and 2.70 GHz and the typical 0.42 V at 2.37 GHz, then enable, a 1.1 V tank common-mode step, disable and enable again 1 ns later | per case duty, delay, current, CML swing and full swing; hold time, hold engage time, coupled-gate extremes, nbuf disturbance, input load, disabled current; vpair_steady_v and vpair_max_v over every MOS and MIM terminal pair |

@@ -111,3 +111,9 @@ When the eight centre-tap pulses were replaced by one period of constant current
 
 ## Six-pulse kick short on the extracted core
 With the core simulated extracted, the six-pulse kick at W=28 again lost the burst case at code 0, lowest split, at ss_cold; it won at ff_cold. Three spacings of the N pulses (the first N pulse 3.2 to 3.6 tau after P1 at ss_cold) all lost there, so the pulses' timing was not the cause. Both kick switches are now W=42 on buf_6 drivers, the width that had won with margin on the schematic, and the case starts in the designed rotation in 9.2 ns at ss_cold and 4.9 ns at ff_cold (development runs of that case alone). The pulse resistors were also respaced so that tau is 44 to 45 ps over all six pulses at ff_cold, where the last one had been 36 ps, under T/12 at code 7.
+
+## Model carrier and amplitude off at the corners
+The first model bench drove the tanks at 2.35 GHz and 0.36 and 0.46 V at every corner. At ss_cold, where the circuit runs at 2.27 GHz, the model's amplitude read 6 % high, because the tank's conductance was taken at the drive frequency as one number and the inductor's share of it, R/(wL)^2, rises 7 % over that span. With the inductor carried as its own series R and L (from its .ac), the amplitude agreed within 0.3 %, but the gap grew from 0.60 to 0.76 deg, since the coupling lag's phase was still read 3 % off the carrier. A first drive now places the carrier and the amplitude, and the two runs that give the parameters are driven there, 12 % either side of that amplitude. At ff_cold the fixed runs had bracketed 0.50 V from below and put the gap at 0.64 deg; the placed runs put it at 0.05 deg.
+
+## Buffers and the spacing at ss_cold
+At ss_cold the model's tank spacings (62.99, 57.37, 59.64 deg) agree with the transistors' tank spacings (63.12, 57.32, 59.55 deg) within 0.15 deg, but skew's outputs read 63.09, 56.21 and 60.60 deg: the two buffers on stage 2, whose tank swings 7 % above the others under the load, switch about 1.4 ps early. That is what is left of the 0.76 deg gap there. Reading each buffer's delay against its own stage's amplitude from the drive runs failed: the buffers' AC coupling has not settled within the 3.4 ns drive (output periods of 396 to 426 ps against 439 ps), and the common change of amplitude between the two main drive runs moves the delay by only 1.4 ps per 100 mV. The model leaves the buffers out, and the gap at ss_cold stays 0.76 deg against the 1.5 deg row.
