@@ -176,7 +176,7 @@ They agree within 1.9 fF. About 127 fF of each is the fixed MIMs' own plate-to-p
 
 ### Records
 
-Runs too long for CI are make targets that append their output, failures included, to `doc/records.md` with the date and the commit: `make mismatch-long` (300 mismatch samples at tt), `make startup-seeds` (the noise starts at codes 0 and 7, lowest split, as twenty signoff samples at each corner; signoff refuses `setseed` in a deck, so each seed is a sample and also draws its own mismatch), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself) and `make blocks` (the buffer, bias, kick and split benches at every corner). Only `make mismatch-long` has been recorded: a spacing sigma of 0.70 deg over 300 samples at tt on the extracted core, against 1.5 deg, at a commit before the six-pulse kick (which does not change the running circuit). A development run of `reverse` on an earlier version found that a full-amplitude opposite rotation does not turn by itself within 40 ns at any corner, so the design relies on the kick never to enter it.
+Runs too long for CI are make targets that append their output, failures included, to `doc/records.md` with the date and the commit: `make mismatch-long` (300 mismatch samples at tt), `make startup-seeds` (the noise starts at codes 0 and 7, lowest split, as twenty signoff samples at each corner; signoff refuses `setseed` in a deck, so each seed is a sample and also draws its own mismatch), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself), `make blocks` (the buffer, bias, kick and split benches at every corner) and `make sweep-split` (the model bench and `pnoise` at every split setting at tt, with the ring and with each ring capacitor moved to ground, both on the schematic core because the extraction holds the ring inside its flat netlist; table in `doc/records.md`, plot in `doc/sweep_split.png`). With the ring the model follows the transistors within 0.36 deg at every split (4.40 deg at 10 % share to 2.93 deg at 40 %); with Cc to ground the transistors read 23.7 to 5.2 deg and the model 37.4 to 6.4 deg, far outside its first-order reach, which is why that record's second command reports the model row missed. Only `make mismatch-long` has been recorded: a spacing sigma of 0.70 deg over 300 samples at tt on the extracted core, against 1.5 deg, at a commit before the six-pulse kick (which does not change the running circuit). A development run of `reverse` on an earlier version found that a full-amplitude opposite rotation does not turn by itself within 40 ns at any corner, so the design relies on the kick never to enter it.
 
 ## Benches
 
@@ -201,8 +201,8 @@ A seeded start holds en high and injects a decaying 2 mA burst in the designed r
 
 The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Three planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node and stage 2's coupling pair wired with the wrong sign, each of which must fail the `function_typical` row, and a ring junction strapped to the wrong tank node in `layout/core.tcl`, which LVS must catch.
+Three planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node and stage 2's coupling pair wired with the wrong sign, each of which must fail the `function_typical` row, and a ring junction strapped to the wrong tank node in `layout/core.tcl`, which LVS must catch. A fourth, `ring_half_cap`, draws and writes ring capacitor C2 (P2 to P3) at half its length in both `layout/core.tcl` and `cells/lagrim_ring.spice`, so that DRC and LVS still pass, and is rebuilt with `make layout extract`. The model of a uniform ring takes the median of the six capacitors and parts from the transistors, so it must fail `model_agreement`: on a patched copy at tt the transistors read 20.1 deg against the model's 3.3 deg (gap 16.8 deg), where the unpatched core reads a gap of 0.01 deg.
 
 ## Not done yet
 
-The Python model, the split sweep, the decoder's SystemVerilog and flow, the datasheet and two planted faults are not built. The terminal-voltage row is not met inside the kit's standard cells, the amplitude margin and the buffer's budgets are short, and three of the four records have not been run on this version. `signoff/pending` lists each of these with every row that is not met.
+The decoder's SystemVerilog and flow, the datasheet and the decoder fault are not built. The terminal-voltage row is not met inside the kit's standard cells, the amplitude margin and the buffer's budgets are short, and three of the four records have not been run on this version. `signoff/pending` lists each of these with every row that is not met.
