@@ -119,7 +119,7 @@ At disable the start sk falls before the end lk, and in the and2b it sat on the 
 ## Decoder stacks at the code step
 When all three bits step together, every multi-input stack of the decoder sees its inputs switch at once (2.34 to 2.47 V in the or3, or2, a21o and o21a at 0 to 7). The bits now reach the cells in turn through buf_1 copies, one buffer apart, and each stack takes its earliest input next to the rail and its latest next to the output. A device cut off next to the rail then still leaves its inner node a path to the output. The o21a takes b2 before b1, because its output stays high until b2 rises and its PMOS pair must not be cut off at vdd before then. The opposite pin order, with the last input next to the rail, reads 2.18 to 2.23 V on the same steps (decoder alone, ff_cold). Two slips came with the spacing. dlygate4sd1 spacers lifted their own inner node to 2.07 V and let b2c fall to -0.17 V while the cells it drives switched. buf_1 spacers with a 3.8 um MIM on each copy fixed both. The bench's fast pin edges lifted the first buf_1's inner node to 1.976 V, so each pin now has a kit resistor (W=0.35 L=6.4) and a 3.8 um MIM ahead of it. On the stress bench's steps (0 to 7, then 7 to 4) the decoder alone now reads 1.914 to 1.930 V over the four corners.
 
-Ordering does not cover every step. A device next to the rail that is cut off while its neighbour is already off leaves the inner node beyond the rail, and every stack of two independent bits meets that on some single-bit step (the and2 of t6 at 2 to 0, for example). The `dec` bench's 56 steps, 12 ns apart, read up to 2.36 V at ff_cold, and 42 steps go over 1.95 V (a development run with `lagrim.stress` on its raw file). A NAND, NOR or mux2 form has the same two-input stacks, so it was not simulated. Stranded nodes leak back to the rails within microseconds, so for a code that changes rarely the excursion is brief. The inner nodes still reach up to 2.36 V.
+Ordering does not cover every step. A device next to the rail that is cut off while its neighbour is already off leaves the inner node beyond the rail, and every stack of two independent bits meets that on some single-bit step (the and2 of t6 at 2 to 0, for example). A development version of the `dec` bench that stepped the code through all 56 code-to-code steps, 12 ns apart, read up to 2.36 V at ff_cold, and 42 steps went over 1.95 V (`lagrim.stress` on its raw file). The bench in CI visits each code once, in Gray order, for the truth table alone. A NAND, NOR or mux2 form has the same two-input stacks, so it was not simulated. Stranded nodes leak back to the rails within microseconds, so for a code that changes rarely the excursion is brief. The inner nodes still reach up to 2.36 V.
 
 ## Kit-cell nodes lifted by their input edge
 With the stacks fixed, the stress bench's worst pairs are kit-cell nodes lifted past a rail by a fast edge at their input, and these pairs were hidden before. They are the kick's inv_1 outputs (2.02 to 2.06 V), the bias's ready output and the kick's enb (1.99 to 2.04 V), the inner nodes of the kick's buf_6 and buf_8 (1.97 to 1.99 V) and, at ss_hot, the decoder's t7 to t5 lines. At enable the tanks' first swing drives those lines below ground through the bank switches (2.02 V across t7's driver). A MIM on a cell output helps, as in "Kit-cell outputs lifted the project's gates", but in the kick each one slows a timed edge. Inner nodes of the kit cells can only be helped by slower input edges.
