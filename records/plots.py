@@ -71,6 +71,28 @@ def startup(spec, out, corner="tt", stop_ns=12.0):
     print(f"plots: wrote {out}")
 
 
+def phase_noise(spec, out):
+    """The model's Leeson curve at each corner, with the pnoise estimate at 1 MHz."""
+    offsets = np.logspace(5, 7, 41)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for corner in CORNERS:
+        leeson = printed(spec / "model" / corner / "command.log")["leeson_l1m_dbc"]
+        estimate = printed(spec / "pnoise" / corner / "command.log")["l1m_dbc"]
+        line, = ax.semilogx(offsets, leeson - 20 * np.log10(offsets / 1e6), label=f"{corner} model")
+        ax.semilogx([1e6], [estimate], marker="o", color=line.get_color(), linestyle="none")
+    ax.axhline(-102, color="grey", linewidth=0.8, linestyle="--")
+    ax.text(1.1e5, -102.5, "row: -102 at 1 MHz", fontsize=7, color="grey", va="top")
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("phase noise (dBc/Hz)")
+    ax.set_title("lines: Leeson form (white noise only); dots: ISF estimate", fontsize=8)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    print(f"plots: wrote {out}")
+
+
 def table(spec, limits):
     """Every row of the specification with its figure at each corner, as a Markdown table."""
     rows = tomllib.loads(Path(limits).read_text())["spec"]
@@ -108,6 +130,7 @@ def main(argv=None):
         return
     tuning(spec, out / "frequency_code.png")
     startup(spec, out / "startup.png")
+    phase_noise(spec, out / "phase_noise.png")
 
 
 if __name__ == "__main__":

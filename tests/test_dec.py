@@ -1,13 +1,12 @@
 """Decoder truth table tests"""
 
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from lagrim import dec
+from tests.command import run_module
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.89
@@ -33,16 +32,8 @@ def decoder_columns(table=dec.expected, sequence=SEQUENCE, step=0.05e-9, lag=1e-
 
 
 def cli(*arguments):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "lagrim.dec", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    print(done.stderr, end="")
-    return done.returncode, figures
+    code, figures, _ = run_module("lagrim.dec", arguments)
+    return code, figures
 
 
 def one_wrong(code, line):

@@ -1,14 +1,13 @@
 """Phase extractor tests"""
 
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from lagrim import phase
 from lagrim.waves import crossings, read_wrdata, running_mean
+from tests.command import run_module
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F = 2.4e9
@@ -23,17 +22,7 @@ def span(stop, step=STEP):
 
 def cli(*arguments, env=None):
     """Run the command line as a bench's post would, and return (code, figures, stderr)."""
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(env or {})
-    done = subprocess.run([sys.executable, "-m", "lagrim.phase", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    print(done.stderr, end="")
-    return done.returncode, figures, done.stderr
+    return run_module("lagrim.phase", arguments, env)
 
 
 # Reading files
