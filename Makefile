@@ -30,14 +30,15 @@ tune-corners:
 	  signoff sim signoff/lagrim.toml tune --corner $$corner; \
 	done
 
-# records too long for CI, appended to doc/records.md, failures too
+# records too long for CI, appended to doc/records.md, failures too; each simulates the
+# extracted core, so each builds it first
 CROSSINGS := x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high
 
-mismatch-long: setup
+mismatch-long: setup extract
 	$(PYTHON) records/record.py mismatch-long \
 	  "signoff sim signoff/lagrim.toml mismatch --corner tt --samples 300 -j 4"
 
-crossings: setup
+crossings: setup extract
 	$(PYTHON) records/record.py crossings \
 	  "signoff sim records/crossings.toml tune --corner $(CROSSINGS) -j 4" \
 	  "signoff sim records/crossings.toml split --corner $(CROSSINGS) -j 4" \
@@ -46,17 +47,17 @@ crossings: setup
 
 # start-up from tank noise, twenty seeds at each corner; signoff draws each seed as a
 # sample, so that each run also has its own mismatch
-startup-seeds: setup
+startup-seeds: setup extract
 	$(PYTHON) records/record.py startup-seeds \
 	  "signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold --samples 20 -j 4"
 
 # whether a full opposite rotation turns by itself, at every corner
-reverse-record: setup
+reverse-record: setup extract
 	$(PYTHON) records/record.py reverse-record \
 	  "signoff sim records/blocks.toml reverse --corner tt,ss_cold,ss_hot,ff_cold -j 4"
 
 # the block benches at every corner: buffer, bias, kick timing, split shares
-blocks: setup
+blocks: setup extract
 	$(PYTHON) records/record.py blocks \
 	  "signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4"
 
@@ -86,7 +87,7 @@ layout:
 	$(PYTHON_EXE) layout/picture.py build/layout/lagrim_core.gds doc/lagrim_core.png
 
 # the netlist that the sign-off simulates: Magic's extraction with parallel fingers merged
-extract:
+extract: layout
 	rm -f build/extracted/lagrim_core.spice build/extracted/lagrim_core_merged.spice
 	signoff extract layout/extract.toml lagrim_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lagrim_core.spice build/extracted/lagrim_core_merged.spice

@@ -5,7 +5,8 @@ its heading, failures included. From the first record of 2026-12-23 on, the core
 the ring and three banks) is simulated from its extracted layout and every other block from its
 schematic; each heading names the commit that was run. A commit marked `-dirty` differed from
 the tree that was run only by this file, to which the earlier records of the same session had
-been appended.
+been appended; the crossings record of commit 4e93b58 also ran its commands with `-j 3` in place of
+the Makefile's `-j 4`, which only sets how many runs go at once.
 
 ## make mismatch-long, 2026-12-23, commit 348cd89
 
@@ -121,4 +122,45 @@ sweep tt: both curves on the schematic core, because the extracted core holds th
 | Cc to ground | 1 | 19.1 | 11.96 | 14.75 | -126.1 | -126.6 | 2.5513 |
 | Cc to ground | 2 | 29.2 | 7.28 | 9.03 | -122.1 | -125.4 | 2.5581 |
 | Cc to ground | 3 | 39.6 | 5.20 | 6.43 | -114.6 | -123.5 | 2.5645 |
+```
+
+## make crossings, 2026-12-23, commit 4e93b58-dirty
+
+`signoff sim records/crossings.toml tune --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 3`: finished
+
+```
+tune x_ss_cold_rc_low: f_code0_ghz=2.6658, f_code1_ghz=2.6138, f_code2_ghz=2.5598, f_code3_ghz=2.505, f_code4_ghz=2.4492, f_code5_ghz=2.3925, f_code6_ghz=2.3346, f_code7_ghz=2.2778, amp_code0_v=0.5499, amp_code7_v=0.3424, max_step_mhz=57.885
+tune x_ss_hot_rc_low: f_code0_ghz=2.6613, f_code1_ghz=2.6103, f_code2_ghz=2.5571, f_code3_ghz=2.503, f_code4_ghz=2.4479, f_code5_ghz=2.3917, f_code6_ghz=2.3341, f_code7_ghz=2.2776, amp_code0_v=0.5007, amp_code7_v=0.2881, max_step_mhz=57.532
+tune x_ff_hot_1v71: f_code0_ghz=2.5157, f_code1_ghz=2.4557, f_code2_ghz=2.3946, f_code3_ghz=2.3333, f_code4_ghz=2.2719, f_code5_ghz=2.2106, f_code6_ghz=2.1489, f_code7_ghz=2.0891, amp_code0_v=0.4615, amp_code7_v=0.2238, max_step_mhz=61.706
+tune x_ff_cold_rc_high: f_code0_ghz=2.5115, f_code1_ghz=2.4525, f_code2_ghz=2.3924, f_code3_ghz=2.3321, f_code4_ghz=2.2714, f_code5_ghz=2.2104, f_code6_ghz=2.1489, f_code7_ghz=2.0893, amp_code0_v=0.5504, amp_code7_v=0.3531, max_step_mhz=61.494
+row tune_highest_code, met on the schematic: 2.27779 GHz (at most 2.3) at x_ss_cold_rc_low; 4 values from 2.0891 to 2.2778
+row tune_lowest_code, met on the schematic: 2.51149 GHz (at least 2.5) at x_ff_cold_rc_high; 4 values from 2.5115 to 2.6658
+row tune_step, met on the schematic: 61.706 MHz (at most 70) at x_ff_hot_1v71; 4 values from 57.532 to 61.706
+```
+
+`signoff sim records/crossings.toml split --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 3`: finished
+
+```
+split x_ss_cold_rc_low: regen_s0=0.003229, couple_s0=0.00033754, share_s0_pct=9.4641, regen_s1=0.0029045, couple_s1=0.00065752, share_s1_pct=18.459, regen_s2=0.0026014, couple_s2=0.00098134, share_s2_pct=27.39, regen_s3=0.0023067, couple_s3=0.0013158, share_s3_pct=36.323
+split x_ss_hot_rc_low: regen_s0=0.003179, couple_s0=0.00029242, share_s0_pct=8.4237, regen_s1=0.0028675, couple_s1=0.00060831, share_s1_pct=17.501, regen_s2=0.0025205, couple_s2=0.00097554, share_s2_pct=27.904, regen_s3=0.0021551, couple_s3=0.0013763, share_s3_pct=38.973
+split x_ff_hot_1v71: regen_s0=0.0033455, couple_s0=0.00037075, share_s0_pct=9.9765, regen_s1=0.0029915, couple_s1=0.00075771, share_s1_pct=20.21, regen_s2=0.0026068, couple_s2=0.0011778, share_s2_pct=31.122, regen_s3=0.0022225, couple_s3=0.0015968, share_s3_pct=41.809
+split x_ff_cold_rc_high: regen_s0=0.0037257, couple_s0=0.00040366, share_s0_pct=9.7752, regen_s1=0.0034017, couple_s1=0.00075986, share_s1_pct=18.259, regen_s2=0.0030983, couple_s2=0.0010976, share_s2_pct=26.159, regen_s3=0.0027867, couple_s3=0.0014496, share_s3_pct=34.219
+```
+
+`signoff sim records/crossings.toml buf --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 3`: finished
+
+```
+buf x_ss_cold_rc_low: cin_ff=42.437, rin_kohm=25.218, inp_mean=0.79991..0.80005, input_rise=8.0247e-09..1.2567e-08, output_rise=8.2091e-09..1.2776e-08, output_fall=8.4176e-09..1.3001e-08, next_rise=8.631e-09..1.3241e-08, low=-0.029958..-0.017599, high=1.7526..1.7566, cml_low=0.83801..1.0059, cml_high=1.5826..1.6003, supply_avg=-0.0013811..-0.0012092, duty_small_slow_pct=48.374, delay_small_slow_ps=208.55, ibuf_small_slow_ma=1.2092, cml_swing_small_slow_v=0.59481, full_swing_small_slow=1, duty_small_fast_pct=47.25, delay_small_fast_ps=216.7, ibuf_small_fast_ma=1.3347, cml_swing_small_fast_v=0.59436, full_swing_small_fast=1, duty_large_slow_pct=49.313, delay_large_slow_ps=177.57, ibuf_large_slow_ma=1.2574, cml_swing_large_slow_v=0.74397, full_swing_large_slow=1, duty_large_fast_pct=50.002, delay_large_fast_ps=183.07, ibuf_large_fast_ma=1.3811 and 57 more
+buf x_ss_hot_rc_low: cin_ff=41.547, rin_kohm=26.079, inp_mean=0.79991..0.80005, input_rise=8.0244e-09..1.2567e-08, output_rise=8.208e-09..1.2761e-08, output_fall=8.4112e-09..1.2983e-08, next_rise=8.6299e-09..1.3226e-08, low=-0.036543..-0.028763, high=1.7495..1.7515, cml_low=0.90095..1.0631, cml_high=1.5462..1.5687, supply_avg=-0.0015465..-0.0013528, duty_small_slow_pct=47.686, delay_small_slow_ps=194.45, ibuf_small_slow_ma=1.3528, cml_swing_small_slow_v=0.48443, full_swing_small_slow=1, duty_small_fast_pct=47.322, delay_small_fast_ps=196.29, ibuf_small_fast_ma=1.4965, cml_swing_small_fast_v=0.49339, full_swing_small_fast=1, duty_large_slow_pct=48.141, delay_large_slow_ps=180.34, ibuf_large_slow_ma=1.4013, cml_swing_large_slow_v=0.66699, full_swing_large_slow=1, duty_large_fast_pct=48.361, delay_large_fast_ps=183.12, ibuf_large_fast_ma=1.5465 and 57 more
+buf x_ff_hot_1v71: cin_ff=45.534, rin_kohm=21.751, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2567e-08, output_rise=8.1843e-09..1.2734e-08, output_fall=8.3952e-09..1.2966e-08, next_rise=8.6062e-09..1.32e-08, low=-0.028161..-0.023318, high=1.742..1.7429, cml_low=0.83366..0.95228, cml_high=1.4656..1.5135, supply_avg=-0.0017774..-0.0016016, duty_small_slow_pct=49.691, delay_small_slow_ps=167.02, ibuf_small_slow_ma=1.606, cml_swing_small_slow_v=0.54139, full_swing_small_slow=1, duty_small_fast_pct=49.563, delay_small_fast_ps=165.88, ibuf_small_fast_ma=1.7773, cml_swing_small_fast_v=0.51347, full_swing_small_fast=1, duty_large_slow_pct=50.068, delay_large_slow_ps=158.14, ibuf_large_slow_ma=1.6016, cml_swing_large_slow_v=0.67931, full_swing_large_slow=1, duty_large_fast_pct=50.207, delay_large_fast_ps=159.01, ibuf_large_fast_ma=1.7774 and 57 more
+buf x_ff_cold_rc_high: cin_ff=46.348, rin_kohm=30.221, inp_mean=0.7999..0.80005, input_rise=8.0253e-09..1.2568e-08, output_rise=8.1547e-09..1.2705e-08, output_fall=8.3558e-09..1.2927e-08, next_rise=8.5766e-09..1.317e-08, low=-0.0303..-0.0248, high=1.9316..1.9326, cml_low=0.95903..1.0886, cml_high=1.6661..1.7065, supply_avg=-0.0017319..-0.0015602, duty_small_slow_pct=47.673, delay_small_slow_ps=137.15, ibuf_small_slow_ma=1.5602, cml_swing_small_slow_v=0.59763, full_swing_small_slow=1, duty_small_fast_pct=47.517, delay_small_fast_ps=136.58, ibuf_small_fast_ma=1.7319, cml_swing_small_fast_v=0.57771, full_swing_small_fast=1, duty_large_slow_pct=47.574, delay_large_slow_ps=128.68, ibuf_large_slow_ma=1.5608, cml_swing_large_slow_v=0.74681, full_swing_large_slow=1, duty_large_fast_pct=47.866, delay_large_fast_ps=130.38, ibuf_large_fast_ma=1.7255 and 57 more
+```
+
+`signoff sim records/crossings.toml start --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 3`: finished
+
+```
+start x_ss_cold_rc_low: delay=1.04e-09, rise1=2.0911e-09, rise2=2.1304e-09, rise3=2.1728e-09, rise4=2.2197e-09, rise5=2.2678e-09, rise6=2.3168e-09, fall1=2.2609e-09, fall2=2.2995e-09, fall3=2.3383e-09, fall4=2.3799e-09, fall5=2.4224e-09, fall6=2.4659e-09, kick_peak=-0.00945, kick_charge=-1.0699e-12, kick_ma=9.45, kick_pc=1.0699, delay_again=9.8544e-10, again1=1.4036e-08, again2=1.4077e-08, again3=1.4119e-08, idle_max=2.302e-05, delay_ns=1.04, tau12_ns=0.039307, tau23_ns=0.042435, tau34_ns=0.04691, tau45_ns=0.048103, tau56_ns=0.048962, width1_ns=0.16989, width2_ns=0.16908 and 8 more
+start x_ss_hot_rc_low: delay=8.9185e-10, rise1=1.9431e-09, rise2=1.9892e-09, rise3=2.0371e-09, rise4=2.0881e-09, rise5=2.1392e-09, rise6=2.1904e-09, fall1=2.1417e-09, fall2=2.1805e-09, fall3=2.2196e-09, fall4=2.2615e-09, fall5=2.3044e-09, fall6=2.3483e-09, kick_peak=-0.011529, kick_charge=-1.529e-12, kick_ma=11.528, kick_pc=1.529, delay_again=8.4064e-10, again1=1.3892e-08, again2=1.3939e-08, again3=1.3986e-08, idle_max=3.2861e-05, delay_ns=0.89185, tau12_ns=0.046131, tau23_ns=0.047868, tau34_ns=0.051033, tau45_ns=0.051068, tau56_ns=0.051181, width1_ns=0.19862, width2_ns=0.19131 and 8 more
+start x_ff_hot_1v71: delay=6.898e-10, rise1=1.7413e-09, rise2=1.8271e-09, rise3=1.9089e-09, rise4=1.9934e-09, rise5=2.0771e-09, rise6=2.1609e-09, fall1=2.0451e-09, fall2=2.1122e-09, fall3=2.1807e-09, fall4=2.2547e-09, fall5=2.3303e-09, fall6=2.4078e-09, kick_peak=-0.016727, kick_charge=-3.8227e-12, kick_ma=16.727, kick_pc=3.8227, delay_again=6.1511e-10, again1=1.3667e-08, again2=1.3744e-08, again3=1.381e-08, idle_max=3.1534e-05, delay_ns=0.6898, tau12_ns=0.085854, tau23_ns=0.081837, tau34_ns=0.084473, tau45_ns=0.083687, tau56_ns=0.08383, width1_ns=0.30389, width2_ns=0.28508 and 8 more
+start x_ff_cold_rc_high: delay=5.8915e-10, rise1=1.6407e-09, rise2=1.7178e-09, rise3=1.7907e-09, rise4=1.8655e-09, rise5=1.9393e-09, rise6=2.0129e-09, fall1=1.908e-09, fall2=1.9669e-09, fall3=2.027e-09, fall4=2.0917e-09, fall5=2.1578e-09, fall6=2.2253e-09, kick_peak=-0.027466, kick_charge=-5.5526e-12, kick_ma=27.466, kick_pc=5.5526, delay_again=5.368e-10, again1=1.3588e-08, again2=1.366e-08, again3=1.3722e-08, idle_max=2.4395e-05, delay_ns=0.58915, tau12_ns=0.077149, tau23_ns=0.07292, tau34_ns=0.074797, tau45_ns=0.07375, tau56_ns=0.073618, width1_ns=0.26731, width2_ns=0.24911 and 8 more
 ```
