@@ -58,7 +58,7 @@ echo "cin_ff = $&cin_ff"
 echo "rin_kohm = $&rin_kohm"
 destroy all
 
-* run each steady case: amplitude 0.2 and 0.65 V at 2.15 and 2.70 GHz, and the
+* run each steady case: amplitude 0.16 and 0.65 V at 2.15 and 2.70 GHz, and the
 * typical 0.42 V at 2.37 GHz of the run bench
 let fail_any = 0
 let duty_low = 100
@@ -78,12 +78,12 @@ foreach index 1 2 3 4 5
   end
   if $index = 1
     set case = small_slow
-    let a = 0.2
+    let a = 0.16
     let f = 2.15e9
   end
   if $index = 2
     set case = small_fast
-    let a = 0.2
+    let a = 0.16
     let f = 2.7e9
   end
   if $index = 3

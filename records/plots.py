@@ -93,23 +93,44 @@ def phase_noise(spec, out):
     print(f"plots: wrote {out}")
 
 
-def table(spec, limits):
-    """Every row of the specification with its figure at each corner, as a Markdown table."""
+# where each row's figure comes from; every other row is the whole circuit's transistors, with
+# the core from its extraction and every other block from its schematic
+SOURCE = {
+    "model_agreement": "model against the extracted core",
+    "decoder_bench": "decoder SystemVerilog in Icarus, no process corner",
+    "decoder_reset": "decoder SystemVerilog in Icarus, no process corner",
+    "decoder_slack_slow": "routed decoder in OpenROAD, at its slow Liberty corner",
+    "decoder_slack_fast": "routed decoder in OpenROAD, at its fast Liberty corner",
+    "decoder_route": "routed decoder in OpenROAD",
+    "decoder_truth": "decoder transistor netlist",
+    "core_spacing": "extracted core alone, core bench",
+}
+CIRCUIT = "extracted core, other blocks schematic"
+
+
+def table(spec, limits, own=None):
+    """Every row of the specification, and of the project's own configuration if given, with
+    its figure at each corner and where it comes from, as a Markdown table."""
     rows = tomllib.loads(Path(limits).read_text())["spec"]
+    if own is not None:
+        rows += tomllib.loads(Path(own).read_text()).get("spec", [])
     found = {}
     with open(spec / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0].rstrip(",")
             found.setdefault(record["row"], {})[corner] = f"{float(record['value']):.4g}"
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " |",
-             "|---|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| row | what it judges | limit | unit | " + " | ".join(CORNERS) + " | from |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
         bound = f"at most {row['max']}" if "max" in row else f"at least {row['min']}"
         if row.get("stretch"):
-            bound = "stretch: " + bound
+            bound += " (stretch)"
         values = found.get(row["name"], {})
         cells = [values.get(corner, "") for corner in CORNERS]
-        lines.append(f"| {row['name']} | {bound} | {row['unit']} | " + " | ".join(cells) + " |")
+        source = SOURCE.get(row["name"], CIRCUIT)
+        lines.append(f"| {row['name']} | {row.get('about', '')} | {bound} | {row['unit']} | "
+                     + " | ".join(cells)
+                     + f" | {source} |")
     return "\n".join(lines)
 
 
@@ -117,6 +138,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/lagrim/spec",
                         help="the spec folder of a signoff run of signoff/lagrim.toml")
+    parser.add_argument("--core", default="build/signoff/lagrim_core/spec",
+                        help="the spec folder of a signoff run of signoff/lagrim_core.toml")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--table", action="store_true",
                         help="print the rows at each corner as a Markdown table and stop")
@@ -126,7 +149,9 @@ def main(argv=None):
     if not spec.is_dir():
         sys.exit(f"plots: no sign-off run at {spec}")
     if args.table:
-        print(table(spec, "signoff/lagrim.limits.toml"))
+        print(table(spec, "signoff/lagrim.limits.toml", "signoff/lagrim.toml"))
+        print()
+        print(table(Path(args.core), "signoff/lagrim_core.toml"))
         return
     tuning(spec, out / "frequency_code.png")
     startup(spec, out / "startup.png")

@@ -16,14 +16,34 @@ def row(text, name):
 
 def test_each_corner_in_its_column():
     text = table(CASES / "signoff_run", LIMITS)
-    assert row(text, "function") == "| function | at least 6 | outputs | 6 | 5 |  |  |"
-    assert row(text, "tune_highest_code").endswith("|  |  |  | 2.276 |")
+    assert row(text, "function").endswith("| at least 6 | outputs | 6 | 5 |  |  |"
+                                          " extracted core, other blocks schematic |")
+    assert row(text, "tune_highest_code").endswith("|  |  |  | 2.276 | extracted core, other blocks schematic |")
 
 
 def test_where_with_supply_and_samples():
     text = table(CASES / "signoff_run", LIMITS)
-    assert row(text, "terminal_voltage") == "| terminal_voltage | at most 1.95 | V |  |  | 2.475 |  |"
+    assert "| at most 1.95 | V |  |  | 2.475 |  |" in row(text, "terminal_voltage")
     assert "| 0.7423 |" in row(text, "spacing_mismatch")
+
+
+def test_row_says_what_it_judges():
+    text = table(CASES / "signoff_run", LIMITS)
+    assert "| frequency at the highest tuning code |" in row(text, "tune_highest_code")
+    assert "| at most 2 (stretch) |" in row(text, "spacing_loaded_stretch")
+
+
+def test_own_rows_and_sources():
+    text = table(CASES / "signoff_run", LIMITS, LIMITS.parent / "lagrim.toml")
+    assert "| at least 6 | outputs |" in row(text, "rotation_after_steps")
+    assert row(text, "decoder_truth").endswith("| decoder transistor netlist |")
+    assert row(text, "decoder_slack_slow").endswith("| routed decoder in OpenROAD, at its slow Liberty corner |")
+    assert row(text, "model_agreement").endswith("| model against the extracted core |")
+
+
+def test_own_rows_left_out_without_config():
+    text = table(CASES / "signoff_run", LIMITS)
+    assert "rotation_after_steps" not in text
 
 
 def test_missing_run_fails(tmp_path):

@@ -90,6 +90,8 @@ split tt: regen_s0=0.0035016, couple_s0=0.00036435, share_s0_pct=9.4246, regen_s
 split ss_cold: regen_s0=0.0032445, couple_s0=0.00032466, share_s0_pct=9.0961, regen_s1=0.0029668, couple_s1=0.00064235, share_s1_pct=17.798, regen_s2=0.0026878, couple_s2=0.0009607, share_s2_pct=26.331, regen_s3=0.0024091, couple_s3=0.0012817, share_s3_pct=34.727
 split ss_hot: regen_s0=0.0031934, couple_s0=0.0002838, share_s0_pct=8.1617, regen_s1=0.002913, couple_s1=0.00059901, share_s1_pct=17.056, regen_s2=0.0025792, couple_s2=0.00097021, share_s2_pct=27.334, regen_s3=0.0022111, couple_s3=0.0013794, share_s3_pct=38.419
 split ff_cold: regen_s0=0.0037329, couple_s0=0.00042236, share_s0_pct=10.165, regen_s1=0.0033319, couple_s1=0.00080378, share_s1_pct=19.435, regen_s2=0.002959, couple_s2=0.0011784, share_s2_pct=28.482, regen_s3=0.0025769, couple_s3=0.0015951, share_s3_pct=38.233
+```
+
 ## make sweep-split, 2026-12-23, commit 5aacbfd
 
 `signoff sim records/blocks.toml model pnoise --corner tt --schematic --at split=0,1,2,3 -j 1 --out build/sweep_ring`: finished
@@ -163,4 +165,16 @@ start x_ss_cold_rc_low: delay=1.04e-09, rise1=2.0911e-09, rise2=2.1304e-09, rise
 start x_ss_hot_rc_low: delay=8.9185e-10, rise1=1.9431e-09, rise2=1.9892e-09, rise3=2.0371e-09, rise4=2.0881e-09, rise5=2.1392e-09, rise6=2.1904e-09, fall1=2.1417e-09, fall2=2.1805e-09, fall3=2.2196e-09, fall4=2.2615e-09, fall5=2.3044e-09, fall6=2.3483e-09, kick_peak=-0.011529, kick_charge=-1.529e-12, kick_ma=11.528, kick_pc=1.529, delay_again=8.4064e-10, again1=1.3892e-08, again2=1.3939e-08, again3=1.3986e-08, idle_max=3.2861e-05, delay_ns=0.89185, tau12_ns=0.046131, tau23_ns=0.047868, tau34_ns=0.051033, tau45_ns=0.051068, tau56_ns=0.051181, width1_ns=0.19862, width2_ns=0.19131 and 8 more
 start x_ff_hot_1v71: delay=6.898e-10, rise1=1.7413e-09, rise2=1.8271e-09, rise3=1.9089e-09, rise4=1.9934e-09, rise5=2.0771e-09, rise6=2.1609e-09, fall1=2.0451e-09, fall2=2.1122e-09, fall3=2.1807e-09, fall4=2.2547e-09, fall5=2.3303e-09, fall6=2.4078e-09, kick_peak=-0.016727, kick_charge=-3.8227e-12, kick_ma=16.727, kick_pc=3.8227, delay_again=6.1511e-10, again1=1.3667e-08, again2=1.3744e-08, again3=1.381e-08, idle_max=3.1534e-05, delay_ns=0.6898, tau12_ns=0.085854, tau23_ns=0.081837, tau34_ns=0.084473, tau45_ns=0.083687, tau56_ns=0.08383, width1_ns=0.30389, width2_ns=0.28508 and 8 more
 start x_ff_cold_rc_high: delay=5.8915e-10, rise1=1.6407e-09, rise2=1.7178e-09, rise3=1.7907e-09, rise4=1.8655e-09, rise5=1.9393e-09, rise6=2.0129e-09, fall1=1.908e-09, fall2=1.9669e-09, fall3=2.027e-09, fall4=2.0917e-09, fall5=2.1578e-09, fall6=2.2253e-09, kick_peak=-0.027466, kick_charge=-5.5526e-12, kick_ma=27.466, kick_pc=5.5526, delay_again=5.368e-10, again1=1.3588e-08, again2=1.366e-08, again3=1.3722e-08, idle_max=2.4395e-05, delay_ns=0.58915, tau12_ns=0.077149, tau23_ns=0.07292, tau34_ns=0.074797, tau45_ns=0.07375, tau56_ns=0.073618, width1_ns=0.26731, width2_ns=0.24911 and 8 more
+```
+
+## make startup-seeds, 2026-12-23, commit 25fcdad
+
+`signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold --samples 20 -j 4`: finished
+
+```
+startup_seeds tt mismatch: t_seeds_c0_ns=3.612..4.839(sigma 0.283), t_seeds_c7_ns=3.271..4.288(sigma 0.299), t_ns=3.632..4.839(sigma 0.294)
+startup_seeds ss_cold mismatch: t_seeds_c0_ns=4.85..8.138(sigma 1.1), t_seeds_c7_ns=4.916..7.434(sigma 0.918), t_ns=4.916..8.138(sigma 1.09)
+startup_seeds ss_hot mismatch: t_seeds_c0_ns=4.632..7.573(sigma 1.02), t_seeds_c7_ns=4.741..7.285(sigma 1.06), t_ns=4.741..7.573(sigma 1.05)
+startup_seeds ff_cold mismatch: t_seeds_c0_ns=2.636..4.555(sigma 0.483), t_seeds_c7_ns=2.714..5.335(sigma 0.699), t_ns=2.714..5.335(sigma 0.703)
+Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
 ```

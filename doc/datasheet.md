@@ -1,0 +1,150 @@
+# LAGRIM datasheet
+
+LAGRIM is a six-phase 2.4 GHz LC clock source for the clock-and-data-recovery lane of a SKY130 serial link. Three cross-coupled NMOS LC stages run 60 deg apart and are locked to each other by coupling transistors and by a ring of six cap_mim_m3_1 capacitors, which adds coupling current without lowering the tanks' Q ("A Capacitively Coupled Multi-Stage LC Oscillator", section 2). You select one of eight tuning steps with a 3-bit code and one of four coupling shares with a 2-bit split, and you get six CMOS clocks, each 60 deg after the one before, for a phase interpolator.
+
+The core (three stages, the ring and three tuning banks) is drawn in Magic and is signed off from its extraction. The bias, the kick, the decoder, the splits and the buffers are simulated on their schematics, and the inductors are lumped models (Q = 8) that you place outside the IP.
+
+## Block diagram
+
+```
+            ibias  en                     b2 b1 b0          s1 s0
+              |    |                         |                |
+          +---v----v---+   pbias   +---------v---+   +--------v-------+
+          | lagrim_bias|---------->| lagrim_dec  |   | lagrim_split x3|
+          +------------+ ensplit   +------+------+   +--------^-------+
+          | lagrim_start|--k1..k6-->(kick switches in the stages)
+               | nbuf                     | t1..t7            | sr, sc
+               |        +-----------------v-------------------+----+
+               |        | lagrim_core (drawn)                       |
+               |        |  lagrim_stage x3   lagrim_bank x3         |
+               |        |  lagrim_ring (P1-P2-P3-N1-N2-N3-P1)       |
+               |        +---+------------------------------+-------+
+               |            | tank nodes         ct1..ct3  |
+               |            |                   lagrim_ind x3 (off the IP)
+          +----v------------v----+
+          | lagrim_buf x6        |---> out0..out5 = P1 P2 P3 N1 N2 N3
+          +----------------------+
+```
+
+## Pins
+
+| pin | direction | range and behaviour |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| ibias | input | 100 uA into the pin |
+| en | input | CMOS. High: the tails reach their current 1.8 to 2.7 ns after en rises, then six kick pulses start the tanks in the designed rotation. Low: tails off within 1.3 ns, every output held at vdd, tank centre taps parked near their running level, about 20 uA a buffer |
+| b2 b1 b0 | input | tuning code, static CMOS. Code 0 is the highest frequency, 7 the lowest. Reset state: code 0 |
+| s1 s0 | input | coupling share, static CMOS: about 10, 20, 30 and 40 % of the stage current for s = 0 to 3; s = 1 is the default |
+| out0..out5 | output | CMOS clocks into 20 fF each, out(k) 60 deg after out(k-1) |
+| t1p..t3n | analog | tank nodes, for probes and characterisation loads only |
+
+The enable figures are the bias bench's (`make blocks`, schematic blocks, four corners; `doc/records.md`).
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.71 to 1.89 V |
+| temperature | -40 to 105 C |
+| corners signed off | tt (1.8 V, 27 C); ss_cold (1.71 V, -40 C) and ss_hot (1.71 V, 105 C) with high resistor and capacitor values; ff_cold (1.89 V, -40 C) with low values |
+| output load | 20 fF a clock |
+| inductors | 3 nH differential, centre-tapped, Q of 8 at 2.4 GHz |
+
+## Modes
+
+**Tuning code.** The code drives a 3-to-7 thermometer decoder, and each of its lines switches one MIM branch onto every tank node, so that the frequency falls in eight nearly equal steps of about 60 MHz (figure below, `tune` bench). A code change settles within a few nanoseconds while the clocks keep running, and the rotation holds through code steps (own row `rotation_after_steps`).
+
+**Coupling split.** The split sets how much of each stage's current flows in its coupling pair. A larger share holds the spacing better against a load on one tank node and costs phase noise at the top setting. The default, s = 1, is the setting at which every row is signed off.
+
+![frequency against code](frequency_code.png)
+
+![spacing against the split](sweep_split.png)
+
+## Start-up
+
+When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 44 to 88 ps after the one before depending on the corner. The outputs reach full swing in the designed rotation within the startup row's limit at every corner.
+
+![start-up](startup.png)
+
+## Performance
+
+Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the CI run of commit 2722446 (`.ci/run` on a clean clone, 2026-12-23). The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and two rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
+
+| row | what it judges | limit | unit | tt | ss_cold | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | outputs at full swing in the designed rotation, typical corner alone | at least 6 | outputs | 6 |  |  |  | extracted core, other blocks schematic |
+| function | outputs at full swing in the designed rotation, every corner | at least 6 | outputs | 6 | 6 | 6 | 6 | extracted core, other blocks schematic |
+| tune_highest_code | frequency at the highest tuning code | at most 2.3 | GHz | 2.18 | 2.092 | 2.092 | 2.276 | extracted core, other blocks schematic |
+| tune_lowest_code | frequency at the lowest tuning code | at least 2.5 | GHz | 2.584 | 2.522 | 2.517 | 2.657 | extracted core, other blocks schematic |
+| tune_step | largest frequency step between adjacent codes | at most 70 | MHz | 59.61 | 62.14 | 61.44 | 57.23 | extracted core, other blocks schematic |
+| spacing_loaded | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | deg | 3.327 | 3.794 | 3.224 | 3.228 | extracted core, other blocks schematic |
+| spacing_loaded_stretch | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 (stretch) | deg | 3.327 | 3.794 | 3.224 | 3.228 | extracted core, other blocks schematic |
+| spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.7355 |  |  |  | extracted core, other blocks schematic |
+| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -114.8 | -110.8 | -116.5 | -123.9 | extracted core, other blocks schematic |
+| phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -114.8 |  |  |  | extracted core, other blocks schematic |
+| startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.85 | 6.419 | 4.779 | 3.987 | extracted core, other blocks schematic |
+| duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.82 | 48.53 | 48.45 | 46.72 | extracted core, other blocks schematic |
+| duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.83 | 48.54 | 48.45 | 46.73 | extracted core, other blocks schematic |
+| power | power from the supply, buffers and bias included | at most 43 | mW | 40.91 |  |  |  | extracted core, other blocks schematic |
+| terminal_voltage | largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | V | 2.03 | 2.064 | 2.046 | 2.031 | extracted core, other blocks schematic |
+| model_agreement | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | deg | 0.0144 | 0.7616 | 0.2333 | 0.0471 | model against the extracted core |
+| decoder_bench | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | mismatches | 0 |  |  |  | decoder SystemVerilog in Icarus, no process corner |
+| decoder_reset | outputs unknown after reset in Icarus | at most 0 | outputs | 0 |  |  |  | decoder SystemVerilog in Icarus, no process corner |
+| decoder_slack_slow | worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 | ns | 0.2287 |  |  |  | routed decoder in OpenROAD, at its slow Liberty corner |
+| decoder_slack_fast | worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | ns | 0.4065 |  |  |  | routed decoder in OpenROAD, at its fast Liberty corner |
+| decoder_route | routing and design-rule violations of the routed decoder | at most 0 | violations | 0 |  |  |  | routed decoder in OpenROAD |
+| rotation_after_steps | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | outputs | 6 | 6 | 6 | 6 | extracted core, other blocks schematic |
+| decoder_truth | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, each code held once in Gray order | at most 0 | codes | 0 | 0 | 0 | 0 | decoder transistor netlist |
+
+The core's own row, from `signoff run signoff/lagrim_core.toml` in the same run (tt and its two extremes):
+
+| row | what it judges | limit | unit | tt | ss_cold | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|---|---|---|
+| core_spacing | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | deg | 0.1309 | 0.1251 |  | 0.1346 | extracted core alone, core bench |
+
+The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. The phase-noise rows are an estimate (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, and it is the one row that is not met (see "What is not met").
+
+Other figures of the same run:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|
+| tank amplitude at code 0, V | 0.535 | 0.510 | 0.461 | 0.582 | `tune`, extracted core |
+| tank amplitude at code 7, V | 0.324 | 0.281 | 0.221 | 0.422 | `tune`, extracted core |
+| largest terminal pair of the project's own devices at 1.89 V, V | 1.938 | 1.948 | 1.939 | 1.937 | `stress`, extracted core |
+| Leeson phase noise at 1 MHz, dBc/Hz | -126.5 | -126.1 | -122.6 | -128.2 | `model`, from block runs on the extracted core |
+| core area | 567.8 x 389 um | | | | `make layout` |
+
+## Phase noise
+
+The phase-noise row is judged on an estimate (`pnoise`), because ngspice has no periodic noise analysis: the impulse-sensitivity function of each tank node comes from injected charge in transient, and the noise from `.noise` at eight points of one cycle, summed under the ISF with the sources' correlation. The model gives a Leeson-form figure from the stage's white noise only, so it lies below the estimate, which also carries flicker upconversion from the shared bias line.
+
+![phase noise](phase_noise.png)
+
+| corner | ISF estimate, `pnoise` (dBc/Hz) | Leeson form, `model` (dBc/Hz) | difference (dB) |
+|---|---|---|---|
+| tt | -114.9 | -126.5 | 11.6 |
+| ss_cold | -110.8 | -126.1 | 15.3 |
+| ss_hot | -116.5 | -122.6 | 6.1 |
+| ff_cold | -123.9 | -128.2 | 4.3 |
+
+Both columns are from the CI run of commit 2722446 on the extracted core. The difference is largest at ss_cold, where the bias line's flicker noise sets the estimate. The Leeson figure takes each stage's white noise density at the carrier, the tank's loaded Q, conductance and amplitude from the model's parameters, divides by three for the three locked stages and leaves out flicker noise.
+
+## Layout
+
+The core measures about 568 x 389 um. The three stage tiles are stacked, each with its bank beside its tank nodes, and the ring's six capacitors sit in a folded block beside the middle tile with every bottom plate on the same side in ring order. The six tank nodes' extracted capacitances agree within 1.9 fF (`make node-caps`).
+
+![core layout](lagrim_core.png)
+
+## Records
+
+Runs too long for CI are recorded in `doc/records.md`, failures included, with the date and the commit.
+
+RECORDS_SUMMARY
+
+## What is not met
+
+NOT_MET
+
+## Plots
+
+The plots are made by `records/plots.py` (`make plots`) from the sign-off run named above, and `doc/sweep_split.png` by `records/sweep_split.py` from `make sweep-split`.
