@@ -11,7 +11,6 @@
 
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -26,6 +25,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import netlist  # noqa: E402
+from plumbing import BenchFailure, log_problems, signoff_settings  # noqa: E402
 from lagrim import model  # noqa: E402
 from lagrim.phase import Refusal, locked, period, spacing_error  # noqa: E402
 from lagrim.waves import read_wrdata  # noqa: E402
@@ -66,10 +66,6 @@ AMPLITUDE_FLOOR_V = 0.1
 PARALLEL_RUNS = 2
 
 
-class BenchFailure(Exception):
-    """A check that did not pass, or a run that did not complete."""
-
-
 def say(message):
     print(f"model: {message}", flush=True)
 
@@ -78,13 +74,7 @@ def environment():
     """The signoff variables this bench needs, with the split and ring variant."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
              "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchFailure(f"not set: {', '.join(missing)}")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(settings[name]):
-            raise BenchFailure(f"{name} names no file: {settings[name]}")
+    settings = signoff_settings(names)
     settings["split"] = int(float(os.environ.get("SIGNOFF_SPLIT", "1")))
     settings["ring"] = int(float(os.environ.get("SIGNOFF_RING", "1")))
     if settings["split"] not in range(4) or settings["ring"] not in (0, 1):
@@ -220,9 +210,7 @@ def run(settings, name, lines, sparse=False):
         code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT).returncode
     text = open(log).read()
-    problems = [line for line in text.splitlines()
-                if re.search(r"\berror\b|aborted|timestep too small|singular|not a valid|"
-                             r"is not available", line, re.I)]
+    problems = log_problems(text)
     if code != 0 or problems:
         detail = problems[0].strip() if problems else f"exit {code}"
         raise BenchFailure(f"{name}: ngspice failed ({detail}); see {log}")

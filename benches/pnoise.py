@@ -10,7 +10,6 @@
 import json
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -25,6 +24,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import netlist  # noqa: E402
+from plumbing import BenchFailure, log_problems, signoff_settings  # noqa: E402
 from lagrim import isf  # noqa: E402
 from lagrim.phase import TANKS, amplitude, amplitude_held, period, rotation_ok, spacings  # noqa: E402
 from lagrim.waves import bare_name, column, crossings, mean_level, read_wrdata  # noqa: E402
@@ -76,10 +76,6 @@ FLOOR_LIMIT = 0.1
 MATTERS_FRACTION = 0.25
 
 
-class BenchFailure(Exception):
-    """A check that did not pass, or a run that did not complete."""
-
-
 def say(message):
     print(f"pnoise: {message}", flush=True)
 
@@ -87,13 +83,7 @@ def say(message):
 def environment():
     """The signoff variables this bench needs."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchFailure(f"not set: {', '.join(missing)}")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(settings[name]):
-            raise BenchFailure(f"{name} names no file: {settings[name]}")
+    settings = signoff_settings(names)
     for path in FIXTURE:
         if not os.path.isfile(os.path.join(ROOT, path)):
             raise BenchFailure(f"missing fixture {path}")
@@ -242,9 +232,7 @@ def run(settings, name, lines):
 
     # refuse errors, aborts, ignored netlist lines and a noise run without the sparse solver
     text = open(log).read()
-    problems = [line for line in text.splitlines()
-                if re.search(r"\berror\b|aborted|timestep too small|singular|not a valid",
-                             line, re.I)]
+    problems = log_problems(text)
     if code != 0 or problems:
         detail = problems[0].strip() if problems else f"exit {code}"
         raise BenchFailure(f"{name}: ngspice failed ({detail}); see {log}")

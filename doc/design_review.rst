@@ -50,8 +50,9 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - At the lowest split the rotations differ by a few percent in gain.
      - Coupling lag; the opposite rotation is now entered from no enable (R4.1, R5.1).
      - ``startup`` (burst cases), ``reverse``
-     - the opposite rotation is a stable state at every corner (a development run of
-       ``reverse``); every start but one ends in the designed rotation (R4.1)
+     - the opposite rotation holds for 40 ns at every corner and code of ``make reverse-record``
+       except ss_hot at code 7, which found no steady state; every case of ``startup`` at every corner in CI and all 160 starts of
+       ``make startup-seeds`` end in the designed rotation
    * - R2.4
      - A seeded bench prints a frequency for a dying oscillation.
      - Amplitude held within 10 % and the designed rotation before any figure.
@@ -62,7 +63,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        amplitude term.
      - Cc = 0.65 pF and a coupling share of 20 % at the default split.
      - ``skew``
-     - met at every corner with the core extracted (README); the term is not in a model yet
+     - met at every corner with the core extracted (README); both terms are in ``lagrim/model.py``,
+       whose ``model`` bench agrees with the transistors within 0.76 deg (``model_agreement``)
    * - R3.3
      - Swing, current and power disagree.
      - 3 nH, 4 mA a stage.
@@ -78,11 +80,11 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - CI over an hour; on a 2-core machine over its 120 minutes.
      - Seeded starts, short ISF decks; CI within 150 CPU-minutes.
      - ``.ci/run`` prints wall and CPU time
-     - 1150 s wall and about 124 CPU-minutes on 8 cores (README)
+     - printed by every CI run; the figure of the last run is in the README
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
        came on 7 to 13 ns after en; sequenced tails do not set the rotation.
-     - All tails together from a fast 1.6 mA diode (1.7 to 2.6 ns after en), then, once a
+     - All tails together from a fast 1.6 mA diode (1.8 to 2.7 ns after en), then, once a
        replica tail reports them on, ``lagrim_start`` kicks P1, P2, P3, N1, N2 and N3 tau apart
        through W=42 switches; a wider P-only kick did not win.
      - ``startup`` (seven cases), ``start``, ``bias``
@@ -95,9 +97,10 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        8 to 14 ns after it rises, tanks parked near their running level, no cancelling
        capacitors.
      - ``run``, ``buf``, ``stress``, ``tune``
-     - function and duty met at every corner; own devices and kit standard-cell inner nodes at
-       1.89 V in the README (the kit cells' stack nodes are open); code-7 amplitude against the
-       buffer's 0.2 V in the README (open)
+     - function and duty met at every corner; own devices within 1.937 to 1.948 V at 1.89 V, kit
+       standard-cell nodes 2.03 to 2.06 V (terminal-voltage row open after three attempts);
+       code-7 amplitude 0.221 V at ss_hot, 38 % over the 0.16 V from which ``buf`` gives full
+       swing at every corner and crossing (README)
    * - R4.3
      - The kit's gate capacitor has no channel loss, so the fixed capacitor's Q is 21 by hand.
      - Fixed-capacitor NMOS at L = 0.4, W = 500 (sized for the drawn core): Q about 105 at tt
@@ -110,8 +113,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        node's ISF; the flicker part weighted by each node's ISF mean.
      - ``pnoise``; pytest ``tests/test_coherent.py``
      - done: the white part falls 2.6 to 3.0 dB and the flicker part, from the bias line shared
-       by the three tails, rises 4.5 to 5.3 dB; -114.9 dBc/Hz at ss_cold, the worst corner
-       (README)
+       by the three tails, rises 4.5 to 5.3 dB (development runs); -110.8 dBc/Hz at ss_cold, the
+       worst corner, in CI on the extracted core (README)
    * - R4.5
      - ``stress`` covered only the first enable.
      - Enable at code 0, steps 0 to 7 to 4, disable and re-enable at 1.89 V, every MOS, MIM and
@@ -122,12 +125,13 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - Split settings 2 and 3 read 32 and 33 %.
      - Coupling pair W = 48 and a fourth footer on s0 and s1 together.
      - ``split``
-     - 10.0, 19.9, 30.0 and 40.1 % at tt
+     - 9.4, 18.5, 27.5 and 36.5 % at tt, distinct and monotonic at every corner and crossing
+       (``make blocks``, ``make crossings``)
    * - R4.7, R5.3
      - No figure for the ring's symmetry; node capacitances within 2 % allow 3 to 6 deg.
      - Core row at most 0.5 deg; tank nodes within 5 fF; bottom plates in ring order.
      - ``signoff/lagrim_core.toml``, ``make node-caps``
-     - extracted: 0.15 to 0.17 deg over three corners; nodes within 0.6 fF
+     - extracted: 0.125 to 0.135 deg over three corners in CI; nodes within 1.9 fF
    * - R4.9
      - The phase extractor accepts a dropped pulse, an unlocked stage, outputs that die and a
        record cut short.

@@ -4,6 +4,8 @@ LAGRIM is a six-phase 2.4 GHz LC clock source for the clock-and-data-recovery la
 
 The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (three stages, the ring and three banks) is drawn in Magic from the kit's device generators by `layout/core.tcl`, passes DRC and LVS, and is signed off from its extraction, inside the whole circuit as well as on its own; the other blocks are simulated on their schematics (see "Drawn core").
 
+`doc/datasheet.md` is the user guide: pins, modes, every row of the specification at each corner and what is not met, with its plots.
+
 ## Block diagram
 
 ```
@@ -45,7 +47,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA reference current into the pin |
-| en | input | CMOS through the source's resistance. Rising: footers closed, tails at current 1.7 to 2.6 ns later over the corners, six kicks from 2.0 to 3.4 ns, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.5 ns, footers open 2 to 4 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
+| en | input | CMOS through the source's resistance. Rising: footers closed, tails within 5 % of their current 1.8 to 2.7 ns later over the corners, first of the six kicks 2.1 to 3.6 ns after en, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.4 ns, footers open 2.0 to 4.1 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code; 0 is the highest frequency, 7 the lowest |
 | s1 s0 | input | coupling share: 0 = 10.0 %, 1 = 19.9 % (default), 2 = 30.0 %, 3 = 40.1 % of the stage current (`split` bench, tt, code 4) |
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
@@ -53,24 +55,24 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 
 ## Enable, start-up and disable
 
-When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.3 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a buf_6), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
+When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.4 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a buf_6), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
 
 When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, so a re-enable waits for the tails again, whether or not the footers had opened.
 
-The figures below are from development runs of the `bias` and `start` benches (`signoff sim`, schematic blocks, every corner) made while the bias and kick were designed, with kick switches of W=28 in the bias bench; `make blocks` runs both again and has not been run on this version. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
+The figures below are from `make blocks` on commit c6c2337 (`doc/records.md`), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | tail current, mA | 3.96 | 3.75 | 3.66 | 4.16 |
-| tails within 5 % of their current, ns after en | 2.03 | 2.32 | 2.54 | 1.70 |
-| tails within 2 %, ns after en | 2.29 | 2.57 | 2.87 | 1.91 |
-| tails within 5 %, ns after a re-enable 1 ns after a disable | 1.55 | 1.45 | 1.84 | 1.33 |
-| first kick, ns after en | 2.51 | 3.37 | 3.25 | 2.04 |
-| tails off, ns after en falls | 0.89 | 0.97 | 1.19 | 0.67 |
-| footers open, ns after en falls | 2.65 | 4.04 | 3.59 | 1.95 |
-| footers closed ahead of the tails, ns | 0.47 | 0.68 | 0.59 | 0.38 |
-| tau over the six pulses, ps (start bench, W=42 loads) | 61.1 to 63.2 | 74.8 to 84.9 | 84.6 to 88.1 | 43.8 to 45.2 |
-| first pulse width, ns | 0.20 | 0.27 | 0.28 | 0.14 |
+| tails within 5 % of their current, ns after en | 2.13 | 2.55 | 2.70 | 1.76 |
+| tails within 2 %, ns after en | 2.38 | 2.79 | 3.03 | 1.96 |
+| tails within 5 %, ns after a re-enable 1 ns after a disable | 1.60 | 1.56 | 1.90 | 1.36 |
+| first kick, ns after en | 2.61 | 3.61 | 3.42 | 2.11 |
+| tails off, ns after en falls | 0.97 | 1.08 | 1.32 | 0.72 |
+| footers open, ns after en falls | 2.69 | 4.10 | 3.66 | 1.98 |
+| footers closed ahead of the tails, ns | 0.46 | 0.67 | 0.59 | 0.37 |
+| tau over the six pulses, ps | 61.2 to 63.3 | 75.3 to 85.1 | 84.8 to 88.3 | 43.9 to 45.4 |
+| first pulse width, ns | 0.24 | 0.31 | 0.34 | 0.17 |
 
 The peak tail current equals its final value at every corner. The always-on 1.6 mA diode and the reference copy cost about 2.7 mW at tt over the earlier boosted bias.
 
@@ -85,11 +87,11 @@ make run     # the main job: the whole circuit from enable at typical
 make test    # what CI runs: the core's GDS from layout/core.tcl and its merged extraction, pytest, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages they import (scipy, matplotlib, pytest) first. `make tune-corners` runs the tuning bench at every corner, and `make reverse-record` runs the `reverse` bench at every corner.
+Both install the Python packages they import (scipy, matplotlib, pytest) first. `make plots` redraws the datasheet's plots from the last `signoff run signoff/lagrim.toml`, and `python3 records/plots.py --table` prints its table of every row at each corner. `make tune-corners` runs the tuning bench at every corner, and `make reverse-record` runs the `reverse` bench at every corner.
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of this version (`.ci/run` on a clean clone, 1150 s of wall time and 7418 CPU-seconds, about 124 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core). The model's row was measured after that run; its figures are in the Model section below. Rows that are not met, and the two circuit faults whose schematic-only patches no longer reach the extracted core, are listed with their reasons in `signoff/pending`.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of commit 2722446 (`.ci/run` on a clean clone, 2349 s of wall time and 11311 CPU-seconds on 8 cores, with other simulations running beside it; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core). signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The one row that is not met, terminal voltage, is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,38 +99,48 @@ The rows of the specification are judged by `signoff run signoff/lagrim.toml` wi
 | outputs at full swing in the designed rotation, every corner | at least 6 | 6 | outputs | tt | 6 | 6 | met on the schematic |
 | frequency at the highest tuning code | at most 2.3 | 2.2756 | GHz | ff_cold | 2.0918 | 2.2756 | met on the schematic |
 | frequency at the lowest tuning code | at least 2.5 | 2.5173 | GHz | ss_hot | 2.5173 | 2.6567 | met on the schematic |
-| largest frequency step between adjacent codes | at most 70 | 62.134 | MHz | ss_cold | 57.233 | 62.134 | met on the schematic |
+| largest frequency step between adjacent codes | at most 70 | 62.136 | MHz | ss_cold | 57.233 | 62.136 | met on the schematic |
 | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | met on the schematic |
 | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | missed on the schematic (stretch) |
-| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.74229 | deg | tt, sigma of 30 samples | 0.74229 | 0.74229 | met on the schematic |
-| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.75 | dBc/Hz | ss_cold | -123.74 | -110.75 | met on the schematic |
+| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.73546 | deg | tt, sigma of 30 samples | 0.73546 | 0.73546 | met on the schematic |
+| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.75 | dBc/Hz | ss_cold | -123.92 | -110.75 | met on the schematic |
 | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -114.85 | dBc/Hz | tt | -114.85 | -114.85 | met on the schematic (stretch) |
-| enable to all six outputs at full swing in the designed rotation | at most 40 | 9.18 | ns | ss_cold | 4.824 | 9.18 | met on the schematic |
-| lowest duty cycle of the six outputs | at least 45 | 46.717 | % | ff_cold | 46.717 | 48.535 | met on the schematic |
-| highest duty cycle of the six outputs | at most 55 | 48.547 | % | ss_cold | 46.728 | 48.547 | met on the schematic |
-| power from the supply, buffers and bias included | at most 43 | 40.916 | mW | tt | 40.916 | 40.916 | met on the schematic |
-| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 2.475 | V | ss_hot vdd=1.89 | 2.3578 | 2.475 | missed on the schematic |
-| model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 |  | deg |  |  |  | not measured |
-| self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 |  | mismatches |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and design-rule violations of the routed decoder | at most 0 |  | violations |  |  |  | not measured |
+| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.419 | ns | ss_cold | 3.987 | 6.419 | met on the schematic |
+| lowest duty cycle of the six outputs | at least 45 | 46.716 | % | ff_cold | 46.716 | 48.531 | met on the schematic |
+| highest duty cycle of the six outputs | at most 55 | 48.542 | % | ss_cold | 46.729 | 48.542 | met on the schematic |
+| power from the supply, buffers and bias included | at most 43 | 40.914 | mW | tt | 40.914 | 40.914 | met on the schematic |
+| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 2.0641 | V | ss_cold vdd=1.89 | 2.0304 | 2.0641 | missed on the schematic |
+| model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | 0.7616 | deg | ss_cold | 0.0144 | 0.7616 | met on the schematic |
+| self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 | 0.2287 | ns | tt | 0.2287 | 0.2287 | met |
+| worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | 0.4065 | ns | tt | 0.4065 | 0.4065 | met |
+| routing and design-rule violations of the routed decoder | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
+| codes whose seven decoder lines differ from the thermometer table on the transistor netlist, every step between two codes | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | 0.1346 | deg | ff_cold | 0.1251 | 0.1346 | met |
 
+All four planted faults of `signoff/lagrim.toml` and the layout fault of `signoff/lagrim_core.toml` were caught in the same run (see "Benches").
+
 ### Tuning spread and amplitude
 
-At a fixed code the frequency moves by -2.6 % to +2.9 % at code 0 and by -4.1 % to +4.5 % at code 7 from tt (`tune`, four corners). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
+At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 2722446, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
-The code-7 tank amplitude on the extracted core is given in the results table (`tune`). The buffer bench gives full swing from 0.2 V at every corner, so the margin at ss_hot is about 10 % (0.22 V in CI), short of the 30 % that the plan asks (listed in `signoff/pending`). More tail current would raise it, but power at tt is already 40.9 mW against the 43 mW row.
+`tune` prints the tank amplitude at codes 0 and 7 (same CI run, extracted core):
+
+| amplitude, V | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| code 0 | 0.535 | 0.510 | 0.461 | 0.582 |
+| code 7 | 0.324 | 0.281 | 0.221 | 0.422 |
+
+The buffer bench drives its two small cases at 0.16 V, and it gives full swing there at every corner and at the four crossings of `make crossings`, with duty 45.7 to 49.6 % (development runs of `buf`). The lowest code-7 amplitude, 0.221 V at ss_hot, is therefore 38 % above the buffer's need, against the 30 % that the plan asks. Against the plan's 0.2 V floor it would be 11 %. More tail current would raise the amplitude, but power at tt is already 40.9 mW against the 43 mW row.
 
 ### Coupling share
 
-The split bench (seeded, code 4, tt) reads the coupling pair's share of the stage current as 10.0, 19.9, 30.0 and 40.1 % for s = 0 to 3. The coupling pair (W=48) is wider than the regeneration pair, so that its share with no footer resistance tends to about 50 %, and a fourth footer, on only when s0 and s1 are both high, sets the top step.
+The split bench (seeded, code 4) reads the coupling pair's share of the stage current as 9.4, 18.5, 27.5 and 36.5 % for s = 0 to 3 at tt, and 8.2 to 38.4 % over the four corners (`make blocks`, extracted core). The coupling pair (W=48) is wider than the regeneration pair, so that its share with no footer resistance tends to about 50 %, and a fourth footer, on only when s0 and s1 are both high, sets the top step.
 
 ### Phase noise
 
@@ -147,16 +159,18 @@ Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken
 
 `lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives a Leeson-form phase noise from the stage's noise density at the carrier, white noise only.
 
-The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures come from development runs of the bench (`signoff sim signoff/lagrim.toml model --corner ...`), extracted core, code 4, default split:
+The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 2722446, extracted core, code 4, default split:
 
-| corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | Leeson at 1 MHz (dBc/Hz) | bench CPU (s) |
+| corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | coupling share (%) | Leeson at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.31 | 3.33 | 0.01 | 2.358 / 2.353 | 0.411 / 0.411 | -126.5 | 77 |
-| ss_cold | 3.03 | 3.79 | 0.76 | 2.271 / 2.272 | 0.354 / 0.364 | -126.1 | 84 |
-| ss_hot | 2.99 | 3.22 | 0.23 | 2.271 / 2.271 | 0.297 / 0.309 | -122.6 | 79 |
-| ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | -128.2 | 88 |
+| tt | 3.31 | 3.33 | 0.01 | 2.358 / 2.353 | 0.411 / 0.411 | 18.5 | -126.5 |
+| ss_cold | 3.03 | 3.79 | 0.76 | 2.271 / 2.272 | 0.354 / 0.364 | 17.7 | -126.1 |
+| ss_hot | 2.99 | 3.22 | 0.23 | 2.271 / 2.271 | 0.297 / 0.309 | 17.0 | -122.6 |
+| ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | 19.4 | -128.2 |
 
-At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). The Leeson figure leaves out flicker upconversion and lies 8 to 12 dB below the ISF estimate of `pnoise`, which carries it.
+The bench took 77 to 88 CPU-seconds a corner in development runs on a quiet machine.
+
+At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). The Leeson figure leaves out flicker upconversion and lies 4 to 15 dB below the ISF estimate of `pnoise`, which carries it (tt -126.5 against -114.9 dBc/Hz, ss_cold -126.1 against -110.8, ss_hot -122.6 against -116.5, ff_cold -128.2 against -123.9, same CI run).
 
 ### Drawn core
 
@@ -166,7 +180,7 @@ At ss_cold the model's tank spacings agree with the transistors' tanks within 0.
 
 `make extract` writes the netlist that both configurations simulate. `signoff extract` (through `layout/extract.toml`) gives Magic's flat netlist with capacitance only, and `layout/merge_fingers.py` writes the fingers of each multi-finger device that share all four terminals, model, w and l as one device with m and mult set to their count. m multiplies the device, and the kit's mult scales its mismatch as the fingers' whole area. The merged netlist (186 devices in place of 888) passes LVS against the schematic, gave the same core-bench figures as Magic's own to the last printed digit, and runs about three times faster. `signoff/lagrim.toml` lists `lagrim_core` with this netlist (`extracted`) in place of its three children, and carries no estimated wire loads.
 
-`make node-caps` sums each tank node's capacitance in the extracted netlist:
+`make node-caps` sums each tank node's capacitance in the extracted netlist (here on the extraction of the CI run of commit 2722446):
 
 | node | p1 | n1 | p2 | n2 | p3 | n3 |
 |---|---|---|---|---|---|---|
@@ -176,7 +190,18 @@ They agree within 1.9 fF. About 127 fF of each is the fixed MIMs' own plate-to-p
 
 ### Records
 
-Runs too long for CI are make targets that append their output, failures included, to `doc/records.md` with the date and the commit: `make mismatch-long` (300 mismatch samples at tt), `make startup-seeds` (the noise starts at codes 0 and 7, lowest split, as twenty signoff samples at each corner; signoff refuses `setseed` in a deck, so each seed is a sample and also draws its own mismatch), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself), `make blocks` (the buffer, bias, kick and split benches at every corner) and `make sweep-split` (the model bench and `pnoise` at every split setting at tt, with the ring and with each ring capacitor moved to ground, both on the schematic core because the extraction holds the ring inside its flat netlist; table in `doc/records.md`, plot in `doc/sweep_split.png`). With the ring the model follows the transistors within 0.36 deg at every split (4.40 deg at 10 % share to 2.93 deg at 40 %); with Cc to ground the transistors read 23.7 to 5.2 deg and the model 37.4 to 6.4 deg, far outside its first-order reach, which is why that record's second command reports the model row missed. Only `make mismatch-long` has been recorded: a spacing sigma of 0.70 deg over 300 samples at tt on the extracted core, against 1.5 deg, at a commit before the six-pulse kick (which does not change the running circuit). A development run of `reverse` on an earlier version found that a full-amplitude opposite rotation does not turn by itself within 40 ns at any corner, so the design relies on the kick never to enter it.
+Runs too long for CI are make targets that append their output, failures included, to `doc/records.md` with the date and the commit: `make mismatch-long` (300 mismatch samples at tt), `make startup-seeds` (the noise starts at codes 0 and 7, lowest split, as twenty signoff samples at each corner; signoff refuses `setseed` in a deck, so each seed is a sample and also draws its own mismatch), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself), `make blocks` (the buffer, bias, kick and split benches at every corner) and `make sweep-split` (the model bench and `pnoise` at every split setting at tt, with the ring and with each ring capacitor moved to ground, both on the schematic core because the extraction holds the ring inside its flat netlist; table in `doc/records.md`, plot in `doc/sweep_split.png`). With the ring the model follows the transistors within 0.36 deg at every split (4.40 deg at 10 % share to 2.93 deg at 40 %); with Cc to ground the transistors read 23.7 to 5.2 deg and the model 37.4 to 6.4 deg, far outside its first-order reach, which is why that record's second command reports the model row missed. Each of them has been run and recorded, on the extracted core where the core is simulated:
+
+| record | commit | result |
+|---|---|---|
+| `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 samples at tt, against 1.5 deg, at a commit before the six-pulse kick (which does not change the running circuit) |
+| `make startup-seeds` | 25fcdad | all 160 starts (20 seeds at each corner, codes 0 and 7) in the designed rotation, 2.6 to 8.1 ns after enable |
+| `make crossings` | 4e93b58 | tuning met at the four crossings (code 7 at most 2.278 GHz, code 0 at least 2.512 GHz, steps at most 61.7 MHz), split shares 8.4 to 41.8 %, buffer full swing in every case, tau 39 to 86 ps and first pulses 0.17 to 0.30 ns wide |
+| `make blocks` | c6c2337 | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
+| `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld) |
+| `make sweep-split` | 5aacbfd | the split table above |
+
+`make reverse-record` (commit c6c2337) starts a full-amplitude opposite rotation at codes 0 and 7, lowest split. At tt, ss_cold and ff_cold it holds for the whole 40 ns at both codes, and at ss_hot it holds at code 0. At ss_hot, code 7, where the designed rotation's amplitude is lowest, the three stages found no steady state within 40 ns: their phases kept drifting against each other with tank amplitudes between 0.02 and 0.21 V, so the bench withheld its figures and the record lists that run as failed. The opposite rotation is therefore a stable state at most corners, and the design relies on the kick never to enter it.
 
 ## Benches
 
@@ -201,8 +226,26 @@ A seeded start holds en high and injects a decaying 2 mA burst in the designed r
 
 The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Three planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project: a ring capacitor joined to the wrong node and stage 2's coupling pair wired with the wrong sign, each of which must fail the `function_typical` row, and a ring junction strapped to the wrong tank node in `layout/core.tcl`, which LVS must catch. A fourth, `ring_half_cap`, draws and writes ring capacitor C2 (P2 to P3) at half its length in both `layout/core.tcl` and `cells/lagrim_ring.spice`, so that DRC and LVS still pass, and is rebuilt with `make layout extract`. The model of a uniform ring takes the median of the six capacitors and parts from the transistors, so it must fail `model_agreement`: on a patched copy at tt the transistors read 20.1 deg against the model's 3.3 deg (gap 16.8 deg), where the unpatched core reads a gap of 0.01 deg.
+Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 2722446:
+
+| fault | slip | caught by | figure on the patched copy |
+|---|---|---|---|
+| `ring_wrong_node` | the ring capacitor between P3 and N1 joined to N2, in the schematic and the layout | `function_typical` | 0 outputs at tt |
+| `coupling_sign` | stage 2's coupling pair driven from P1 in place of N1, in the schematic and the layout | `function_typical` | 0 outputs at tt |
+| `ring_half_cap` | ring capacitor C2 (P2 to P3) drawn and written at half its length, so that DRC and LVS still pass | `model_agreement` | gap 15.4 to 17.7 deg over the corners |
+| `decoder_term` | t5 takes t6's product term in `rtl/lagrim_dec.sv` | `decoder_bench` | 4 mismatches |
+| `layout_ring_tap` | the ring junction of C1 and C2 strapped to P1 of tile 1 in place of P2 of tile 2 (`signoff/lagrim_core.toml`) | LVS | one MIM short on port p2 |
+
+The three faults that change the core are rebuilt with `make layout extract`, so the sign-off simulates their extracted copy. The model takes the median of the six ring capacitors for its uniform ring, so a half-size capacitor parts the model from the transistors.
+
+## Decoder
+
+`rtl/lagrim_dec.sv` is the decoder's synthesisable SystemVerilog: line tk is high for codes k and above, each from its own product term of b2, b1 and b0. `cells/lagrim_dec.spice` is the same logic drawn by hand from sky130_fd_sc_hd cells (or3, or2, a21o, buf, o21a, and2 and and3 for the seven lines, with buffers that space the code bits in time; its comments give the reason), and the `dec` bench shows it to be the same: it steps the transistor netlist through every code once in Gray order, loaded by each line's six bank switches, and `lagrim.dec` compares the seven lines after each hold with the thermometer table at every corner (own row `decoder_truth`, wrong codes).
+
+The `decoder` bench (`benches/decoder.sh`, Icarus) runs `benches/decoder_tb.sv` around the RTL: a reference model written without the RTL's product terms checks every code and every single-bit change between codes (`failures`), and a reset test starts every input unknown, applies code 0, the state from which the oscillator is enabled, and counts unknown outputs (`unknown_outputs`).
+
+The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow (sky130hd, Yosys with its slang front end) from synthesis to detailed routing, with `flow/decoder/config.mk` and `flow/decoder/constraint.sdc`, then times the routed design with OpenRCX parasitics in one OpenROAD session a corner, at the slow (ss, 100 C, 1.60 V, the kit's slowest Liberty, since it has none at 1.71 V) and fast (ff, -40 C, 1.95 V) corners, each with a 5 % derate. The budget is 2 ns from a code pin to a bank line: an off bank branch returns to the tank mean through 50 kohm and about 0.2 pF (tau near 10 ns), so 2 ns, a fifth of that, leaves the code step's settling to the bank. Each line is loaded with 0.35 pF, the six switch gates of t7 (0.31 pF) and some wire. It prints the worst of setup and hold slack at each corner and the sum of the router's, antenna, slew, capacitance and fanout violations.
 
 ## Not done yet
 
-The decoder's SystemVerilog and flow, the datasheet and the decoder fault are not built. The terminal-voltage row is not met inside the kit's standard cells, the amplitude margin and the buffer's budgets are short, and three of the four records have not been run on this version. `signoff/pending` lists each of these with every row that is not met.
+The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), and the buffer's delay sigma and steady-state overshoot are short of their design targets. `signoff/pending` lists each of these, and CI prints it.

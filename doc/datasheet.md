@@ -52,7 +52,7 @@ The enable figures are the bias bench's (`make blocks`, schematic blocks, four c
 
 ## Modes
 
-**Tuning code.** The code drives a 3-to-7 thermometer decoder, and each of its lines switches one MIM branch onto every tank node, so that the frequency falls in eight nearly equal steps of about 60 MHz (figure below, `tune` bench). A code change settles within a few nanoseconds while the clocks keep running, and the rotation holds through code steps (own row `rotation_after_steps`).
+**Tuning code.** The code drives a 3-to-7 thermometer decoder, and each of its lines switches one MIM branch onto every tank node, so that the frequency falls in eight nearly equal steps of about 60 MHz (figure below, `tune` bench). You can change the code while the clocks run. The stress bench steps it from 0 to 7 and then to 4, and the six outputs stay in the designed rotation (own row `rotation_after_steps`).
 
 **Coupling split.** The split sets how much of each stage's current flows in its coupling pair. A larger share holds the spacing better against a load on one tank node and costs phase noise at the top setting. The default, s = 1, is the setting at which every row is signed off.
 
@@ -139,11 +139,24 @@ The core measures about 568 x 389 um. The three stage tiles are stacked, each wi
 
 Runs too long for CI are recorded in `doc/records.md`, failures included, with the date and the commit.
 
-RECORDS_SUMMARY
+| record | commit | what it found |
+|---|---|---|
+| `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 mismatch samples at tt (row: 1.5 deg) |
+| `make startup-seeds` | 25fcdad | every one of 20 seeds a corner at codes 0 and 7 starts in the designed rotation, in 2.6 to 8.1 ns from enable (row: 40 ns) |
+| `make crossings` | 4e93b58 | at the four range crossings tuning holds (code 7 at most 2.278 GHz, code 0 at least 2.512 GHz, steps at most 61.7 MHz), the split's shares lie between 8.4 and 41.8 %, the buffer gives full swing in every case, and the kick's tau is 39 to 86 ps |
+| `make blocks` | c6c2337 | buffer, bias, kick and split benches at the four corners: the buffer at full swing from 0.16 V, tails within 5 % of their current 1.76 to 2.70 ns after en, first kick 2.11 to 3.61 ns, tau 44 to 88 ps, shares 9.4, 18.5, 27.5 and 36.5 % at tt |
+| `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld) |
+| `make sweep-split` | 5aacbfd | with the ring, the model follows the transistors within 0.36 deg at every split (4.40 deg at a 10 % share to 2.93 deg at 40 %); with Cc to ground in its place the transistors read 23.7 to 5.2 deg |
+
+A seed here is a signoff mismatch sample, because signoff refuses `setseed` in a deck, so each start also draws its own mismatch. The crossings are ss devices at 1.71 V with the kit's low resistor and capacitor values (at -40 C and 105 C), and ff devices with the high values at 1.71 V and 105 C and at 1.89 V and -40 C.
 
 ## What is not met
 
-NOT_MET
+One row of the specification is not met:
+
+- **Terminal voltage** (at most 1.95 V across any device terminal pair at 1.89 V). The stress bench reads 2.03 to 2.06 V, worst at ss_cold. Every pair over the limit lies inside a kit standard cell (sky130_fd_sc_hd) of the kick, the bias or the decoder, where a fast edge at the cell's input lifts an inner node or its output past a rail. The project's own devices stay within 1.937 to 1.948 V. Three design attempts are recorded in `doc/failures.md` ("Terminal voltage: the three attempts"), and the row stays listed in `signoff/pending` with this figure.
+
+The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met). Two targets of the design plan are also short, and both are listed in `signoff/pending`: the buffer's delay sigma (0.61 ps at 0.42 V against 0.5 ps, at tt over 20 samples) and its steady-state overshoot (1.930 V at ff_cold against 1.90 V). The spacing mismatch row, which the buffer's delay spread feeds, is met.
 
 ## Plots
 

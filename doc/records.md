@@ -178,3 +178,48 @@ startup_seeds ss_hot mismatch: t_seeds_c0_ns=4.632..7.573(sigma 1.02), t_seeds_c
 startup_seeds ff_cold mismatch: t_seeds_c0_ns=2.636..4.555(sigma 0.483), t_seeds_c7_ns=2.714..5.335(sigma 0.699), t_ns=2.714..5.335(sigma 0.703)
 Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
 ```
+
+## make blocks, 2026-12-23, commit c6c2337
+
+`signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4`: finished
+
+```
+buf tt: cin_ff=43.895, rin_kohm=28.321, inp_mean=0.7999..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1788e-09..1.2734e-08, output_fall=8.3804e-09..1.2954e-08, next_rise=8.6007e-09..1.3199e-08, low=-0.034521..-0.026523, high=1.8425..1.8444, cml_low=0.92166..1.0816, cml_high=1.5934..1.6378, supply_avg=-0.0016078..-0.0014447, duty_small_slow_pct=47.444, delay_small_slow_ps=166.15, ibuf_small_slow_ma=1.4447, cml_swing_small_slow_v=0.51614, full_swing_small_slow=1, duty_small_fast_pct=47.118, delay_small_fast_ps=166.8, ibuf_small_fast_ma=1.6021, cml_swing_small_fast_v=0.51191, full_swing_small_fast=1, duty_large_slow_pct=47.771, delay_large_slow_ps=152.09, ibuf_large_slow_ma=1.4534, cml_swing_large_slow_v=0.71538, full_swing_large_slow=1, duty_large_fast_pct=48.03, delay_large_fast_ps=154.5, ibuf_large_fast_ma=1.6078 and 57 more
+buf ss_cold: cin_ff=44.989, rin_kohm=24.122, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2568e-08, output_rise=8.2237e-09..1.2794e-08, output_fall=8.4271e-09..1.3014e-08, next_rise=8.6456e-09..1.3259e-08, low=-0.028003..-0.018916, high=1.7564..1.7603, cml_low=0.75002..0.90723, cml_high=1.5324..1.5422, supply_avg=-0.0013824..-0.0012035, duty_small_slow_pct=47.188, delay_small_slow_ps=226.56, ibuf_small_slow_ma=1.2035, cml_swing_small_slow_v=0.64595, full_swing_small_slow=1, duty_small_fast_pct=45.833, delay_small_fast_ps=232.06, ibuf_small_fast_ma=1.3314, cml_swing_small_fast_v=0.63496, full_swing_small_fast=1, duty_large_slow_pct=48.212, delay_large_slow_ps=194.48, ibuf_large_slow_ma=1.2516, cml_swing_large_slow_v=0.7895, full_swing_large_slow=1, duty_large_fast_pct=48.333, delay_large_fast_ps=200.21, ibuf_large_fast_ma=1.3824 and 57 more
+buf ss_hot: cin_ff=44.089, rin_kohm=23.808, inp_mean=0.7999..0.80005, input_rise=8.0248e-09..1.2567e-08, output_rise=8.225e-09..1.2783e-08, output_fall=8.4294e-09..1.3005e-08, next_rise=8.6469e-09..1.3248e-08, low=-0.033628..-0.027167, high=1.751..1.7536, cml_low=0.80466..0.97445, cml_high=1.4833..1.5173, supply_avg=-0.00153..-0.0013276, duty_small_slow_pct=47.629, delay_small_slow_ps=216.12, ibuf_small_slow_ma=1.3276, cml_swing_small_slow_v=0.52427, full_swing_small_slow=1, duty_small_fast_pct=46.742, delay_small_fast_ps=216.4, ibuf_small_fast_ma=1.4829, cml_swing_small_fast_v=0.51245, full_swing_small_fast=1, duty_large_slow_pct=48.606, delay_large_slow_ps=198.43, ibuf_large_slow_ma=1.3686, cml_swing_large_slow_v=0.7121, full_swing_large_slow=1, duty_large_fast_pct=48.222, delay_large_fast_ps=200.72, ibuf_large_fast_ma=1.53 and 57 more
+buf ff_cold: cin_ff=43.076, rin_kohm=32.235, inp_mean=0.79991..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1412e-09..1.2691e-08, output_fall=8.3387e-09..1.2911e-08, next_rise=8.5632e-09..1.3156e-08, low=-0.031502..-0.02246, high=1.9269..1.9301, cml_low=1.0727..1.2616, cml_high=1.7123..1.7586, supply_avg=-0.0018133..-0.001657, duty_small_slow_pct=47.206, delay_small_slow_ps=123.52, ibuf_small_slow_ma=1.657, cml_swing_small_slow_v=0.45572, full_swing_small_slow=1, duty_small_fast_pct=47.079, delay_small_fast_ps=124.92, ibuf_small_fast_ma=1.8037, cml_swing_small_fast_v=0.46232, full_swing_small_fast=1, duty_large_slow_pct=46.254, delay_large_slow_ps=115.87, ibuf_large_slow_ma=1.6761, cml_swing_large_slow_v=0.68515, full_swing_large_slow=1, duty_large_fast_pct=46.934, delay_large_fast_ps=118.43, ibuf_large_fast_ma=1.8133 and 57 more
+bias tt: ifinal=0.0039595, tail_ma=3.9595, enable=1.0553e-09, again=2.9055e-08, tail_settle_ns=2.1257, tail_settle2_ns=2.3817, tail_settle_again_ns=1.5977, kick=3.6672e-09, kick_again=3.1132e-08, kick_ns=2.6119, kick_again_ns=2.0766, kick_lead_ns=0.48617, kick_lead_again_ns=0.47888, disable=1.2055e-08, off=1.3024e-08, open=1.4745e-08, tails_off_ns=0.9689, footers_open_ns=2.6901, close=1.8599e-08, on=1.9059e-08, footers_lead_ns=0.46018
+bias ss_cold: ifinal=0.0037499, tail_ma=3.7498, enable=1.0544e-09, again=2.9054e-08, tail_settle_ns=2.5526, tail_settle2_ns=2.7946, tail_settle_again_ns=1.5648, kick=4.6628e-09, kick_again=3.1651e-08, kick_ns=3.6084, kick_again_ns=2.5964, kick_lead_ns=1.0558, kick_lead_again_ns=1.0316, disable=1.2054e-08, off=1.3134e-08, open=1.6153e-08, tails_off_ns=1.08, footers_open_ns=4.0987, close=1.8899e-08, on=1.9572e-08, footers_lead_ns=0.67307
+bias ss_hot: ifinal=0.0036634, tail_ma=3.6634, enable=1.0551e-09, again=2.9055e-08, tail_settle_ns=2.6999, tail_settle2_ns=3.0299, tail_settle_again_ns=1.8959, kick=4.4702e-09, kick_again=3.1643e-08, kick_ns=3.4151, kick_again_ns=2.5883, kick_lead_ns=0.71518, kick_lead_again_ns=0.69235, disable=1.2055e-08, off=1.3371e-08, open=1.5717e-08, tails_off_ns=1.3158, footers_open_ns=3.662, close=1.8775e-08, on=1.9365e-08, footers_lead_ns=0.58983
+bias ff_cold: ifinal=0.0041645, tail_ma=4.1645, enable=1.0556e-09, again=2.9056e-08, tail_settle_ns=1.7554, tail_settle2_ns=1.9614, tail_settle_again_ns=1.3594, kick=3.1669e-09, kick_again=3.0768e-08, kick_ns=2.1113, kick_again_ns=1.7125, kick_lead_ns=0.35591, kick_lead_again_ns=0.35312, disable=1.2055e-08, off=1.2777e-08, open=1.403e-08, tails_off_ns=0.7217, footers_open_ns=1.975, close=1.8505e-08, on=1.8875e-08, footers_lead_ns=0.36953
+start tt: delay=6.9044e-10, rise1=1.7418e-09, rise2=1.8047e-09, rise3=1.8659e-09, rise4=1.9292e-09, rise5=1.9917e-09, rise6=2.0538e-09, fall1=1.9861e-09, fall2=2.0348e-09, fall3=2.0843e-09, fall4=2.1376e-09, fall5=2.192e-09, fall6=2.2475e-09, kick_peak=-0.01866, kick_charge=-3.2045e-12, kick_ma=18.66, kick_pc=3.2045, delay_again=6.4256e-10, again1=1.3694e-08, again2=1.3756e-08, again3=1.3813e-08, idle_max=3.0978e-05, delay_ns=0.69044, tau12_ns=0.062957, tau23_ns=0.061188, tau34_ns=0.063295, tau45_ns=0.062433, tau56_ns=0.062155, width1_ns=0.24432, width2_ns=0.23005 and 8 more
+start ss_cold: delay=1.149e-09, rise1=2.2001e-09, rise2=2.2753e-09, rise3=2.354e-09, rise4=2.4382e-09, rise5=2.5228e-09, rise6=2.6078e-09, fall1=2.5132e-09, fall2=2.58e-09, fall3=2.6481e-09, fall4=2.7217e-09, fall5=2.7968e-09, fall6=2.8737e-09, kick_peak=-0.016865, kick_charge=-3.4611e-12, kick_ma=16.865, kick_pc=3.4611, delay_again=9.6748e-10, again1=1.4019e-08, again2=1.4098e-08, again3=1.4174e-08, idle_max=2.0795e-05, delay_ns=1.149, tau12_ns=0.075269, tau23_ns=0.078644, tau34_ns=0.084204, tau45_ns=0.084577, tau56_ns=0.085082, width1_ns=0.31316, width2_ns=0.30465 and 8 more
+start ss_hot: delay=9.6384e-10, rise1=2.0151e-09, rise2=2.1011e-09, rise3=2.1859e-09, rise4=2.2741e-09, rise5=2.3615e-09, rise6=2.4486e-09, fall1=2.3547e-09, fall2=2.4237e-09, fall3=2.4938e-09, fall4=2.5692e-09, fall5=2.6459e-09, fall6=2.7243e-09, kick_peak=-0.014611, kick_charge=-3.5107e-12, kick_ma=14.611, kick_pc=3.5107, delay_again=8.3162e-10, again1=1.3883e-08, again2=1.3964e-08, again3=1.4034e-08, idle_max=3.0013e-05, delay_ns=0.96384, tau12_ns=0.085992, tau23_ns=0.084783, tau34_ns=0.088251, tau45_ns=0.087341, tau56_ns=0.087102, width1_ns=0.33965, width2_ns=0.32259 and 8 more
+start ff_cold: delay=5.3852e-10, rise1=1.59e-09, rise2=1.6354e-09, rise3=1.6793e-09, rise4=1.7244e-09, rise5=1.7687e-09, rise6=1.8128e-09, fall1=1.7564e-09, fall2=1.79e-09, fall3=1.8242e-09, fall4=1.8612e-09, fall5=1.8991e-09, fall6=1.9379e-09, kick_peak=-0.024667, kick_charge=-2.8784e-12, kick_ma=24.667, kick_pc=2.8784, delay_again=5.2194e-10, again1=1.3573e-08, again2=1.3619e-08, again3=1.3662e-08, idle_max=2.9508e-05, delay_ns=0.53852, tau12_ns=0.045365, tau23_ns=0.043881, tau34_ns=0.045133, tau45_ns=0.044339, tau56_ns=0.04403, width1_ns=0.16639, width2_ns=0.15456 and 8 more
+split tt: regen_s0=0.0035016, couple_s0=0.00036435, share_s0_pct=9.4246, regen_s1=0.0031745, couple_s1=0.00071892, share_s1_pct=18.465, regen_s2=0.0028419, couple_s2=0.001079, share_s2_pct=27.52, regen_s3=0.002507, couple_s3=0.0014421, share_s3_pct=36.518
+split ss_cold: regen_s0=0.0032445, couple_s0=0.00032466, share_s0_pct=9.0961, regen_s1=0.0029668, couple_s1=0.00064235, share_s1_pct=17.798, regen_s2=0.0026878, couple_s2=0.0009607, share_s2_pct=26.331, regen_s3=0.0024091, couple_s3=0.0012817, share_s3_pct=34.727
+split ss_hot: regen_s0=0.0031934, couple_s0=0.0002838, share_s0_pct=8.1617, regen_s1=0.002913, couple_s1=0.00059901, share_s1_pct=17.056, regen_s2=0.0025792, couple_s2=0.00097021, share_s2_pct=27.334, regen_s3=0.0022111, couple_s3=0.0013794, share_s3_pct=38.419
+split ff_cold: regen_s0=0.0037329, couple_s0=0.00042236, share_s0_pct=10.165, regen_s1=0.0033319, couple_s1=0.00080378, share_s1_pct=19.435, regen_s2=0.002959, couple_s2=0.0011784, share_s2_pct=28.482, regen_s3=0.0025769, couple_s3=0.0015951, share_s3_pct=38.233
+```
+
+## make reverse-record, 2026-12-23, commit c6c2337-dirty
+
+`signoff sim records/blocks.toml reverse --corner tt,ss_cold,ss_hot,ff_cold -j 4`: FAILED (exit 1)
+
+```
+reverse tt: reverse0_designed=0, reverse0_amp_v=0.4595, reverse7_designed=0, reverse7_amp_v=0.2573
+reverse ss_cold: reverse0_designed=0, reverse0_amp_v=0.4227, reverse7_designed=0, reverse7_amp_v=0.2204
+reverse ss_hot: the post of bench reverse exited with 1: phase: rotation: figures withheld: t1p: amplitude not held (0.1089 to 0.2106 V over 20 cycles); t2p: amplitude not held (0.0195 to 0.1276 V over 20 cycles); t3p: amplitude not held (0.1300 to 0.1740 V over 19 cycles); t1n: amplitude not held (0.1115 to 0.2088 V over 19 cycles); t2n: amplitude not he; see build/signoff/blocks.sim.reverse/spec/reverse/ss_hot/post.log
+reverse ff_cold: reverse0_designed=0, reverse0_amp_v=0.5166, reverse7_designed=0, reverse7_amp_v=0.3503
+```
+
+## make reverse-record, 2026-12-23, commit c6c2337-dirty
+
+`signoff sim records/blocks.toml reverse --corner tt,ss_cold,ss_hot,ff_cold -j 4`: FAILED (exit 1)
+
+```
+reverse tt: reverse0_designed=0, reverse0_amp_v=0.4595, reverse7_designed=0, reverse7_amp_v=0.2573
+reverse ss_cold: reverse0_designed=0, reverse0_amp_v=0.4227, reverse7_designed=0, reverse7_amp_v=0.2204
+reverse ss_hot: the post of bench reverse exited with 1: phase: rotation: figures withheld: t1p: amplitude not held (0.1089 to 0.2106 V over 20 cycles); t2p: amplitude not held (0.0195 to 0.1276 V over 20 cycles); t3p: amplitude not held (0.1300 to 0.1740 V over 19 cycles); t1n: amplitude not held (0.1115 to 0.2088 V over 19 cycles); t2n: amplitude not he; see build/signoff/blocks.sim.reverse/spec/reverse/ss_hot/post.log
+reverse ff_cold: reverse0_designed=0, reverse0_amp_v=0.5166, reverse7_designed=0, reverse7_amp_v=0.3503
+```
