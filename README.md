@@ -136,7 +136,7 @@ At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % 
 | code 0 | 0.535 | 0.510 | 0.461 | 0.582 |
 | code 7 | 0.324 | 0.281 | 0.221 | 0.422 |
 
-The buffer bench drives its two small cases at 0.16 V, and it gives full swing there at every corner and at the four crossings of `make crossings`, with duty 45.7 to 49.6 % (development runs of `buf`). The lowest code-7 amplitude, 0.221 V at ss_hot, is therefore 38 % above the buffer's need, against the 30 % that the plan asks. Against the plan's 0.2 V floor it would be 11 %. More tail current would raise the amplitude, but power at tt is already 40.9 mW against the 43 mW row.
+The buffer bench drives its two small cases at 0.16 V, and it gives full swing there at every corner and at the four crossings of `make crossings`, with duty 45.7 to 49.6 % (`make blocks` on commit c6c2337 for the corners, a development run of `buf` for the crossings). The lowest code-7 amplitude, 0.221 V at ss_hot, is therefore 38 % above the buffer's need, against the 30 % that the plan asks. Against the plan's 0.2 V floor it would be 11 %. More tail current would raise the amplitude, but power at tt is already 40.9 mW against the 43 mW row.
 
 ### Coupling share
 
@@ -220,7 +220,7 @@ Runs too long for CI are make targets that append their output, failures include
 | `model` | command: `.ac` of the inductor and ring capacitors, three driven transients, `.noise` at four held points, and skew's case on the transistors | spacing_model_deg, spacing_sim_deg, spacing_gap_deg (the row), f_model_ghz, f_sim_ghz, amp_model_v, amp_sim_v, leeson_l1m_dbc, coupling_share_pct, cpu_s |
 | `split` | seeded, the four split settings at code 4 | share_s0_pct ... share_s3_pct |
 | `core` | the drawn core alone (`signoff/lagrim_core.toml`), seeded, no added load | spacing_err_deg on the tank nodes, amp_v, f_ghz |
-| `buf` | one buffer from its own mirror unit: steady cases at 0.2 and 0.65 V and 2.15 and 2.70 GHz and the typical 0.42 V at 2.37 GHz, then enable, a 1.1 V tank common-mode step, disable and enable again 1 ns later | per case duty, delay, current, CML swing and full swing; hold time, hold engage time, coupled-gate extremes, nbuf disturbance, input load, disabled current; vpair_steady_v and vpair_max_v over every MOS and MIM terminal pair |
+| `buf` | one buffer from its own mirror unit: steady cases at 0.16 and 0.65 V and 2.15 and 2.70 GHz and the typical 0.42 V at 2.37 GHz, then enable, a 1.1 V tank common-mode step, disable and enable again 1 ns later | per case duty, delay, current, CML swing and full swing; hold time, hold engage time, coupled-gate extremes, nbuf disturbance, input load, disabled current; vpair_steady_v and vpair_max_v over every MOS and MIM terminal pair |
 
 A seeded start holds en high and injects a decaying 2 mA burst in the designed rotation, because a `.ic` on the tank nodes aborted ngspice in its first steps. Every bench checks that the tank amplitude held within 10 % over its window and that the rotation is the designed one before it prints a figure; `run` prints its count of good outputs in any case. The measurements are the product modules `lagrim/phase.py` (zero-crossing phase, spacing, duty, amplitude, rotation), `lagrim/isf.py` (impulse-sensitivity function and phase noise after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998) and `lagrim/stress.py` (terminal voltages from the simulated netlist), each with pytest cases in `tests/`.
 

@@ -32,9 +32,9 @@ The core (three stages, the ring and three tuning banks) is drawn in Magic and i
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA into the pin |
-| en | input | CMOS. High: the tails reach their current 1.8 to 2.7 ns after en rises, then six kick pulses start the tanks in the designed rotation. Low: tails off within 1.3 ns, every output held at vdd, tank centre taps parked near their running level, about 20 uA a buffer |
+| en | input | CMOS. High: the tails reach their current 1.8 to 2.7 ns after en rises, then six kick pulses start the tanks in the designed rotation. Low: tails off within 1.4 ns, every output held at vdd, tank centre taps parked near their running level, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code, static CMOS. Code 0 is the highest frequency, 7 the lowest. Reset state: code 0 |
-| s1 s0 | input | coupling share, static CMOS: about 10, 20, 30 and 40 % of the stage current for s = 0 to 3; s = 1 is the default |
+| s1 s0 | input | coupling share, static CMOS: 9.4, 18.5, 27.5 and 36.5 % of the stage current for s = 0 to 3 at tt (8.2 to 38.4 % over the corners); s = 1 is the default |
 | out0..out5 | output | CMOS clocks into 20 fF each, out(k) 60 deg after out(k-1) |
 | t1p..t3n | analog | tank nodes, for probes and characterisation loads only |
 
@@ -62,7 +62,7 @@ The enable figures are the bias bench's (`make blocks`, schematic blocks, four c
 
 ## Start-up
 
-When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 44 to 88 ps after the one before depending on the corner. The outputs reach full swing in the designed rotation within the startup row's limit at every corner.
+When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 44 to 88 ps after the one before depending on the corner. The six outputs reach full swing in the designed rotation 4.0 to 6.4 ns after en over the four corners, in every case of the startup bench (CI run), and in 2.6 to 8.1 ns over 20 noise seeds a corner at codes 0 and 7 (`make startup-seeds`). The plot shows the run bench at tt.
 
 ![start-up](startup.png)
 
