@@ -80,7 +80,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - CI over an hour; on a 2-core machine over its 120 minutes.
      - Seeded starts, short ISF decks; CI within 150 CPU-minutes.
      - ``.ci/run`` prints wall and CPU time
-     - printed by every CI run; the figure of the last run is in the README
+     - open: the last clean-clone run took 2104 s of wall time and 198 CPU-minutes on 8 cores,
+       over the 150 CPU-minute budget (README, ``signoff/pending``)
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
        came on 7 to 13 ns after en; sequenced tails do not set the rotation.

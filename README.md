@@ -91,7 +91,7 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first. 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of commit 2722446 (`.ci/run` on a clean clone, 2349 s of wall time and 11311 CPU-seconds on 8 cores, with other simulations running beside it; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core). signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The one row that is not met, terminal voltage, is listed with its reason in `signoff/pending`.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of commit 941b571 (`.ci/run` on a clean clone, 2104 s of wall time and 11909 CPU-seconds, about 198 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core, and exited 0). That CPU time is over the project's 150 CPU-minute budget for CI, which is listed in `signoff/pending`. An earlier CI run of commit 2722446 gave the same figure for every row. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The one row that is not met, terminal voltage, is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ The rows of the specification are judged by `signoff run signoff/lagrim.toml` wi
 | worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | 0.4065 | ns | tt | 0.4065 | 0.4065 | met |
 | routing and design-rule violations of the routed decoder | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
-| codes whose seven decoder lines differ from the thermometer table on the transistor netlist, every step between two codes | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| codes whose seven decoder lines differ from the thermometer table on the transistor netlist, each code held once in Gray order | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ All four planted faults of `signoff/lagrim.toml` and the layout fault of `signof
 
 ### Tuning spread and amplitude
 
-At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 2722446, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
+At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 941b571, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
 `tune` prints the tank amplitude at codes 0 and 7 (same CI run, extracted core):
 
@@ -159,7 +159,7 @@ Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken
 
 `lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives a Leeson-form phase noise from the stage's noise density at the carrier, white noise only.
 
-The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 2722446, extracted core, code 4, default split:
+The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 941b571, extracted core, code 4, default split:
 
 | corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | coupling share (%) | Leeson at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
@@ -180,7 +180,7 @@ At ss_cold the model's tank spacings agree with the transistors' tanks within 0.
 
 `make extract` writes the netlist that both configurations simulate. `signoff extract` (through `layout/extract.toml`) gives Magic's flat netlist with capacitance only, and `layout/merge_fingers.py` writes the fingers of each multi-finger device that share all four terminals, model, w and l as one device with m and mult set to their count. m multiplies the device, and the kit's mult scales its mismatch as the fingers' whole area. The merged netlist (186 devices in place of 888) passes LVS against the schematic, gave the same core-bench figures as Magic's own to the last printed digit, and runs about three times faster. `signoff/lagrim.toml` lists `lagrim_core` with this netlist (`extracted`) in place of its three children, and carries no estimated wire loads.
 
-`make node-caps` sums each tank node's capacitance in the extracted netlist (here on the extraction of the CI run of commit 2722446):
+`make node-caps` sums each tank node's capacitance in the extracted netlist (here on the extraction of the CI run of commit 941b571):
 
 | node | p1 | n1 | p2 | n2 | p3 | n3 |
 |---|---|---|---|---|---|---|
@@ -226,7 +226,7 @@ A seeded start holds en high and injects a decaying 2 mA burst in the designed r
 
 The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 2722446:
+Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 941b571:
 
 | fault | slip | caught by | figure on the patched copy |
 |---|---|---|---|
@@ -248,4 +248,4 @@ The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow 
 
 ## Not done yet
 
-The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), and the buffer's delay sigma and steady-state overshoot are short of their design targets. `signoff/pending` lists each of these, and CI prints it.
+The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), the buffer's delay sigma and steady-state overshoot are short of their design targets, and CI takes 198 CPU-minutes against its budget of 150 (`doc/failures.md`, "CI over its CPU budget"). `signoff/pending` lists each of these, and CI prints it.

@@ -68,7 +68,7 @@ When en rises, the bias closes the splits' footers, releases the tails, and repo
 
 ## Performance
 
-Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the CI run of commit 2722446 (`.ci/run` on a clean clone, 2026-12-23). The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and two rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
+Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the CI run of commit 941b571 (`.ci/run` on a clean clone, 2026-12-23). The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and two rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
 
 | row | what it judges | limit | unit | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The phase-noise row is judged on an estimate (`pnoise`), because ngspice has no 
 | ss_hot | -116.5 | -122.6 | 6.1 |
 | ff_cold | -123.9 | -128.2 | 4.3 |
 
-Both columns are from the CI run of commit 2722446 on the extracted core. The difference is largest at ss_cold, where the bias line's flicker noise sets the estimate. The Leeson figure takes each stage's white noise density at the carrier, the tank's loaded Q, conductance and amplitude from the model's parameters, divides by three for the three locked stages and leaves out flicker noise.
+Both columns are from the CI run of commit 941b571 on the extracted core. The difference is largest at ss_cold, where the bias line's flicker noise sets the estimate. The Leeson figure takes each stage's white noise density at the carrier, the tank's loaded Q, conductance and amplitude from the model's parameters, divides by three for the three locked stages and leaves out flicker noise.
 
 ## Layout
 

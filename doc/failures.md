@@ -137,3 +137,6 @@ The plan asks the code-7 tank amplitude to exceed the buffer's need by 30 %. Wit
 
 ## Terminal voltage: the three attempts
 The terminal-voltage row is still missed by pairs inside the kit's standard cells, 2.03 to 2.06 V at 1.89 V in the CI run of the stress bench (ss_cold worst). Three attempts are recorded above. First, en and ensplit moved to the top input of the splits' and bias stacks, with 20 fF on kit outputs that drive the project's gates ("Standard-cell internal nodes over 1.95 V", "Kit-cell outputs lifted the project's gates"). Second, the kick's and2b replaced by an and2 with an inv_1 ("Kick and2b stack at disable"). Third, the decoder's code bits spaced in time with each stack's pin order chosen to suit ("Decoder stacks at the code step"). What is left are kit-cell nodes lifted past a rail by a fast edge at their own input ("Kit-cell nodes lifted by their input edge"). A MIM on those outputs slows the kick's timed edges, and a cell's inner nodes can only be helped by slower input edges or by logic drawn from the project's own devices in place of the kit's cells, which has not been tried. The project's own devices stay within 1.95 V.
+
+## CI over its CPU budget
+With the model bench, its fault, the decoder flow and the `dec` truth bench added, the clean-clone CI run took 11909 CPU-seconds (198 CPU-minutes) against the 150 that let it land on a 2-core machine. The phase-noise bench is about 45 % of it: each corner runs three whole-circuit transients of 30 ns at a 3 ps step, about 1360 CPU-seconds a corner in CI, where its own budget is 600. A run's CPU time also rises about 1.5 times when eight runs share the machine (the model bench reads 77 to 88 s alone and 112 to 129 s in CI), so the earlier figure of about 124 CPU-minutes does not carry over. The cut has not been made yet. A shorter ISF record (fewer cycles between injections and the read-out) or a coarser step in the two perturbed runs is the first candidate, each to be checked against the present estimate at every corner.
