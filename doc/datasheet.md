@@ -156,7 +156,7 @@ One row of the specification is not met:
 
 - **Terminal voltage** (at most 1.95 V across any device terminal pair at 1.89 V). The stress bench reads 2.03 to 2.06 V, worst at ss_cold. Every pair over the limit lies inside a kit standard cell (sky130_fd_sc_hd) of the kick, the bias or the decoder, where a fast edge at the cell's input lifts an inner node or its output past a rail. The project's own devices stay within 1.937 to 1.948 V. Three design attempts are recorded in `doc/failures.md` ("Terminal voltage: the three attempts"), and the row stays listed in `signoff/pending` with this figure.
 
-The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met). Two targets of the design plan are also short, and both are listed in `signoff/pending`: the buffer's delay sigma (0.61 ps at 0.42 V against 0.5 ps, at tt over 20 samples) and its steady-state overshoot (1.930 V at ff_cold against 1.90 V). The spacing mismatch row, which the buffer's delay spread feeds, is met.
+The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met). Two targets of the design plan are also short, and both are listed in `signoff/pending`: the buffer's delay sigma (0.58 ps at 0.42 V against 0.5 ps, at tt over 20 samples) and its steady-state overshoot (1.930 V at ff_cold against 1.90 V). The spacing mismatch row, which the buffer's delay spread feeds, is met.
 
 ## Plots
 
