@@ -40,6 +40,8 @@ INJECTED_TAP = "xdut.ct1"
 SETTLE_S = 6e-9
 PRERUN_S = 2.5e-9
 TANK_PHASES = 6
+# Four cycles a slot left the tank steps drifting by 0.19 (ss_hot) and 0.22 (tt) of their rms
+# at a slot's end, over FLOOR_LIMIT (development runs).
 SLOT_CYCLES = 6
 MEASURE_CYCLES = 2
 # The centre tap takes one period of constant current first, which steps the phase by Gamma's
@@ -61,9 +63,11 @@ NOMINAL_NODE_C = 3.0e-12
 CHARGE_FRACTION_RANGE = (0.003, 0.03)
 
 # solver
-# A 2 ps step reads the same steps as 1 ps to 0.5 %, and 3 ps the same as 2 ps to about 1 %;
-# 0.5 ps would not fit the bench's 10 core-minutes. The runs share every breakpoint.
-MAX_STEP_S = 3e-12
+# A 2 ps step reads the same steps as 1 ps to 0.5 %, and 3 ps the same as 2 ps to about 1 %.
+# 5 ps read the estimate within 0.2 dB of 3 ps (-115.02 against -114.85 dBc/Hz at tt, -110.70
+# against -110.75 at ss_cold, Gamma rms within 0.1 %) at 10 to 18 % less CPU time
+# (development runs). The runs share every breakpoint.
+MAX_STEP_S = 5e-12
 RELTOL = 1e-4
 PARALLEL_RUNS = 2
 

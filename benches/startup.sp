@@ -24,6 +24,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
+* a 10 ps step: start-up is read to the cycle, and at tt every start-up time was within
+* 4 ps of a 5 ps step's, at a quarter less CPU time (development runs)
+
 * codes 0 and 7 at both split extremes, from noise
 foreach c 0 7
   foreach s 0 3
@@ -32,7 +35,7 @@ foreach c 0 7
     alterparam burst=0
     alterparam again=0
     reset
-    tran 5p 18n
+    tran 10p 18n
     wrdata startup_c{$c}_s{$s}.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
     destroy all
   end
@@ -45,7 +48,7 @@ foreach c 0 7
   alterparam burst=0.2m
   alterparam again=0
   reset
-  tran 5p 18n
+  tran 10p 18n
   wrdata startup_c{$c}_reverse.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
   destroy all
 end
@@ -57,7 +60,7 @@ alterparam split=0
 alterparam burst=0
 alterparam again=1
 reset
-tran 5p 33n 14.5n
+tran 10p 33n 14.5n
 wrdata startup_c7_again.txt v(en) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
 destroy all
 .endc

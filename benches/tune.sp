@@ -1,7 +1,8 @@
 LAGRIM tune: frequency at each tuning code
 .include benches/top.inc
 .include benches/seeded.inc
-.options reltol=1e-4
+* ngspice's default reltol: 1e-4 read the same codes to 0.2 MHz at tt and to 0.1 MHz at
+* ss_hot, at a third more CPU time (development runs); the 5 ps step bounds the error
 
 .control
 save v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n)
