@@ -78,10 +78,11 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        ``doc/records.md``)
    * - R3.5, R4.8
      - CI over an hour; on a 2-core machine over its 120 minutes.
-     - Seeded starts, short ISF decks; CI within 150 CPU-minutes.
-     - ``.ci/run`` prints wall and CPU time
-     - open: the last clean-clone run took 2104 s of wall time and 198 CPU-minutes on 8 cores,
-       over the 150 CPU-minute budget (README, ``signoff/pending``)
+     - Seeded starts, short ISF decks, KLU for every transient and each bench's step set to
+       what its figures need; CI within 150 CPU-minutes.
+     - ``.ci/run`` prints wall and CPU time; ``doc/failures.md``, "CI over its CPU budget"
+     - met: the clean-clone run of commit 99c4118 took 1150 s of wall time and 127 CPU-minutes
+       on 8 cores (README)
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
        came on 7 to 13 ns after en; sequenced tails do not set the rotation.

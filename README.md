@@ -91,24 +91,24 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first. 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of commit 941b571 (`.ci/run` on a clean clone, 2104 s of wall time and 11909 CPU-seconds, about 198 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core, and exited 0). That CPU time is over the project's 150 CPU-minute budget for CI, which is listed in `signoff/pending`. An earlier CI run of commit 2722446 gave the same figure for every row. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The one row that is not met, terminal voltage, is listed with its reason in `signoff/pending`.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of commit 99c4118 (`.ci/run` on a clean clone, 1150 s of wall time and 7638 CPU-seconds, about 127 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core, and exited 0). That commit moved every transient to the KLU solver and set the tune, run, startup and pnoise steps to what their figures need (`doc/failures.md`, "CI over its CPU budget"); against the CI run of commit 941b571 no row's figure moved by more than 0.2 dB of phase noise, 0.5 MHz of frequency, 0.08 points of duty or 4 ps of start-up. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The one row that is not met, terminal voltage, is listed with its reason in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | outputs at full swing in the designed rotation, typical corner alone | at least 6 | 6 | outputs | tt | 6 | 6 | met on the schematic |
 | outputs at full swing in the designed rotation, every corner | at least 6 | 6 | outputs | tt | 6 | 6 | met on the schematic |
-| frequency at the highest tuning code | at most 2.3 | 2.2756 | GHz | ff_cold | 2.0918 | 2.2756 | met on the schematic |
-| frequency at the lowest tuning code | at least 2.5 | 2.5173 | GHz | ss_hot | 2.5173 | 2.6567 | met on the schematic |
-| largest frequency step between adjacent codes | at most 70 | 62.136 | MHz | ss_cold | 57.233 | 62.136 | met on the schematic |
+| frequency at the highest tuning code | at most 2.3 | 2.2753 | GHz | ff_cold | 2.0917 | 2.2753 | met on the schematic |
+| frequency at the lowest tuning code | at least 2.5 | 2.5173 | GHz | ss_hot | 2.5173 | 2.6562 | met on the schematic |
+| largest frequency step between adjacent codes | at most 70 | 62.103 | MHz | ss_cold | 57.204 | 62.103 | met on the schematic |
 | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | met on the schematic |
 | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | missed on the schematic (stretch) |
 | sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.73546 | deg | tt, sigma of 30 samples | 0.73546 | 0.73546 | met on the schematic |
-| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.75 | dBc/Hz | ss_cold | -123.92 | -110.75 | met on the schematic |
-| stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -114.85 | dBc/Hz | tt | -114.85 | -114.85 | met on the schematic (stretch) |
-| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.419 | ns | ss_cold | 3.987 | 6.419 | met on the schematic |
-| lowest duty cycle of the six outputs | at least 45 | 46.716 | % | ff_cold | 46.716 | 48.531 | met on the schematic |
-| highest duty cycle of the six outputs | at most 55 | 48.542 | % | ss_cold | 46.729 | 48.542 | met on the schematic |
-| power from the supply, buffers and bias included | at most 43 | 40.914 | mW | tt | 40.914 | 40.914 | met on the schematic |
+| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.7 | dBc/Hz | ss_cold | -124 | -110.7 | met on the schematic |
+| stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -115.02 | dBc/Hz | tt | -115.02 | -115.02 | met on the schematic (stretch) |
+| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.423 | ns | ss_cold | 3.989 | 6.423 | met on the schematic |
+| lowest duty cycle of the six outputs | at least 45 | 46.64 | % | ff_cold | 46.64 | 48.503 | met on the schematic |
+| highest duty cycle of the six outputs | at most 55 | 48.515 | % | ss_cold | 46.655 | 48.515 | met on the schematic |
+| power from the supply, buffers and bias included | at most 43 | 40.921 | mW | tt | 40.921 | 40.921 | met on the schematic |
 | largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 2.0641 | V | ss_cold vdd=1.89 | 2.0304 | 2.0641 | missed on the schematic |
 | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | 0.7616 | deg | ss_cold | 0.0144 | 0.7616 | met on the schematic |
 | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
@@ -127,7 +127,7 @@ All four planted faults of `signoff/lagrim.toml` and the layout fault of `signof
 
 ### Tuning spread and amplitude
 
-At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 941b571, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
+At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 99c4118, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
 `tune` prints the tank amplitude at codes 0 and 7 (same CI run, extracted core):
 
@@ -159,7 +159,7 @@ Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken
 
 `lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives a Leeson-form phase noise from the stage's noise density at the carrier, white noise only.
 
-The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 941b571, extracted core, code 4, default split:
+The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 99c4118, extracted core, code 4, default split:
 
 | corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | coupling share (%) | Leeson at 1 MHz (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +170,7 @@ The `model` bench (a command bench) reads the parameters at each corner from sho
 
 The bench took 77 to 88 CPU-seconds a corner in development runs on a quiet machine.
 
-At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). The Leeson figure leaves out flicker upconversion and lies 4 to 15 dB below the ISF estimate of `pnoise`, which carries it (tt -126.5 against -114.9 dBc/Hz, ss_cold -126.1 against -110.8, ss_hot -122.6 against -116.5, ff_cold -128.2 against -123.9, same CI run).
+At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). The Leeson figure leaves out flicker upconversion and lies 4 to 15 dB below the ISF estimate of `pnoise`, which carries it (tt -126.5 against -115.0 dBc/Hz, ss_cold -126.1 against -110.7, ss_hot -122.6 against -116.6, ff_cold -128.2 against -124.0, same CI run).
 
 ### Drawn core
 
@@ -226,7 +226,7 @@ A seeded start holds en high and injects a decaying 2 mA burst in the designed r
 
 The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 941b571:
+Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 99c4118:
 
 | fault | slip | caught by | figure on the patched copy |
 |---|---|---|---|
@@ -248,4 +248,4 @@ The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow 
 
 ## Not done yet
 
-The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), the buffer's delay sigma and steady-state overshoot are short of their design targets, and CI takes 198 CPU-minutes against its budget of 150 (`doc/failures.md`, "CI over its CPU budget"). `signoff/pending` lists each of these, and CI prints it.
+The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), and the buffer's delay sigma (0.58 ps against 0.5 ps, three attempts in `doc/failures.md`) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) are short of their design targets. `signoff/pending` lists each of these with its best figure, and CI prints it. CI took 127 CPU-minutes in its last clean-clone run, inside its 150 CPU-minute budget.

@@ -68,24 +68,24 @@ When en rises, the bias closes the splits' footers, releases the tails, and repo
 
 ## Performance
 
-Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the CI run of commit 941b571 (`.ci/run` on a clean clone, 2026-12-23). The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and two rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
+Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the CI run of commit 99c4118 (`.ci/run` on a clean clone, 2026-12-24). The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and two rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
 
 | row | what it judges | limit | unit | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | outputs at full swing in the designed rotation, typical corner alone | at least 6 | outputs | 6 |  |  |  | extracted core, other blocks schematic |
 | function | outputs at full swing in the designed rotation, every corner | at least 6 | outputs | 6 | 6 | 6 | 6 | extracted core, other blocks schematic |
-| tune_highest_code | frequency at the highest tuning code | at most 2.3 | GHz | 2.18 | 2.092 | 2.092 | 2.276 | extracted core, other blocks schematic |
-| tune_lowest_code | frequency at the lowest tuning code | at least 2.5 | GHz | 2.584 | 2.522 | 2.517 | 2.657 | extracted core, other blocks schematic |
-| tune_step | largest frequency step between adjacent codes | at most 70 | MHz | 59.61 | 62.14 | 61.44 | 57.23 | extracted core, other blocks schematic |
+| tune_highest_code | frequency at the highest tuning code | at most 2.3 | GHz | 2.18 | 2.092 | 2.092 | 2.275 | extracted core, other blocks schematic |
+| tune_lowest_code | frequency at the lowest tuning code | at least 2.5 | GHz | 2.584 | 2.521 | 2.517 | 2.656 | extracted core, other blocks schematic |
+| tune_step | largest frequency step between adjacent codes | at most 70 | MHz | 59.6 | 62.1 | 61.44 | 57.2 | extracted core, other blocks schematic |
 | spacing_loaded | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | deg | 3.327 | 3.794 | 3.224 | 3.228 | extracted core, other blocks schematic |
 | spacing_loaded_stretch | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 (stretch) | deg | 3.327 | 3.794 | 3.224 | 3.228 | extracted core, other blocks schematic |
 | spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.7355 |  |  |  | extracted core, other blocks schematic |
-| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -114.8 | -110.8 | -116.5 | -123.9 | extracted core, other blocks schematic |
-| phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -114.8 |  |  |  | extracted core, other blocks schematic |
-| startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.85 | 6.419 | 4.779 | 3.987 | extracted core, other blocks schematic |
-| duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.82 | 48.53 | 48.45 | 46.72 | extracted core, other blocks schematic |
-| duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.83 | 48.54 | 48.45 | 46.73 | extracted core, other blocks schematic |
-| power | power from the supply, buffers and bias included | at most 43 | mW | 40.91 |  |  |  | extracted core, other blocks schematic |
+| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -115 | -110.7 | -116.6 | -124 | extracted core, other blocks schematic |
+| phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -115 |  |  |  | extracted core, other blocks schematic |
+| startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.852 | 6.423 | 4.781 | 3.989 | extracted core, other blocks schematic |
+| duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.78 | 48.5 | 48.42 | 46.64 | extracted core, other blocks schematic |
+| duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.83 | 48.52 | 48.43 | 46.66 | extracted core, other blocks schematic |
+| power | power from the supply, buffers and bias included | at most 43 | mW | 40.92 |  |  |  | extracted core, other blocks schematic |
 | terminal_voltage | largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | V | 2.03 | 2.064 | 2.046 | 2.031 | extracted core, other blocks schematic |
 | model_agreement | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | deg | 0.0144 | 0.7616 | 0.2333 | 0.0471 | model against the extracted core |
 | decoder_bench | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | mismatches | 0 |  |  |  | decoder SystemVerilog in Icarus, no process corner |
@@ -122,12 +122,12 @@ The phase-noise row is judged on an estimate (`pnoise`), because ngspice has no 
 
 | corner | ISF estimate, `pnoise` (dBc/Hz) | Leeson form, `model` (dBc/Hz) | difference (dB) |
 |---|---|---|---|
-| tt | -114.9 | -126.5 | 11.6 |
-| ss_cold | -110.8 | -126.1 | 15.3 |
-| ss_hot | -116.5 | -122.6 | 6.1 |
-| ff_cold | -123.9 | -128.2 | 4.3 |
+| tt | -115.0 | -126.5 | 11.4 |
+| ss_cold | -110.7 | -126.1 | 15.4 |
+| ss_hot | -116.6 | -122.6 | 6.0 |
+| ff_cold | -124.0 | -128.2 | 4.2 |
 
-Both columns are from the CI run of commit 941b571 on the extracted core. The difference is largest at ss_cold, where the bias line's flicker noise sets the estimate. The Leeson figure takes each stage's white noise density at the carrier, the tank's loaded Q, conductance and amplitude from the model's parameters, divides by three for the three locked stages and leaves out flicker noise.
+Both columns are from the CI run of commit 99c4118 on the extracted core. The difference is largest at ss_cold, where the bias line's flicker noise sets the estimate. The Leeson figure takes each stage's white noise density at the carrier, the tank's loaded Q, conductance and amplitude from the model's parameters, divides by three for the three locked stages and leaves out flicker noise.
 
 ## Layout
 
@@ -156,7 +156,7 @@ One row of the specification is not met:
 
 - **Terminal voltage** (at most 1.95 V across any device terminal pair at 1.89 V). The stress bench reads 2.03 to 2.06 V, worst at ss_cold. Every pair over the limit lies inside a kit standard cell (sky130_fd_sc_hd) of the kick, the bias or the decoder, where a fast edge at the cell's input lifts an inner node or its output past a rail. The project's own devices stay within 1.937 to 1.948 V. Three design attempts are recorded in `doc/failures.md` ("Terminal voltage: the three attempts"), and the row stays listed in `signoff/pending` with this figure.
 
-The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met). Two targets of the design plan are also short, and both are listed in `signoff/pending`: the buffer's delay sigma (0.58 ps at 0.42 V against 0.5 ps, at tt over 20 samples) and its steady-state overshoot (1.930 V at ff_cold against 1.90 V). The spacing mismatch row, which the buffer's delay spread feeds, is met.
+The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met). Two targets of the design plan are also short, and both are listed in `signoff/pending`: the buffer's delay sigma (0.58 ps at 0.42 V against 0.5 ps, at tt over 20 samples; three attempts, each of which cost another buffer target, are recorded in `doc/failures.md`, "Buffer delay spread: the three attempts") and its steady-state overshoot (1.930 V at ff_cold against 1.90 V). The spacing mismatch row, which the buffer's delay spread feeds, is met.
 
 ## Plots
 
