@@ -6,10 +6,10 @@ LAGRIM run: the whole circuit from enable, code 4, default split
 ven ens 0 pwl(0 0 1n 0 1.1n {vdd})
 ren ens en 1k
 
-* a 10 ps step: at tt the power, duty and six outputs read as with 5 ps to 0.05 % (40.921 mW
-* against 40.914, duty 47.78 to 47.83 % against 47.82 to 47.83) at a third less CPU time; the
-* outputs' spacing error read 0.31 deg against 0.14, far inside the band that judges a good
-* phase (development runs)
+* a 10 ps step: at tt the power read within 0.02 % and the duty within 0.05 points of 5 ps's
+* (40.921 mW against 40.914, duty 47.78 to 47.83 % against 47.82 to 47.83), at a third less
+* CPU time, and all six outputs were good in both; the outputs' spacing error read 0.31 deg
+* against 0.14, far inside the band that judges a good phase (development runs)
 
 .control
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(t1p) v(t2p) v(t3p) v(t1n) v(t2n) v(t3n) v(en) v(vdd) i(vsup)

@@ -248,4 +248,4 @@ The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow 
 
 ## Not done yet
 
-The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), and the buffer's delay sigma (0.58 ps against 0.5 ps, three attempts in `doc/failures.md`) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) are short of their design targets. `signoff/pending` lists each of these with its best figure, and CI prints it. CI took 127 CPU-minutes in its last clean-clone run, inside its 150 CPU-minute budget.
+The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), and the buffer's delay sigma (0.58 ps against 0.5 ps, three attempts in `doc/failures.md`) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) are short of their design targets. `signoff/pending` lists each of these with its best figure, and CI prints it. CI took 127 CPU-minutes in the clean-clone run of commit 99c4118, inside its 150 CPU-minute budget.

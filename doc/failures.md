@@ -136,10 +136,10 @@ At ss_cold the model's tank spacings (62.99, 57.37, 59.64 deg) agree with the tr
 The plan asks the code-7 tank amplitude to exceed the buffer's need by 30 %. With the buffer bench proving full swing from 0.2 V, the 0.22 V at ss_hot (tune, extracted core) left about 10 %. The loaded Q at code 7 is near 6, so only more tail current would raise the amplitude, and power at tt is already 40.9 mW of 43. The first attempt was the wider regeneration pair and faster bank switches of "Low amplitude at code 7". The second measured what the buffer really needs. Its bench now drives the two small cases at 0.16 V, and every corner and every crossing of `make crossings` gives full swing there, with duty 45.7 to 49.6 % (development runs of the `buf` bench). Against that need the CI run's 0.221 V at ss_hot is 38 % over. Against the plan's 0.2 V it would be 11 %.
 
 ## Terminal voltage: the three attempts
-The terminal-voltage row is still missed by pairs inside the kit's standard cells, 2.03 to 2.06 V at 1.89 V in the CI run of the stress bench (ss_cold worst). Three attempts are recorded above. First, en and ensplit moved to the top input of the splits' and bias stacks, with 20 fF on kit outputs that drive the project's gates ("Standard-cell internal nodes over 1.95 V", "Kit-cell outputs lifted the project's gates"). Second, the kick's and2b replaced by an and2 with an inv_1 ("Kick and2b stack at disable"). Third, the decoder's code bits spaced in time with each stack's pin order chosen to suit ("Decoder stacks at the code step"). What is left are kit-cell nodes lifted past a rail by a fast edge at their own input ("Kit-cell nodes lifted by their input edge"). A MIM on those outputs slows the kick's timed edges, and a cell's inner nodes can only be helped by slower input edges or by logic drawn from the project's own devices in place of the kit's cells, which has not been tried. The project's own devices stay within 1.95 V.
+The terminal-voltage row is still missed by pairs inside the kit's standard cells, 2.03 to 2.06 V at 1.89 V in the CI run of the stress bench (ss_cold worst). Three attempts are recorded above. First, en and ensplit moved to the top input of the splits' and bias stacks, with 20 fF on kit outputs that drive the project's gates ("Standard-cell internal nodes over 1.95 V", "Kit-cell outputs lifted the project's gates"). Second, the kick's and2b replaced by an and2 with an inv_1 ("Kick and2b stack at disable"). Third, the decoder's code bits spaced in time with each stack's pin order chosen to suit ("Decoder stacks at the code step"). What is left are kit-cell nodes lifted past a rail by a fast edge at their own input ("Kit-cell nodes lifted by their input edge"). A MIM on those outputs slows the kick's timed edges, and a cell's inner nodes can only be helped by slower input edges or by logic drawn from the project's own devices in place of the kit's cells, which has not been tried. The project's own devices stay within 1.95 V. Halving the stress bench's 5 ps step at ss_cold read the kit-cell pair 2.3 mV higher (2.066 V) and the project's own devices at 1.948 V as before (development run).
 
 ## CI over its CPU budget
-With the model bench, its fault, the decoder flow and the `dec` truth bench added, the clean-clone CI run of commit 941b571 took 11909 CPU-seconds (198 CPU-minutes) against the 150 that let it land on a 2-core machine. The run folders' file dates had put pnoise at about 1360 s a corner, but a deck is written before it waits for a core, so those spans held waiting time. Timed one by one with seven benches at tt sharing the machine, pnoise took 501 CPU-seconds, startup 333, stress 285, tune 281, run 167, model 91 and skew 49 (development runs). The cause was the solver and the step, not the schedule: every transient ran on ngspice's Sparse 1.3 solver, tune at reltol 1e-4, and run and startup at a 5 ps step and pnoise at 3 ps, finer than their figures need. KLU for every transient (in `[spice]` of `signoff/lagrim.toml`) gave the same figures at tt, to one unit in the last digit, in 21 % less time; ngspice's default reltol in tune moved no code by more than 0.2 MHz and saved 22 to 27 %; a 10 ps step moved startup by at most 4 ps (26 % less) and run's power and duty by at most 0.05 % (33 % less); 5 ps in pnoise moved the estimate by at most 0.2 dB (10 to 18 % less). Four cycles a pnoise slot in place of six was refused by the bench's own drift check (0.19 to 0.22 of the steps' rms against 0.1) and is not used, and the 6 ns seeded settle stays, since the tank amplitude still moves by 0.4 % between 6 and 7.6 ns. The clean-clone CI run of commit 99c4118 then took 7638 CPU-seconds (127 CPU-minutes) and 1150 s of wall time on 8 cores, and no row's figure moved from the earlier run by more than 0.2 dB of phase noise, 0.5 MHz of frequency, 0.08 points of duty or 4 ps of start-up. A single run's CPU time on this machine moves with the host's other load: the same skew run read 31 and 45 CPU-seconds alone a few minutes apart. The plan's 3 CPU-minutes a bench run is still missed narrowly: with three benches sharing the machine at tt, startup took 183 CPU-seconds and stress 193, tune 151 (development runs); pnoise took 348 against its own 10 minutes.
+With the model bench, its fault, the decoder flow and the `dec` truth bench added, the clean-clone CI run of commit 941b571 took 11909 CPU-seconds (198 CPU-minutes) against the 150 that let it land on a 2-core machine. The run folders' file dates had put pnoise at about 1360 s a corner, but a deck is written before it waits for a core, so those spans held waiting time. Timed one by one with seven benches at tt sharing the machine, pnoise took 501 CPU-seconds, startup 333, stress 285, tune 281, run 167, model 91 and skew 49 (development runs). The cause was the solver and the step, not the schedule: every transient ran on ngspice's Sparse 1.3 solver, tune at reltol 1e-4, and run and startup at a 5 ps step and pnoise at 3 ps, finer than their figures need. KLU for every transient (in `[spice]` of `signoff/lagrim.toml`) gave the same figures at tt, to one unit in the last digit, in 20 % less time; ngspice's default reltol in tune moved no code by more than 0.2 MHz and saved 22 to 27 %; a 10 ps step moved startup by at most 4 ps (26 % less) and run's power by 0.02 % and its duty by 0.05 points (33 % less); 5 ps in pnoise moved the estimate by at most 0.2 dB (9 to 18 % less). Four cycles a pnoise slot in place of six was refused by the bench's own drift check (0.19 to 0.22 of the steps' rms against 0.1) and is not used, and the 6 ns seeded settle stays, since the tank amplitude still moves by 0.4 % between 6 and 7.6 ns. The clean-clone CI run of commit 99c4118 then took 7638 CPU-seconds (127 CPU-minutes) and 1150 s of wall time on 8 cores, and no row's figure moved from the earlier run by more than 0.2 dB of phase noise, 0.5 MHz of frequency, 0.08 points of duty or 4 ps of start-up. A single run's CPU time on this machine moves with the host's other load: the same skew run read 31 and 45 CPU-seconds alone a few minutes apart. The plan's 3 CPU-minutes a bench run is still missed narrowly: with three benches sharing the machine at tt, startup took 183 CPU-seconds and stress 193, tune 151 (development runs); pnoise took 348 against its own 10 minutes. A 10 ps step in stress took it to 120 CPU-seconds but read the terminal peaks 4 mV low (2.026 against 2.030 V at tt), which would flatter the terminal-voltage row, so stress keeps 5 ps; a 15 ps step in startup gave a record with two rows at one time, which the post refuses, so startup keeps 10 ps.
 
 ## Buffer delay spread: the three attempts
 The buffer's delay sigma read 0.58 ps at 0.42 V (20 samples at tt, development run) against the 0.5 ps budget. With mismatch left on one device group at a time (the others at mult=1e6, which removes a device's mismatch in the kit and changes nothing else), no group dominated: the converter's sense inverters gave 0.34 ps alone, mostly through the n side's PMOS that sets out's rise, the LVT predriver NMOS fighting the keepers 0.31 ps, the drivers 0.27 ps and the input pair only 0.18 ps. The groups add in power, so meeting 0.5 ps takes about a fifth of the variance out: for example the sense inverters' part cut from 0.34 to 0.22 ps, which needs about 2.4 times their gate area and slows the converter that sets the duty. Three attempts are recorded. First, scaling W and L together made it worse (0.83 ps), because at L=0.21 the converter slowed from 42 to 80 ps. Second, a W 4 output-NMOS predriver reached 0.43 ps but took the duty to 55.4 % at ss_hot, past the 55 % row. Third, wider inverters at L=0.15 (W 24 and 9), a W 8 footer and LVT predriver NMOS of W 6 and 3.2 gave 0.49 ps on the buffer bench, at a cost of 81 uA a buffer at tt, a duty of 54.3 % at ss_hot (outside the plan's 47 to 53 %) and 0.586 V of CML swing at ss_cold from 0.16 V, below the 0.6 V target. Each attempt trades one buffer target for another, so the buffer keeps its present sizes and the budget stays open at its best figure, 0.58 ps. The row that the delay spread feeds, the spacing sigma under mismatch, reads 0.74 deg against 1.5 deg.
