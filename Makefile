@@ -8,8 +8,8 @@ PYTHON ?= python3
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest
 
-# the main job: the whole circuit from enable at typical
-run: setup
+# the main job: the whole circuit from enable at typical, on the extracted core
+run: setup extract
 	signoff sim signoff/lagrim.toml run --corner tt
 
 # what CI runs: unit tests, then the sign-off of every configuration
@@ -25,7 +25,7 @@ signoff:
 	done
 
 # tuning at every corner, for the README's spread table
-tune-corners:
+tune-corners: setup extract
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	  signoff sim signoff/lagrim.toml tune --corner $$corner; \
 	done
@@ -69,7 +69,7 @@ plots: setup
 # ground in its place, transistors and model side by side; both on the schematic core
 SWEEP := model pnoise --corner tt --schematic --at split=0,1,2,3 -j 1
 
-sweep-split: setup
+sweep-split: setup extract
 	$(PYTHON) records/record.py sweep-split \
 	  "signoff sim records/blocks.toml $(SWEEP) --out build/sweep_ring" \
 	  "signoff sim records/blocks.toml $(SWEEP) --at ring=0 --out build/sweep_ground" \
