@@ -103,6 +103,7 @@ SOURCE = {
     "decoder_slack_fast": "routed decoder in OpenROAD, at its fast Liberty corner",
     "decoder_route": "routed decoder in OpenROAD",
     "decoder_truth": "decoder transistor netlist",
+    "decoder_terminal_voltage": "decoder transistor netlist with its bank loads",
     "core_spacing": "extracted core alone, core bench",
 }
 CIRCUIT = "extracted core, other blocks schematic"
