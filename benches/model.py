@@ -7,6 +7,9 @@
 #     the designed rotation at two amplitudes; the pairs' currents at the carrier give the
 #     describing functions, and what is left at the node gives the tank's G and C
 #   noise: .noise with the tank nodes held at points of the driven cycle
+#   push_low, push_high: drives with the tails' current stepped both ways by a current into
+#     the centre taps, each at the amplitude it would hold; their carriers give df/dI
+#   taps: .noise of the centre taps' currents with the tanks and taps held
 #   loaded: skew's case, seeded, on the transistors
 
 import math
@@ -33,6 +36,7 @@ from lagrim.waves import read_wrdata  # noqa: E402
 FIXTURE = "benches/top.inc"
 SEEDED = "benches/seeded.inc"
 STAGE_NODES = (("t1p", "t1n"), ("t2p", "t2n"), ("t3p", "t3n"))
+TAP_NODES = ("xdut.ct1", "xdut.ct2", "xdut.ct3")
 LOADED_NODE = 0
 ADDED_F = 50e-15
 
@@ -52,6 +56,17 @@ NOMINAL_LAW = 0.8
 DRIVE_STOP_S = 3.4e-9
 DRIVE_CYCLES = 2
 DRIVE_STEP_S = 3e-12
+
+# tail current
+# Each tail carries about 4 mA; 0.2 mA either side keeps the carrier's change linear, and the
+# central difference takes out its second-order part.
+PUSH_A = 0.2e-3
+PUSH_EDGE_S = 20e-12
+# The pushing still creeps after the common mode has settled: at ss_hot it read 2.04, 2.39 and
+# 2.52 MHz/mA from runs of 3.4, 6.8 and 10.2 ns, against 2.70 from a free-running step.
+# Steps of 5 ps read the same df/dI as 3 ps there to 0.1 %.
+PUSH_STOP_S = 6.8e-9
+PUSH_STEP_S = 5e-12
 
 # noise
 NOISE_POINTS = 4
@@ -123,16 +138,26 @@ def device_current(path):
     return f"@m.xdut.xcore.{path}.m{netlist.NFET}[id]"
 
 
-def drive_deck(settings, path, name, amplitudes, frequency, stages):
+def drive_deck(settings, path, name, amplitudes, frequency, stages, push=0.0,
+               stop=DRIVE_STOP_S, step=DRIVE_STEP_S):
     """Each stage's P to N driven by a floating source, stage k lagging by 60 k deg.
 
     The sources set the differential voltage only; the common mode stays free, as in the
-    running circuit. amplitudes: one half amplitude a stage."""
+    running circuit. amplitudes: one half amplitude a stage; push: current added into each
+    centre tap, on top of its tail's, from the start of the drive."""
     lines = circuit_head(settings, name, path)
     lines += [f"ven ens 0 {{vdd}}", "ren ens en 1k", "* drive the tanks"]
     for k, ((p, n), amplitude) in enumerate(zip(STAGE_NODES, amplitudes)):
         lines.append(f"vd{k} {p} {n} sin(0 {2 * amplitude:.6f} {frequency:.6e} 0 0 {90 - 60 * k})")
-    vectors, saved = [], []
+    if push:
+        # Step the current in after the operating point, not as DC: the fixed capacitor's gate
+        # bias settles over about a microsecond, so at the offset it holds its level, and a
+        # DC push read the pushing 1.6 times as high (free-running runs at ss_hot).
+        lines += ["* move the tail currents"]
+        lines += [f"ipush{k} 0 {tap} pwl(0 0 {PUSH_EDGE_S:.3e} {push:.6e})"
+                  for k, tap in enumerate(TAP_NODES)]
+    vectors = [(f"ct{k}", f"v({tap})") for k, tap in enumerate(TAP_NODES)]
+    saved = [f"v({tap})" for tap in TAP_NODES]
     for k, (p, n) in enumerate(STAGE_NODES):
         vectors += [(f"vp{k}", f"v({p})"), (f"vn{k}", f"v({n})"), (f"is{k}", f"i(vd{k})")]
         saved += [f"v({p})", f"v({n})", f"i(vd{k})"]
@@ -141,7 +166,7 @@ def drive_deck(settings, path, name, amplitudes, frequency, stages):
                 currents = [device_current(item) for item in stages[k][role, side]]
                 vectors.append((f"{role[0]}{side}{k}", " + ".join(currents)))
                 saved += currents
-    analysis = f"tran {DRIVE_STEP_S:.3e} {DRIVE_STOP_S:.4e} 0 {DRIVE_STEP_S:.3e}"
+    analysis = f"tran {step:.3e} {stop:.4e} 0 {step:.3e}"
     return control(lines, analysis, saved, vectors, name)
 
 
@@ -182,6 +207,41 @@ def noise_deck(settings, path, points, frequency):
         lines += [f"noise v(out) vh0 lin 2 {OFFSET_HZ:.6e} {frequency:.6e}", "setplot noise1",
                   f"wrdata noise{j}.txt onoise_spectrum", "destroy all"]
     lines += [".endc", ".end"]
+    return lines
+
+
+def tap_noise_deck(settings, path, points, frequency):
+    """Tank nodes and centre taps held at each point; .noise of one tap's current and of the
+    three taps' sum, at the offset and the carrier."""
+    nodes = [node for pair in STAGE_NODES for node in pair] + list(TAP_NODES)
+    first = len(nodes) - len(TAP_NODES)
+    lines = circuit_head(settings, "taps", path)
+    lines += ["ven ens 0 {vdd}", "ren ens en 1k", "* hold the tank nodes and centre taps"]
+    lines += [f"vh{k} {node} 0 dc 0 ac 0" for k, node in enumerate(nodes)]
+    lines += tap_sum_lines(first)
+    lines += [".options sparse", ".control", "set num_threads=1", "set wr_vecnames"]
+    for j, point in enumerate(points):
+        lines += [f"alter vh{k} = {point[node]:.6f}" for k, node in enumerate(nodes)]
+        lines += tap_noise_lines(j, frequency)
+    lines += [".endc", ".end"]
+    return lines
+
+
+def tap_sum_lines(first):
+    """v(one) carries the current of hold vh<first>, v(sum) that of the three holds from it.
+
+    Controlled sources make no noise, so the sums add nothing of their own."""
+    return ["* one tap's current, and the three taps' sum", f"hone one 0 vh{first} 1",
+            f"hsum0 sum0 0 vh{first} 1", f"hsum1 sum1 sum0 vh{first + 1} 1",
+            f"hsum2 sum sum1 vh{first + 2} 1"]
+
+
+def tap_noise_lines(j, frequency):
+    """.noise of v(one) and v(sum) at the offset and the carrier, into tap_one<j> and tap_sum<j>."""
+    lines = []
+    for output in ("one", "sum"):
+        lines += [f"noise v({output}) vh0 lin 2 {OFFSET_HZ:.6e} {frequency:.6e}",
+                  "setplot noise1", f"wrdata tap_{output}{j}.txt onoise_spectrum", "destroy all"]
     return lines
 
 
@@ -242,15 +302,15 @@ def carrier_phasor(t, x, frequency, window):
     return 2 * np.trapezoid(xx * np.exp(-2j * np.pi * frequency * tt), tt) / (tt[-1] - tt[0])
 
 
-def drive_measure(data, frequency, branches):
+def drive_measure(data, frequency, branches, stop=DRIVE_STOP_S):
     """Half voltages and the half circuit's admittances at the carrier from one drive run.
 
     branches: the six ring capacitances in ring order from p1, or None with the ring moved
     to ground, whose capacitors then stay in the tank's C."""
     t = data["time"]
-    if t[-1] < DRIVE_STOP_S * (1 - 1e-6):
+    if t[-1] < stop * (1 - 1e-6):
         raise BenchFailure(f"drive stops at {t[-1] * 1e9:.3f} ns")
-    window = (DRIVE_STOP_S - DRIVE_CYCLES / frequency, DRIVE_STOP_S)
+    window = (stop - DRIVE_CYCLES / frequency, stop)
 
     def phasor(name):
         return carrier_phasor(t, data[name], frequency, window)
@@ -342,16 +402,36 @@ def noise_points(data, frequency):
     t = data["time"]
     times = DRIVE_STOP_S - np.arange(1, NOISE_POINTS + 1) / NOISE_POINTS / frequency
     names = {"vp0": "t1p", "vn0": "t1n", "vp1": "t2p", "vn1": "t2n", "vp2": "t3p", "vn2": "t3n"}
+    names.update({f"ct{k}": tap for k, tap in enumerate(TAP_NODES)})
     return [{node: float(np.interp(time, t, data[vector])) for vector, node in names.items()}
             for time in times]
 
 
-def read_noise(settings, j, frequency, row=1):
-    """Stage 1's differential noise current density, A^2/Hz: row 1 at the carrier, 0 at the offset."""
-    data = table(settings, f"noise{j}.txt")
+def read_noise(settings, j, frequency, row=1, prefix="noise"):
+    """Stage 1's differential noise current density, A^2/Hz: row 1 at the carrier, 0 at the
+    offset; another file's density with its prefix."""
+    data = table(settings, f"{prefix}{j}.txt")
     if len(data["frequency"]) != 2 or not np.allclose(data["frequency"], [OFFSET_HZ, frequency], rtol=1e-6):
-        raise BenchFailure(f"noise{j}.txt: not the two-point spectrum asked for")
+        raise BenchFailure(f"{prefix}{j}.txt: not the two-point spectrum asked for")
     return float(data["onoise_spectrum"][row] ** 2)
+
+
+def pushed_ring(ring, parts, drive, grounded):
+    """The ring with its tank and gains read from one drive at a moved tail current.
+
+    The power laws stay the nominal ring's; the gains are taken at the drive's amplitude.
+    Only the amplitude at which it balances is used."""
+    omega = 2 * np.pi * drive["frequency"]
+    z_inductor = parts["zl_re"][0] + 1j * parts["zl_im"][0]
+    inductance = z_inductor.imag / (2 * np.pi * FIRST_HZ) / 2
+    tank = drive["tank"] - 1 / (z_inductor.real / 2 + 1j * omega * inductance)
+    capacitance = tank.imag / omega - (ring.coupling_capacitance if grounded else 0.0)
+    try:
+        return ring.with_values(conductance=tank.real, capacitance=capacitance,
+                                regeneration=drive["regeneration"], coupling=drive["coupling"],
+                                reference_amplitude=drive["amplitude"])
+    except ValueError as error:
+        raise BenchFailure(f"model parameters at a moved tail current: {error}") from None
 
 
 def loaded_result(settings):
@@ -489,6 +569,51 @@ def main():
             f"{OFFSET_HZ / 1e6:g} MHz the held density is {offset_density / density:.1f} times "
             f"as high (device flicker and the coil's loss, no longer blocked), which Leeson's "
             f"white form does not weigh")
+
+        # move the tails' current both ways, each run at the amplitude it would hold
+        # The ring keeps its gains' phase and its tank's C fixed with amplitude, which drops the
+        # amplitude's share of the pushing (the model alone read -1.4 MHz/mA at tt, against +2.6
+        # from pnoise's centre-tap step). Each run's carrier is read from its own susceptance
+        # instead, and the small miss of the guessed amplitude is carried by the slope that the
+        # two nominal drives show.
+        tail = float(np.mean([drive["dc_coupling"] + drive["dc_regeneration"] for drive in drives]))
+        slope = ((first_carrier(parts, drives[1], sizes, grounded)
+                  - first_carrier(parts, drives[0], sizes, grounded))
+                 / (drives[1]["amplitude"] - drives[0]["amplitude"]))
+        carriers = []
+        for name, push in (("push_low", -PUSH_A), ("push_high", PUSH_A)):
+            guess = balanced.amplitudes[0] * (1 + push / tail)
+            run(settings, name, drive_deck(settings, path, name, [guess] * 3, frequency, stages,
+                                           push, PUSH_STOP_S, PUSH_STEP_S))
+            data = table(settings, f"{name}.txt")
+            drive = drive_measure(data, frequency, ring_branches, PUSH_STOP_S)
+            held = model.balanced(pushed_ring(ring, parts, drive, grounded), grounded).amplitudes[0]
+            carriers.append(first_carrier(parts, drive, sizes, grounded)
+                            + slope * (held - drive["amplitude"]))
+            tap = np.mean(data["ct0"][data["time"] >= PUSH_STOP_S - DRIVE_CYCLES / frequency])
+            say(f"{name}: {push * 1e3:+.2f} mA a tap, driven at {drive['amplitude']:.4f} V, "
+                f"balanced at {held:.4f} V, tap at {tap:.4f} V, carrier {carriers[-1] / 1e9:.5f} GHz")
+        dfdi = model.pushing((-PUSH_A, PUSH_A), carriers)
+
+        # read the taps' noise, one tap and the three summed
+        run(settings, "taps", tap_noise_deck(settings, path, points, frequency), sparse=True)
+        one = [read_noise(settings, j, frequency, 0, "tap_one") for j in range(NOISE_POINTS)]
+        summed = [read_noise(settings, j, frequency, 0, "tap_sum") for j in range(NOISE_POINTS)]
+        one_carrier = [read_noise(settings, j, frequency, 1, "tap_one") for j in range(NOISE_POINTS)]
+        try:
+            shared, own = model.tap_parts(one, summed)
+            flicker = model.pushing_dbc(dfdi, model.mean_tap_density(shared, own), OFFSET_HZ)
+        except ValueError as error:
+            raise BenchFailure(f"tail term: {error}") from None
+        apart = model.pushing_dbc(dfdi, np.array(one) / model.STAGES, OFFSET_HZ)
+        say(f"df/dI {dfdi * 1e-3 / 1e6:+.3f} MHz/mA a tail (all three moved together), "
+            f"tails at {tail * 1e3:.3f} mA, carrier against amplitude {slope / 1e6:+.2f} MHz/V")
+        say(f"tap noise at {OFFSET_HZ / 1e6:g} MHz: {np.mean(one):.3e} A^2/Hz a tap, shared "
+            f"{np.mean(shared):.3e}, own {np.mean(own):.3e}; {np.mean(one) / np.mean(one_carrier):.1f} "
+            f"times the density at the carrier")
+        say(f"tail term {flicker:.2f} dBc/Hz; as independent taps {apart:.2f} dBc/Hz "
+            f"({apart - flicker:+.2f} dB)")
+        total = model.power_sum_dbc(leeson, flicker)
         loaded_job.result()
 
     # judge the transistors' loaded run as skew does
@@ -507,7 +632,12 @@ def main():
     print(f"f_sim_ghz = {simulated_frequency / 1e9:.4f}")
     print(f"amp_model_v = {float(np.mean(loaded.amplitudes)):.4f}")
     print(f"amp_sim_v = {amp:.4f}")
-    print(f"leeson_l1m_dbc = {leeson:.2f}")
+    print(f"leeson_l1m_dbc = {total:.2f}")
+    print(f"leeson_white_l1m_dbc = {leeson:.2f}")
+    print(f"leeson_flicker_l1m_dbc = {flicker:.2f}")
+    print(f"dfdi_mhz_per_ma = {dfdi * 1e-3 / 1e6:.3f}")
+    print(f"tap_shared_pa_rthz = {math.sqrt(np.mean(shared)) * 1e12:.3f}")
+    print(f"tap_own_pa_rthz = {math.sqrt(np.mean(own)) * 1e12:.3f}")
     print(f"coupling_share_pct = {100 * np.mean([drive['share'] for drive in drives]):.1f}")
     print(f"cpu_s = {cpu:.1f}", flush=True)
 

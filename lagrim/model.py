@@ -283,3 +283,94 @@ def leeson_dbc(ring, solution, white_density, offset, flicker_corner=0.0):
 def noise_factor(ring, omega, white_density, temperature):
     """Excess noise factor F: the stage's density over the tank loss's own 4kT G/2."""
     return white_density / (4 * BOLTZMANN * temperature * tank_conductance(ring, omega) / 2)
+
+
+# Frequency pushing by the tails
+#
+# The tails' noise enters at the centre taps. Far below the tank's bandwidth (f0 / 2Q, over
+# 100 MHz) a current i into the taps moves the carrier by df = Kf i, as a step of the tail
+# current does once the amplitude and the common mode have settled. Bias networks slower than
+# the offset's period (the fixed capacitor's gate bias, about a microsecond) hold their level
+# and are left out of Kf. A sinusoidal i of peak I puts two sidebands of (Kf I / 2 fm)^2
+# beside the carrier; a single-sided density S_i gives I^2 = 2 S_i in each hertz, so
+#     L(fm) = Kf^2 S_i(fm) / (2 fm^2)    [narrow-band FM]
+# which holds while the phase deviation is far under a radian (at -110 dBc/Hz it is). With
+# flicker, S_i = K / f, the slope is 1/fm^3. S_i is read at the offset itself, so the tails'
+# white floor there is carried as well. For one tap this is the ISF's term through its mean,
+# c0^2 S_i / (8 q_max^2 dw^2), with Kf = c0 / (4 pi q_max).
+#
+# Any one tap moves the whole ring, by a third of what the same current into all three
+# taps does. With Kf taken for all three tails together, the taps' currents enter as their
+# mean. Of one tap's density S_1 = S_shared + S_own, the shared part (the bias line's,
+# reaching every tap in phase) then counts in full and each tap's own part a third:
+#     S_i = S_shared + S_own / 3 = S_sum / 9,
+# S_sum being the density of i1 + i2 + i3.
+
+
+def pushing(currents, frequencies):
+    """df/dI in Hz/A from the carriers of two runs at two tail currents."""
+    currents = [float(value) for value in currents]
+    frequencies = [float(value) for value in frequencies]
+    if len(currents) != 2 or len(frequencies) != 2:
+        raise ValueError("pushing needs exactly two runs")
+    if not all(math.isfinite(value) for value in currents + frequencies):
+        raise ValueError(f"tail currents and carriers must be finite: {currents}, {frequencies}")
+    if min(frequencies) <= 0:
+        raise ValueError(f"carriers must be positive: {frequencies}")
+    if currents[0] == currents[1]:
+        raise ValueError("the two runs share one tail current")
+    return (frequencies[1] - frequencies[0]) / (currents[1] - currents[0])
+
+
+def densities(values, name):
+    """A one-dimensional array of finite, non-negative noise densities, or a ValueError."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty list of densities")
+    if not np.all(np.isfinite(array)) or np.any(array < 0):
+        raise ValueError(f"{name} holds a density that is negative or not finite")
+    return array
+
+
+def tap_parts(single, summed, tolerance=1e-3):
+    """Shared and own parts of one tap's density, A^2/Hz, at each bias point.
+
+    single: density of one tap's current; summed: density of the three taps' sum, which lies
+    between 3 S_1 (nothing shared) and 9 S_1 (everything shared)."""
+    single = densities(single, "one tap's density")
+    summed = densities(summed, "the taps' summed density")
+    if single.size != summed.size:
+        raise ValueError(f"lengths differ: one tap {single.size}, sum {summed.size}")
+    if np.any(summed < 3 * single * (1 - tolerance)) or np.any(summed > 9 * single * (1 + tolerance)):
+        ratios = " ".join(f"{value:.3f}" for value in summed / np.maximum(single, 1e-300))
+        raise ValueError(f"the taps' sum is not 3 to 9 times one tap's density ({ratios})")
+    shared = np.clip((summed - 3 * single) / 6, 0.0, single)
+    return shared, single - shared
+
+
+def mean_tap_density(shared, own):
+    """Density of the mean of the three taps' currents at each bias point."""
+    return densities(shared, "shared density") + densities(own, "own density") / STAGES
+
+
+def pushing_dbc(dfdi, density, offset):
+    """L(fm) = Kf^2 S_i / (2 fm^2) in dBc/Hz.
+
+    density: S_i at the offset at each bias point of the cycle; its part at DC, which is what
+    moves the carrier, is mean(sqrt(S_i))^2."""
+    density = densities(density, "tap density")
+    if not math.isfinite(dfdi) or dfdi == 0:
+        raise ValueError(f"df/dI must be finite and not zero, not {dfdi!r}")
+    if not offset > 0 or not math.isfinite(offset):
+        raise ValueError(f"offset must be finite and positive, not {offset!r}")
+    baseband = float(np.mean(np.sqrt(density))) ** 2
+    if baseband <= 0:
+        raise ValueError("the tap density is zero at every bias point")
+    return 10 * math.log10(dfdi ** 2 * baseband / (2 * offset ** 2))
+
+
+def power_sum_dbc(*figures):
+    """Sum of phase-noise terms given in dBc/Hz."""
+    if not figures or not all(math.isfinite(value) for value in figures):
+        raise ValueError(f"terms must be finite dBc/Hz figures: {figures}")
+    return 10 * math.log10(sum(10 ** (value / 10) for value in figures))
