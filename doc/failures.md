@@ -143,3 +143,22 @@ With the model bench, its fault, the decoder flow and the `dec` truth bench adde
 
 ## Buffer delay spread: the three attempts
 The buffer's delay sigma read 0.58 ps at 0.42 V (20 samples at tt, development run) against the 0.5 ps budget. With mismatch left on one device group at a time (the others at mult=1e6, which removes a device's mismatch in the kit and changes nothing else), no group dominated: the converter's sense inverters gave 0.34 ps alone, mostly through the n side's PMOS that sets out's rise, the LVT predriver NMOS fighting the keepers 0.31 ps, the drivers 0.27 ps and the input pair only 0.18 ps. The groups add in power, so meeting 0.5 ps takes about a fifth of the variance out: for example the sense inverters' part cut from 0.34 to 0.22 ps, which needs about 2.4 times their gate area and slows the converter that sets the duty. Three attempts are recorded. First, scaling W and L together made it worse (0.83 ps), because at L=0.21 the converter slowed from 42 to 80 ps. Second, a W 4 output-NMOS predriver reached 0.43 ps but took the duty to 55.4 % at ss_hot, past the 55 % row. Third, wider inverters at L=0.15 (W 24 and 9), a W 8 footer and LVT predriver NMOS of W 6 and 3.2 gave 0.49 ps on the buffer bench, at a cost of 81 uA a buffer at tt, a duty of 54.3 % at ss_hot (outside the plan's 47 to 53 %) and 0.586 V of CML swing at ss_cold from 0.16 V, below the 0.6 V target. Each attempt trades one buffer target for another, so the buffer keeps its present sizes and the budget stays open at its best figure, 0.58 ps. The row that the delay spread feeds, the spacing sigma under mismatch, reads 0.74 deg against 1.5 deg.
+
+## Decoder rebuilt from the project's own devices
+The kit-cell decoder stranded inner stack nodes past a rail on single-bit code steps, which ordering its bits could not cover (see "Decoder stacks at the code step"). It is now built from inverters and transmission-gate muxes of the project's own devices, with junction areas given, so that no node sits between two series devices. The `dec` bench steps it through all 56 code-to-code changes. Five slips came on the way, each found on that bench or on `stress` at ss_hot and ff_cold (development runs).
+
+- The first mux form took one sense of each select from the other, one inverter later. It read 2.02 V at ff_cold, with the mux node 130 mV above vdd, because the early sense injected charge through the mux gates before the late one could cancel it. Both senses now come from the filtered pin in parallel, each slowed by a MIM to the same edge, and every select drives one NMOS and one PMOS of each mux.
+- The filtered pin itself, used as a select, fell 113 mV below ground under the gates it drove. The RC node is too weak for that and is used only as an inverter input.
+- Two chained muxes of W = 0.5 devices settled the lines in 3.8 ns at ss_cold. Inverters now restore the level after the first mux level, and the line muxes drive the line drivers' gates directly.
+- With fast drivers of equal size, t6 reached 1.978 V at ss_hot on the 0 to 7 step in `stress`, though the decoder alone passed. The core's bus puts 108 fF between neighbouring thermometer lines, so a line that switches beside a settled one pushes it past a rail by about 0.6 V times 108 fF over the line capacitance, whatever the driver. The `dec` bench now carries that coupling, every line has the same path depth, and each line driver is four slices turned on in turn through a poly ladder, which gives a slow edge and a strong hold (20 ohm down and 36 ohm up at ss_hot, 10 to 27 ps with the line's 0.52 to 0.74 pF).
+- The b2 select rose 34 mV above vdd, pushed back through the line muxes' gates. Its inverters are now twice as wide, with 7 um MIMs.
+
+The decoder then reads at most 1.915 V over the 56 steps at every corner at 1.89 V, and 1.907 V (ss_hot) and 1.915 V (ff_cold) inside the whole circuit in `stress`, where the t7 line now dips only 8.8 mV below ground at enable against 156 mV before.
+
+## Model phase noise without the tails' flicker
+The model's Leeson figure held the tanks' white noise alone and read 4 to 15 dB below the `pnoise` estimate, which at ss_cold is set by the tails' flicker noise at the centre taps. The model now adds a frequency-modulation term, L(fm) = Kf^2 S_i(fm) / (2 fm^2), with Kf the frequency's sensitivity to the three tails' current together and S_i the flicker density of the taps' mean current, whose part shared through pbias adds coherently. Four attempts are recorded (model bench, extracted core, development runs).
+
+- Kf from the model's own ring, with a DC step of tail current, came out -1.0 to -1.5 MHz/mA, the wrong sign at tt, ss_cold and ss_hot, and put the model 3.9 to 8.7 dB off. The ring model holds its gains' phase and its tank capacitance fixed with amplitude, so it leaves out the pushing that comes through the amplitude. Each pushed run now takes its carrier from its own susceptance at the amplitude it would hold.
+- With that, a DC step read 3.5 to 5.5 MHz/mA, as free-running transistor runs did, and the model read 0.2 to 3.1 dB above `pnoise`. DC pushing holds a part that settles over about a microsecond (the fixed capacitor's gate bias), which a 1 MHz offset barely sees. The push current is now stepped in after the operating point.
+- Stepped in over 3.4 ns drives, the runs had not settled (2.04, 2.39 and 2.52 MHz/mA at ss_hot from 3.4, 6.8 and 10.2 ns), and the model read 2.0 to 3.75 dB low. The pushed runs now last 6.8 ns, at a 5 ps step, which matched 3 ps within 0.1 %.
+- The model then reads within 1.05 to 1.68 dB of `pnoise` at tt, ss_cold and ss_hot. At ff_cold it reads 3.93 dB low (-127.93 against -124.00 dBc/Hz). There the pushing nearly cancels: about +3.6 MHz/mA at fixed amplitude against about -2.8 through the amplitude. The model reads +0.12 MHz/mA and a free-running transistor step -1.3. The `pnoise` estimate's own centre-tap term is barely resolved at that corner (a step of 0.080 mrad against a reference floor of 0.041 mrad), so which of the two is nearer the truth is not settled. The ff_cold figure is listed in `signoff/pending` with its best figure.
