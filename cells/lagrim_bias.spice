@@ -16,17 +16,24 @@ xmr3 nb pr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad=2.9 as=4.35 pd=2
 xmr4 nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * buffer enable
-xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_2
 xeni en vss vss vdd vdd eni sky130_fd_sc_hd__inv_2
 * 20 fF: the en edge lifted eni 70 mV above vdd through the inverter at the start of its fall
 xceni eni vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-* 20 fF: enb rose 70 mV above vdd at the start of its fall
+* enb from eni: the kit's buf_2 from en lifted its own inner node to 1.97 V
+xenbn enb eni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenbp enb eni vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 fF holds enb within 30 mV of the rails against eni's edge
 xcenb enb vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * enable the tails only once the footers are closed
-* ensplit at the top of the NMOS stack: below enb, its fall 2 ns after enb's pushed
-* the isolated inner node 0.3 V below vss
-xtail ensplit enb vss vss vdd vdd tailen sky130_fd_sc_hd__and2_4
+* A transmission gate passes ensplit while en is high, and a pull-down holds tailen low
+* while en is low, so that no node sits between two off devices. The kit's and2 stack
+* had pushed its inner node 0.3 V below vss with the inputs in the other order.
+xtgn ensplit enb tailen vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgp ensplit eni tailen vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=2 turns the tails off within 1 ns of en; 20 fF holds tailen against eni's edge
+xtgo tailen eni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctailen tailen vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * mirror 16x into the PMOS diode
 * L=0.5 lets nb recover from the sink's own release within about 1 ns; at L=1 the
@@ -51,7 +58,14 @@ xmp0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16 ad=11.6 as
 * and falls as soon as pbias rises at disable.
 xmd1 det pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmd2 det nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdet det vss vss vdd vdd ready sky130_fd_sc_hd__buf_1
+* The first inverter sees det's slow ramp and needs no load. Its strong NMOS puts the
+* threshold low, where the kit's buf_1 had it, so that ready comes as early as before. The
+* second drives ready into 20 fF, so its edge cannot lift the kick's first gate.
+xdetn readyb det vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetp readyb det vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreadyn ready readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreadyp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcready ready vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * disable
 * W=10 turns the tails off within about 1 ns of en falling
@@ -62,10 +76,14 @@ xmpe pbias tailen vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.
 * they close again as soon as en rises.
 xrh enb hwait vss sky130_fd_pr__res_high_po W=0.35 L=8
 xch hwait vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xmh hwait eni vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhold enb hwait vss vss vdd vdd hold sky130_fd_sc_hd__or2_1
-* buf_12: the three splits' footer gates are about 0.5 pF
-xdrive hold vss vss vdd vdd ensplit sky130_fd_sc_hd__buf_12
+* W=8 charges hwait within about 0.2 ns of en, which lets hwait alone set ensplit. The
+* kit's or2 of enb and hwait stranded its PMOS stack node at 2.26 V on a re-enable.
+xmh hwait eni vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xholdn holdb hwait vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xholdp holdb hwait vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* the three splits' footer gates are about 0.5 pF; the 12 um gate is holdb's load
+xdriven ensplit holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdrivep ensplit holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * park the tanks while disabled
 * An NMOS diode of the pair's kind at 20 uA, under an LVT diode, sets vfollow. Three LVT

@@ -1,35 +1,43 @@
 * Start-up kick
 .subckt lagrim_start en k1 k2 k3 k4 k5 k6 vdd vss
 
+* The gates are the project's own MOS with junction areas. A node driven by a fast edge
+* carries a stated load of about 7 to 13 fF per um of its driver's width, because the
+* input edge otherwise lifts the output past a rail through the gate-drain capacitance
+* before the other device conducts (the kit's inv_1 with one gate on it reached 2.06 V
+* at 1.89 V). A node driven from a slow RC ramp needs no such load.
+
 * launch once the bias reports the tails on
 * The bias raises its ready output at three quarters of the tail current, shortly
 * before the tails settle at every corner, so the gate delays here are the whole wait.
-xenb en vss vss vdd vdd enb sky130_fd_sc_hd__buf_2
-* buf_8 because launch drives twelve RC branches, and a buf_4 put the kick 0.65 ns later
-* at ss_cold, where the opposite rotation grows about 0.1 V in that time
-xlaunch enb vss vss vdd vdd launch sky130_fd_sc_hd__buf_8
+* Wn=4 Wp=8 on launch because it drives twelve RC branches; its 20 fF gate is the load
+* of the unit inverter before it.
+xrbn readyb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrbp readyb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlan launch readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xlap launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * space the six pulses and end each one
 * Order P1 P2 P3 N1 N2 N3, each tau after the one before, so the n side follows its
 * p side by half a period.
 * Poly and MIM move about 30 % with the corner against 2 to 4x for a gate chain, so tau
 * comes from RC branches: equal MIMs, resistors in steps, the starts d1..d6 tau apart.
-* Each end e1..e6 lies a fixed RC after its start, so the pulse lasts 0.17 to 0.34 ns
-* over the corners, near half a period, where it puts most of its charge into the tank's
-* fundamental. A gap of 4.6 squares (0.10 ns with ss devices at 1.71 V and low resistor
-* and capacitor values) left runt pulses that the kick drivers did not pass.
+* Each end e1..e6 lies a fixed RC after its start, so the pulse lasts about half a period,
+* where it puts most of its charge into the tank's fundamental. The gap is 7.5 um of
+* resistor for the first pulse and grows 0.4 um a pulse, because the slower ramps of the
+* later branches narrow their pulses in the loaded inverters.
 xr1 launch d1 vss sky130_fd_pr__res_high_po W=0.35 L=1.6
-xr2 launch d2 vss sky130_fd_pr__res_high_po W=0.35 L=3.2
-xr3 launch d3 vss sky130_fd_pr__res_high_po W=0.35 L=4.9
-xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=6.9
-xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=8.5
-xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=10.2
-xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.8
-xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=8.8
-xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=10.9
-xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=12.1
-xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=14.1
-xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=16.2
+xr2 launch d2 vss sky130_fd_pr__res_high_po W=0.35 L=3.0
+xr3 launch d3 vss sky130_fd_pr__res_high_po W=0.35 L=4.4
+xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=9.1
+xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=10.9
+xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=12.7
+xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.0
+xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=7.7
+xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=9.5
+xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=14.7
+xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=16.8
+xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=19.0
 xc1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
@@ -42,41 +50,50 @@ xc9 d6 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc10 e4 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc11 e5 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc12 e6 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
-xs1 d1 vss vss vdd vdd s1 sky130_fd_sc_hd__buf_1
-xs2 d2 vss vss vdd vdd s2 sky130_fd_sc_hd__buf_1
-xs3 d3 vss vss vdd vdd s3 sky130_fd_sc_hd__buf_1
-xs4 d4 vss vss vdd vdd s4 sky130_fd_sc_hd__buf_1
-xs5 d5 vss vss vdd vdd s5 sky130_fd_sc_hd__buf_1
-xs6 d6 vss vss vdd vdd s6 sky130_fd_sc_hd__buf_1
-xl1 e1 vss vss vdd vdd l1 sky130_fd_sc_hd__buf_1
-xl2 e2 vss vss vdd vdd l2 sky130_fd_sc_hd__buf_1
-xl3 e3 vss vss vdd vdd l3 sky130_fd_sc_hd__buf_1
-xl4 e4 vss vss vdd vdd l4 sky130_fd_sc_hd__buf_1
-xl5 e5 vss vss vdd vdd l5 sky130_fd_sc_hd__buf_1
-xl6 e6 vss vss vdd vdd l6 sky130_fd_sc_hd__buf_1
-xlb1 l1 vss vss vdd vdd lb1 sky130_fd_sc_hd__inv_1
-xlb2 l2 vss vss vdd vdd lb2 sky130_fd_sc_hd__inv_1
-xlb3 l3 vss vss vdd vdd lb3 sky130_fd_sc_hd__inv_1
-xlb4 l4 vss vss vdd vdd lb4 sky130_fd_sc_hd__inv_1
-xlb5 l5 vss vss vdd vdd lb5 sky130_fd_sc_hd__inv_1
-xlb6 l6 vss vss vdd vdd lb6 sky130_fd_sc_hd__inv_1
 
-* cut each pulse
-* The start sk falls first at disable, so it takes the and2's top input. On the bottom,
-* with lbk already low, its edge left the stack's inner node below ground. The inv_1
-* on lk stands in for the and2b's own inverter.
-xp1 s1 lb1 vss vss vdd vdd p1 sky130_fd_sc_hd__and2_1
-xp2 s2 lb2 vss vss vdd vdd p2 sky130_fd_sc_hd__and2_1
-xp3 s3 lb3 vss vss vdd vdd p3 sky130_fd_sc_hd__and2_1
-xp4 s4 lb4 vss vss vdd vdd p4 sky130_fd_sc_hd__and2_1
-xp5 s5 lb5 vss vss vdd vdd p5 sky130_fd_sc_hd__and2_1
-xp6 s6 lb6 vss vss vdd vdd p6 sky130_fd_sc_hd__and2_1
+* one pulse per stage node
+xpulse1 d1 e1 k1 vdd vss lagrim_start_pulse
+xpulse2 d2 e2 k2 vdd vss lagrim_start_pulse
+xpulse3 d3 e3 k3 vdd vss lagrim_start_pulse
+xpulse4 d4 e4 k4 vdd vss lagrim_start_pulse
+xpulse5 d5 e5 k5 vdd vss lagrim_start_pulse
+xpulse6 d6 e6 k6 vdd vss lagrim_start_pulse
+.ends
 
-* drive the kick gates, about 90 fF each
-xk1 p1 vss vss vdd vdd k1 sky130_fd_sc_hd__buf_6
-xk2 p2 vss vss vdd vdd k2 sky130_fd_sc_hd__buf_6
-xk3 p3 vss vss vdd vdd k3 sky130_fd_sc_hd__buf_6
-xk4 p4 vss vss vdd vdd k4 sky130_fd_sc_hd__buf_6
-xk5 p5 vss vss vdd vdd k5 sky130_fd_sc_hd__buf_6
-xk6 p6 vss vss vdd vdd k6 sky130_fd_sc_hd__buf_6
+* One kick pulse, from the rise of its start d to the rise of its end e
+* The pulse q = s AND NOT l comes from a transmission gate that passes s until l rises
+* and a pull-down that holds q low from then on, so that no node is ever left between
+* two off devices. Start and end go through equal two-inverter chains, so their gate
+* delays cancel in the width.
+.subckt lagrim_start_pulse d e k vdd vss
+
+* square the start
+* The first inverter of each chain sees a slow RC ramp and needs only a small load.
+xsbn sb d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsbp sb d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsb sb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+xsn s sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp s sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs s vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+
+* square the end
+xlbn lb e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlbp lb e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclb lb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+xln l lb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp l lb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcl l vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+
+* pass s onto q until l rises
+xqn s lb q vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqp s l q vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqo q l vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcq q vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+
+* drive the kick gate, about 90 fF
+xqbn qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+xkn k qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xkp k qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends
