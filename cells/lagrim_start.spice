@@ -29,15 +29,15 @@ xlap launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.
 xr1 launch d1 vss sky130_fd_pr__res_high_po W=0.35 L=1.6
 xr2 launch d2 vss sky130_fd_pr__res_high_po W=0.35 L=3.0
 xr3 launch d3 vss sky130_fd_pr__res_high_po W=0.35 L=4.4
-xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=9.1
-xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=10.9
-xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=12.7
+xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=6.7
+xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
+xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=9.9
 xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.0
 xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=7.7
 xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=9.5
-xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=14.7
-xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=16.8
-xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=19.0
+xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=11.7
+xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=13.6
+xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=15.6
 xc1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
@@ -68,32 +68,28 @@ xpulse6 d6 e6 k6 vdd vss lagrim_start_pulse
 .subckt lagrim_start_pulse d e k vdd vss
 
 * square the start
-* The first inverter of each chain sees a slow RC ramp and needs only a small load.
+* The first inverter of each chain sees a slow RC ramp and needs no load of its own.
 xsbn sb d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsbp sb d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcsb sb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
-xsn s sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp s sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcs s vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xsn s sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsp s sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcs s vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 
 * square the end
 xlbn lb e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlbp lb e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclb lb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
-xln l lb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp l lb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcl l vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xln l lb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlp l lb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcl l vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 
 * pass s onto q until l rises
-xqn s lb q vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqp s l q vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xqo q l vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcq q vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+xqn s lb q vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqp s l q vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xqo q l vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * drive the kick gate, about 90 fF
 xqbn qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcqb qb vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
 xkn k qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xkp k qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xkp k qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=3 ad=1.305 as=1.74 pd=10.74 ps=14.32
 .ends
