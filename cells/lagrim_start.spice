@@ -2,10 +2,10 @@
 .subckt lagrim_start en k1 k2 k3 k4 k5 k6 vdd vss
 
 * The gates are the project's own MOS with junction areas. A node driven by a fast edge
-* carries a stated load of about 7 to 13 fF per um of its driver's width, because the
-* input edge otherwise lifts the output past a rail through the gate-drain capacitance
-* before the other device conducts (the kit's inv_1 with one gate on it reached 2.06 V
-* at 1.89 V). A node driven from a slow RC ramp needs no such load.
+* carries a load of at least three of its driver's own gates (a MIM where the next stage
+* is lighter), because the input edge otherwise lifts the output past a rail through the
+* gate-drain capacitance before the other device conducts (the kit's inv_1 with one gate
+* on it reached 2.06 V at 1.89 V). A node driven from a slow RC ramp needs no such load.
 
 * launch once the bias reports the tails on
 * The bias raises its ready output at three quarters of the tail current, shortly
@@ -23,21 +23,22 @@ xlap launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.
 * Poly and MIM move about 30 % with the corner against 2 to 4x for a gate chain, so tau
 * comes from RC branches: equal MIMs, resistors in steps, the starts d1..d6 tau apart.
 * Each end e1..e6 lies a fixed RC after its start, so the pulse lasts about half a period,
-* where it puts most of its charge into the tank's fundamental. The gap is 7.5 um of
-* resistor for the first pulse and grows 0.4 um a pulse, because the slower ramps of the
-* later branches narrow their pulses in the loaded inverters.
+* where it puts most of its charge into the tank's fundamental. The gap is 5.1 um of
+* resistor for the first pulse and grows 0.2 um a pulse, because the slower ramps of the
+* later branches give shorter pulses for the same gap. Pulses then last 0.17 to 0.35 ns
+* over the corners and at least 0.16 ns at ss with low resistor and capacitor values.
 xr1 launch d1 vss sky130_fd_pr__res_high_po W=0.35 L=1.6
 xr2 launch d2 vss sky130_fd_pr__res_high_po W=0.35 L=3.0
 xr3 launch d3 vss sky130_fd_pr__res_high_po W=0.35 L=4.4
-xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=6.7
-xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=8.3
-xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=9.9
+xr4 launch e1 vss sky130_fd_pr__res_high_po W=0.35 L=6.45
+xr5 launch e2 vss sky130_fd_pr__res_high_po W=0.35 L=7.95
+xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=9.5
 xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.0
 xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=7.7
 xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=9.5
-xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=11.7
-xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=13.6
-xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=15.6
+xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=11.25
+xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=13.1
+xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=15.05
 xc1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
@@ -71,25 +72,26 @@ xpulse6 d6 e6 k6 vdd vss lagrim_start_pulse
 * The first inverter of each chain sees a slow RC ramp and needs no load of its own.
 xsbn sb d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsbp sb d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn s sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsp s sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcs s vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xsn s sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp s sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs s vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * square the end
 xlbn lb e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlbp lb e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln l lb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlp l lb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcl l vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcl l vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * pass s onto q until l rises
 xqn s lb q vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xqp s l q vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xqo q l vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqe q lb vss vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * drive the kick gate, about 90 fF
 xqbn qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkn k qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xkp k qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=3 ad=1.305 as=1.74 pd=10.74 ps=14.32
+xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xkn k qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xkp k qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
 .ends
