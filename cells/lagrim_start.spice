@@ -14,8 +14,8 @@
 * of the unit inverter before it.
 xrbn readyb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrbp readyb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlan launch readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xlap launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xlaunchn launch readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xlaunchp launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * space the six pulses and end each one
 * Order P1 P2 P3 N1 N2 N3, each tau after the one before, so the n side follows its
@@ -23,10 +23,11 @@ xlap launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.
 * Poly and MIM move about 30 % with the corner against 2 to 4x for a gate chain, so tau
 * comes from RC branches: equal MIMs, resistors in steps, the starts d1..d6 tau apart.
 * Each end e1..e6 lies a fixed RC after its start, so the pulse lasts about half a period,
-* where it puts most of its charge into the tank's fundamental. The gap is 5.1 um of
-* resistor for the first pulse and grows 0.2 um a pulse, because the slower ramps of the
-* later branches give shorter pulses for the same gap. Pulses then last 0.17 to 0.35 ns
-* over the corners and at least 0.16 ns at ss with low resistor and capacitor values.
+* where it puts most of its charge into the tank's fundamental. The gap is 4.85 um of
+* resistor for the first pulse and grows by about 0.15 um a pulse, because the slower
+* ramps of the later branches give shorter pulses for the same gap. The N-side gaps are
+* 0.5 um shorter: an N node is kicked while its tank already swings, and its rebound
+* through the kick switch lifted k past 1.95 V at ss_cold with the longer pulse.
 xr1 launch d1 vss sky130_fd_pr__res_high_po W=0.35 L=1.6
 xr2 launch d2 vss sky130_fd_pr__res_high_po W=0.35 L=3.0
 xr3 launch d3 vss sky130_fd_pr__res_high_po W=0.35 L=4.4
@@ -36,9 +37,9 @@ xr6 launch e3 vss sky130_fd_pr__res_high_po W=0.35 L=9.5
 xr7 launch d4 vss sky130_fd_pr__res_high_po W=0.35 L=6.0
 xr8 launch d5 vss sky130_fd_pr__res_high_po W=0.35 L=7.7
 xr9 launch d6 vss sky130_fd_pr__res_high_po W=0.35 L=9.5
-xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=11.25
-xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=13.1
-xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=15.05
+xr10 launch e4 vss sky130_fd_pr__res_high_po W=0.35 L=10.75
+xr11 launch e5 vss sky130_fd_pr__res_high_po W=0.35 L=12.6
+xr12 launch e6 vss sky130_fd_pr__res_high_po W=0.35 L=14.55
 xc1 d1 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc2 d2 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
 xc3 d3 vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1
@@ -70,6 +71,8 @@ xpulse6 d6 e6 k6 vdd vss lagrim_start_pulse
 
 * square the start
 * The first inverter of each chain sees a slow RC ramp and needs no load of its own.
+* s and l carry equal 3 um MIMs: s rose 40 mV over vdd at a disable with 2 um, and a
+* load on one chain alone moves the pulse width by 0.08 ns.
 xsbn sb d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsbp sb d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn s sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,12 +87,16 @@ xlp l lb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58
 xcl l vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * pass s onto q until l rises
+* The PMOS pull-down on lb starts q's fall one inverter before l rises. Without it,
+* l's edge lifted q to 1.99 V at ss_cold through the gate's PMOS and the pull-down.
 xqn s lb q vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xqp s l q vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xqo q l vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xqe q lb vss vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * drive the kick gate, about 90 fF
+* qb's pull-up is the weaker side, so that its rise at the pulse's end is slow enough
+* not to lift k through the last stage; a 16 um PMOS with a fast qb read 1.98 V.
 xqbn qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xkn k qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
