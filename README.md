@@ -33,7 +33,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 | LC stage | `cells/lagrim_stage.spice` | PMOS tail mirror into the centre tap, regeneration pair, coupling pair behind a 40 to 45 deg poly-resistor lag, fixed tank capacitance, kick switches on p and n |
 | coupling ring | `cells/lagrim_ring.spice` | six 0.65 pF MIM capacitors between adjacent phases |
 | tuning bank | `cells/lagrim_bank.spice` | seven thermometer branches a side, MIM and NMOS switch, sized for equal frequency steps |
-| decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from sky130_fd_sc_hd cells |
+| decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from the project's own inverters and transmission-gate muxes, with sliced line drivers |
 | tail split | `cells/lagrim_split.spice` | footers that set the coupling pair's share of the stage current |
 | bias | `cells/lagrim_bias.spice` | reference mirror from ibias with the tails at current within 3 ns of en; tells the kick when the tails are on; orders the tails and footers at enable and disable; parks the tanks while en is low |
 | start-up kick | `cells/lagrim_start.spice` | one current pulse a tank node once the bias reports the tails on, in the order P1 P2 P3 N1 N2 N3, from sky130_fd_sc_hd cells and RC delays |
@@ -240,7 +240,9 @@ The three faults that change the core are rebuilt with `make layout extract`, so
 
 ## Decoder
 
-`rtl/lagrim_dec.sv` is the decoder's synthesisable SystemVerilog: line tk is high for codes k and above, each from its own product term of b2, b1 and b0. `cells/lagrim_dec.spice` is the same logic drawn by hand from sky130_fd_sc_hd cells (or3, or2, a21o, buf, o21a, and2 and and3 for the seven lines, with buffers that space the code bits in time; its comments give the reason), and the `dec` bench shows it to be the same: it steps the transistor netlist through every code once in Gray order, loaded by each line's six bank switches, and `lagrim.dec` compares the seven lines after each hold with the thermometer table at every corner (own row `decoder_truth`, wrong codes).
+`rtl/lagrim_dec.sv` is the decoder's synthesisable SystemVerilog: line tk is high for codes k and above, each from its own product term of b2, b1 and b0. `cells/lagrim_dec.spice` is the same logic drawn by hand from the project's own transistors, with junction areas, as inverters and transmission-gate muxes: either = b1 ? 1 : b0, both = b1 ? b0 : 0, and each line a mux on b2 of a constant and one of those terms. No node of it sits between two series devices, so no code step can strand one past a rail, which the kit-cell decoder did (`doc/failures.md`, "Decoder stacks at the code step"). Both senses of every select come from the filtered pin in parallel, slowed to the same edge by a MIM, so that the charge each select puts into a mux node cancels. Each line's driver is four inverter slices switched on in turn through a poly ladder: its edge is slow, so it does not push the neighbouring lines through the 108 fF between adjacent tracks of the bank's bus, and its hold is strong (20 ohm down and 36 ohm up at ss_hot), so the bank switches cannot push the line past a rail when the tanks start.
+
+The `dec` bench steps the transistor netlist through all 56 code-to-code changes and back to code 0, each code held 5 ns, with each line loaded by its six bank switches and by the bus's coupling to its neighbours. `lagrim.dec` compares the seven lines at the end of every hold with the thermometer table (own row `decoder_truth`, wrong codes), and `lagrim.stress` prints the largest terminal pair of any device over the whole run at 1.89 V (own row `decoder_terminal_voltage`, at most 1.95 V). `benches/dec_steps.py` writes the deck's code sequence and saved nodes and checks their order.
 
 The `decoder` bench (`benches/decoder.sh`, Icarus) runs `benches/decoder_tb.sv` around the RTL: a reference model written without the RTL's product terms checks every code and every single-bit change between codes (`failures`), and a reset test starts every input unknown, applies code 0, the state from which the oscillator is enabled, and counts unknown outputs (`unknown_outputs`).
 
