@@ -67,7 +67,7 @@ plots: setup
 
 # spacing under 50 fF and phase noise at every split setting, with the ring and with Cc to
 # ground in its place, transistors and model side by side; both on the schematic core
-SWEEP := model pnoise --corner tt --schematic --at split=0,1,2,3 -j 1
+SWEEP := model pnoise --corner tt --schematic --at split=0,1,2,3 -j 2
 
 sweep-split: setup extract
 	$(PYTHON) records/record.py sweep-split \
