@@ -71,20 +71,27 @@ def startup(spec, out, corner="tt", stop_ns=12.0):
     print(f"plots: wrote {out}")
 
 
+def model_curve(white_dbc, flicker_dbc, offsets):
+    """The model's phase noise against offset: white part at 20 dB and flicker at 30 dB a decade."""
+    ratio = offsets / 1e6
+    return 10 * np.log10(10 ** (white_dbc / 10) / ratio ** 2 + 10 ** (flicker_dbc / 10) / ratio ** 3)
+
+
 def phase_noise(spec, out):
-    """The model's Leeson curve at each corner, with the pnoise estimate at 1 MHz."""
+    """The model's curve at each corner, with the pnoise estimate at 1 MHz."""
     offsets = np.logspace(5, 7, 41)
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
     for corner in CORNERS:
-        leeson = printed(spec / "model" / corner / "command.log")["leeson_l1m_dbc"]
+        model = printed(spec / "model" / corner / "command.log")
         estimate = printed(spec / "pnoise" / corner / "command.log")["l1m_dbc"]
-        line, = ax.semilogx(offsets, leeson - 20 * np.log10(offsets / 1e6), label=f"{corner} model")
+        curve = model_curve(model["leeson_white_l1m_dbc"], model["leeson_flicker_l1m_dbc"], offsets)
+        line, = ax.semilogx(offsets, curve, label=f"{corner} model")
         ax.semilogx([1e6], [estimate], marker="o", color=line.get_color(), linestyle="none")
     ax.axhline(-102, color="grey", linewidth=0.8, linestyle="--")
     ax.text(1.1e5, -102.5, "row: -102 at 1 MHz", fontsize=7, color="grey", va="top")
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("phase noise (dBc/Hz)")
-    ax.set_title("lines: Leeson form (white noise only); dots: ISF estimate", fontsize=8)
+    ax.set_title("lines: model, Leeson form with the tails' flicker; dots: ISF estimate", fontsize=8)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7)
     fig.tight_layout()

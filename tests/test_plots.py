@@ -49,3 +49,16 @@ def test_own_rows_left_out_without_config():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         table(tmp_path, LIMITS)
+
+
+def test_model_curve_slopes():
+    import numpy as np
+    from records.plots import model_curve
+
+    offsets = np.array([1e5, 1e6])
+    white = model_curve(-120.0, -300.0, offsets)
+    flicker = model_curve(-300.0, -120.0, offsets)
+    both = model_curve(-120.0, -120.0, offsets)
+    assert white == pytest.approx([-100.0, -120.0], abs=1e-6)
+    assert flicker == pytest.approx([-90.0, -120.0], abs=1e-6)
+    assert both[1] == pytest.approx(-120.0 + 10 * np.log10(2), abs=1e-6)

@@ -162,3 +162,17 @@ The model's Leeson figure held the tanks' white noise alone and read 4 to 15 dB 
 - With that, a DC step read 3.5 to 5.5 MHz/mA, as free-running transistor runs did, and the model read 0.2 to 3.1 dB above `pnoise`. DC pushing holds a part that settles over about a microsecond (the fixed capacitor's gate bias), which a 1 MHz offset barely sees. The push current is now stepped in after the operating point.
 - Stepped in over 3.4 ns drives, the runs had not settled (2.04, 2.39 and 2.52 MHz/mA at ss_hot from 3.4, 6.8 and 10.2 ns), and the model read 2.0 to 3.75 dB low. The pushed runs now last 6.8 ns, at a 5 ps step, which matched 3 ps within 0.1 %.
 - The model then reads within 1.05 to 1.68 dB of `pnoise` at tt, ss_cold and ss_hot. At ff_cold it reads 3.93 dB low (-127.93 against -124.00 dBc/Hz). There the pushing nearly cancels: about +3.6 MHz/mA at fixed amplitude against about -2.8 through the amplitude. The model reads +0.12 MHz/mA and a free-running transistor step -1.3. The `pnoise` estimate's own centre-tap term is barely resolved at that corner (a step of 0.080 mrad against a reference floor of 0.041 mrad), so which of the two is nearer the truth is not settled. The ff_cold figure is listed in `signoff/pending` with its best figure.
+
+## Kick and bias rebuilt from own devices
+The kit cells of `lagrim_start` and of the bias's enable logic were lifted past a rail by their own input edges (2.03 to 2.06 V in CI, see "Kit-cell nodes lifted by their input edge"). They are now the project's own devices with junction areas. Each fast node carries at least three of its driver's gates or a MIM, the kick's pulse is a transmission gate with a pull-down, so that no node is ever left between two off devices, and the bias's or2 and and2 became a keeper and a transmission gate. What failed on the way, in order (development runs of `start` at the four corners and the four crossings, and of `stress` and `startup` at the four corners):
+
+- With lb as the gate's data and s as its control, q reached only 0.19 to 0.76 V at ss_cold, because lb, one inverter from its RC ramp, shared its charge with q. s is the data and l the control, each through two inverters.
+- MIMs on the first inverters after the RC ramps stretched their edges to about 300 ps and the pulse collapsed. An inverter on a slow ramp needs no load.
+- Own inverters switch higher on the ramp than buf_1, which put tau at 99 to 103 ps at ss_hot, over T/4. The ramps' resistor steps were scaled by 0.85.
+- Loads on every node (7 to 13 fF a um of driver) slowed each stage to 170 to 270 ps at ss, -40 C with low resistor and capacitor values, and no pulse came out at that crossing. With lighter, faster stages the pulses came back, but l's edge lifted q to 1.99 V at ss_cold through the gate's PMOS and its pull-down. A PMOS pull-down on lb now starts q's fall one inverter before l rises.
+- A 16 um PMOS in the last stage, to hold k against the tank, read 1.98 V: qb's fast rise lifted k through the larger gate-drain capacitance. qb's pull-up is now the weak side and the last stage is 4/9.
+- k4 to k6 still read 1.956 V at ss_cold: an N node is kicked while its tank already swings, and the rebound through the W = 42 kick switch lifts k while the driver's PMOS holds it. The N-side pulses are now 0.5 um of gap shorter, and the worst pair in the kick is 1.942 V (ss_cold).
+- Three inverters a chain with the squared end as the gate's data, each end one stage after its ramp, kept all six pulses at the slow crossing (0.12 to 0.14 ns), but the fast first stages lifted the chain's own nodes to 1.99 V, and with MIMs on them the crossing lost its pulses again. An 18 um PMOS in the last stage widened every pulse by 0.05 ns and pulled t1n below ground under a high k (1.986 V across the kick switch at ff_cold).
+- The bias's or2 of enb and hwait stranded its PMOS stack node at 2.26 V on a re-enable 1 ns after a disable. hwait alone now sets ensplit, through a W = 8 keeper that charges it within about 0.2 ns of en.
+
+The circuit then holds every pair within 1.95 V at every corner, and the kick's timing windows (tau 39 to 87 ps, pulses 0.157 to 0.344 ns over the four corners). Two items stay open and are listed in `signoff/pending`. The kick's own devices read up to 1.942 V against the 1.92 V kept for new devices. At ss, -40 C and 1.71 V with low resistor and capacitor values, a crossing and not a locked corner, the start bench loses pulses, because the RC gap between each pulse's start and end is smallest there while the gate chains are slowest.
