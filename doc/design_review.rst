@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the three design reviews and each case of the second review, with its fix, the
+Each finding of the four design reviews and each case of the second review, with its fix, the
 run or test that shows it and where it stands. The sign-off run is ``signoff run
 signoff/lagrim.toml`` on a clean clone of this version (``.ci/run``); it simulates the core
 (three stages, the ring and three banks) from its extracted layout, with parallel fingers merged,
@@ -146,3 +146,49 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - Re-enable 1 ns after a disable, while the tanks still ring.
      - ``startup`` case ``c7_again``
      - in the designed rotation at every corner
+   * - R6.1, R6.8
+     - Kit-cell outputs and inner nodes of the kick and the bias were lifted past vdd by their own
+       input edges (2.064 V at ss_cold in ``xstart.xlb1``); the kit's cell netlists carry no
+       junction areas. The project's own devices read 1.937 to 1.948 V.
+     - The kick and the bias's enable logic rebuilt from the project's own devices with junction
+       areas: loaded nodes, a transmission gate with a pull-down for each pulse, the kick re-timed
+       with the loads in place; new or changed devices are held to 1.92 V.
+     - ``stress`` at every corner; ``start`` and ``bias`` (``make blocks``); ``doc/failures.md``,
+       "Kick and bias rebuilt from own devices"
+     - TERMINAL_R61
+   * - R6.2
+     - The kit-cell decoder strands stack nodes past a rail on single-bit code steps (2.36 V at
+       ff_cold over the 56 steps).
+     - Decoder rebuilt from inverters and transmission-gate muxes of the project's own devices;
+       the ``dec`` bench steps it through all 56 code-to-code changes with its bank-switch loads
+       and the bus's line-to-line coupling.
+     - own row ``decoder_terminal_voltage`` (``dec`` at every corner, 1.89 V); ``decoder_truth``
+     - DECODER_R62
+   * - R6.3
+     - The model's Leeson form had no flicker term and read 4 to 15 dB below the ISF estimate.
+     - A 1/f^3 term from df/dI of the tails (two stepped, driven runs) and the taps' flicker from
+       ``.noise``, the part shared through pbias summed coherently.
+     - ``model`` against ``pnoise``; pytest ``tests/test_pushing.py``
+     - MODEL_R63
+   * - R6.4
+     - With a fine-tuning varactor, the coarse rows cannot hold at both ends of vtune.
+     - Coarse rows judged at mid vtune; at the ends, each code's fine range at least 1.25 times
+       its step.
+     - ``fine`` bench (planned)
+     - planned with the fine-tuning input, not built in this version
+   * - R6.5
+     - Doubling Cc halves only the ring's quadrature term; the in-phase term stays near 2 deg.
+     - Rejected: Cc stays 0.65 pF and the 2 deg stretch row stays printed and unmet.
+     - ``skew`` (stretch row printed)
+     - rejected
+   * - R6.6
+     - ``make run`` on a fresh clone stopped for want of the extracted core.
+     - Every make target that simulates the core builds the extraction first.
+     - ``make run`` on a fresh clone with an empty HOME
+     - RUN_R66
+   * - R6.7
+     - The tanks' first swing pushed the t7 line 156 mV below ground through six bank switches.
+     - Line drivers of four slices on a poly ladder, 20 ohm down and 36 ohm up at ss_hot against
+       0.52 to 0.74 pF of line.
+     - ``stress`` at ss_hot
+     - LINE_R67

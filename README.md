@@ -36,7 +36,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 | decoder | `cells/lagrim_dec.spice` | 3-to-7 thermometer decoder from the project's own inverters and transmission-gate muxes, with sliced line drivers |
 | tail split | `cells/lagrim_split.spice` | footers that set the coupling pair's share of the stage current |
 | bias | `cells/lagrim_bias.spice` | reference mirror from ibias with the tails at current within 3 ns of en; tells the kick when the tails are on; orders the tails and footers at enable and disable; parks the tanks while en is low |
-| start-up kick | `cells/lagrim_start.spice` | one current pulse a tank node once the bias reports the tails on, in the order P1 P2 P3 N1 N2 N3, from sky130_fd_sc_hd cells and RC delays |
+| start-up kick | `cells/lagrim_start.spice` | one current pulse a tank node once the bias reports the tails on, in the order P1 P2 P3 N1 N2 N3, from RC delays and the project's own inverters and transmission gates |
 | buffer | `cells/lagrim_buf.spice` | AC-coupled cascoded CML stage whose coupled gates are held at their bias for 8 to 14 ns after enable, self-biased converter on both loads with cross-coupled outputs, inverter driver |
 | inductor | `cells/lagrim_ind.spice` | lumped centre-tapped model, 3 nH differential, Q = 8 at 2.4 GHz (outside the IP) |
 | core, top | `cells/lagrim_core.spice`, `cells/lagrim.spice` | assemblies |
@@ -47,34 +47,36 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA reference current into the pin |
-| en | input | CMOS through the source's resistance. Rising: footers closed, tails within 5 % of their current 1.8 to 2.7 ns later over the corners, first of the six kicks 2.1 to 3.6 ns after en, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.4 ns, footers open 2.0 to 4.1 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
+| en | input | CMOS through the source's resistance. Rising: footers closed, tails within 5 % of their current 1.7 to 2.8 ns later over the corners, first of the six kicks 2.2 to 3.8 ns after en, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.3 ns, footers open 2.0 to 3.8 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code; 0 is the highest frequency, 7 the lowest |
-| s1 s0 | input | coupling share: 0 = 10.0 %, 1 = 19.9 % (default), 2 = 30.0 %, 3 = 40.1 % of the stage current (`split` bench, tt, code 4) |
+| s1 s0 | input | coupling share: 0 = 9.4 %, 1 = 18.5 % (default), 2 = 27.5 %, 3 = 36.5 % of the stage current at tt, 8.2 to 38.4 % over the corners (`split` bench, code 4, `make blocks`) |
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
 | t1p..t3n | analog | tank nodes, for characterisation loads and probes |
 
 ## Enable, start-up and disable
 
-When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.4 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a buf_6), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
+When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.4 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a 4/9 um inverter), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
 
 When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, so a re-enable waits for the tails again, whether or not the footers had opened.
 
-The figures below are from `make blocks` on commit c6c2337 (`doc/records.md`), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot.
+The figures below are from `make blocks` on commit 20a7046 (`doc/records.md`; the tree held uncommitted edits to the documents only), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot, and each pulse must last 0.15 to 0.35 ns.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | tail current, mA | 3.96 | 3.75 | 3.66 | 4.16 |
-| tails within 5 % of their current, ns after en | 2.13 | 2.55 | 2.70 | 1.76 |
-| tails within 2 %, ns after en | 2.38 | 2.79 | 3.03 | 1.96 |
-| tails within 5 %, ns after a re-enable 1 ns after a disable | 1.60 | 1.56 | 1.90 | 1.36 |
-| first kick, ns after en | 2.61 | 3.61 | 3.42 | 2.11 |
-| tails off, ns after en falls | 0.97 | 1.08 | 1.32 | 0.72 |
-| footers open, ns after en falls | 2.69 | 4.10 | 3.66 | 1.98 |
-| footers closed ahead of the tails, ns | 0.46 | 0.67 | 0.59 | 0.37 |
-| tau over the six pulses, ps | 61.2 to 63.3 | 75.3 to 85.1 | 84.8 to 88.3 | 43.9 to 45.4 |
-| first pulse width, ns | 0.24 | 0.31 | 0.34 | 0.17 |
+| tails within 5 % of their current, ns after en | 2.16 | 2.55 | 2.76 | 1.69 |
+| tails within 2 %, ns after en | 2.39 | 2.77 | 3.08 | 1.87 |
+| tails within 5 %, ns after a re-enable 1 ns after a disable | 1.56 | 1.47 | 1.87 | 1.30 |
+| first kick, ns after en | 2.86 | 3.83 | 3.75 | 2.21 |
+| tails off, ns after en falls | 0.96 | 1.11 | 1.29 | 0.74 |
+| footers open, ns after en falls | 2.58 | 3.83 | 3.34 | 1.99 |
+| footers closed ahead of the tails, ns | 0.46 | 0.75 | 0.60 | 0.34 |
+| tau over the six pulses, ps | 56.8 to 62.5 | 72.6 to 83.4 | 79.1 to 87.8 | 39.8 to 43.8 |
+| pulse width, P side / N side, ns | 0.24 to 0.25 / 0.22 | 0.31 to 0.32 / 0.29 | 0.34 / 0.31 | 0.18 / 0.16 |
 
 The peak tail current equals its final value at every corner. The always-on 1.6 mA diode and the reference copy cost about 2.7 mW at tt over the earlier boosted bias.
+
+The kick and the bias's enable logic are built from the project's own transistors with junction areas, not from the kit's standard cells, whose netlists carry none and whose outputs were lifted past vdd by their own input edges. Each pulse is a transmission gate that passes the squared start until the squared end arrives, with pull-downs that hold its node, so no node is ever left between two off devices. Every pulse is present at three of the four crossings of `make crossings`. At ss, -40 C and 1.71 V with the kit's low resistor and capacitor values, the RC gap between a pulse's start and end is smallest while the gate chains are slowest, and the `start` bench loses pulses there (listed in `signoff/pending`).
 
 The disabled tanks sit at 1.00 to 1.06 V at code 0, where the followers carry almost no current, and at 0.77 to 0.91 V at code 7, where they source what the bank's bias resistors draw (an operating point with en low, all four corners). They run at 0.78 V (code 0) and 0.85 V (code 7) at tt.
 
@@ -91,7 +93,14 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first. 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the CI run of commit 99c4118 (`.ci/run` on a clean clone, 1150 s of wall time and 7638 CPU-seconds, about 127 CPU-minutes, on 8 cores; it ended SIGNOFF OPEN for lagrim and SIGNOFF PASS for lagrim_core, and exited 0). That commit moved every transient to the KLU solver and set the tune, run, startup and pnoise steps to what their figures need (`doc/failures.md`, "CI over its CPU budget"); against the CI run of commit 941b571 no row's figure moved by more than 0.2 dB of phase noise, 0.5 MHz of frequency, 0.08 points of duty or 4 ps of start-up. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The one row that is not met, terminal voltage, is listed with its reason in `signoff/pending`.
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the release runs of commit 38fdeab, `signoff run signoff/lagrim.toml --release` and `signoff run signoff/lagrim_core.toml --release`, whose last lines were:
+
+```
+SIGNOFF PASS lagrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS lagrim_core: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+Every row of the specification is met at every corner, the stretch spacing row excepted. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five logic rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The project's own items that are still open are listed in `signoff/pending` (see "Not done yet").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,54 +108,57 @@ The rows of the specification are judged by `signoff run signoff/lagrim.toml` wi
 | outputs at full swing in the designed rotation, every corner | at least 6 | 6 | outputs | tt | 6 | 6 | met on the schematic |
 | frequency at the highest tuning code | at most 2.3 | 2.2753 | GHz | ff_cold | 2.0917 | 2.2753 | met on the schematic |
 | frequency at the lowest tuning code | at least 2.5 | 2.5173 | GHz | ss_hot | 2.5173 | 2.6562 | met on the schematic |
-| largest frequency step between adjacent codes | at most 70 | 62.103 | MHz | ss_cold | 57.204 | 62.103 | met on the schematic |
-| worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | met on the schematic |
-| stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7943 | deg | ss_cold | 3.2236 | 3.7943 | missed on the schematic (stretch) |
-| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.73546 | deg | tt, sigma of 30 samples | 0.73546 | 0.73546 | met on the schematic |
-| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.7 | dBc/Hz | ss_cold | -124 | -110.7 | met on the schematic |
+| largest frequency step between adjacent codes | at most 70 | 62.103 | MHz | ss_cold | 57.203 | 62.103 | met on the schematic |
+| worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | met on the schematic |
+| stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | missed on the schematic (stretch) |
+| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.60853 | deg | tt, sigma of 30 samples | 0.60853 | 0.60853 | met on the schematic |
+| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.7 | dBc/Hz | ss_cold | -122.39 | -110.7 | met on the schematic |
 | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -115.02 | dBc/Hz | tt | -115.02 | -115.02 | met on the schematic (stretch) |
-| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.423 | ns | ss_cold | 3.989 | 6.423 | met on the schematic |
-| lowest duty cycle of the six outputs | at least 45 | 46.64 | % | ff_cold | 46.64 | 48.503 | met on the schematic |
-| highest duty cycle of the six outputs | at most 55 | 48.515 | % | ss_cold | 46.655 | 48.515 | met on the schematic |
-| power from the supply, buffers and bias included | at most 43 | 40.921 | mW | tt | 40.921 | 40.921 | met on the schematic |
-| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 2.0641 | V | ss_cold vdd=1.89 | 2.0304 | 2.0641 | missed on the schematic |
-| model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | 0.7616 | deg | ss_cold | 0.0144 | 0.7616 | met on the schematic |
+| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.682 | ns | ss_cold | 4.24 | 6.682 | met on the schematic |
+| lowest duty cycle of the six outputs | at least 45 | 46.664 | % | ff_cold | 46.664 | 48.486 | met on the schematic |
+| highest duty cycle of the six outputs | at most 55 | 48.515 | % | ss_cold | 46.675 | 48.515 | met on the schematic |
+| power from the supply, buffers and bias included | at most 43 | 40.925 | mW | tt | 40.925 | 40.925 | met on the schematic |
+| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 1.9451 | V | ss_cold vdd=1.89 | 1.9363 | 1.9451 | met on the schematic |
+| model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | 0.7604 | deg | ss_cold | 0.0141 | 0.7604 | met on the schematic |
 | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 | 0.2287 | ns | tt | 0.2287 | 0.2287 | met |
 | worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | 0.4065 | ns | tt | 0.4065 | 0.4065 | met |
 | routing and design-rule violations of the routed decoder | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
-| codes whose seven decoder lines differ from the thermometer table on the transistor netlist, each code held once in Gray order | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| codes whose seven decoder lines differ from the thermometer table on the transistor netlist, at the end of each hold over all 56 code-to-code steps | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| largest voltage across any terminal pair in the decoder and its bank-switch loads over all 56 code-to-code steps, at the 1.89 V supply | at most 1.95 | 1.9146 | V | ff_cold vdd=1.89 | 1.9069 | 1.9146 | met on the schematic |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | 0.1346 | deg | ff_cold | 0.1251 | 0.1346 | met |
 
-All four planted faults of `signoff/lagrim.toml` and the layout fault of `signoff/lagrim_core.toml` were caught in the same run (see "Benches").
+All four planted faults of `signoff/lagrim.toml` and the layout fault of `signoff/lagrim_core.toml` were caught in the same runs (see "Benches").
+
+The terminal-voltage row covers every MOS, MIM and resistor of the circuit, kit cells included, through the whole stress sequence at 1.89 V. Its worst pair, 1.945 V at ss_cold, is a buffer predriver at the disable, an unchanged device of the project's own with 5 mV of margin. The devices added in this version keep less than the 30 mV aimed for in the kick (up to 1.942 V, listed in `signoff/pending`) and keep it in the decoder (up to 1.915 V). The kit cells left in the bias and the splits read up to 1.938 V, a margin of 12 mV.
 
 ### Tuning spread and amplitude
 
-At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 99c4118, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
+At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, release run of commit 38fdeab, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
-`tune` prints the tank amplitude at codes 0 and 7 (same CI run, extracted core):
+`tune` prints the tank amplitude at codes 0 and 7 (same release run, extracted core):
 
 | amplitude, V | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | code 0 | 0.535 | 0.510 | 0.461 | 0.582 |
 | code 7 | 0.324 | 0.281 | 0.221 | 0.422 |
 
-The buffer bench drives its two small cases at 0.16 V, and it gives full swing there at every corner and at the four crossings of `make crossings`, with duty 45.7 to 49.6 % (`make blocks` on commit c6c2337 for the corners, a development run of `buf` for the crossings). The lowest code-7 amplitude, 0.221 V at ss_hot, is therefore 38 % above the buffer's need, against the 30 % that the plan asks. Against the plan's 0.2 V floor it would be 11 %. More tail current would raise the amplitude, but power at tt is already 40.9 mW against the 43 mW row.
+The buffer bench drives its two small cases at 0.16 V, and it gives full swing there at every corner and at the four crossings of `make crossings`, with duty 45.7 to 49.6 % (`make blocks` on commit 20a7046 for the corners, `make crossings` on commit 198f388 for the crossings). The lowest code-7 amplitude, 0.221 V at ss_hot, is therefore 38 % above the buffer's need, against the 30 % that the plan asks. Against the plan's 0.2 V floor it would be 11 %. More tail current would raise the amplitude, but power at tt is already 40.9 mW against the 43 mW row.
 
 ### Coupling share
 
-The split bench (seeded, code 4) reads the coupling pair's share of the stage current as 9.4, 18.5, 27.5 and 36.5 % for s = 0 to 3 at tt, and 8.2 to 38.4 % over the four corners (`make blocks`, extracted core). The coupling pair (W=48) is wider than the regeneration pair, so that its share with no footer resistance tends to about 50 %, and a fourth footer, on only when s0 and s1 are both high, sets the top step.
+The split bench (seeded, code 4) reads the coupling pair's share of the stage current as 9.4, 18.5, 27.5 and 36.5 % for s = 0 to 3 at tt, and 8.2 to 38.4 % over the four corners (`make blocks` on commit 20a7046, extracted core). The coupling pair (W=48) is wider than the regeneration pair, so that its share with no footer resistance tends to about 50 %, and a fourth footer, on only when s0 and s1 are both high, sets the top step.
 
 ### Phase noise
 
 ngspice has no periodic noise analysis, so `pnoise` gives an estimate after Hajimiri and Lee. The ISF of a tank node is read from a charge of about 1 % of q_max injected into t1p at six phases, six cycles apart, with +q and -q runs against a reference. The centre tap's ISF enters only through its mean, which one period of constant current into ct1 gives as a phase step, read 16 cycles later. The noise comes from `.noise` with the six tank nodes and the three centre taps held at their voltages at eight points of one cycle. At each point the output is the sum of the nine held currents, each weighted by its node's ISF at that instant, so that a source driving several nodes adds in amplitude rather than in power. For the flicker part each node is weighted by its ISF mean as seen through its own noise.
 
-Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken as independent, because the inductor's loss pushes correlated currents into p, n and the centre tap. The flicker part is 4.5 to 5.3 dB higher, because the flicker of the pbias line, which all three tails share, reaches the three centre taps in phase. Fully shared noise on three taps would add 4.8 dB. At ss_cold this bias-line flicker sets the estimate. The bench prints both sums. These are its figures from `signoff sim` development runs on the core's schematic with estimated wiring, before the core was simulated extracted; the results table has the CI figures on the extracted core:
+Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken as independent, because the inductor's loss pushes correlated currents into p, n and the centre tap. The flicker part is 4.5 to 5.3 dB higher, because the flicker of the pbias line, which all three tails share, reaches the three centre taps in phase. Fully shared noise on three taps would add 4.8 dB. At ss_cold this bias-line flicker sets the estimate. The bench prints both sums. These are its figures from `signoff sim` development runs on the core's schematic with estimated wiring, before the core was simulated extracted; the results table has the release run's figures on the extracted core, and `doc/datasheet.md` ("Phase noise") sets them beside the model's:
 
 | corner | coherent sum (dBc/Hz) | nodes as independent (dBc/Hz) | coherent white part | coherent flicker part |
 |---|---|---|---|---|
@@ -157,20 +169,20 @@ Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken
 
 ### Model
 
-`lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives a Leeson-form phase noise from the stage's noise density at the carrier, white noise only.
+`lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives the phase noise: a Leeson form from the stages' white noise density at the carrier, and the tails' flicker noise as frequency modulation, L(fm) = Kf^2 S_i(fm) / (2 fm^2) in the narrow-band approximation. Kf is the pushing df/dI with the three tails moved together, and S_i the flicker density of the centre taps' mean current, in which the part that the tails share through pbias adds coherently and the rest adds in power.
 
-The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), and a `.noise` with the tank nodes held at four points of the driven cycle. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 99c4118, extracted core, code 4, default split:
+The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), a `.noise` with the tank nodes held at four points of the driven cycle, two more driven runs with 0.2 mA stepped into every centre tap after the operating point (6.8 ns each, which gives the pushing as a 1 MHz offset sees it, without the microsecond settling of the fixed capacitor's gate bias), and a `.noise` of one tap's current and of the three taps' sum. It then runs skew's case on the transistors and prints the gap. These figures are from the release run of commit 38fdeab, extracted core, code 4, default split:
 
-| corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | coupling share (%) | Leeson at 1 MHz (dBc/Hz) |
-|---|---|---|---|---|---|---|---|
-| tt | 3.31 | 3.33 | 0.01 | 2.358 / 2.353 | 0.411 / 0.411 | 18.5 | -126.5 |
-| ss_cold | 3.03 | 3.79 | 0.76 | 2.271 / 2.272 | 0.354 / 0.364 | 17.7 | -126.1 |
-| ss_hot | 2.99 | 3.22 | 0.23 | 2.271 / 2.271 | 0.297 / 0.309 | 17.0 | -122.6 |
-| ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | 19.4 | -128.2 |
+| corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | coupling share (%) | df/dI (MHz/mA a tail) | model phase noise at 1 MHz, white / flicker / total (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.31 | 3.33 | 0.01 | 2.358 / 2.353 | 0.411 / 0.411 | 18.5 | 2.32 | -126.5 / -116.5 / -116.1 |
+| ss_cold | 3.03 | 3.79 | 0.76 | 2.271 / 2.272 | 0.354 / 0.364 | 17.7 | 3.74 | -126.1 / -112.6 / -112.4 |
+| ss_hot | 2.99 | 3.22 | 0.23 | 2.271 / 2.271 | 0.297 / 0.309 | 17.0 | 2.39 | -122.6 / -119.3 / -117.6 |
+| ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | 19.4 | 0.12 | -128.2 / -140.8 / -127.9 |
 
-The bench took 77 to 88 CPU-seconds a corner in development runs on a quiet machine.
+The bench took 168 to 210 CPU-seconds a corner in that run, with the machine shared by other runs.
 
-At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). The Leeson figure leaves out flicker upconversion and lies 4 to 15 dB below the ISF estimate of `pnoise`, which carries it (tt -126.5 against -115.0 dBc/Hz, ss_cold -126.1 against -110.7, ss_hot -122.6 against -116.6, ff_cold -128.2 against -124.0, same CI run).
+At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). With the flicker term the model reads 1.0 to 1.7 dB below the ISF estimate of `pnoise` at tt, ss_cold and ss_hot (-116.1 against -115.0 dBc/Hz at tt, -112.4 against -110.7 at ss_cold, -117.6 against -116.6 at ss_hot, same run). At ff_cold the pushing nearly cancels, about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude, the estimate's own centre-tap term is barely resolved, and the model reads 5.5 dB below it (-127.9 against -122.4). That corner is listed in `signoff/pending`; the four attempts are in `doc/failures.md`.
 
 ### Drawn core
 
@@ -212,12 +224,13 @@ Runs too long for CI are make targets that append their output, failures include
 | `skew` | seeded, 50 fF on t1p | spacing_err_deg |
 | `mismatch` | seeded, one mismatch sample a run | spacing_dev_deg and the six spacings |
 | `startup` | from enable, seven cases, 18 ns each after their enable | t_ns and each case's time |
-| `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, vpair_own_max_v outside the kit's standard cells, extremes of four named nodes, good_phases at the end (the project's row rotation_after_steps) |
+| `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, kit cells included, vpair_own_max_v outside the kit's standard cells, extremes of four named nodes, good_phases at the end (the project's row rotation_after_steps) |
 | `bias` | `lagrim_bias` with three tail devices into 0.8 V and the `lagrim_start` it releases, into six kick switches | tail_ma, tail settling after the first enable and after a re-enable, the first kick and its lead over the settling (kick_ns, kick_lead_ns, the same after the re-enable), tails_off_ns, footers_open_ns, footers_lead_ns |
 | `start` | `lagrim_start` alone from a ready edge, loaded with six kick switches | delay_ns, tau12_ns to tau56_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
 | `pnoise` | command: ISF from one period of current into the centre tap and charge injected at 6 tank phases, then `.noise` at 8 points of the cycle with the held nodes' currents summed under their ISF | l1m_dbc (an estimate), gamma_rms, qmax_pc |
-| `model` | command: `.ac` of the inductor and ring capacitors, three driven transients, `.noise` at four held points, and skew's case on the transistors | spacing_model_deg, spacing_sim_deg, spacing_gap_deg (the row), f_model_ghz, f_sim_ghz, amp_model_v, amp_sim_v, leeson_l1m_dbc, coupling_share_pct, cpu_s |
+| `model` | command: `.ac` of the inductor and ring capacitors, three driven transients, `.noise` at four held points, two driven runs with the tail current stepped, `.noise` of the centre taps' currents, and skew's case on the transistors | spacing_model_deg, spacing_sim_deg, spacing_gap_deg (the row), f_model_ghz, f_sim_ghz, amp_model_v, amp_sim_v, leeson_l1m_dbc, leeson_white_l1m_dbc, leeson_flicker_l1m_dbc, dfdi_mhz_per_ma, tap_shared_pa_rthz, tap_own_pa_rthz, coupling_share_pct, cpu_s |
+| `dec` | the decoder alone with its bank-switch loads and the bus coupling, all 56 code-to-code steps, 285 ns | wrong_codes, vpair_max_v |
 | `split` | seeded, the four split settings at code 4 | share_s0_pct ... share_s3_pct |
 | `core` | the drawn core alone (`signoff/lagrim_core.toml`), seeded, no added load | spacing_err_deg on the tank nodes, amp_v, f_ghz |
 | `buf` | one buffer from its own mirror unit: steady cases at 0.16 and 0.65 V and 2.15 and 2.70 GHz and the typical 0.42 V at 2.37 GHz, then enable, a 1.1 V tank common-mode step, disable and enable again 1 ns later | per case duty, delay, current, CML swing and full swing; hold time, hold engage time, coupled-gate extremes, nbuf disturbance, input load, disabled current; vpair_steady_v and vpair_max_v over every MOS and MIM terminal pair |
@@ -226,7 +239,7 @@ A seeded start holds en high and injects a decaying 2 mA burst in the designed r
 
 The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 99c4118:
+Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the release runs of commit 38fdeab:
 
 | fault | slip | caught by | figure on the patched copy |
 |---|---|---|---|

@@ -68,7 +68,7 @@ When en rises, the bias closes the splits' footers, releases the tails, and repo
 
 ## Performance
 
-Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the CI run of commit 99c4118 (`.ci/run` on a clean clone, 2026-12-24). The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and two rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
+Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the release runs of commit 38fdeab (`signoff run signoff/lagrim.toml --release` and `signoff run signoff/lagrim_core.toml --release`, 2026-12-24), which both ended SIGNOFF PASS. The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and three rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`, `decoder_terminal_voltage`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
 
 | row | what it judges | limit | unit | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -76,25 +76,26 @@ Every row of the specification is judged by `signoff run signoff/lagrim.toml` at
 | function | outputs at full swing in the designed rotation, every corner | at least 6 | outputs | 6 | 6 | 6 | 6 | extracted core, other blocks schematic |
 | tune_highest_code | frequency at the highest tuning code | at most 2.3 | GHz | 2.18 | 2.092 | 2.092 | 2.275 | extracted core, other blocks schematic |
 | tune_lowest_code | frequency at the lowest tuning code | at least 2.5 | GHz | 2.584 | 2.521 | 2.517 | 2.656 | extracted core, other blocks schematic |
-| tune_step | largest frequency step between adjacent codes | at most 70 | MHz | 59.6 | 62.1 | 61.44 | 57.2 | extracted core, other blocks schematic |
-| spacing_loaded | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | deg | 3.327 | 3.794 | 3.224 | 3.228 | extracted core, other blocks schematic |
-| spacing_loaded_stretch | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 (stretch) | deg | 3.327 | 3.794 | 3.224 | 3.228 | extracted core, other blocks schematic |
-| spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.7355 |  |  |  | extracted core, other blocks schematic |
-| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -115 | -110.7 | -116.6 | -124 | extracted core, other blocks schematic |
+| tune_step | largest frequency step between adjacent codes | at most 70 | MHz | 59.59 | 62.1 | 61.44 | 57.2 | extracted core, other blocks schematic |
+| spacing_loaded | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic |
+| spacing_loaded_stretch | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 (stretch) | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic |
+| spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.6085 |  |  |  | extracted core, other blocks schematic |
+| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -115 | -110.7 | -116.6 | -122.4 | extracted core, other blocks schematic |
 | phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -115 |  |  |  | extracted core, other blocks schematic |
-| startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.852 | 6.423 | 4.781 | 3.989 | extracted core, other blocks schematic |
-| duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.78 | 48.5 | 48.42 | 46.64 | extracted core, other blocks schematic |
-| duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.83 | 48.52 | 48.43 | 46.66 | extracted core, other blocks schematic |
-| power | power from the supply, buffers and bias included | at most 43 | mW | 40.92 |  |  |  | extracted core, other blocks schematic |
-| terminal_voltage | largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | V | 2.03 | 2.064 | 2.046 | 2.031 | extracted core, other blocks schematic |
-| model_agreement | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | deg | 0.0144 | 0.7616 | 0.2333 | 0.0471 | model against the extracted core |
+| startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.291 | 6.682 | 6.246 | 4.24 | extracted core, other blocks schematic |
+| duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.77 | 48.49 | 48.42 | 46.66 | extracted core, other blocks schematic |
+| duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.81 | 48.52 | 48.43 | 46.67 | extracted core, other blocks schematic |
+| power | power from the supply, buffers and bias included | at most 43 | mW | 40.93 |  |  |  | extracted core, other blocks schematic |
+| terminal_voltage | largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | V | 1.939 | 1.945 | 1.94 | 1.936 | extracted core, other blocks schematic |
+| model_agreement | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | deg | 0.0141 | 0.7604 | 0.2326 | 0.0461 | model against the extracted core |
 | decoder_bench | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | mismatches | 0 |  |  |  | decoder SystemVerilog in Icarus, no process corner |
 | decoder_reset | outputs unknown after reset in Icarus | at most 0 | outputs | 0 |  |  |  | decoder SystemVerilog in Icarus, no process corner |
 | decoder_slack_slow | worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 | ns | 0.2287 |  |  |  | routed decoder in OpenROAD, at its slow Liberty corner |
 | decoder_slack_fast | worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | ns | 0.4065 |  |  |  | routed decoder in OpenROAD, at its fast Liberty corner |
 | decoder_route | routing and design-rule violations of the routed decoder | at most 0 | violations | 0 |  |  |  | routed decoder in OpenROAD |
 | rotation_after_steps | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | outputs | 6 | 6 | 6 | 6 | extracted core, other blocks schematic |
-| decoder_truth | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, each code held once in Gray order | at most 0 | codes | 0 | 0 | 0 | 0 | decoder transistor netlist |
+| decoder_truth | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, at the end of each hold over all 56 code-to-code steps | at most 0 | codes | 0 | 0 | 0 | 0 | decoder transistor netlist |
+| decoder_terminal_voltage | largest voltage across any terminal pair in the decoder and its bank-switch loads over all 56 code-to-code steps, at the 1.89 V supply | at most 1.95 | V | 1.911 | 1.913 | 1.907 | 1.915 | decoder transistor netlist with its bank loads |
 
 The core's own row, from `signoff run signoff/lagrim_core.toml` in the same run (tt and its two extremes):
 
@@ -102,32 +103,36 @@ The core's own row, from `signoff run signoff/lagrim_core.toml` in the same run 
 |---|---|---|---|---|---|---|---|---|
 | core_spacing | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | deg | 0.1309 | 0.1251 |  | 0.1346 | extracted core alone, core bench |
 
-The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. The phase-noise rows are an estimate (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, and it is the one row that is not met (see "What is not met").
+The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. The phase-noise rows are an estimate (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, on every MOS, MIM and resistor of the circuit, kit cells included. The worst pair (1.945 V at ss_cold) is a buffer predriver at the disable. The new kick and decoder devices read up to 1.942 and 1.915 V, and the kit cells left in the bias and the splits up to 1.938 V.
 
-Other figures of the same run:
+Other figures of the same run. The terminal pairs by block were read from its `stress` raw files with the worst-pair function of `lagrim.stress` over each block's devices.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
 | tank amplitude at code 0, V | 0.535 | 0.510 | 0.461 | 0.582 | `tune`, extracted core |
 | tank amplitude at code 7, V | 0.324 | 0.281 | 0.221 | 0.422 | `tune`, extracted core |
-| largest terminal pair of the project's own devices at 1.89 V, V | 1.938 | 1.948 | 1.939 | 1.937 | `stress`, extracted core |
-| Leeson phase noise at 1 MHz, dBc/Hz | -126.5 | -126.1 | -122.6 | -128.2 | `model`, from block runs on the extracted core |
+| largest terminal pair in the buffers (unchanged own devices) at 1.89 V, V | 1.939 | 1.945 | 1.940 | 1.936 | `stress`, extracted core |
+| largest terminal pair in the kick (new own devices), V | 1.923 | 1.942 | 1.938 | 1.925 | `stress`, extracted core |
+| largest terminal pair in the decoder (new own devices), V | 1.910 | 1.914 | 1.907 | 1.915 | `stress`, extracted core |
+| largest terminal pair in the bias, V | 1.914 | 1.916 | 1.916 | 1.917 | `stress`, extracted core |
+| largest terminal pair in the splits' kit cells, V | 1.926 | 1.938 | 1.929 | 1.923 | `stress`, extracted core |
+| model phase noise at 1 MHz (white and tails' flicker), dBc/Hz | -116.1 | -112.4 | -117.6 | -127.9 | `model`, from block runs on the extracted core |
 | core area | 567.8 x 389 um | | | | `make layout` |
 
 ## Phase noise
 
-The phase-noise row is judged on an estimate (`pnoise`), because ngspice has no periodic noise analysis: the impulse-sensitivity function of each tank node comes from injected charge in transient, and the noise from `.noise` at eight points of one cycle, summed under the ISF with the sources' correlation. The model gives a Leeson-form figure from the stage's white noise only, so it lies below the estimate, which also carries flicker upconversion from the shared bias line.
+The phase-noise row is judged on an estimate (`pnoise`), because ngspice has no periodic noise analysis: the impulse-sensitivity function of each tank node comes from injected charge in transient, and the noise from `.noise` at eight points of one cycle, summed under the ISF with the sources' correlation. The model gives a Leeson-form figure from the stages' white noise and adds the tails' flicker noise as frequency modulation, L(fm) = Kf^2 S_i(fm) / (2 fm^2), where Kf is the pushing df/dI of the three tails together, read from two driven runs with the tail current stepped by 0.2 mA, and S_i is the flicker density of the centre taps' mean current from `.noise`, whose part shared through pbias adds coherently over the three taps.
 
 ![phase noise](phase_noise.png)
 
-| corner | ISF estimate, `pnoise` (dBc/Hz) | Leeson form, `model` (dBc/Hz) | difference (dB) |
-|---|---|---|---|
-| tt | -115.0 | -126.5 | 11.4 |
-| ss_cold | -110.7 | -126.1 | 15.4 |
-| ss_hot | -116.6 | -122.6 | 6.0 |
-| ff_cold | -124.0 | -128.2 | 4.2 |
+| corner | ISF estimate, `pnoise` (dBc/Hz) | model, white part | model, tails' flicker | model, total | model less estimate (dB) | df/dI (MHz/mA a tail) |
+|---|---|---|---|---|---|---|
+| tt | -115.0 | -126.5 | -116.5 | -116.1 | -1.1 | 2.32 |
+| ss_cold | -110.7 | -126.1 | -112.6 | -112.4 | -1.7 | 3.74 |
+| ss_hot | -116.6 | -122.6 | -119.3 | -117.6 | -1.0 | 2.39 |
+| ff_cold | -122.4 | -128.2 | -140.8 | -127.9 | -5.5 | 0.12 |
 
-Both columns are from the CI run of commit 99c4118 on the extracted core. The difference is largest at ss_cold, where the bias line's flicker noise sets the estimate. The Leeson figure takes each stage's white noise density at the carrier, the tank's loaded Q, conductance and amplitude from the model's parameters, divides by three for the three locked stages and leaves out flicker noise.
+All columns are from the release run of commit 38fdeab on the extracted core. The model lies within 1.7 dB of the estimate at tt, ss_cold and ss_hot, where the tails' flicker sets both. At ff_cold the pushing nearly cancels (about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude), the estimate's own centre-tap term is barely resolved, and the model reads 5.5 dB below it. That gap is listed in `signoff/pending`.
 
 ## Layout
 

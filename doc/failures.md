@@ -161,7 +161,7 @@ The model's Leeson figure held the tanks' white noise alone and read 4 to 15 dB 
 - Kf from the model's own ring, with a DC step of tail current, came out -1.0 to -1.5 MHz/mA, the wrong sign at tt, ss_cold and ss_hot, and put the model 3.9 to 8.7 dB off. The ring model holds its gains' phase and its tank capacitance fixed with amplitude, so it leaves out the pushing that comes through the amplitude. Each pushed run now takes its carrier from its own susceptance at the amplitude it would hold.
 - With that, a DC step read 3.5 to 5.5 MHz/mA, as free-running transistor runs did, and the model read 0.2 to 3.1 dB above `pnoise`. DC pushing holds a part that settles over about a microsecond (the fixed capacitor's gate bias), which a 1 MHz offset barely sees. The push current is now stepped in after the operating point.
 - Stepped in over 3.4 ns drives, the runs had not settled (2.04, 2.39 and 2.52 MHz/mA at ss_hot from 3.4, 6.8 and 10.2 ns), and the model read 2.0 to 3.75 dB low. The pushed runs now last 6.8 ns, at a 5 ps step, which matched 3 ps within 0.1 %.
-- The model then reads within 1.05 to 1.68 dB of `pnoise` at tt, ss_cold and ss_hot. At ff_cold it reads 3.93 dB low (-127.93 against -124.00 dBc/Hz). There the pushing nearly cancels: about +3.6 MHz/mA at fixed amplitude against about -2.8 through the amplitude. The model reads +0.12 MHz/mA and a free-running transistor step -1.3. The `pnoise` estimate's own centre-tap term is barely resolved at that corner (a step of 0.080 mrad against a reference floor of 0.041 mrad), so which of the two is nearer the truth is not settled. The ff_cold figure is listed in `signoff/pending` with its best figure.
+- The model then reads within 1.05 to 1.68 dB of `pnoise` at tt, ss_cold and ss_hot. At ff_cold it reads 3.93 dB low (-127.93 against -124.00 dBc/Hz), and 5.54 dB low against the -122.39 dBc/Hz that `pnoise` gave there in the release run with the new decoder and kick. There the pushing nearly cancels: about +3.6 MHz/mA at fixed amplitude against about -2.8 through the amplitude. The model reads +0.12 MHz/mA and a free-running transistor step -1.3. The `pnoise` estimate's own centre-tap term is barely resolved at that corner (a step of 0.080 mrad against a reference floor of 0.041 mrad), so which of the two is nearer the truth is not settled. The ff_cold figure is listed in `signoff/pending` with its best figure.
 
 ## Kick and bias rebuilt from own devices
 The kit cells of `lagrim_start` and of the bias's enable logic were lifted past a rail by their own input edges (2.03 to 2.06 V in CI, see "Kit-cell nodes lifted by their input edge"). They are now the project's own devices with junction areas. Each fast node carries at least three of its driver's gates or a MIM, the kick's pulse is a transmission gate with a pull-down, so that no node is ever left between two off devices, and the bias's or2 and and2 became a keeper and a transmission gate. What failed on the way, in order (development runs of `start` at the four corners and the four crossings, and of `stress` and `startup` at the four corners):

@@ -223,3 +223,101 @@ reverse ss_cold: reverse0_designed=0, reverse0_amp_v=0.4227, reverse7_designed=0
 reverse ss_hot: the post of bench reverse exited with 1: phase: rotation: figures withheld: t1p: amplitude not held (0.1089 to 0.2106 V over 20 cycles); t2p: amplitude not held (0.0195 to 0.1276 V over 20 cycles); t3p: amplitude not held (0.1300 to 0.1740 V over 19 cycles); t1n: amplitude not held (0.1115 to 0.2088 V over 19 cycles); t2n: amplitude not he; see build/signoff/blocks.sim.reverse/spec/reverse/ss_hot/post.log
 reverse ff_cold: reverse0_designed=0, reverse0_amp_v=0.5166, reverse7_designed=0, reverse7_amp_v=0.3503
 ```
+
+## make crossings, 2026-12-24, commit 198f388
+
+`signoff sim records/crossings.toml tune --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+tune x_ss_cold_rc_low: f_code0_ghz=2.6656, f_code1_ghz=2.6136, f_code2_ghz=2.5596, f_code3_ghz=2.5048, f_code4_ghz=2.449, f_code5_ghz=2.3924, f_code6_ghz=2.3345, f_code7_ghz=2.2777, amp_code0_v=0.5501, amp_code7_v=0.3425, max_step_mhz=57.892
+tune x_ss_hot_rc_low: f_code0_ghz=2.6612, f_code1_ghz=2.6102, f_code2_ghz=2.557, f_code3_ghz=2.503, f_code4_ghz=2.4478, f_code5_ghz=2.3916, f_code6_ghz=2.3341, f_code7_ghz=2.2775, amp_code0_v=0.5009, amp_code7_v=0.2882, max_step_mhz=57.534
+tune x_ff_hot_1v71: f_code0_ghz=2.5156, f_code1_ghz=2.4556, f_code2_ghz=2.3944, f_code3_ghz=2.3332, f_code4_ghz=2.2718, f_code5_ghz=2.2105, f_code6_ghz=2.1488, f_code7_ghz=2.089, amp_code0_v=0.4615, amp_code7_v=0.2238, max_step_mhz=61.686
+tune x_ff_cold_rc_high: f_code0_ghz=2.5111, f_code1_ghz=2.4521, f_code2_ghz=2.3921, f_code3_ghz=2.3318, f_code4_ghz=2.2711, f_code5_ghz=2.2102, f_code6_ghz=2.1487, f_code7_ghz=2.0891, amp_code0_v=0.5503, amp_code7_v=0.3532, max_step_mhz=61.467
+row tune_highest_code, met on the schematic: 2.27766 GHz (at most 2.3) at x_ss_cold_rc_low; 4 values from 2.089 to 2.2777
+row tune_lowest_code, met on the schematic: 2.51111 GHz (at least 2.5) at x_ff_cold_rc_high; 4 values from 2.5111 to 2.6656
+row tune_step, met on the schematic: 61.686 MHz (at most 70) at x_ff_hot_1v71; 4 values from 57.534 to 61.686
+```
+
+`signoff sim records/crossings.toml split --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+split x_ss_cold_rc_low: regen_s0=0.0032291, couple_s0=0.00033754, share_s0_pct=9.4638, regen_s1=0.0029046, couple_s1=0.00065751, share_s1_pct=18.458, regen_s2=0.0026015, couple_s2=0.0009813, share_s2_pct=27.389, regen_s3=0.0023067, couple_s3=0.0013157, share_s3_pct=36.321
+split x_ss_hot_rc_low: regen_s0=0.0031792, couple_s0=0.00029243, share_s0_pct=8.4235, regen_s1=0.0028676, couple_s1=0.00060831, share_s1_pct=17.501, regen_s2=0.0025206, couple_s2=0.0009755, share_s2_pct=27.903, regen_s3=0.0021552, couple_s3=0.0013762, share_s3_pct=38.971
+split x_ff_hot_1v71: regen_s0=0.0033455, couple_s0=0.00037075, share_s0_pct=9.9764, regen_s1=0.0029915, couple_s1=0.0007577, share_s1_pct=20.21, regen_s2=0.0026068, couple_s2=0.0011778, share_s2_pct=31.121, regen_s3=0.0022226, couple_s3=0.0015968, share_s3_pct=41.807
+split x_ff_cold_rc_high: regen_s0=0.0037257, couple_s0=0.00040365, share_s0_pct=9.7751, regen_s1=0.0034017, couple_s1=0.00075985, share_s1_pct=18.259, regen_s2=0.0030983, couple_s2=0.0010976, share_s2_pct=26.158, regen_s3=0.0027867, couple_s3=0.0014496, share_s3_pct=34.219
+```
+
+`signoff sim records/crossings.toml buf --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+buf x_ss_cold_rc_low: cin_ff=42.437, rin_kohm=25.218, inp_mean=0.79991..0.80005, input_rise=8.0247e-09..1.2567e-08, output_rise=8.2091e-09..1.2788e-08, output_fall=8.4176e-09..1.301e-08, next_rise=8.631e-09..1.3253e-08, low=-0.029958..-0.015212, high=1.7509..1.7566, cml_low=0.83801..1.0446, cml_high=1.5826..1.6009, supply_avg=-0.0013811..-0.0012014, duty_small_slow_pct=47.788, delay_small_slow_ps=220.43, ibuf_small_slow_ma=1.2014, cml_swing_small_slow_v=0.55736, full_swing_small_slow=1, duty_small_fast_pct=45.713, delay_small_fast_ps=230.65, ibuf_small_fast_ma=1.3273, cml_swing_small_fast_v=0.55628, full_swing_small_fast=1, duty_large_slow_pct=49.313, delay_large_slow_ps=177.57, ibuf_large_slow_ma=1.2574, cml_swing_large_slow_v=0.74397, full_swing_large_slow=1, duty_large_fast_pct=50.002, delay_large_fast_ps=183.07, ibuf_large_fast_ma=1.3811 and 57 more
+buf x_ss_hot_rc_low: cin_ff=41.547, rin_kohm=26.079, inp_mean=0.79991..0.80005, input_rise=8.0244e-09..1.2567e-08, output_rise=8.208e-09..1.2766e-08, output_fall=8.4112e-09..1.2986e-08, next_rise=8.6299e-09..1.3231e-08, low=-0.036543..-0.026721, high=1.7487..1.7515, cml_low=0.90095..1.1033, cml_high=1.5404..1.5687, supply_avg=-0.0015465..-0.0013518, duty_small_slow_pct=47.426, delay_small_slow_ps=199.01, ibuf_small_slow_ma=1.3518, cml_swing_small_slow_v=0.4373, full_swing_small_slow=1, duty_small_fast_pct=46.852, delay_small_fast_ps=201.25, ibuf_small_fast_ma=1.4943, cml_swing_small_fast_v=0.45003, full_swing_small_fast=1, duty_large_slow_pct=48.141, delay_large_slow_ps=180.34, ibuf_large_slow_ma=1.4013, cml_swing_large_slow_v=0.66699, full_swing_large_slow=1, duty_large_fast_pct=48.361, delay_large_fast_ps=183.12, ibuf_large_fast_ma=1.5465 and 57 more
+buf x_ff_hot_1v71: cin_ff=45.534, rin_kohm=21.751, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2567e-08, output_rise=8.1843e-09..1.2737e-08, output_fall=8.3952e-09..1.2967e-08, next_rise=8.6062e-09..1.3202e-08, low=-0.028161..-0.021949, high=1.7415..1.7429, cml_low=0.83366..0.98018, cml_high=1.4498..1.5135, supply_avg=-0.0017899..-0.0016016, duty_small_slow_pct=49.573, delay_small_slow_ps=169.46, ibuf_small_slow_ma=1.621, cml_swing_small_slow_v=0.49348, full_swing_small_slow=1, duty_small_fast_pct=49.355, delay_small_fast_ps=168.39, ibuf_small_fast_ma=1.7899, cml_swing_small_fast_v=0.4698, full_swing_small_fast=1, duty_large_slow_pct=50.068, delay_large_slow_ps=158.14, ibuf_large_slow_ma=1.6016, cml_swing_large_slow_v=0.67931, full_swing_large_slow=1, duty_large_fast_pct=50.207, delay_large_fast_ps=159.01, ibuf_large_fast_ma=1.7774 and 57 more
+buf x_ff_cold_rc_high: cin_ff=46.348, rin_kohm=30.221, inp_mean=0.7999..0.80005, input_rise=8.0253e-09..1.2568e-08, output_rise=8.1547e-09..1.2708e-08, output_fall=8.3558e-09..1.293e-08, next_rise=8.5766e-09..1.3173e-08, low=-0.0303..-0.023613, high=1.9312..1.9326, cml_low=0.95903..1.1106, cml_high=1.6547..1.7065, supply_avg=-0.0017417..-0.0015608, duty_small_slow_pct=47.603, delay_small_slow_ps=140.07, ibuf_small_slow_ma=1.5706, cml_swing_small_slow_v=0.56264, full_swing_small_slow=1, duty_small_fast_pct=47.386, delay_small_fast_ps=139.32, ibuf_small_fast_ma=1.7417, cml_swing_small_fast_v=0.54426, full_swing_small_fast=1, duty_large_slow_pct=47.574, delay_large_slow_ps=128.68, ibuf_large_slow_ma=1.5608, cml_swing_large_slow_v=0.74681, full_swing_large_slow=1, duty_large_fast_pct=47.866, delay_large_fast_ps=130.38, ibuf_large_fast_ma=1.7255 and 57 more
+```
+
+`signoff sim records/crossings.toml start --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: FAILED (exit 1)
+
+```
+start x_ss_cold_rc_low: the measure delay, rise1, rise4, rise5, rise6 and 6 more found nothing, and other figures rest on it; see build/signoff/crossings.sim.start/spec/start/x_ss_cold_rc_low/run.log
+start x_ss_hot_rc_low: delay=8.8882e-10, rise1=1.9407e-09, rise2=1.9845e-09, rise3=2.0282e-09, rise4=2.0824e-09, rise5=2.1324e-09, rise6=2.1836e-09, fall1=2.1177e-09, fall2=2.1632e-09, fall3=2.2092e-09, fall4=2.2223e-09, fall5=2.275e-09, fall6=2.3294e-09, kick_peak=-0.012353, kick_charge=-1.5001e-12, kick_ma=12.353, kick_pc=1.5001, delay_again=8.5014e-10, again1=1.3902e-08, again2=1.3947e-08, again3=1.3992e-08, idle_max=2.4018e-05, delay_ns=0.88882, tau12_ns=0.043826, tau23_ns=0.043678, tau34_ns=0.054203, tau45_ns=0.050073, tau56_ns=0.051177, width1_ns=0.17699, width2_ns=0.17867 and 8 more
+start x_ff_hot_1v71: delay=7.0969e-10, rise1=1.7617e-09, rise2=1.8464e-09, rise3=1.9246e-09, rise4=2.0092e-09, rise5=2.0934e-09, rise6=2.1786e-09, fall1=2.0884e-09, fall2=2.1646e-09, fall3=2.2398e-09, fall4=2.3005e-09, fall5=2.3848e-09, fall6=2.4713e-09, kick_peak=-0.016829, kick_charge=-4.4935e-12, kick_ma=16.829, kick_pc=4.4935, delay_again=6.4799e-10, again1=1.37e-08, again2=1.378e-08, again3=1.3849e-08, idle_max=0.00012487, delay_ns=0.70969, tau12_ns=0.084736, tau23_ns=0.078165, tau34_ns=0.084677, tau45_ns=0.084157, tau56_ns=0.085176, width1_ns=0.32677, width2_ns=0.31825 and 8 more
+start x_ff_cold_rc_high: delay=5.8607e-10, rise1=1.6381e-09, rise2=1.7121e-09, rise3=1.7798e-09, rise4=1.8535e-09, rise5=1.9256e-09, rise6=1.9983e-09, fall1=1.9239e-09, fall2=1.9889e-09, fall3=2.0527e-09, fall4=2.1037e-09, fall5=2.1749e-09, fall6=2.2479e-09, kick_peak=-0.027659, kick_charge=-6.5562e-12, kick_ma=27.659, kick_pc=6.5562, delay_again=5.4743e-10, again1=1.3599e-08, again2=1.3672e-08, again3=1.3734e-08, idle_max=8.4477e-06, delay_ns=0.58608, tau12_ns=0.074048, tau23_ns=0.06769, tau34_ns=0.073757, tau45_ns=0.072072, tau56_ns=0.072679, width1_ns=0.28582, width2_ns=0.2768 and 8 more
+```
+
+## make blocks, 2026-12-24, commit 20a7046-dirty
+
+`signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4`: finished
+
+```
+buf tt: cin_ff=43.892, rin_kohm=27.917, inp_mean=0.7999..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1788e-09..1.2734e-08, output_fall=8.3804e-09..1.2954e-08, next_rise=8.6007e-09..1.3199e-08, low=-0.034521..-0.026523, high=1.8425..1.8444, cml_low=0.92166..1.0816, cml_high=1.5934..1.6378, supply_avg=-0.0016078..-0.0014447, duty_small_slow_pct=47.444, delay_small_slow_ps=166.15, ibuf_small_slow_ma=1.4447, cml_swing_small_slow_v=0.51614, full_swing_small_slow=1, duty_small_fast_pct=47.118, delay_small_fast_ps=166.8, ibuf_small_fast_ma=1.6021, cml_swing_small_fast_v=0.51191, full_swing_small_fast=1, duty_large_slow_pct=47.771, delay_large_slow_ps=152.09, ibuf_large_slow_ma=1.4534, cml_swing_large_slow_v=0.71538, full_swing_large_slow=1, duty_large_fast_pct=48.03, delay_large_fast_ps=154.5, ibuf_large_fast_ma=1.6078 and 57 more
+buf ss_cold: cin_ff=44.989, rin_kohm=24.122, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2568e-08, output_rise=8.2237e-09..1.2794e-08, output_fall=8.4271e-09..1.3014e-08, next_rise=8.6456e-09..1.3259e-08, low=-0.028003..-0.018916, high=1.7564..1.7603, cml_low=0.75002..0.90723, cml_high=1.5324..1.5422, supply_avg=-0.0013824..-0.0012035, duty_small_slow_pct=47.188, delay_small_slow_ps=226.56, ibuf_small_slow_ma=1.2035, cml_swing_small_slow_v=0.64595, full_swing_small_slow=1, duty_small_fast_pct=45.833, delay_small_fast_ps=232.06, ibuf_small_fast_ma=1.3314, cml_swing_small_fast_v=0.63496, full_swing_small_fast=1, duty_large_slow_pct=48.212, delay_large_slow_ps=194.48, ibuf_large_slow_ma=1.2516, cml_swing_large_slow_v=0.7895, full_swing_large_slow=1, duty_large_fast_pct=48.333, delay_large_fast_ps=200.21, ibuf_large_fast_ma=1.3824 and 57 more
+buf ss_hot: cin_ff=44.089, rin_kohm=23.808, inp_mean=0.7999..0.80005, input_rise=8.0248e-09..1.2567e-08, output_rise=8.225e-09..1.2783e-08, output_fall=8.4294e-09..1.3005e-08, next_rise=8.6469e-09..1.3248e-08, low=-0.033628..-0.027167, high=1.751..1.7536, cml_low=0.80466..0.97445, cml_high=1.4833..1.5173, supply_avg=-0.00153..-0.0013276, duty_small_slow_pct=47.629, delay_small_slow_ps=216.12, ibuf_small_slow_ma=1.3276, cml_swing_small_slow_v=0.52427, full_swing_small_slow=1, duty_small_fast_pct=46.742, delay_small_fast_ps=216.4, ibuf_small_fast_ma=1.4829, cml_swing_small_fast_v=0.51245, full_swing_small_fast=1, duty_large_slow_pct=48.606, delay_large_slow_ps=198.43, ibuf_large_slow_ma=1.3686, cml_swing_large_slow_v=0.7121, full_swing_large_slow=1, duty_large_fast_pct=48.222, delay_large_fast_ps=200.72, ibuf_large_fast_ma=1.53 and 57 more
+buf ff_cold: cin_ff=43.076, rin_kohm=32.235, inp_mean=0.79991..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1412e-09..1.2691e-08, output_fall=8.3387e-09..1.2911e-08, next_rise=8.5632e-09..1.3156e-08, low=-0.031502..-0.02246, high=1.9269..1.9301, cml_low=1.0727..1.2616, cml_high=1.7123..1.7586, supply_avg=-0.0018133..-0.001657, duty_small_slow_pct=47.206, delay_small_slow_ps=123.52, ibuf_small_slow_ma=1.657, cml_swing_small_slow_v=0.45572, full_swing_small_slow=1, duty_small_fast_pct=47.079, delay_small_fast_ps=124.92, ibuf_small_fast_ma=1.8037, cml_swing_small_fast_v=0.46232, full_swing_small_fast=1, duty_large_slow_pct=46.254, delay_large_slow_ps=115.87, ibuf_large_slow_ma=1.6761, cml_swing_large_slow_v=0.68515, full_swing_large_slow=1, duty_large_fast_pct=46.934, delay_large_fast_ps=118.43, ibuf_large_fast_ma=1.8133 and 57 more
+bias tt: ifinal=0.0039595, tail_ma=3.9595, enable=1.054e-09, again=2.9054e-08, tail_settle_ns=2.157, tail_settle2_ns=2.391, tail_settle_again_ns=1.5611, kick=3.912e-09, kick_again=3.1313e-08, kick_ns=2.858, kick_again_ns=2.2591, kick_lead_ns=0.70101, kick_lead_again_ns=0.69804, disable=1.2054e-08, off=1.3018e-08, open=1.4636e-08, tails_off_ns=0.96442, footers_open_ns=2.5821, close=1.8644e-08, on=1.9108e-08, footers_lead_ns=0.46372
+bias ss_cold: ifinal=0.0037499, tail_ma=3.7498, enable=1.0533e-09, again=2.9053e-08, tail_settle_ns=2.5457, tail_settle2_ns=2.7677, tail_settle_again_ns=1.4739, kick=4.8811e-09, kick_again=3.1836e-08, kick_ns=3.8278, kick_again_ns=2.7825, kick_lead_ns=1.2821, kick_lead_again_ns=1.3086, disable=1.2053e-08, off=1.3165e-08, open=1.5883e-08, tails_off_ns=1.1116, footers_open_ns=3.8301, close=1.8854e-08, on=1.9603e-08, footers_lead_ns=0.74875
+bias ss_hot: ifinal=0.0036634, tail_ma=3.6634, enable=1.0539e-09, again=2.9054e-08, tail_settle_ns=2.7631, tail_settle2_ns=3.0812, tail_settle_again_ns=1.8733, kick=4.8e-09, kick_again=3.1907e-08, kick_ns=3.7461, kick_again_ns=2.8531, kick_lead_ns=0.98298, kick_lead_again_ns=0.97986, disable=1.2054e-08, off=1.3347e-08, open=1.5396e-08, tails_off_ns=1.2939, footers_open_ns=3.3425, close=1.8811e-08, on=1.9416e-08, footers_lead_ns=0.60481
+bias ff_cold: ifinal=0.0041645, tail_ma=4.1645, enable=1.0541e-09, again=2.9054e-08, tail_settle_ns=1.6948, tail_settle2_ns=1.8708, tail_settle_again_ns=1.2989, kick=3.2607e-09, kick_again=3.0848e-08, kick_ns=2.2065, kick_again_ns=1.7938, kick_lead_ns=0.51169, kick_lead_again_ns=0.49483, disable=1.2054e-08, off=1.2792e-08, open=1.4039e-08, tails_off_ns=0.73826, footers_open_ns=1.9853, close=1.8519e-08, on=1.8855e-08, footers_lead_ns=0.33595
+start tt: delay=7.0901e-10, rise1=1.7609e-09, rise2=1.8215e-09, rise3=1.8783e-09, rise4=1.9408e-09, rise5=2.0023e-09, rise6=2.0644e-09, fall1=2.0133e-09, fall2=2.0678e-09, fall3=2.1221e-09, fall4=2.1623e-09, fall5=2.2234e-09, fall6=2.2861e-09, kick_peak=-0.019313, kick_charge=-3.7472e-12, kick_ma=19.314, kick_pc=3.7471, delay_again=6.7047e-10, again1=1.3722e-08, again2=1.3783e-08, again3=1.3838e-08, idle_max=1.4589e-05, delay_ns=0.70901, tau12_ns=0.060577, tau23_ns=0.056819, tau34_ns=0.062537, tau45_ns=0.061472, tau56_ns=0.062109, width1_ns=0.25245, width2_ns=0.24637 and 8 more
+start ss_cold: delay=1.0507e-09, rise1=2.1024e-09, rise2=2.1764e-09, rise3=2.2491e-09, rise4=2.3315e-09, rise5=2.4134e-09, rise6=2.4968e-09, fall1=2.418e-09, fall2=2.4908e-09, fall3=2.5639e-09, fall4=2.6181e-09, fall5=2.7013e-09, fall6=2.7868e-09, kick_peak=-0.017859, kick_charge=-4.1959e-12, kick_ma=17.859, kick_pc=4.1959, delay_again=9.3495e-10, again1=1.3987e-08, again2=1.4065e-08, again3=1.4139e-08, idle_max=3.8503e-07, delay_ns=1.0507, tau12_ns=0.074052, tau23_ns=0.07268, tau34_ns=0.082435, tau45_ns=0.081863, tau56_ns=0.083446, width1_ns=0.31565, width2_ns=0.31435 and 8 more
+start ss_hot: delay=9.8157e-10, rise1=2.0334e-09, rise2=2.1167e-09, rise3=2.1959e-09, rise4=2.2833e-09, rise5=2.37e-09, rise6=2.4579e-09, fall1=2.3779e-09, fall2=2.4554e-09, fall3=2.5325e-09, fall4=2.5913e-09, fall5=2.6783e-09, fall6=2.7676e-09, kick_peak=-0.014853, kick_charge=-3.976e-12, kick_ma=14.853, kick_pc=3.976, delay_again=8.7571e-10, again1=1.3928e-08, again2=1.4009e-08, again3=1.4083e-08, idle_max=4.6e-06, delay_ns=0.98157, tau12_ns=0.083313, tau23_ns=0.079156, tau34_ns=0.087442, tau45_ns=0.086685, tau56_ns=0.087863, width1_ns=0.34453, width2_ns=0.33869 and 8 more
+start ff_cold: delay=5.2198e-10, rise1=1.574e-09, rise2=1.6168e-09, rise3=1.6567e-09, rise4=1.7006e-09, rise5=1.7434e-09, rise6=1.7866e-09, fall1=1.758e-09, fall2=1.7953e-09, fall3=1.8326e-09, fall4=1.859e-09, fall5=1.9011e-09, fall6=1.9443e-09, kick_peak=-0.027315, kick_charge=-3.8347e-12, kick_ma=27.315, kick_pc=3.8347, delay_again=5.0979e-10, again1=1.3562e-08, again2=1.3605e-08, again3=1.3645e-08, idle_max=1.5315e-05, delay_ns=0.52198, tau12_ns=0.042887, tau23_ns=0.039868, tau34_ns=0.043874, tau45_ns=0.042818, tau56_ns=0.043178, width1_ns=0.18404, width2_ns=0.17847 and 8 more
+split tt: regen_s0=0.0035016, couple_s0=0.00036435, share_s0_pct=9.4245, regen_s1=0.0031746, couple_s1=0.00071891, share_s1_pct=18.464, regen_s2=0.0028419, couple_s2=0.001079, share_s2_pct=27.519, regen_s3=0.0025071, couple_s3=0.0014421, share_s3_pct=36.517
+split ss_cold: regen_s0=0.0032445, couple_s0=0.00032465, share_s0_pct=9.0959, regen_s1=0.0029668, couple_s1=0.00064232, share_s1_pct=17.797, regen_s2=0.0026878, couple_s2=0.00096064, share_s2_pct=26.33, regen_s3=0.0024091, couple_s3=0.0012816, share_s3_pct=34.725
+split ss_hot: regen_s0=0.0031934, couple_s0=0.00028379, share_s0_pct=8.1616, regen_s1=0.002913, couple_s1=0.00059899, share_s1_pct=17.055, regen_s2=0.0025792, couple_s2=0.00097016, share_s2_pct=27.333, regen_s3=0.0022111, couple_s3=0.0013794, share_s3_pct=38.417
+split ff_cold: regen_s0=0.003733, couple_s0=0.00042236, share_s0_pct=10.164, regen_s1=0.003332, couple_s1=0.00080378, share_s1_pct=19.435, regen_s2=0.002959, couple_s2=0.0011784, share_s2_pct=28.482, regen_s3=0.0025768, couple_s3=0.0015951, share_s3_pct=38.234
+```
+
+## make sweep-split, 2026-12-24, commit 198f388
+
+`signoff sim records/blocks.toml model pnoise --corner tt --schematic --at split=0,1,2,3 -j 2 --out build/sweep_ring`: FAILED (exit 1)
+
+```
+row phase_noise, not measured: 1 of 4 runs gave no value: at tt split=3.0, the command of bench pnoise exited with 1: pnoise: FAILED: reference floor 0.1649 mrad is over 10% of the smallest step that matters, 1.5447 mrad; see build/sweep_ring/spec/pnoise/tt_split_3.0/command.log
+row phase_noise_stretch, not measured: 1 of 4 runs gave no value: at tt split=3.0, the command of bench pnoise exited with 1: pnoise: FAILED: reference floor 0.1649 mrad is over 10% of the smallest step that matters, 1.5447 mrad; see build/sweep_ring/spec/pnoise/tt_split_3.0/command.log
+row model_agreement, met on the schematic: 0.3627 deg (at most 1.5) at tt split=0.0; 4 values from 0.2172 to 0.3627
+```
+
+`signoff sim records/blocks.toml model pnoise --corner tt --schematic --at split=0,1,2,3 -j 2 --at ring=0 --out build/sweep_ground`: FAILED (exit 1)
+
+```
+row phase_noise, met on the schematic: -114.63 dBc/Hz (at most -102) at tt ring=0.0 split=3.0; 4 values from -126.27 to -114.63
+row phase_noise_stretch, met on the schematic: -114.63 dBc/Hz (at most -108) at tt ring=0.0 split=3.0; 4 values from -126.27 to -114.63
+row model_agreement, missed on the schematic: 13.7746 deg (at most 1.5) at tt ring=0.0 split=0.0; 4 values from 1.2345 to 13.775, 3 outside
+```
+
+`python3 records/sweep_split.py build/sweep_ring build/sweep_ground doc/sweep_split.png`: finished
+
+```
+sweep tt: both curves on the schematic core, because the extracted core holds the ring inside its flat netlist and cannot have it moved; 50 fF on t1p for the spacing
+| coupling | s[1:0] | share % | spacing, transistors (deg) | spacing, model (deg) | phase noise, transistors (dBc/Hz) | phase noise, Leeson (dBc/Hz) | f (GHz) |
+|---|---|---|---|---|---|---|---|
+| ring | 0 | 9.5 | 4.40 | 4.04 | -121.5 | -126.1 | 2.5424 |
+| ring | 1 | 19.1 | 3.81 | 3.57 | -126.2 | -121.1 | 2.5499 |
+| ring | 2 | 29.1 | 3.34 | 3.12 | -121.2 | -116.1 | 2.5567 |
+| ring | 3 | 39.6 | 2.93 | 2.64 | none | -111.3 | 2.5628 |
+| Cc to ground | 0 | 9.5 | 23.67 | 37.44 | -120.9 | -125.6 | 2.5426 |
+| Cc to ground | 1 | 19.1 | 11.96 | 14.75 | -126.3 | -120.8 | 2.5513 |
+| Cc to ground | 2 | 29.2 | 7.28 | 9.03 | -121.6 | -116.1 | 2.5581 |
+| Cc to ground | 3 | 39.6 | 5.20 | 6.43 | -114.6 | -111.4 | 2.5645 |
+```
