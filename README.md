@@ -202,16 +202,18 @@ They agree within 1.9 fF. About 127 fF of each is the fixed MIMs' own plate-to-p
 
 ### Records
 
-Runs too long for CI are make targets that append their output, failures included, to `doc/records.md` with the date and the commit: `make mismatch-long` (300 mismatch samples at tt), `make startup-seeds` (the noise starts at codes 0 and 7, lowest split, as twenty signoff samples at each corner; signoff refuses `setseed` in a deck, so each seed is a sample and also draws its own mismatch), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself), `make blocks` (the buffer, bias, kick and split benches at every corner) and `make sweep-split` (the model bench and `pnoise` at every split setting at tt, with the ring and with each ring capacitor moved to ground, both on the schematic core because the extraction holds the ring inside its flat netlist; table in `doc/records.md`, plot in `doc/sweep_split.png`). With the ring the model follows the transistors within 0.36 deg at every split (4.40 deg at 10 % share to 2.93 deg at 40 %); with Cc to ground the transistors read 23.7 to 5.2 deg and the model 37.4 to 6.4 deg, far outside its first-order reach, which is why that record's second command reports the model row missed. Each of them has been run and recorded, on the extracted core where the core is simulated:
+Runs too long for CI are make targets that append their output, failures included, to `doc/records.md` with the date and the commit: `make mismatch-long` (300 mismatch samples at tt), `make startup-seeds` (the noise starts at codes 0 and 7, lowest split, as twenty signoff samples at each corner; signoff refuses `setseed` in a deck, so each seed is a sample and also draws its own mismatch), `make crossings` (the block benches at the range crossings that the locked corners leave out), `make reverse-record` (whether a full opposite rotation turns by itself), `make blocks` (the buffer, bias, kick and split benches at every corner) and `make sweep-split` (the model bench and `pnoise` at every split setting at tt, with the ring and with each ring capacitor moved to ground, both on the schematic core because the extraction holds the ring inside its flat netlist; table in `doc/records.md`, plot in `doc/sweep_split.png`).
+
+With the ring the model follows the transistors' spacing within 0.36 deg at every split (4.40 deg at a 10 % share to 2.93 deg at 40 %). With Cc to ground the transistors read 23.7 to 5.2 deg and the model 37.4 to 6.4 deg, far outside its first-order reach, which is why that record's second command reports the model row missed. The phase-noise points of the sweep come from the schematic core, whose wiring-free tanks run at 2.55 GHz at code 4. There `pnoise` reads -121.5, -126.2 and -121.2 dBc/Hz at the three lower splits, alike with the ring and with Cc to ground, and its run at the top split with the ring failed its own check (reference floor 10.7 % of the smallest step against 10 %), so that point is missing. The dip at the default split lies 5 dB below the model, and its cause has not been looked into. On the extracted core the default split reads -115.0 dBc/Hz at tt.
 
 | record | commit | result |
 |---|---|---|
-| `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 samples at tt, against 1.5 deg, at a commit before the six-pulse kick (which does not change the running circuit) |
-| `make startup-seeds` | 25fcdad | all 160 starts (20 seeds at each corner, codes 0 and 7) in the designed rotation, 2.6 to 8.1 ns after enable |
-| `make crossings` | 4e93b58 | tuning met at the four crossings (code 7 at most 2.278 GHz, code 0 at least 2.512 GHz, steps at most 61.7 MHz), split shares 8.4 to 41.8 %, buffer full swing in every case, tau 39 to 86 ps and first pulses 0.17 to 0.30 ns wide |
-| `make blocks` | c6c2337 | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
-| `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld) |
-| `make sweep-split` | 5aacbfd | the split table above |
+| `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 samples at tt, against 1.5 deg, at a commit before the six-pulse kick and the own-device decoder (which do not change the running circuit's tanks) |
+| `make startup-seeds` | 198f388 | 77 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.2 to 8.8 ns after enable; three runs (mismatch sample 16 at ss_cold and at ss_hot, sample 4 at ss_hot) withheld their figures, because their outputs were good for only the last 5 to 9 cycles of the 14 ns record where the post asks for 10, which puts those starts at about 10 to 12 ns (failed runs, listed in `signoff/pending`) |
+| `make crossings` | 198f388 | tuning met at the four crossings (code 7 at most 2.278 GHz, code 0 at least 2.511 GHz, steps at most 61.7 MHz), split shares 8.4 to 41.8 %, buffer full swing in every case (duty 45.7 to 50.2 %); the kick gives all six pulses at three crossings (tau 43 to 85 ps, pulses 0.14 to 0.33 ns) and loses pulses at ss, -40 C with low resistor and capacitor values (failed run, listed in `signoff/pending`) |
+| `make blocks` | 20a7046 (documents edited, not committed) | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
+| `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld); not rerun, since it starts from a seeded state in which the kick and the decoder's code stay still |
+| `make sweep-split` | 198f388 | the split table in `doc/records.md`; the ring's top-split `pnoise` run failed its own check (see above) |
 
 `make reverse-record` (commit c6c2337) starts a full-amplitude opposite rotation at codes 0 and 7, lowest split. At tt, ss_cold and ff_cold it holds for the whole 40 ns at both codes, and at ss_hot it holds at code 0. At ss_hot, code 7, where the designed rotation's amplitude is lowest, the three stages found no steady state within 40 ns: their phases kept drifting against each other with tank amplitudes between 0.02 and 0.21 V, so the bench withheld its figures and the record lists that run as failed. The opposite rotation is therefore a stable state at most corners, and the design relies on the kick never to enter it.
 
@@ -263,4 +265,4 @@ The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow 
 
 ## Not done yet
 
-The terminal-voltage row is not met inside the kit's standard cells (2.03 to 2.06 V at 1.89 V against 1.95 V, three attempts in `doc/failures.md`), and the buffer's delay sigma (0.58 ps against 0.5 ps, three attempts in `doc/failures.md`) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) are short of their design targets. `signoff/pending` lists each of these with its best figure, and CI prints it. CI took 127 CPU-minutes in the clean-clone run of commit 99c4118, inside its 150 CPU-minute budget.
+Every row of the specification is met at every corner, and both configurations pass their release bars. Five design targets of the project's own are short, and `signoff/pending` lists each with its best figure, which CI prints. The buffer's delay sigma (0.58 ps against 0.5 ps) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) have three attempts in `doc/failures.md`. The kick's new devices reach 1.942 V against the 1.92 V kept for new devices, and the kick loses pulses at one range crossing (ss, -40 C, 1.71 V, low resistor and capacitor values). The model's phase noise reads 5.5 dB below the estimate at ff_cold against a 3 dB target. A bench run still takes a little over the plan's 3 CPU-minutes for startup and stress. The fine-tuning input (vtune) is not built in this version.

@@ -32,7 +32,7 @@ The core (three stages, the ring and three tuning banks) is drawn in Magic and i
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA into the pin |
-| en | input | CMOS. High: the tails reach their current 1.8 to 2.7 ns after en rises, then six kick pulses start the tanks in the designed rotation. Low: tails off within 1.4 ns, every output held at vdd, tank centre taps parked near their running level, about 20 uA a buffer |
+| en | input | CMOS. High: the tails reach their current 1.7 to 2.8 ns after en rises, then six kick pulses start the tanks in the designed rotation. Low: tails off within 1.3 ns, every output held at vdd, tank centre taps parked near their running level, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code, static CMOS. Code 0 is the highest frequency, 7 the lowest. Reset state: code 0 |
 | s1 s0 | input | coupling share, static CMOS: 9.4, 18.5, 27.5 and 36.5 % of the stage current for s = 0 to 3 at tt (8.2 to 38.4 % over the corners); s = 1 is the default |
 | out0..out5 | output | CMOS clocks into 20 fF each, out(k) 60 deg after out(k-1) |
@@ -62,7 +62,7 @@ The enable figures are the bias bench's (`make blocks`, schematic blocks, four c
 
 ## Start-up
 
-When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 44 to 88 ps after the one before depending on the corner. The six outputs reach full swing in the designed rotation 4.0 to 6.4 ns after en over the four corners, in every case of the startup bench (CI run), and in 2.6 to 8.1 ns over 20 noise seeds a corner at codes 0 and 7 (`make startup-seeds`). The plot shows the run bench at tt.
+When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 40 to 88 ps after the one before depending on the corner (`make blocks`). The six outputs reach full swing in the designed rotation 4.2 to 6.7 ns after en over the four corners, in every case of the startup bench (release run of commit 38fdeab), and in 3.2 to 8.8 ns over 20 noise seeds a corner at codes 0 and 7 in 77 of the 80 runs of `make startup-seeds`. In the other three, mismatch draws at ss, the outputs came up about 10 to 12 ns after en, later than that record's 14 ns window can confirm. The plot shows the run bench at tt.
 
 ![start-up](startup.png)
 
@@ -146,22 +146,28 @@ Runs too long for CI are recorded in `doc/records.md`, failures included, with t
 
 | record | commit | what it found |
 |---|---|---|
-| `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 mismatch samples at tt (row: 1.5 deg) |
-| `make startup-seeds` | 25fcdad | every one of 20 seeds a corner at codes 0 and 7 starts in the designed rotation, in 2.6 to 8.1 ns from enable (row: 40 ns) |
-| `make crossings` | 4e93b58 | at the four range crossings tuning holds (code 7 at most 2.278 GHz, code 0 at least 2.512 GHz, steps at most 61.7 MHz), the split's shares lie between 8.4 and 41.8 %, the buffer gives full swing in every case, and the kick's tau is 39 to 86 ps |
-| `make blocks` | c6c2337 | buffer, bias, kick and split benches at the four corners: the buffer at full swing from 0.16 V, tails within 5 % of their current 1.76 to 2.70 ns after en, first kick 2.11 to 3.61 ns, tau 44 to 88 ps, shares 9.4, 18.5, 27.5 and 36.5 % at tt |
+| `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 mismatch samples at tt (row: 1.5 deg), before the own-device kick and decoder, which do not change the running tanks |
+| `make startup-seeds` | 198f388 | 77 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.2 to 8.8 ns after enable; three runs (mismatch sample 16 at ss_cold and at ss_hot, sample 4 at ss_hot) withheld their figures, because their outputs were good for only the last 5 to 9 cycles of the 14 ns record where the post asks for 10, which puts those starts at about 10 to 12 ns (failed runs, listed in `signoff/pending`) |
+| `make crossings` | 198f388 | at the four range crossings tuning holds (code 7 at most 2.278 GHz, code 0 at least 2.511 GHz, steps at most 61.7 MHz), the split's shares lie between 8.4 and 41.8 %, and the buffer gives full swing in every case; the kick gives all six pulses at three crossings (tau 43 to 85 ps) and only two at ss, -40 C with low resistor and capacitor values (listed in `signoff/pending`) |
+| `make blocks` | 20a7046 | buffer, bias, kick and split benches at the four corners: the buffer at full swing from 0.16 V, tails within 5 % of their current 1.69 to 2.76 ns after en, first kick 2.21 to 3.83 ns, tau 40 to 88 ps, pulses 0.16 to 0.34 ns, shares 9.4, 18.5, 27.5 and 36.5 % at tt |
 | `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld) |
-| `make sweep-split` | 5aacbfd | with the ring, the model follows the transistors within 0.36 deg at every split (4.40 deg at a 10 % share to 2.93 deg at 40 %); with Cc to ground in its place the transistors read 23.7 to 5.2 deg |
+| `make sweep-split` | 198f388 | with the ring, the model follows the transistors within 0.36 deg at every split (4.40 deg at a 10 % share to 2.93 deg at 40 %); with Cc to ground in its place the transistors read 23.7 to 5.2 deg; the ring's `pnoise` run at the top split failed its own reference-floor check |
 
 A seed here is a signoff mismatch sample, because signoff refuses `setseed` in a deck, so each start also draws its own mismatch. The crossings are ss devices at 1.71 V with the kit's low resistor and capacitor values (at -40 C and 105 C), and ff devices with the high values at 1.71 V and 105 C and at 1.89 V and -40 C.
 
 ## What is not met
 
-One row of the specification is not met:
+Every row of the specification is met at every corner. The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met).
 
-- **Terminal voltage** (at most 1.95 V across any device terminal pair at 1.89 V). The stress bench reads 2.03 to 2.06 V, worst at ss_cold. Every pair over the limit lies inside a kit standard cell (sky130_fd_sc_hd) of the kick, the bias or the decoder, where a fast edge at the cell's input lifts an inner node or its output past a rail. The project's own devices stay within 1.937 to 1.948 V. Three design attempts are recorded in `doc/failures.md` ("Terminal voltage: the three attempts"), and the row stays listed in `signoff/pending` with this figure.
+Five design targets of the project's own are short, and each is listed in `signoff/pending` with its best figure:
 
-The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met). Two targets of the design plan are also short, and both are listed in `signoff/pending`: the buffer's delay sigma (0.58 ps at 0.42 V against 0.5 ps, at tt over 20 samples; three attempts, each of which cost another buffer target, are recorded in `doc/failures.md`, "Buffer delay spread: the three attempts") and its steady-state overshoot (1.930 V at ff_cold against 1.90 V). The spacing mismatch row, which the buffer's delay spread feeds, is met.
+- The buffer's delay sigma reads 0.58 ps at 0.42 V against 0.5 ps (tt, 20 samples), and its steady-state overshoot 1.930 V at ff_cold against 1.90 V. Three attempts, each of which cost another buffer target, are recorded in `doc/failures.md` ("Buffer delay spread: the three attempts"). The spacing mismatch row, which the delay spread feeds, is met.
+- The kick's new devices reach 1.942 V at ss_cold against the 1.92 V kept for new devices, because a running tank lifts the kick gate through its switch. The row's 1.95 V is met.
+- At ss, -40 C and 1.71 V with low resistor and capacitor values, a crossing rather than a locked corner, the kick gives only two of its six pulses.
+- The model's phase noise reads 5.5 dB below the estimate at ff_cold against a 3 dB target.
+- The startup and stress benches take a little over the plan's 3 CPU-minutes a run.
+
+The fine-tuning input (vtune) is not built in this version.
 
 ## Plots
 

@@ -321,3 +321,15 @@ sweep tt: both curves on the schematic core, because the extracted core holds th
 | Cc to ground | 2 | 29.2 | 7.28 | 9.03 | -121.6 | -116.1 | 2.5581 |
 | Cc to ground | 3 | 39.6 | 5.20 | 6.43 | -114.6 | -111.4 | 2.5645 |
 ```
+
+## make startup-seeds, 2026-12-24, commit 198f388
+
+`signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold --samples 20 -j 4`: FAILED (exit 1)
+
+```
+startup_seeds tt mismatch: t_seeds_c0_ns=3.885..5.549(sigma 0.639), t_seeds_c7_ns=3.896..6.287(sigma 0.831), t_ns=3.968..6.287(sigma 0.844)
+startup_seeds ss_cold mismatch: 1 of 20 runs failed: the post of bench startup_seeds exited with 1: phase: startup: figures withheld: seeds_c0.txt: 8 good cycles at the end, need 10; seeds_c7.txt: 7 good cycles at the end, need 10; see build/signoff/blocks.sim.startup_seeds/spec/startup_seeds/ss_cold_sample_16/post.log
+startup_seeds ss_hot mismatch: 2 of 20 runs failed: the post of bench startup_seeds exited with 1: phase: startup: figures withheld: seeds_c0.txt: 9 good cycles at the end, need 10; see build/signoff/blocks.sim.startup_seeds/spec/startup_seeds/ss_hot_sample_4/post.log
+startup_seeds ff_cold mismatch: t_seeds_c0_ns=3.105..5.022(sigma 0.678), t_seeds_c7_ns=3.224..7.593(sigma 1.16), t_ns=3.224..7.593(sigma 1.13)
+Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
+```
