@@ -5,11 +5,15 @@ import os
 import re
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lagrim.stress import definitions, logical_lines  # noqa: E402
+
 CODES = 8
 BITS = 3
 HOLD_NS = 5.0
 EDGE_NS = 0.1
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "dec.sp")
 CELL = os.path.join(ROOT, "cells", "lagrim_dec.spice")
 TOP_NODES = ("vdd", "b0", "b1", "b2", "b0_drive", "b1_drive", "b2_drive",
@@ -47,22 +51,17 @@ def pwl(sequence, bit, hold_ns=HOLD_NS, edge_ns=EDGE_NS):
     return points
 
 
-def inner_nodes(path=CELL):
+def inner_nodes(path=CELL, name="lagrim_dec"):
     """Nodes of the decoder's subcircuit that are not its ports, in order of appearance."""
     with open(path) as handle:
-        text = re.sub(r"\n\+", " ", handle.read())
-    ports, nodes = None, []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            ports = set(fields[2:])
-        elif fields[0].lower() == ".ends":
-            break
-        elif ports is not None and fields[0].lower().startswith("x"):
+        subcircuits, _, _ = definitions(logical_lines(handle.readlines()))
+    if name not in subcircuits:
+        raise ValueError(f"{path}: no subcircuit {name}")
+    ports, nodes = set(subcircuits[name].ports), []
+    for fields in subcircuits[name].body:
+        if fields[0].startswith("x"):
             names = [field for field in fields[1:] if "=" not in field][:-1]
-            nodes += [name for name in names if name not in ports and name not in nodes]
+            nodes += [node for node in names if node not in ports and node not in nodes]
     if not nodes:
         raise ValueError(f"{path}: no subcircuit nodes found")
     return nodes
