@@ -356,11 +356,9 @@ def power_law(low, high, amplitudes):
 
 def build_ring(parts, drives, branches, grounded):
     """The model's parameters from the block runs."""
-    omega = 2 * np.pi * FIRST_HZ
-    z_inductor = parts["zl_re"][0] + 1j * parts["zl_im"][0]
-    inductance = z_inductor.imag / omega / 2
-    series_resistance = z_inductor.real / 2
-    say(f"inductor: L_diff {2 * inductance * 1e9:.4f} nH, Q {z_inductor.imag / z_inductor.real:.2f}")
+    inductance, series_resistance = half_inductor(parts)
+    say(f"inductor: L_diff {2 * inductance * 1e9:.4f} nH, "
+        f"Q {2 * np.pi * FIRST_HZ * inductance / series_resistance:.2f}")
 
     low, high = drives
     omega = 2 * np.pi * low["frequency"]
@@ -416,15 +414,20 @@ def read_noise(settings, j, frequency, row=1, prefix="noise"):
     return float(data["onoise_spectrum"][row] ** 2)
 
 
+def half_inductor(parts):
+    """The half circuit's share of the inductor, L_diff / 2 and R / 2, from its .ac at FIRST_HZ."""
+    z_inductor = parts["zl_re"][0] + 1j * parts["zl_im"][0]
+    return z_inductor.imag / (2 * np.pi * FIRST_HZ) / 2, z_inductor.real / 2
+
+
 def pushed_ring(ring, parts, drive, grounded):
     """The ring with its tank and gains read from one drive at a moved tail current.
 
     The power laws stay the nominal ring's; the gains are taken at the drive's amplitude.
     Only the amplitude at which it balances is used."""
     omega = 2 * np.pi * drive["frequency"]
-    z_inductor = parts["zl_re"][0] + 1j * parts["zl_im"][0]
-    inductance = z_inductor.imag / (2 * np.pi * FIRST_HZ) / 2
-    tank = drive["tank"] - 1 / (z_inductor.real / 2 + 1j * omega * inductance)
+    inductance, resistance = half_inductor(parts)
+    tank = drive["tank"] - 1 / (resistance + 1j * omega * inductance)
     capacitance = tank.imag / omega - (ring.coupling_capacitance if grounded else 0.0)
     try:
         return ring.with_values(conductance=tank.real, capacitance=capacitance,
@@ -453,8 +456,7 @@ def loaded_result(settings):
 def first_amplitude(parts, drive, frequency):
     """The amplitude at which the pairs' in-phase current would meet the tank's loss."""
     omega = 2 * np.pi * frequency
-    z_inductor = parts["zl_re"][0] + 1j * parts["zl_im"][0]
-    inductance, resistance = z_inductor.imag / (2 * np.pi * FIRST_HZ) / 2, z_inductor.real / 2
+    inductance, resistance = half_inductor(parts)
     conductance = (drive["tank"] - 1 / (resistance + 2j * np.pi * FIRST_HZ * inductance)).real
     conductance += (1 / (resistance + 1j * omega * inductance)).real
     sources = (drive["regeneration"] + drive["coupling"] * np.exp(1j * model.SPACING_RAD)).real
