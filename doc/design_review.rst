@@ -81,7 +81,7 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - Seeded starts, short ISF decks, KLU for every transient and each bench's step set to
        what its figures need; CI within 150 CPU-minutes.
      - ``.ci/run`` prints wall and CPU time; ``doc/failures.md``, "CI over its CPU budget"
-     - met: the clean-clone run of commit 663fb4b took 1118 s of wall time and 116 CPU-minutes
+     - met: the clean-clone run of commit c2f2661 took 1044 s of wall time and 106 CPU-minutes
        on 8 cores (README)
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails

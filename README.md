@@ -100,7 +100,7 @@ SIGNOFF PASS lagrim: 3 passed; not applicable: logic, liberty, arcs, reference, 
 SIGNOFF PASS lagrim_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Every row of the specification is met at every corner, the stretch spacing row excepted. The clean-clone CI run of commit 663fb4b (`.ci/run` with an empty HOME, 1118 s of wall time and 6944 CPU-seconds, about 116 CPU-minutes, on 8 cores) ended SIGNOFF PASS on both configurations with the same tables to the last digit, and exited 0. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five logic rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The project's own items that are still open are listed in `signoff/pending` (see "Not done yet").
+Every row of the specification is met at every corner, the stretch spacing row excepted. The clean-clone CI run of commit c2f2661 (`.ci/run` with an empty HOME, 1044 s of wall time and 6338 CPU-seconds, about 106 CPU-minutes, on 8 cores) ended SIGNOFF PASS on both configurations with the same tables to the last digit, and exited 0. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five logic rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The project's own items that are still open are listed in `signoff/pending` (see "Not done yet").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -265,4 +265,4 @@ The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow 
 
 ## Not done yet
 
-Every row of the specification is met at every corner, and both configurations pass their release bars. Five design targets of the project's own are short, and `signoff/pending` lists each with its best figure, which CI prints. The buffer's delay sigma (0.58 ps against 0.5 ps) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) have three attempts in `doc/failures.md`. The kick's new devices reach 1.942 V against the 1.92 V kept for new devices, and the kick loses pulses at one range crossing (ss, -40 C, 1.71 V, low resistor and capacitor values). The model's phase noise reads 5.5 dB below the estimate at ff_cold against a 3 dB target. A bench run still takes a little over the plan's 3 CPU-minutes for startup and stress. The fine-tuning input (vtune) is not built in this version. CI took 116 CPU-minutes in the clean-clone run of commit 663fb4b, inside its 150 CPU-minute budget.
+Every row of the specification is met at every corner, and both configurations pass their release bars. Five design targets of the project's own are short, and `signoff/pending` lists each with its best figure, which CI prints. The buffer's delay sigma (0.58 ps against 0.5 ps) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) have three attempts in `doc/failures.md`. The kick's new devices reach 1.942 V against the 1.92 V kept for new devices, and the kick loses pulses at one range crossing (ss, -40 C, 1.71 V, low resistor and capacitor values). The model's phase noise reads 5.5 dB below the estimate at ff_cold against a 3 dB target. A bench run still takes a little over the plan's 3 CPU-minutes for startup and stress. The fine-tuning input (vtune) is not built in this version. CI took 106 CPU-minutes in the clean-clone run of commit c2f2661, inside its 150 CPU-minute budget.
