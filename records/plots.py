@@ -115,6 +115,18 @@ SOURCE = {
 }
 CIRCUIT = "extracted core, other blocks schematic"
 
+# rows whose bench runs at one code and split only, and what the figure is there
+SETTING = {
+    "spacing_loaded": "code 4, s = 1",
+    "spacing_loaded_stretch": "code 4, s = 1",
+    "spacing_mismatch": "sigma of the out1-to-out2 spacing, 30 samples, code 4, s = 1",
+    "phase_noise": "code 4, s = 1",
+    "phase_noise_stretch": "code 4, s = 1",
+}
+
+# figures that the phase-noise estimate does not resolve; the datasheet gives the reason
+UNRESOLVED = {("phase_noise", "ff_cold")}
+
 
 def table(spec, limits, own=None):
     """Every row of the specification, and of the project's own configuration if given, with
@@ -135,7 +147,11 @@ def table(spec, limits, own=None):
             bound += " (stretch)"
         values = found.get(row["name"], {})
         cells = [values.get(corner, "") for corner in CORNERS]
+        cells = [f"{cell} (unresolved)" if cell and (row["name"], corner) in UNRESOLVED else cell
+                 for cell, corner in zip(cells, CORNERS)]
         source = SOURCE.get(row["name"], CIRCUIT)
+        if row["name"] in SETTING:
+            source += f"; {SETTING[row['name']]}"
         lines.append(f"| {row['name']} | {row.get('about', '')} | {bound} | {row['unit']} | "
                      + " | ".join(cells)
                      + f" | {source} |")

@@ -41,6 +41,20 @@ def test_own_rows_and_sources():
     assert row(text, "model_agreement").endswith("| model against the extracted core |")
 
 
+def test_one_setting_rows_name_it():
+    text = table(CASES / "signoff_run", LIMITS)
+    assert row(text, "spacing_mismatch").endswith(
+        "| 0.7423 |  |  |  | extracted core, other blocks schematic; sigma of the out1-to-out2"
+        " spacing, 30 samples, code 4, s = 1 |")
+    assert row(text, "phase_noise").endswith("; code 4, s = 1 |")
+    assert row(text, "function").endswith("| extracted core, other blocks schematic |")
+
+
+def test_unresolved_phase_noise_marked_at_ff_cold_only():
+    text = table(CASES / "signoff_run", LIMITS)
+    assert "| dBc/Hz |  | -112.3 |  | -121.9 (unresolved) |" in row(text, "phase_noise")
+
+
 def test_own_rows_left_out_without_config():
     text = table(CASES / "signoff_run", LIMITS)
     assert "rotation_after_steps" not in text

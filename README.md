@@ -111,7 +111,7 @@ Every row of the specification is met at every corner, the stretch spacing row e
 | largest frequency step between adjacent codes | at most 70 | 62.103 | MHz | ss_cold | 57.203 | 62.103 | met on the schematic |
 | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | met on the schematic |
 | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | missed on the schematic (stretch) |
-| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.60853 | deg | tt, sigma of 30 samples | 0.60853 | 0.60853 | met on the schematic |
+| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.60853 | deg | tt, sigma of 30 samples of the out1-to-out2 spacing, code 4 | 0.60853 | 0.60853 | met on the schematic |
 | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.7 | dBc/Hz | ss_cold | -122.39 | -110.7 | met on the schematic |
 | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -115.02 | dBc/Hz | tt | -115.02 | -115.02 | met on the schematic (stretch) |
 | enable to all six outputs at full swing in the designed rotation | at most 40 | 6.682 | ns | ss_cold | 4.24 | 6.682 | met on the schematic |
@@ -128,6 +128,8 @@ Every row of the specification is met at every corner, the stretch spacing row e
 | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
 | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, at the end of each hold over all 56 code-to-code steps | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | largest voltage across any terminal pair in the decoder and its bank-switch loads over all 56 code-to-code steps, at the 1.89 V supply | at most 1.95 | 1.9146 | V | ff_cold vdd=1.89 | 1.9069 | 1.9146 | met on the schematic |
+
+The loaded spacing rows, the mismatch row and the phase-noise rows are measured at code 4 with s = 1 only, so they are not the worst over the codes. The mismatch row is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the words after "tt" in its Where cell are added here to what signoff printed. The 300-sample record of the same spacing reads 0.70 deg (`make mismatch-long`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -165,7 +167,9 @@ Summed this way, the white part is 2.6 to 3.0 dB lower than with the nodes taken
 | tt | -120.65 | -121.73 | -126.43 | -121.98 |
 | ss_cold | -114.93 | -118.40 | -126.88 | -115.22 |
 | ss_hot | -121.74 | -120.42 | -123.71 | -126.13 |
-| ff_cold | -126.97 | -125.20 | -128.12 | -133.31 |
+| ff_cold | -126.97 (unresolved) | -125.20 | -128.12 | -133.31 |
+
+At ff_cold the estimate's centre-tap term is not resolved, and a free-running step of the tail current gave -1.3 MHz/mA against the model's +0.12, so the estimate there can understate the phase noise.
 
 ### Model
 

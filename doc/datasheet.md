@@ -77,11 +77,11 @@ Every row of the specification is judged by `signoff run signoff/lagrim.toml` at
 | tune_highest_code | frequency at the highest tuning code | at most 2.3 | GHz | 2.18 | 2.092 | 2.092 | 2.275 | extracted core, other blocks schematic |
 | tune_lowest_code | frequency at the lowest tuning code | at least 2.5 | GHz | 2.584 | 2.521 | 2.517 | 2.656 | extracted core, other blocks schematic |
 | tune_step | largest frequency step between adjacent codes | at most 70 | MHz | 59.59 | 62.1 | 61.44 | 57.2 | extracted core, other blocks schematic |
-| spacing_loaded | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic |
-| spacing_loaded_stretch | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 (stretch) | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic |
-| spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.6085 |  |  |  | extracted core, other blocks schematic |
-| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -115 | -110.7 | -116.6 | -122.4 | extracted core, other blocks schematic |
-| phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -115 |  |  |  | extracted core, other blocks schematic |
+| spacing_loaded | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic; code 4, s = 1 |
+| spacing_loaded_stretch | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 (stretch) | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic; code 4, s = 1 |
+| spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.6085 |  |  |  | extracted core, other blocks schematic; sigma of the out1-to-out2 spacing, 30 samples, code 4, s = 1 |
+| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -115 | -110.7 | -116.6 | -122.4 (unresolved) | extracted core, other blocks schematic; code 4, s = 1 |
+| phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -115 |  |  |  | extracted core, other blocks schematic; code 4, s = 1 |
 | startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.291 | 6.682 | 6.246 | 4.24 | extracted core, other blocks schematic |
 | duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.77 | 48.49 | 48.42 | 46.66 | extracted core, other blocks schematic |
 | duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.81 | 48.52 | 48.43 | 46.67 | extracted core, other blocks schematic |
@@ -103,7 +103,7 @@ The core's own row, from `signoff run signoff/lagrim_core.toml` in the same run 
 |---|---|---|---|---|---|---|---|---|
 | core_spacing | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | deg | 0.1309 | 0.1251 |  | 0.1346 | extracted core alone, core bench |
 
-The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. The phase-noise rows are an estimate (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, on every MOS, MIM and resistor of the circuit, kit cells included. The worst pair (1.945 V at ss_cold) is a buffer predriver at the disable. The new kick and decoder devices read up to 1.942 and 1.915 V, and the kit cells left in the bias and the splits up to 1.938 V.
+The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. These rows, `spacing_mismatch` and the phase-noise rows are measured at code 4 with s = 1 only. `spacing_mismatch` is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the other five spacings are not in it. The 300-sample record of the same spacing reads 0.70 deg (`make mismatch-long`, see "Records"). The phase-noise rows are an estimate, and the ff_cold figure is marked unresolved (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, on every MOS, MIM and resistor of the circuit, kit cells included. The worst pair (1.945 V at ss_cold) is a buffer predriver at the disable. The new kick and decoder devices read up to 1.942 and 1.915 V, and the kit cells left in the bias and the splits up to 1.938 V.
 
 Other figures of the same run. The terminal pairs by block were read from its `stress` raw files with the worst-pair function of `lagrim.stress` over each block's devices.
 
@@ -125,14 +125,16 @@ The phase-noise row is judged on an estimate (`pnoise`), because ngspice has no 
 
 ![phase noise](phase_noise.png)
 
+The table sets the estimate beside the model at each corner, at code 4 with s = 1.
+
 | corner | ISF estimate, `pnoise` (dBc/Hz) | model, white part | model, tails' flicker | model, total | model less estimate (dB) | df/dI (MHz/mA a tail) |
 |---|---|---|---|---|---|---|
 | tt | -115.0 | -126.5 | -116.5 | -116.1 | -1.1 | 2.32 |
 | ss_cold | -110.7 | -126.1 | -112.6 | -112.4 | -1.7 | 3.74 |
 | ss_hot | -116.6 | -122.6 | -119.3 | -117.6 | -1.0 | 2.39 |
-| ff_cold | -122.4 | -128.2 | -140.8 | -127.9 | -5.5 | 0.12 |
+| ff_cold | -122.4 (unresolved) | -128.2 | -140.8 | -127.9 | -5.5 | 0.12 |
 
-All columns are from the release run of commit 38fdeab on the extracted core. The model lies within 1.7 dB of the estimate at tt, ss_cold and ss_hot, where the tails' flicker sets both. At ff_cold the pushing nearly cancels (about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude), the estimate's own centre-tap term is barely resolved, and the model reads 5.5 dB below it. That gap is listed in `signoff/pending`.
+All columns are from the release run of commit 38fdeab on the extracted core. The model lies within 1.7 dB of the estimate at tt, ss_cold and ss_hot, where the tails' flicker sets both. At ff_cold the pushing nearly cancels (about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude), and the model reads 5.5 dB below the estimate. That gap is listed in `signoff/pending`. At ff_cold the estimate's centre-tap term is not resolved, and a free-running step of the tail current gave -1.3 MHz/mA against the model's +0.12, so the estimate there can understate the phase noise.
 
 ## Layout
 
