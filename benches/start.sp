@@ -2,8 +2,10 @@ LAGRIM start: kick pulses from the bias's ready signal, lagrim_start alone
 xdut en k1 k2 k3 k4 k5 k6 vdd 0 lagrim_start
 vsup vdd 0 {vdd}
 
-* ready at 1 ns, low at 12 ns, high again 1 ns later
-ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 12n {vdd} 12.1n 0 13n 0 13.1n {vdd})
+* ready at 1 ns, low at 12 ns and high again 1 ns later, which must not kick again;
+* low at 20 ns and high again 10 ns later, which must
+ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 12n {vdd} 12.1n 0 13n 0 13.1n {vdd}
++ 20n {vdd} 20.1n 0 30n 0 30.1n {vdd})
 ren ens en 1k
 
 * load each output with a stage's kick switch, drain at the tank's running level
@@ -21,8 +23,8 @@ xm5 tank5 k5 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.
 xm6 tank6 k6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 .control
-save v(vdd) v(en) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) i(vtank1) i(vtank2) i(vtank3)
-tran 1p 24n
+save v(vdd) v(en) v(xdut.launch) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) i(vtank1) i(vtank2) i(vtank3)
+tran 1p 36n
 let half = v(vdd)[0]/2
 
 * time the first enable
@@ -48,14 +50,28 @@ let kick_pc = -1e12*kick_charge
 echo "kick_ma = $&kick_ma"
 echo "kick_pc = $&kick_pc"
 
-* time the second enable
-meas tran delay_again trig v(en) val=$&half rise=2 targ v(k1) val=$&half rise=2
+* time the re-arm after ready falls, and check that a short low fires nothing
+meas tran rearm trig v(en) val=$&half fall=2 targ v(xdut.launch) val=$&half fall=1
+meas tran quick1 max v(k1) from=13n to=20n
+meas tran quick2 max v(k2) from=13n to=20n
+meas tran quick3 max v(k3) from=13n to=20n
+meas tran quick4 max v(k4) from=13n to=20n
+meas tran quick5 max v(k5) from=13n to=20n
+meas tran quick6 max v(k6) from=13n to=20n
+compose quick values quick1 quick2 quick3 quick4 quick5 quick6
+let rearm_ns = rearm*1e9
+let quick_again_max_v = vecmax(quick)
+echo "rearm_ns = $&rearm_ns"
+echo "quick_again_max_v = $&quick_again_max_v"
+
+* time the second kick, after the long low
+meas tran delay_again trig v(en) val=$&half rise=3 targ v(k1) val=$&half rise=2
 meas tran again1 when v(k1)=$&half rise=2
 meas tran again2 when v(k2)=$&half rise=2
 meas tran again3 when v(k3)=$&half rise=2
 
 * check that nothing fires while en is low
-meas tran idle_max max v(k1) from=12.2n to=13n
+meas tran idle_max max v(k1) from=20.2n to=30n
 
 let delay_ns = delay*1e9
 let tau12_ns = (rise2 - rise1)*1e9

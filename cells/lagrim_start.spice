@@ -10,10 +10,23 @@
 * launch once the bias reports the tails on
 * The bias raises its ready output at three quarters of the tail current, shortly
 * before the tails settle at every corner, so the gate delays here are the whole wait.
-* Wn=4 Wp=8 on launch because it drives twelve RC branches; its 20 fF gate is the load
-* of the unit inverter before it.
-xrbn readyb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrbp readyb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Wn=4 Wp=8 on launch because it drives twelve RC branches.
+xrbn readyb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* re-arm only once the tanks have rung down
+* ready falls about 1 ns after en, while the tanks still ring at 0.5 V, and a kick into
+* a ringing tank lifted k past 1.95 V. readyb therefore rises through 43 kohm into
+* 0.1 pF and drops launch 4 to 8 ns after en falls, when the ringing is below about
+* 60 mV. After a shorter disable launch stays high, and the tanks grow again from their
+* ringing in the designed rotation with no kick. The W=4 pull-down drops readyb as fast
+* as the unloaded unit inverter did, which keeps the kick's timing: with 0.2 pF here
+* the kick came 0.1 ns later, and the burst case at ss_cold started in 8.4 ns, not 6.7.
+xrbp rearm en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrr rearm readyb vss sky130_fd_pr__res_high_po W=0.35 L=42
+* 20 fF: ready's fall pushed rearm 60 mV below ground through the PMOS's gate-drain
+* capacitance, with only the resistor to hold it
+xcrearm rearm vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xcr readyb vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 xlaunchn launch readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xlaunchp launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
