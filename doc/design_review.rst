@@ -1,8 +1,8 @@
 Design review
 =============
 
-Each finding of the four design reviews and each case of the second review, with its fix, the
-run or test that shows it and where it stands. The sign-off run is ``signoff run
+Each finding of the four design reviews, each case of the second review and one fault found
+after the first release (F1), with its fix, the run or test that shows it and where it stands. The sign-off run is ``signoff run
 signoff/lagrim.toml`` on a clean clone of this version (``.ci/run``); it simulates the core
 (three stages, the ring and three banks) from its extracted layout, with parallel fingers merged,
 and every other block on its schematic. The core row comes from ``signoff run
@@ -199,3 +199,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - ``stress`` at ss_hot
      - met: the thermometer lines stay within -8.9 mV and 1.908 V through the stress sequence at
        every corner (release run of commit 38fdeab)
+   * - F1
+     - A re-enable 1 to 2 ns after a disable kicked ringing tanks: k1 at 1.973 V (ss_cold).
+     - The kick re-arms 3.4 to 6.9 ns after ready falls.
+     - own row ``reenable_terminal_voltage``
+     - met: 1.937 to 1.946 V (development run)

@@ -47,7 +47,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA reference current into the pin |
-| en | input | CMOS through the source's resistance. Rising: footers closed, tails within 5 % of their current 1.7 to 2.8 ns later over the corners, first of the six kicks 2.2 to 3.8 ns after en, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.3 ns, footers open 2.0 to 3.8 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer |
+| en | input | CMOS through the source's resistance. Rising: footers closed, tails within 5 % of their current 1.7 to 2.8 ns later over the corners, first of the six kicks 2.2 to 3.8 ns after en, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.3 ns, footers open 2.0 to 3.8 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer. A re-enable within 4 to 8 ns of the fall fires no kick |
 | b2 b1 b0 | input | tuning code; 0 is the highest frequency, 7 the lowest |
 | s1 s0 | input | coupling share: 0 = 9.4 %, 1 = 18.5 % (default), 2 = 27.5 %, 3 = 36.5 % of the stage current at tt, 8.2 to 38.4 % over the corners (`split` bench, code 4, `make blocks`) |
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
@@ -57,7 +57,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 
 When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.4 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a 4/9 um inverter), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
 
-When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, so a re-enable waits for the tails again, whether or not the footers had opened.
+When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, but the kick re-arms only 3.4 to 6.9 ns later (`start` bench, four corners), once the tanks have rung down below about 60 mV. After a shorter disable the kick does not fire again, and the tanks grow back from their ringing, which is still in the designed rotation, as the tails return. After a longer one the kick waits for the tails and fires as at the first enable. A kick into tanks that still ring would lift its gate past 1.95 V (`doc/failures.md`, "Kick into ringing tanks at a re-enable").
 
 The figures below are from `make blocks` on commit 20a7046 (`doc/records.md`; the tree held uncommitted edits to the documents only), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot, and each pulse must last 0.15 to 0.35 ns.
 
@@ -231,8 +231,9 @@ With the ring the model follows the transistors' spacing within 0.36 deg at ever
 | `mismatch` | seeded, one mismatch sample a run | spacing_dev_deg and the six spacings |
 | `startup` | from enable, seven cases, 18 ns each after their enable | t_ns and each case's time |
 | `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, kit cells included, vpair_own_max_v outside the kit's standard cells, extremes of four named nodes, good_phases at the end (the project's row rotation_after_steps) |
+| `reenable` | seeded at code 0 and 1.89 V, then eleven disables, each followed by a re-enable 1.0, 1.1, ... 2.0 ns later and 7 ns at full swing, 105.5 ns | vpair_max_v and vpair_own_max_v as in `stress` (the project's row reenable_terminal_voltage), extremes of k1 and k4, least_swing_v before the disables, good_phases at the end |
 | `bias` | `lagrim_bias` with three tail devices into 0.8 V and the `lagrim_start` it releases, into six kick switches | tail_ma, tail settling after the first enable and after a re-enable, the first kick and its lead over the settling (kick_ns, kick_lead_ns, the same after the re-enable), tails_off_ns, footers_open_ns, footers_lead_ns |
-| `start` | `lagrim_start` alone from a ready edge, loaded with six kick switches | delay_ns, tau12_ns to tau56_ns, pulse widths, kick_ma, kick_pc, the same after a re-enable |
+| `start` | `lagrim_start` alone from a ready edge, loaded with six kick switches | delay_ns, tau12_ns to tau56_ns, pulse widths, kick_ma, kick_pc; quick_again_max_v, the kick gates' highest voltage after ready is low for 1 ns, which must fire nothing; rearm_ns, from ready's fall to the kick's re-arm; delay and tau after ready is low for 10 ns |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
 | `pnoise` | command: ISF from one period of current into the centre tap and charge injected at 6 tank phases, then `.noise` at 8 points of the cycle with the held nodes' currents summed under their ISF | l1m_dbc (an estimate), gamma_rms, qmax_pc |
 | `model` | command: `.ac` of the inductor and ring capacitors, three driven transients, `.noise` at four held points, two driven runs with the tail current stepped, `.noise` of the centre taps' currents, and skew's case on the transistors | spacing_model_deg, spacing_sim_deg, spacing_gap_deg (the row), f_model_ghz, f_sim_ghz, amp_model_v, amp_sim_v, leeson_l1m_dbc, leeson_white_l1m_dbc, leeson_flicker_l1m_dbc, dfdi_mhz_per_ma, tap_shared_pa_rthz, tap_own_pa_rthz, coupling_share_pct, cpu_s |

@@ -32,7 +32,7 @@ The core (three stages, the ring and three tuning banks) is drawn in Magic and i
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA into the pin |
-| en | input | CMOS. High: the tails reach their current 1.7 to 2.8 ns after en rises, then six kick pulses start the tanks in the designed rotation. Low: tails off within 1.3 ns, every output held at vdd, tank centre taps parked near their running level, about 20 uA a buffer |
+| en | input | CMOS. High: the tails reach their current 1.7 to 2.8 ns after en rises, then six kick pulses start the tanks in the designed rotation. A re-enable within 4 to 8 ns of a disable fires no kick, and the tanks grow back from their ringing. Low: tails off within 1.3 ns, every output held at vdd, tank centre taps parked near their running level, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code, static CMOS. Code 0 is the highest frequency, 7 the lowest. Reset state: code 0 |
 | s1 s0 | input | coupling share, static CMOS: 9.4, 18.5, 27.5 and 36.5 % of the stage current for s = 0 to 3 at tt (8.2 to 38.4 % over the corners); s = 1 is the default |
 | out0..out5 | output | CMOS clocks into 20 fF each, out(k) 60 deg after out(k-1) |
@@ -63,6 +63,8 @@ The enable figures are the bias bench's (`make blocks`, schematic blocks, four c
 ## Start-up
 
 When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 40 to 88 ps after the one before depending on the corner (`make blocks`). The six outputs reach full swing in the designed rotation 4.2 to 6.7 ns after en over the four corners, in every case of the startup bench (release run of commit 38fdeab), and in 3.2 to 8.8 ns over 20 noise seeds a corner at codes 0 and 7 in 77 of the 80 runs of `make startup-seeds`. In the other three, mismatch draws at ss, the outputs came up about 10 to 12 ns after en, later than that record's 14 ns window can confirm. The plot shows the run bench at tt.
+
+After a disable the kick re-arms only once the tanks have rung down, 3.4 to 6.9 ns after ready falls (`start` bench, four corners), because a kick into tanks that still ring lifts its gate past 1.95 V. If en returns sooner, no kick fires, and the tanks grow back from their ringing, which is still in the designed rotation. The `reenable` bench checks every terminal pair through eleven such re-enables, 1.0 to 2.0 ns after a disable (own row `reenable_terminal_voltage`).
 
 ![start-up](startup.png)
 
