@@ -333,3 +333,44 @@ startup_seeds ss_hot mismatch: 2 of 20 runs failed: the post of bench startup_se
 startup_seeds ff_cold mismatch: t_seeds_c0_ns=3.105..5.022(sigma 0.678), t_seeds_c7_ns=3.224..7.593(sigma 1.16), t_ns=3.224..7.593(sigma 1.13)
 Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
 ```
+
+## make crossings, 2026-12-24, commit 4973602
+
+`signoff sim records/crossings.toml tune --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+tune x_ss_cold_rc_low: f_code0_ghz=2.6656, f_code1_ghz=2.6136, f_code2_ghz=2.5596, f_code3_ghz=2.5048, f_code4_ghz=2.449, f_code5_ghz=2.3924, f_code6_ghz=2.3345, f_code7_ghz=2.2777, amp_code0_v=0.5501, amp_code7_v=0.3425, max_step_mhz=57.892
+tune x_ss_hot_rc_low: f_code0_ghz=2.6612, f_code1_ghz=2.6102, f_code2_ghz=2.557, f_code3_ghz=2.503, f_code4_ghz=2.4478, f_code5_ghz=2.3916, f_code6_ghz=2.3341, f_code7_ghz=2.2775, amp_code0_v=0.5009, amp_code7_v=0.2882, max_step_mhz=57.534
+tune x_ff_hot_1v71: f_code0_ghz=2.5156, f_code1_ghz=2.4556, f_code2_ghz=2.3944, f_code3_ghz=2.3332, f_code4_ghz=2.2718, f_code5_ghz=2.2105, f_code6_ghz=2.1488, f_code7_ghz=2.089, amp_code0_v=0.4615, amp_code7_v=0.2238, max_step_mhz=61.686
+tune x_ff_cold_rc_high: f_code0_ghz=2.5111, f_code1_ghz=2.4521, f_code2_ghz=2.3921, f_code3_ghz=2.3318, f_code4_ghz=2.2711, f_code5_ghz=2.2102, f_code6_ghz=2.1487, f_code7_ghz=2.0891, amp_code0_v=0.5503, amp_code7_v=0.3532, max_step_mhz=61.467
+row tune_highest_code, met on the schematic: 2.27766 GHz (at most 2.3) at x_ss_cold_rc_low; 4 values from 2.089 to 2.2777
+row tune_lowest_code, met on the schematic: 2.51111 GHz (at least 2.5) at x_ff_cold_rc_high; 4 values from 2.5111 to 2.6656
+row tune_step, met on the schematic: 61.686 MHz (at most 70) at x_ff_hot_1v71; 4 values from 57.534 to 61.686
+```
+
+`signoff sim records/crossings.toml split --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+split x_ss_cold_rc_low: regen_s0=0.0032291, couple_s0=0.00033754, share_s0_pct=9.4638, regen_s1=0.0029046, couple_s1=0.00065751, share_s1_pct=18.458, regen_s2=0.0026015, couple_s2=0.0009813, share_s2_pct=27.389, regen_s3=0.0023067, couple_s3=0.0013157, share_s3_pct=36.321
+split x_ss_hot_rc_low: regen_s0=0.0031792, couple_s0=0.00029243, share_s0_pct=8.4235, regen_s1=0.0028676, couple_s1=0.00060831, share_s1_pct=17.501, regen_s2=0.0025206, couple_s2=0.0009755, share_s2_pct=27.903, regen_s3=0.0021552, couple_s3=0.0013762, share_s3_pct=38.971
+split x_ff_hot_1v71: regen_s0=0.0033455, couple_s0=0.00037075, share_s0_pct=9.9764, regen_s1=0.0029915, couple_s1=0.0007577, share_s1_pct=20.21, regen_s2=0.0026068, couple_s2=0.0011778, share_s2_pct=31.121, regen_s3=0.0022226, couple_s3=0.0015968, share_s3_pct=41.807
+split x_ff_cold_rc_high: regen_s0=0.0037257, couple_s0=0.00040365, share_s0_pct=9.7751, regen_s1=0.0034017, couple_s1=0.00075985, share_s1_pct=18.259, regen_s2=0.0030983, couple_s2=0.0010976, share_s2_pct=26.158, regen_s3=0.0027867, couple_s3=0.0014496, share_s3_pct=34.219
+```
+
+`signoff sim records/crossings.toml buf --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+buf x_ss_cold_rc_low: cin_ff=42.437, rin_kohm=25.218, inp_mean=0.79991..0.80005, input_rise=8.0247e-09..1.2567e-08, output_rise=8.2091e-09..1.2788e-08, output_fall=8.4176e-09..1.301e-08, next_rise=8.631e-09..1.3253e-08, low=-0.029958..-0.015212, high=1.7509..1.7566, cml_low=0.83801..1.0446, cml_high=1.5826..1.6009, supply_avg=-0.0013811..-0.0012014, duty_small_slow_pct=47.788, delay_small_slow_ps=220.43, ibuf_small_slow_ma=1.2014, cml_swing_small_slow_v=0.55736, full_swing_small_slow=1, duty_small_fast_pct=45.713, delay_small_fast_ps=230.65, ibuf_small_fast_ma=1.3273, cml_swing_small_fast_v=0.55628, full_swing_small_fast=1, duty_large_slow_pct=49.313, delay_large_slow_ps=177.57, ibuf_large_slow_ma=1.2574, cml_swing_large_slow_v=0.74397, full_swing_large_slow=1, duty_large_fast_pct=50.002, delay_large_fast_ps=183.07, ibuf_large_fast_ma=1.3811 and 57 more
+buf x_ss_hot_rc_low: cin_ff=41.547, rin_kohm=26.079, inp_mean=0.79991..0.80005, input_rise=8.0244e-09..1.2567e-08, output_rise=8.208e-09..1.2766e-08, output_fall=8.4112e-09..1.2986e-08, next_rise=8.6299e-09..1.3231e-08, low=-0.036543..-0.026721, high=1.7487..1.7515, cml_low=0.90095..1.1033, cml_high=1.5404..1.5687, supply_avg=-0.0015465..-0.0013518, duty_small_slow_pct=47.426, delay_small_slow_ps=199.01, ibuf_small_slow_ma=1.3518, cml_swing_small_slow_v=0.4373, full_swing_small_slow=1, duty_small_fast_pct=46.852, delay_small_fast_ps=201.25, ibuf_small_fast_ma=1.4943, cml_swing_small_fast_v=0.45003, full_swing_small_fast=1, duty_large_slow_pct=48.141, delay_large_slow_ps=180.34, ibuf_large_slow_ma=1.4013, cml_swing_large_slow_v=0.66699, full_swing_large_slow=1, duty_large_fast_pct=48.361, delay_large_fast_ps=183.12, ibuf_large_fast_ma=1.5465 and 57 more
+buf x_ff_hot_1v71: cin_ff=45.534, rin_kohm=21.751, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2567e-08, output_rise=8.1843e-09..1.2737e-08, output_fall=8.3952e-09..1.2967e-08, next_rise=8.6062e-09..1.3202e-08, low=-0.028161..-0.021949, high=1.7415..1.7429, cml_low=0.83366..0.98018, cml_high=1.4498..1.5135, supply_avg=-0.0017899..-0.0016016, duty_small_slow_pct=49.573, delay_small_slow_ps=169.46, ibuf_small_slow_ma=1.621, cml_swing_small_slow_v=0.49348, full_swing_small_slow=1, duty_small_fast_pct=49.355, delay_small_fast_ps=168.39, ibuf_small_fast_ma=1.7899, cml_swing_small_fast_v=0.4698, full_swing_small_fast=1, duty_large_slow_pct=50.068, delay_large_slow_ps=158.14, ibuf_large_slow_ma=1.6016, cml_swing_large_slow_v=0.67931, full_swing_large_slow=1, duty_large_fast_pct=50.207, delay_large_fast_ps=159.01, ibuf_large_fast_ma=1.7774 and 57 more
+buf x_ff_cold_rc_high: cin_ff=46.348, rin_kohm=30.221, inp_mean=0.7999..0.80005, input_rise=8.0253e-09..1.2568e-08, output_rise=8.1547e-09..1.2708e-08, output_fall=8.3558e-09..1.293e-08, next_rise=8.5766e-09..1.3173e-08, low=-0.0303..-0.023613, high=1.9312..1.9326, cml_low=0.95903..1.1106, cml_high=1.6547..1.7065, supply_avg=-0.0017417..-0.0015608, duty_small_slow_pct=47.603, delay_small_slow_ps=140.07, ibuf_small_slow_ma=1.5706, cml_swing_small_slow_v=0.56264, full_swing_small_slow=1, duty_small_fast_pct=47.386, delay_small_fast_ps=139.32, ibuf_small_fast_ma=1.7417, cml_swing_small_fast_v=0.54426, full_swing_small_fast=1, duty_large_slow_pct=47.574, delay_large_slow_ps=128.68, ibuf_large_slow_ma=1.5608, cml_swing_large_slow_v=0.74681, full_swing_large_slow=1, duty_large_fast_pct=47.866, delay_large_fast_ps=130.38, ibuf_large_fast_ma=1.7255 and 57 more
+```
+
+`signoff sim records/crossings.toml start --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: FAILED (exit 1)
+
+```
+start x_ss_cold_rc_low: the measure delay, rise1, rise4, rise5, rise6 and 6 more found nothing, and other figures rest on it; see build/signoff/crossings.sim.start/spec/start/x_ss_cold_rc_low/run.log
+start x_ss_hot_rc_low: delay=8.4803e-10, rise1=1.9039e-09, rise2=1.9481e-09, rise3=1.992e-09, rise4=2.0463e-09, rise5=2.0965e-09, rise6=2.1478e-09, fall1=2.0824e-09, fall2=2.1279e-09, fall3=2.1738e-09, fall4=2.1873e-09, fall5=2.2399e-09, fall6=2.2942e-09, kick_peak=-0.012441, kick_charge=-1.5245e-12, kick_ma=12.441, kick_pc=1.5245, rearm=4.4279e-09, quick1=3.2395e-06, quick2=3.2393e-06, quick3=3.2392e-06, quick4=3.2391e-06, quick5=3.239e-06, quick6=3.2389e-06, rearm_ns=4.4279, quick_again_max_v=3.2395e-06, delay_again=8.3394e-10, again1=3.089e-08, again2=3.0934e-08, again3=3.0978e-08 and 17 more
+start x_ff_hot_1v71: delay=7.1264e-10, rise1=1.7688e-09, rise2=1.8535e-09, rise3=1.9316e-09, rise4=2.0163e-09, rise5=2.1005e-09, rise6=2.1856e-09, fall1=2.0955e-09, fall2=2.1717e-09, fall3=2.2469e-09, fall4=2.3076e-09, fall5=2.3919e-09, fall6=2.4784e-09, kick_peak=-0.016829, kick_charge=-4.4924e-12, kick_ma=16.829, kick_pc=4.4924, rearm=6.8734e-09, quick1=0.00010902, quick2=0.00010902, quick3=0.00010902, quick4=0.00010902, quick5=0.00010902, quick6=0.00010902, rearm_ns=6.8734, quick_again_max_v=0.00010902, delay_again=6.6416e-10, again1=3.072e-08, again2=3.0804e-08, again3=3.0881e-08 and 17 more
+start x_ff_cold_rc_high: delay=5.9305e-10, rise1=1.6493e-09, rise2=1.7234e-09, rise3=1.791e-09, rise4=1.8648e-09, rise5=1.9368e-09, rise6=2.0095e-09, fall1=1.9351e-09, fall2=2.0001e-09, fall3=2.0639e-09, fall4=2.1149e-09, fall5=2.1861e-09, fall6=2.2591e-09, kick_peak=-0.027659, kick_charge=-6.5545e-12, kick_ma=27.66, kick_pc=6.5545, rearm=5.6082e-09, quick1=4.4705e-08, quick2=4.4677e-08, quick3=4.4656e-08, quick4=4.4644e-08, quick5=4.4629e-08, quick6=4.4617e-08, rearm_ns=5.6082, quick_again_max_v=4.4705e-08, delay_again=5.6799e-10, again1=3.0624e-08, again2=3.0698e-08, again3=3.0766e-08 and 17 more
+```
