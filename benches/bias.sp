@@ -3,8 +3,9 @@ xdut ibias en pbias nbuf ensplit ready ct1 ct2 ct3 vdd 0 lagrim_bias
 vsup vdd 0 {vdd}
 ibias vdd ibias 100u
 
-* enable at 1 ns, disable at 12 ns, enable at 18 ns, disable at 28 ns and enable again 1 ns later
-ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 12n {vdd} 12.1n 0 18n 0 18.1n {vdd} 28n {vdd} 28.1n 0 29n 0 29.1n {vdd})
+* enable at 1 ns, disable at 12 ns, enable at 22 ns, once the kick has re-armed, disable at
+* 32 ns and enable again 1 ns later, before it has
+ven ens 0 pwl(0 0 1n 0 1.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd} 32n {vdd} 32.1n 0 33n 0 33.1n {vdd})
 ren ens en 1k
 
 * the three stage tails into a running tank's mean level, currents read by vt1..vt3
@@ -38,7 +39,7 @@ xm6 tank k6 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=42 nf=6 ad=6.09 as=8.12 pd=43.7
 
 .control
 save v(vdd) v(en) v(pbias) v(ensplit) v(ready) v(k1) i(vt1) i(vt2) i(vt3)
-tran 2p 40n
+tran 2p 44n
 let half = v(vdd)[0]/2
 let itail = i(vt1)
 
@@ -51,28 +52,37 @@ echo "tail_ma = $&tail_ma"
 
 * time from the first enable and from the re-enable until the tails stay within 5 % and 2 %
 meas tran enable when v(en)=$&half rise=1
+meas tran rearmed when v(en)=$&half rise=2
 meas tran again when v(en)=$&half rise=3
 let error = abs(itail - ifinal)/ifinal
 let first = (time gt enable) * (time lt 11.9n)
-let second = (time gt again) * (time lt 39.9n)
+let middle = (time gt rearmed) * (time lt 31.9n)
+let second = (time gt again) * (time lt 43.9n)
 let tail_settle_ns = 1e9*(vecmax(time*first*(error gt 0.05)) - enable)
 let tail_settle2_ns = 1e9*(vecmax(time*first*(error gt 0.02)) - enable)
+let tail_settle_rearmed_ns = 1e9*(vecmax(time*middle*(error gt 0.05)) - rearmed)
 let tail_settle_again_ns = 1e9*(vecmax(time*second*(error gt 0.05)) - again)
 echo "tail_settle_ns = $&tail_settle_ns"
 echo "tail_settle2_ns = $&tail_settle2_ns"
+echo "tail_settle_rearmed_ns = $&tail_settle_rearmed_ns"
 echo "tail_settle_again_ns = $&tail_settle_again_ns"
 
-* kick against the settled tails, after the first enable and after the re-enable
+* kick against the settled tails, after the first enable and after the long disable
 meas tran kick when v(k1)=$&half rise=1
-meas tran kick_again when v(k1)=$&half rise=3
+meas tran kick_rearmed when v(k1)=$&half rise=2
 let kick_ns = 1e9*(kick - enable)
-let kick_again_ns = 1e9*(kick_again - again)
+let kick_rearmed_ns = 1e9*(kick_rearmed - rearmed)
 let kick_lead_ns = kick_ns - tail_settle_ns
-let kick_lead_again_ns = kick_again_ns - tail_settle_again_ns
+let kick_lead_rearmed_ns = kick_rearmed_ns - tail_settle_rearmed_ns
 echo "kick_ns = $&kick_ns"
-echo "kick_again_ns = $&kick_again_ns"
+echo "kick_rearmed_ns = $&kick_rearmed_ns"
 echo "kick_lead_ns = $&kick_lead_ns"
-echo "kick_lead_again_ns = $&kick_lead_again_ns"
+echo "kick_lead_rearmed_ns = $&kick_lead_rearmed_ns"
+
+* no kick after the short disable
+meas tran kick_short max v(k1) from=33n to=44n
+let kick_after_short_v = kick_short
+echo "kick_after_short_v = $&kick_after_short_v"
 
 * tails off before the footers open
 let off_level = 0.02*ifinal
@@ -87,7 +97,7 @@ echo "footers_open_ns = $&footers_open_ns"
 * footers closed before the tails come on
 let on_level = 0.02*ifinal
 meas tran close when v(ensplit)=$&half rise=2
-meas tran on when itail=$&on_level rise=1 from=18n
+meas tran on when itail=$&on_level rise=1 from=22n
 let footers_lead_ns = 1e9*(on - close)
 echo "footers_lead_ns = $&footers_lead_ns"
 .endc

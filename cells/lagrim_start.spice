@@ -18,9 +18,10 @@ xrbn readyb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 p
 * a ringing tank lifted k past 1.95 V. readyb therefore rises through 43 kohm into
 * 0.1 pF and drops launch 4 to 8 ns after en falls, when the ringing is below about
 * 60 mV. After a shorter disable launch stays high, and the tanks grow again from their
-* ringing in the designed rotation with no kick. The W=4 pull-down drops readyb as fast
-* as the unloaded unit inverter did, which keeps the kick's timing: with 0.2 pF here
-* the kick came 0.1 ns later, and the burst case at ss_cold started in 8.4 ns, not 6.7.
+* ringing in the designed rotation with no kick. The W=4 pull-down keeps readyb's fall
+* fast, so the first kick comes only 17 to 38 ps later than with the unloaded unit
+* inverter; with 0.2 pF here it came 0.1 ns later, and the startup bench's burst case at
+* ss_cold took 8.4 ns, not 6.7.
 xrbp rearm en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrr rearm readyb vss sky130_fd_pr__res_high_po W=0.35 L=42
 * 20 fF: ready's fall pushed rearm 60 mV below ground through the PMOS's gate-drain
