@@ -201,6 +201,6 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        every corner (release run of commit 38fdeab)
    * - F1
      - A re-enable 1 to 2 ns after a disable kicked ringing tanks: k1 at 1.973 V (ss_cold).
-     - The kick re-arms 3.4 to 6.9 ns after ready falls.
+     - The kick re-arms 3.5 to 7.0 ns after ready falls.
      - own row ``reenable_terminal_voltage``
      - met: 1.937 to 1.946 V (development run)

@@ -47,7 +47,7 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA reference current into the pin |
-| en | input | CMOS through the source's resistance. Rising: footers closed, tails within 5 % of their current 1.7 to 2.8 ns later over the corners, first of the six kicks 2.2 to 3.8 ns after en, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.3 ns, footers open 2.0 to 3.8 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer. A re-enable within 4 to 8 ns of the fall fires no kick |
+| en | input | CMOS through the source's resistance. Rising: footers closed, tails within 5 % of their current 1.7 to 2.8 ns later over the corners, first of the six kicks 2.2 to 3.9 ns after en, buffer inputs held at their bias for 8.7 to 13.1 ns. Low: tails off within 1.3 ns, footers open 2.0 to 3.8 ns later, centre taps parked at 0.77 to 1.06 V, every buffer output held at vdd, about 20 uA a buffer. A re-enable within 4 to 8 ns of the fall fires no kick |
 | b2 b1 b0 | input | tuning code; 0 is the highest frequency, 7 the lowest |
 | s1 s0 | input | coupling share: 0 = 9.4 %, 1 = 18.5 % (default), 2 = 27.5 %, 3 = 36.5 % of the stage current at tt, 8.2 to 38.4 % over the corners (`split` bench, code 4, `make blocks`) |
 | out0..out5 | output | CMOS clocks, out(k) 60 deg after out(k-1), 20 fF each |
@@ -55,11 +55,11 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 
 ## Enable, start-up and disable
 
-When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.4 to 1.1 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a 4/9 um inverter), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
+When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.5 to 1.3 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a 4/9 um inverter), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
 
-When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, but the kick re-arms only 3.4 to 6.9 ns later (`start` bench, four corners), once the tanks have rung down below about 60 mV. After a shorter disable the kick does not fire again, and the tanks grow back from their ringing, which is still in the designed rotation, as the tails return. After a longer one the kick waits for the tails and fires as at the first enable. A kick into tanks that still ring would lift its gate past 1.95 V (`doc/failures.md`, "Kick into ringing tanks at a re-enable").
+When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, but the kick re-arms only 3.5 to 7.0 ns later (`start` bench, four corners), once the tanks have rung down below about 60 mV. After a shorter disable the kick does not fire again, and the tanks grow back from their ringing, which is still in the designed rotation, as the tails return. After a longer one the kick waits for the tails and fires as at the first enable. A kick into tanks that still ring would lift its gate past 1.95 V (`doc/failures.md`, "Kick into ringing tanks at a re-enable").
 
-The figures below are from `make blocks` on commit 20a7046 (`doc/records.md`; the tree held uncommitted edits to the documents only), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot, and each pulse must last 0.15 to 0.35 ns.
+The figures below are from `make blocks` on commit f32ba72 (`doc/records.md`), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot, and each pulse must last 0.15 to 0.35 ns.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -67,11 +67,13 @@ The figures below are from `make blocks` on commit 20a7046 (`doc/records.md`; th
 | tails within 5 % of their current, ns after en | 2.16 | 2.55 | 2.76 | 1.69 |
 | tails within 2 %, ns after en | 2.39 | 2.77 | 3.08 | 1.87 |
 | tails within 5 %, ns after a re-enable 1 ns after a disable | 1.56 | 1.47 | 1.87 | 1.30 |
-| first kick, ns after en | 2.86 | 3.83 | 3.75 | 2.21 |
+| first kick, ns after en | 2.88 | 3.87 | 3.77 | 2.22 |
+| first kick after a re-enable 10 ns after a disable, ns | 2.85 | 3.82 | 3.71 | 2.22 |
+| kick re-armed, ns after ready falls (`start` bench) | 4.97 | 6.63 | 6.95 | 3.53 |
 | tails off, ns after en falls | 0.96 | 1.11 | 1.29 | 0.74 |
 | footers open, ns after en falls | 2.58 | 3.83 | 3.34 | 1.99 |
 | footers closed ahead of the tails, ns | 0.46 | 0.75 | 0.60 | 0.34 |
-| tau over the six pulses, ps | 56.8 to 62.5 | 72.6 to 83.4 | 79.1 to 87.8 | 39.8 to 43.8 |
+| tau over the six pulses, ps | 56.9 to 62.6 | 72.6 to 83.4 | 79.2 to 87.9 | 39.9 to 43.9 |
 | pulse width, P side / N side, ns | 0.24 to 0.25 / 0.22 | 0.31 to 0.32 / 0.29 | 0.34 / 0.31 | 0.18 / 0.16 |
 
 The peak tail current equals its final value at every corner. The always-on 1.6 mA diode and the reference copy cost about 2.7 mW at tt over the earlier boosted bias.
@@ -213,9 +215,9 @@ With the ring the model follows the transistors' spacing within 0.36 deg at ever
 | record | commit | result |
 |---|---|---|
 | `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 samples at tt, against 1.5 deg, at a commit before the six-pulse kick and the own-device decoder (which do not change the running circuit's tanks) |
-| `make startup-seeds` | 198f388 | 77 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.2 to 8.8 ns after enable; three runs (mismatch sample 16 at ss_cold and at ss_hot, sample 4 at ss_hot) withheld their figures, because their outputs were good for only the last 5 to 9 cycles of the 14 ns record where the post asks for 10, which puts those starts at about 10 to 12 ns (failed runs, listed in `signoff/pending`) |
-| `make crossings` | 198f388 | tuning met at the four crossings (code 7 at most 2.278 GHz, code 0 at least 2.511 GHz, steps at most 61.7 MHz), split shares 8.4 to 41.8 %, buffer full swing in every case (duty 45.7 to 50.2 %); the kick gives all six pulses at three crossings (tau 43 to 85 ps, pulses 0.14 to 0.33 ns) and loses pulses at ss, -40 C with low resistor and capacitor values (failed run, listed in `signoff/pending`) |
-| `make blocks` | 20a7046 (documents edited, not committed) | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
+| `make startup-seeds` | 0dc7c35 | 79 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.0 to 8.7 ns after enable; one run (mismatch sample 4 at ss_hot) withheld its figures, because its code-7 outputs were good for only the last 7 cycles of the 14 ns record where the post asks for 10, which puts that start at about 11 ns (failed run, listed in `signoff/pending`) |
+| `make crossings` | 4973602 | tuning met at the four crossings (code 7 at most 2.278 GHz, code 0 at least 2.511 GHz, steps at most 61.7 MHz), split shares 8.4 to 41.8 %, buffer full swing in every case (duty 45.7 to 50.2 %); the kick gives all six pulses at three crossings (tau 43 to 85 ps, pulses 0.14 to 0.33 ns) and loses pulses at ss, -40 C with low resistor and capacitor values (failed run, listed in `signoff/pending`) |
+| `make blocks` | f32ba72 | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
 | `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld); not rerun, since it starts from a seeded state in which the kick and the decoder's code stay still |
 | `make sweep-split` | 198f388 | the split table in `doc/records.md`; the ring's top-split `pnoise` run failed its own check (see above) |
 

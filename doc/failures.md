@@ -186,4 +186,4 @@ The circuit then holds every pair within 1.95 V at every corner, and the kick's 
 ## Kick into ringing tanks at a re-enable
 A re-enable 1.0 to 2.0 ns after a disable, with the tanks at full swing at code 0 and 1.89 V, lifted the kick gate k1 to 1.973 V at ss_cold and 1.948 V at ss_hot, and pulled stage 1's coupling source 70 mV below ground at ff_cold (1.960 V across its split footer), against 1.95 V (`reenable` bench on commit c8b6995, extracted core). ready fell about 1 ns after en and rose again with the tails 1.3 to 2 ns after the re-enable, so the kick fired while the tanks still rang at 50 to 170 mV and grew. Each switch then pulled a node that was already swinging, and the node's rebound through the W = 42 switch lifted k while its driver held it. The stress bench had re-enabled only after 10 ns, when the tanks are down to about 1 mV, and the startup bench's re-enable after 1 ns judges no terminal pair.
 
-The kick now re-arms only once the tanks have rung down. Its first inverter pulls readyb up through 43 kohm into 0.1 pF, so launch falls 3.4 to 6.9 ns after ready (start bench, four corners), and a re-enable before that fires no kick. The tanks then grow again from their ringing, which is in the designed rotation. Two slips came on the way (development runs). With 0.2 pF on readyb and the same pull-down, the first kick came 0.1 ns later, and the burst case of the startup bench at ss_cold took 8.4 ns against 6.7 ns; with 0.1 pF and a W = 4 pull-down the first kick comes 17 to 38 ps later than before (`bias` bench, four corners), because the larger pull-down gate slows ready a little. The `bias` and `start` benches now re-enable once after a 10 ns disable, which kicks, and once after a 1 ns disable, which must not. The resistor's far end, held by the resistor alone, was pushed 62 mV below ground by ready's edge through the PMOS's gate-drain capacitance (1.952 V in `stress` at ff_cold), and a 20 fF MIM now holds it. A scan of disables of 3.0 to 9.0 ns in 0.5 ns steps, each after 7 ns at full swing at code 0 and 1.89 V (development runs at the four corners, before that MIM), found no kick up to 3.5 ns at tt, 4.5 ns at ss_cold and 5.0 ns at ss_hot, and a kick at every step at ff_cold. The first kicks of each scan were partial (k1 alone, or k4 short of the rail), and every kick met tanks ringing below 60 mV. The kick gates read at most 1.932 V, and the rotation was the designed one after every re-enable. After 5.0 ns at ss_hot, the longest disable with no kick, the tanks grew from 8 mV of ringing to 0.33 V of their 0.46 V within the 7 ns before the next disable.
+The kick now re-arms only once the tanks have rung down. Its first inverter pulls readyb up through 43 kohm into 0.1 pF, so launch falls 3.5 to 7.0 ns after ready (start bench, four corners), and a re-enable before that fires no kick. The tanks then grow again from their ringing, which is in the designed rotation. Two slips came on the way (development runs). With 0.2 pF on readyb and the same pull-down, the first kick came 0.1 ns later, and the burst case of the startup bench at ss_cold took 8.4 ns against 6.7 ns; with 0.1 pF and a W = 4 pull-down the first kick comes 17 to 38 ps later than before (`bias` bench, four corners), because the larger pull-down gate slows ready a little. The `bias` and `start` benches now re-enable once after a 10 ns disable, which kicks, and once after a 1 ns disable, which must not. The resistor's far end, held by the resistor alone, was pushed 62 mV below ground by ready's edge through the PMOS's gate-drain capacitance (1.952 V in `stress` at ff_cold), and a 20 fF MIM now holds it. A scan of disables of 3.0 to 9.0 ns in 0.5 ns steps, each after 7 ns at full swing at code 0 and 1.89 V (development runs at the four corners, before that MIM), found no kick up to 3.5 ns at tt, 4.5 ns at ss_cold and 5.0 ns at ss_hot, and a kick at every step at ff_cold. The first kicks of each scan were partial (k1 alone, or k4 short of the rail), and every kick met tanks ringing below 60 mV. The kick gates read at most 1.932 V, and the rotation was the designed one after every re-enable. After 5.0 ns at ss_hot, the longest disable with no kick, the tanks grew from 8 mV of ringing to 0.33 V of their 0.46 V within the 7 ns before the next disable.

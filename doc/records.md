@@ -397,3 +397,15 @@ split ss_cold: regen_s0=0.0032445, couple_s0=0.00032465, share_s0_pct=9.0959, re
 split ss_hot: regen_s0=0.0031934, couple_s0=0.00028379, share_s0_pct=8.1616, regen_s1=0.002913, couple_s1=0.00059899, share_s1_pct=17.055, regen_s2=0.0025792, couple_s2=0.00097016, share_s2_pct=27.333, regen_s3=0.0022111, couple_s3=0.0013794, share_s3_pct=38.417
 split ff_cold: regen_s0=0.003733, couple_s0=0.00042236, share_s0_pct=10.164, regen_s1=0.003332, couple_s1=0.00080378, share_s1_pct=19.435, regen_s2=0.002959, couple_s2=0.0011784, share_s2_pct=28.482, regen_s3=0.0025768, couple_s3=0.0015951, share_s3_pct=38.234
 ```
+
+## make startup-seeds, 2026-12-24, commit 0dc7c35
+
+`signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold --samples 20 -j 4`: FAILED (exit 1)
+
+```
+startup_seeds tt mismatch: t_seeds_c0_ns=3.821..5.558(sigma 0.626), t_seeds_c7_ns=3.543..6.397(sigma 0.83), t_ns=3.888..6.397(sigma 0.815)
+startup_seeds ss_cold mismatch: t_seeds_c0_ns=5.462..8.702(sigma 0.979), t_seeds_c7_ns=5.211..8.11(sigma 0.926), t_ns=5.536..8.702(sigma 0.916)
+startup_seeds ss_hot mismatch: 1 of 20 runs failed: the post of bench startup_seeds exited with 1: phase: startup: figures withheld: seeds_c7.txt: 7 good cycles at the end, need 10; see build/signoff/blocks.sim.startup_seeds/spec/startup_seeds/ss_hot_sample_4/post.log
+startup_seeds ff_cold mismatch: t_seeds_c0_ns=3.045..5.016(sigma 0.669), t_seeds_c7_ns=3.112..5.916(sigma 0.96), t_ns=3.112..5.916(sigma 0.959)
+Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
+```
