@@ -64,10 +64,11 @@ CHARGE_FRACTION_RANGE = (0.003, 0.03)
 
 # solver
 # A 2 ps step reads the same steps as 1 ps to 0.5 %, and 3 ps the same as 2 ps to about 1 %.
-# 5 ps read the estimate within 0.2 dB of 3 ps (-115.02 against -114.85 dBc/Hz at tt, -110.70
-# against -110.75 at ss_cold, Gamma rms within 0.1 %) at 9 to 18 % less CPU time
-# (development runs). The runs share every breakpoint.
-MAX_STEP_S = 5e-12
+# At ff_cold, where the centre tap's step nearly cancels, 5 ps left a reference floor of
+# 0.057 mrad and the tap step unsettled (-0.108 mrad, drifting by 0.14 of the limit's scale);
+# 3 ps takes the floor to 0.019 mrad, for 9 to 18 % more CPU time (development runs). The
+# runs share every breakpoint.
+MAX_STEP_S = 3e-12
 RELTOL = 1e-4
 PARALLEL_RUNS = 2
 

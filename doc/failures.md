@@ -187,3 +187,6 @@ The circuit then holds every pair within 1.95 V at every corner, and the kick's 
 A re-enable 1.0 to 2.0 ns after a disable, with the tanks at full swing at code 0 and 1.89 V, lifted the kick gate k1 to 1.973 V at ss_cold and 1.948 V at ss_hot, and pulled stage 1's coupling source 70 mV below ground at ff_cold (1.960 V across its split footer), against 1.95 V (`reenable` bench on commit c8b6995, extracted core). ready fell about 1 ns after en and rose again with the tails 1.3 to 2 ns after the re-enable, so the kick fired while the tanks still rang at 50 to 170 mV and grew. Each switch then pulled a node that was already swinging, and the node's rebound through the W = 42 switch lifted k while its driver held it. The stress bench had re-enabled only after 10 ns, when the tanks are down to about 1 mV, and the startup bench's re-enable after 1 ns judges no terminal pair.
 
 The kick now re-arms only once the tanks have rung down. Its first inverter pulls readyb up through 43 kohm into 0.1 pF, so launch falls 3.5 to 7.0 ns after ready (start bench, four corners), and a re-enable before that fires no kick. The tanks then grow again from their ringing, which is in the designed rotation. Two slips came on the way (development runs). With 0.2 pF on readyb and the same pull-down, the first kick came 0.1 ns later, and the burst case of the startup bench at ss_cold took 8.4 ns against 6.7 ns; with 0.1 pF and a W = 4 pull-down the first kick comes 17 to 38 ps later than before (`bias` bench, four corners), because the larger pull-down gate slows ready a little. The `bias` and `start` benches now re-enable once after a 10 ns disable, which kicks, and once after a 1 ns disable, which must not. The resistor's far end, held by the resistor alone, was pushed 62 mV below ground by ready's edge through the PMOS's gate-drain capacitance (1.952 V in `stress` at ff_cold), and a 20 fF MIM now holds it. A scan of disables of 3.0 to 9.0 ns in 0.5 ns steps, each after 7 ns at full swing at code 0 and 1.89 V (development runs at the four corners, before that MIM), found no kick up to 3.5 ns at tt, 4.5 ns at ss_cold and 5.0 ns at ss_hot, and a kick at every step at ff_cold. The first kicks of each scan were partial (k1 alone, or k4 short of the rail), and every kick met tanks ringing below 60 mV. The kick gates read at most 1.932 V, and the rotation was the designed one after every re-enable. After 5.0 ns at ss_hot, the longest disable with no kick, the tanks grew from 8 mV of ringing to 0.33 V of their 0.46 V within the 7 ns before the next disable.
+
+## Phase-noise estimate unsettled at ff_cold
+The first CI run with the re-arming kick stopped `pnoise` at ff_cold: the centre tap's phase step read -0.108 mrad, where the release run had read +0.080 mrad, and it still drifted at the end of the gap by 0.14 of the bench's limit. Nothing in the kick moves in that seeded run (ready, readyb and launch hold their levels, development run), and with the kick cell of the release the bench read the release's -122.39 dBc/Hz again. At ff_cold the tap's step nearly cancels, and the bench's reference floor there, 0.057 mrad at a 5 ps step against 0.007 mrad at tt, was as large as half the step, so a circuit change that moves no node in the run still moved the step through ngspice's time steps. A 3 ps step takes the floor to 0.019 mrad and the tap step to -0.081 mrad, settled within 0.011 of the limit, and the estimate to -123.93 dBc/Hz. reltol 2e-5 at 5 ps gave a floor of 0.030 mrad and -125.5 dBc/Hz at 1.6 times the CPU time (development runs at ff_cold). `pnoise` now runs at 3 ps at every corner. The spread of these three figures is why the ff_cold estimate is marked unresolved.
