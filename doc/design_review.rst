@@ -81,8 +81,9 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - Seeded starts, short ISF decks, KLU for every transient and each bench's step set to
        what its figures need; CI within 150 CPU-minutes.
      - ``.ci/run`` prints wall and CPU time; ``doc/failures.md``, "CI over its CPU budget"
-     - met: the clean-clone run of commit c2f2661 took 1044 s of wall time and 106 CPU-minutes
-       on 8 cores (README)
+     - open: the clean-clone run of commit 615d26d took 2531 s of wall time and 257 CPU-minutes
+       on 8 cores, on a day when the same benches ran about twice as slowly as for commit
+       c2f2661 (106 CPU-minutes); listed in ``signoff/pending``
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
        came on 7 to 13 ns after en; sequenced tails do not set the rotation.
@@ -99,8 +100,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        8 to 14 ns after it rises, tanks parked near their running level, no cancelling
        capacitors.
      - ``run``, ``buf``, ``stress``, ``tune``
-     - function and duty met at every corner; every pair within 1.936 to 1.945 V at 1.89 V in the
-       release run of commit 38fdeab (R6.1);
+     - function and duty met at every corner; every pair within 1.936 to 1.948 V at 1.89 V in the
+       CI run of commit 615d26d (R6.1);
        code-7 amplitude 0.221 V at ss_hot, 38 % over the 0.16 V from which ``buf`` gives full
        swing at every corner and crossing (README)
    * - R4.3
@@ -155,8 +156,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        with the loads in place; new or changed devices are held to 1.92 V.
      - ``stress`` at every corner; ``start`` and ``bias`` (``make blocks``); ``doc/failures.md``,
        "Kick and bias rebuilt from own devices"
-     - met: every pair within 1.95 V at every corner in the release run of commit 38fdeab
-       (worst 1.945 V, an unchanged buffer predriver, 5 mV of margin); the kick's new devices
+     - met: every pair within 1.95 V at every corner in the CI run of commit 615d26d
+       (worst 1.948 V, an unchanged buffer predriver, 2 mV of margin); the kick's new devices
        reach 1.942 V against the 1.92 V target (``signoff/pending``); the kick loses pulses at
        one range crossing (``signoff/pending``)
    * - R6.2
@@ -173,7 +174,7 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - A 1/f^3 term from df/dI of the tails (two stepped, driven runs) and the taps' flicker from
        ``.noise``, the part shared through pbias summed coherently.
      - ``model`` against ``pnoise``; pytest ``tests/test_pushing.py``
-     - within 1.0 to 1.7 dB of ``pnoise`` at tt, ss_cold and ss_hot; 5.5 dB below it at ff_cold,
+     - within 1.2 to 1.6 dB of ``pnoise`` at tt, ss_cold and ss_hot; 4.0 dB below it at ff_cold,
        where the pushing nearly cancels, after four attempts (``signoff/pending``)
    * - R6.4
      - With a fine-tuning varactor, the coarse rows cannot hold at both ends of vtune.
@@ -203,4 +204,4 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - A re-enable 1 to 2 ns after a disable kicked ringing tanks: k1 at 1.973 V (ss_cold).
      - The kick re-arms 3.5 to 7.0 ns after ready falls.
      - own row ``reenable_terminal_voltage``
-     - met: 1.937 to 1.946 V (development run)
+     - met: 1.937 to 1.946 V (CI run of commit 615d26d)

@@ -95,14 +95,14 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first, 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the release runs of commit 38fdeab, `signoff run signoff/lagrim.toml --release` and `signoff run signoff/lagrim_core.toml --release`, whose last lines were:
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the clean-clone CI run of commit 615d26d (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations without `--release`), whose last lines were:
 
 ```
 SIGNOFF PASS lagrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS lagrim_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Every row of the specification is met at every corner, the stretch spacing row excepted. The clean-clone CI run of commit c2f2661 (`.ci/run` with an empty HOME, 1044 s of wall time and 6338 CPU-seconds, about 106 CPU-minutes, on 8 cores) ended SIGNOFF PASS on both configurations with the same tables to the last digit, and exited 0. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five logic rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The project's own items that are still open are listed in `signoff/pending` (see "Not done yet").
+Every row of the specification is met at every corner, the stretch spacing row excepted. The run took 2531 s of wall time and 15428 CPU-seconds on 8 cores and exited 0. That is over the 150 CPU-minutes that CI is allowed, and it is listed in `signoff/pending`: the same `skew` run took 84 CPU-seconds on the machine that day against 31 to 49 in earlier runs, and the `reenable` bench and the 3 ps step of `pnoise` add to it. The release runs of commit 38fdeab, before the kick re-armed after a disable, also ended SIGNOFF PASS on both configurations; `--release` was not run on this version. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five logic rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The project's own items that are still open are listed in `signoff/pending` (see "Not done yet").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -111,16 +111,16 @@ Every row of the specification is met at every corner, the stretch spacing row e
 | frequency at the highest tuning code | at most 2.3 | 2.2753 | GHz | ff_cold | 2.0917 | 2.2753 | met on the schematic |
 | frequency at the lowest tuning code | at least 2.5 | 2.5173 | GHz | ss_hot | 2.5173 | 2.6562 | met on the schematic |
 | largest frequency step between adjacent codes | at most 70 | 62.103 | MHz | ss_cold | 57.203 | 62.103 | met on the schematic |
-| worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | met on the schematic |
-| stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | missed on the schematic (stretch) |
-| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.60853 | deg | tt, sigma of 30 samples of the out1-to-out2 spacing, code 4 | 0.60853 | 0.60853 | met on the schematic |
-| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.7 | dBc/Hz | ss_cold | -122.39 | -110.7 | met on the schematic |
-| stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -115.02 | dBc/Hz | tt | -115.02 | -115.02 | met on the schematic (stretch) |
-| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.682 | ns | ss_cold | 4.24 | 6.682 | met on the schematic |
-| lowest duty cycle of the six outputs | at least 45 | 46.664 | % | ff_cold | 46.664 | 48.486 | met on the schematic |
-| highest duty cycle of the six outputs | at most 55 | 48.515 | % | ss_cold | 46.675 | 48.515 | met on the schematic |
-| power from the supply, buffers and bias included | at most 43 | 40.925 | mW | tt | 40.925 | 40.925 | met on the schematic |
-| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 1.9451 | V | ss_cold vdd=1.89 | 1.9363 | 1.9451 | met on the schematic |
+| worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7935 | deg | ss_cold | 3.223 | 3.7935 | met on the schematic |
+| stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7935 | deg | ss_cold | 3.223 | 3.7935 | missed on the schematic (stretch) |
+| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.65644 | deg | tt, sigma of 30 samples of the out1-to-out2 spacing, code 4 | 0.65644 | 0.65644 | met on the schematic |
+| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.75 | dBc/Hz | ss_cold | -123.93 | -110.75 | met on the schematic |
+| stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -114.86 | dBc/Hz | tt | -114.86 | -114.86 | met on the schematic (stretch) |
+| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.719 | ns | ss_cold | 4.26 | 6.719 | met on the schematic |
+| lowest duty cycle of the six outputs | at least 45 | 46.671 | % | ff_cold | 46.671 | 48.49 | met on the schematic |
+| highest duty cycle of the six outputs | at most 55 | 48.514 | % | ss_cold | 46.683 | 48.514 | met on the schematic |
+| power from the supply, buffers and bias included | at most 43 | 40.922 | mW | tt | 40.922 | 40.922 | met on the schematic |
+| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 1.948 | V | ss_cold vdd=1.89 | 1.9363 | 1.948 | met on the schematic |
 | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | 0.7604 | deg | ss_cold | 0.0141 | 0.7604 | met on the schematic |
 | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -128,6 +128,8 @@ Every row of the specification is met at every corner, the stretch spacing row e
 | worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | 0.4065 | ns | tt | 0.4065 | 0.4065 | met |
 | routing and design-rule violations of the routed decoder | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
+| largest voltage across any terminal pair through eleven re-enables 1.0 to 2.0 ns after a disable, tanks ringing, code 0, at the 1.89 V supply | at most 1.95 | 1.9458 | V | ss_cold vdd=1.89 | 1.9367 | 1.9458 | met on the schematic |
+| outputs at full swing in the designed rotation after the last of eleven re-enables 1.0 to 2.0 ns after a disable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
 | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, at the end of each hold over all 56 code-to-code steps | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | largest voltage across any terminal pair in the decoder and its bank-switch loads over all 56 code-to-code steps, at the 1.89 V supply | at most 1.95 | 1.9146 | V | ff_cold vdd=1.89 | 1.9069 | 1.9146 | met on the schematic |
 
@@ -137,15 +139,15 @@ The loaded spacing rows, the mismatch row and the phase-noise rows are measured 
 |---|---|---|---|---|---|---|---|
 | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | 0.1346 | deg | ff_cold | 0.1251 | 0.1346 | met |
 
-All four planted faults of `signoff/lagrim.toml` and the layout fault of `signoff/lagrim_core.toml` were caught in the same runs (see "Benches").
+All four planted faults of `signoff/lagrim.toml` and the layout fault of `signoff/lagrim_core.toml` were caught in the same run (see "Benches").
 
-The terminal-voltage row covers every MOS, MIM and resistor of the circuit, kit cells included, through the whole stress sequence at 1.89 V. Its worst pair, 1.945 V at ss_cold, is a buffer predriver at the disable, an unchanged device of the project's own with 5 mV of margin. The devices added in this version keep less than the 30 mV aimed for in the kick (up to 1.942 V, listed in `signoff/pending`) and keep it in the decoder (up to 1.915 V). The kit cells left in the bias and the splits read up to 1.938 V, a margin of 12 mV.
+The terminal-voltage row covers every MOS, MIM and resistor of the circuit, kit cells included, through the whole stress sequence at 1.89 V. Its worst pair, 1.948 V at ss_cold, is a buffer predriver at the disable, an unchanged device of the project's own with 2 mV of margin; it read 1.945 V in the release run, and the tanks' phase at the disable moves it by a few mV. The own row `reenable_terminal_voltage` holds the same pairs through eleven re-enables 1.0 to 2.0 ns after a disable, while the tanks still ring, and its worst pair is the same buffer predriver at 1.946 V (ss_cold); no kick fires there. The kick's devices keep less than the 30 mV aimed for in new devices (up to 1.942 V, listed in `signoff/pending`), the devices added to re-arm it read up to 1.910 V, and the decoder keeps its margin (up to 1.915 V). The kit cells left in the bias and the splits read up to 1.938 V, a margin of 12 mV.
 
 ### Tuning spread and amplitude
 
-At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, release run of commit 38fdeab, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
+At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 615d26d, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
-`tune` prints the tank amplitude at codes 0 and 7 (same release run, extracted core):
+`tune` prints the tank amplitude at codes 0 and 7 (same run, extracted core):
 
 | amplitude, V | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -177,7 +179,7 @@ At ff_cold the estimate's centre-tap term is not resolved, and a free-running st
 
 `lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives the phase noise: a Leeson form from the stages' white noise density at the carrier, and the tails' flicker noise as frequency modulation, L(fm) = Kf^2 S_i(fm) / (2 fm^2) in the narrow-band approximation. Kf is the pushing df/dI with the three tails moved together, and S_i the flicker density of the centre taps' mean current, in which the part that the tails share through pbias adds coherently and the rest adds in power.
 
-The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), a `.noise` with the tank nodes held at four points of the driven cycle, two more driven runs with 0.2 mA stepped into every centre tap after the operating point (6.8 ns each, which gives the pushing as a 1 MHz offset sees it, without the microsecond settling of the fixed capacitor's gate bias), and a `.noise` of one tap's current and of the three taps' sum. It then runs skew's case on the transistors and prints the gap. These figures are from the release run of commit 38fdeab, extracted core, code 4, default split:
+The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), a `.noise` with the tank nodes held at four points of the driven cycle, two more driven runs with 0.2 mA stepped into every centre tap after the operating point (6.8 ns each, which gives the pushing as a 1 MHz offset sees it, without the microsecond settling of the fixed capacitor's gate bias), and a `.noise` of one tap's current and of the three taps' sum. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 615d26d, extracted core, code 4, default split, and match the release run of commit 38fdeab to the printed digits:
 
 | corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | coupling share (%) | df/dI (MHz/mA a tail) | model phase noise at 1 MHz, white / flicker / total (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|
@@ -186,9 +188,9 @@ The `model` bench (a command bench) reads the parameters at each corner from sho
 | ss_hot | 2.99 | 3.22 | 0.23 | 2.271 / 2.271 | 0.297 / 0.309 | 17.0 | 2.39 | -122.6 / -119.3 / -117.6 |
 | ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | 19.4 | 0.12 | -128.2 / -140.8 / -127.9 |
 
-The bench took 168 to 210 CPU-seconds a corner in that run, with the machine shared by other runs.
+The bench took 221 to 300 CPU-seconds a corner in that run, with the machine shared by the other benches.
 
-At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). With the flicker term the model reads 1.0 to 1.7 dB below the ISF estimate of `pnoise` at tt, ss_cold and ss_hot (-116.1 against -115.0 dBc/Hz at tt, -112.4 against -110.7 at ss_cold, -117.6 against -116.6 at ss_hot, same run). At ff_cold the pushing nearly cancels, about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude, the estimate's own centre-tap term is barely resolved, and the model reads 5.5 dB below it (-127.9 against -122.4). That corner is listed in `signoff/pending`; the four attempts are in `doc/failures.md`.
+At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). With the flicker term the model reads 1.2 to 1.6 dB below the ISF estimate of `pnoise` at tt, ss_cold and ss_hot (-116.1 against -114.9 dBc/Hz at tt, -112.4 against -110.8 at ss_cold, -117.6 against -116.5 at ss_hot, same run). At ff_cold the pushing nearly cancels, about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude, the estimate's own centre-tap term is not resolved, and the model reads 4.0 dB below it (-127.9 against -123.9). That corner is listed in `signoff/pending`; the four attempts are in `doc/failures.md`.
 
 ### Drawn core
 
@@ -248,7 +250,7 @@ A seeded start holds en high and injects a decaying 2 mA burst in the designed r
 
 The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the release runs of commit 38fdeab:
+Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 615d26d:
 
 | fault | slip | caught by | figure on the patched copy |
 |---|---|---|---|
@@ -272,4 +274,4 @@ The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow 
 
 ## Not done yet
 
-Every row of the specification is met at every corner, and both configurations pass their release bars. Five design targets of the project's own are short, and `signoff/pending` lists each with its best figure, which CI prints. The buffer's delay sigma (0.58 ps against 0.5 ps) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) have three attempts in `doc/failures.md`. The kick's new devices reach 1.942 V against the 1.92 V kept for new devices, and the kick loses pulses at one range crossing (ss, -40 C, 1.71 V, low resistor and capacitor values). The model's phase noise reads 5.5 dB below the estimate at ff_cold against a 3 dB target. A bench run still takes a little over the plan's 3 CPU-minutes for startup and stress. The fine-tuning input (vtune) is not built in this version. CI took 106 CPU-minutes in the clean-clone run of commit c2f2661, inside its 150 CPU-minute budget.
+Every row of the specification is met at every corner in the CI run of commit 615d26d. Six design targets of the project's own are short, and `signoff/pending` lists each with its best figure, which CI prints. The buffer's delay sigma (0.58 ps against 0.5 ps) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) have three attempts in `doc/failures.md`. The kick's new devices reach 1.942 V against the 1.92 V kept for new devices, and the kick loses pulses at one range crossing (ss, -40 C, 1.71 V, low resistor and capacitor values). The model's phase noise reads 4.0 dB below the estimate at ff_cold against a 3 dB target, where the estimate itself is not resolved. A bench run still takes a little over the plan's 3 CPU-minutes for startup and stress. The fine-tuning input (vtune) is not built in this version. CI took 257 CPU-minutes in the clean-clone run of commit 615d26d, over its 150 CPU-minute budget, on a day when the machine ran the same benches about twice as slowly as in earlier runs.

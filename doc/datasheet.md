@@ -62,7 +62,7 @@ The enable figures are the bias bench's (`make blocks`, schematic blocks, four c
 
 ## Start-up
 
-When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 40 to 88 ps after the one before depending on the corner (`make blocks`). The six outputs reach full swing in the designed rotation 4.2 to 6.7 ns after en over the four corners, in every case of the startup bench (release run of commit 38fdeab), and in 3.0 to 8.7 ns over 20 noise seeds a corner at codes 0 and 7 in 79 of the 80 runs of `make startup-seeds`. In the other one, a mismatch draw at ss_hot, the outputs came up about 11 ns after en, later than that record's 14 ns window can confirm. The plot shows the run bench at tt.
+When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 40 to 88 ps after the one before depending on the corner (`make blocks`). The six outputs reach full swing in the designed rotation 4.3 to 6.7 ns after en over the four corners, in every case of the startup bench (CI run of commit 615d26d), and in 3.0 to 8.7 ns over 20 noise seeds a corner at codes 0 and 7 in 79 of the 80 runs of `make startup-seeds`. In the other one, a mismatch draw at ss_hot, the outputs came up about 11 ns after en, later than that record's 14 ns window can confirm. The plot shows the run bench at tt.
 
 After a disable the kick re-arms only once the tanks have rung down, 3.5 to 7.0 ns after ready falls (`start` bench, four corners), because a kick into tanks that still ring lifts its gate past 1.95 V. If en returns sooner, no kick fires, and the tanks grow back from their ringing, which is still in the designed rotation. The `reenable` bench checks every terminal pair through eleven such re-enables, 1.0 to 2.0 ns after a disable (own row `reenable_terminal_voltage`).
 
@@ -70,7 +70,7 @@ After a disable the kick re-arms only once the tanks have rung down, 3.5 to 7.0 
 
 ## Performance
 
-Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the release runs of commit 38fdeab (`signoff run signoff/lagrim.toml --release` and `signoff run signoff/lagrim_core.toml --release`, 2026-12-24), which both ended SIGNOFF PASS. The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and three rows of the project's own configuration (`rotation_after_steps`, `decoder_truth`, `decoder_terminal_voltage`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
+Every row of the specification is judged by `signoff run signoff/lagrim.toml` at the four corners, with the core simulated from its extracted layout and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The figures below are from the clean-clone CI run of commit 615d26d (`.ci/run`, which runs `signoff run` on both configurations, 2026-12-24), which ended SIGNOFF PASS on both; `--release` was not run on this version. The table was printed by `python3 records/plots.py --table` from that run's reports. The table holds the locked rows and five rows of the project's own configuration (`rotation_after_steps`, `reenable_terminal_voltage`, `rotation_after_reenable`, `decoder_truth`, `decoder_terminal_voltage`). The decoder's logic rows have no process corner and are printed in the tt column, and the flow's two slack rows carry their own Liberty corners. Power and the typical-only rows are judged at tt alone, as the specification states.
 
 | row | what it judges | limit | unit | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -81,21 +81,23 @@ Every row of the specification is judged by `signoff run signoff/lagrim.toml` at
 | tune_step | largest frequency step between adjacent codes | at most 70 | MHz | 59.59 | 62.1 | 61.44 | 57.2 | extracted core, other blocks schematic |
 | spacing_loaded | worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic; code 4, s = 1 |
 | spacing_loaded_stretch | stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 (stretch) | deg | 3.327 | 3.793 | 3.223 | 3.227 | extracted core, other blocks schematic; code 4, s = 1 |
-| spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.6085 |  |  |  | extracted core, other blocks schematic; sigma of the out1-to-out2 spacing, 30 samples, code 4, s = 1 |
-| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -115 | -110.7 | -116.6 | -122.4 (unresolved) | extracted core, other blocks schematic; code 4, s = 1 |
-| phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -115 |  |  |  | extracted core, other blocks schematic; code 4, s = 1 |
-| startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.291 | 6.682 | 6.246 | 4.24 | extracted core, other blocks schematic |
-| duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.77 | 48.49 | 48.42 | 46.66 | extracted core, other blocks schematic |
-| duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.81 | 48.52 | 48.43 | 46.67 | extracted core, other blocks schematic |
-| power | power from the supply, buffers and bias included | at most 43 | mW | 40.93 |  |  |  | extracted core, other blocks schematic |
-| terminal_voltage | largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | V | 1.939 | 1.945 | 1.94 | 1.936 | extracted core, other blocks schematic |
-| model_agreement | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | deg | 0.0141 | 0.7604 | 0.2326 | 0.0461 | model against the extracted core |
+| spacing_mismatch | sigma of the spacing error under mismatch, typical corner | at most 1.5 | deg | 0.6564 |  |  |  | extracted core, other blocks schematic; sigma of the out1-to-out2 spacing, 30 samples, code 4, s = 1 |
+| phase_noise | phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | dBc/Hz | -114.9 | -110.8 | -116.5 | -123.9 (unresolved) | extracted core, other blocks schematic; code 4, s = 1 |
+| phase_noise_stretch | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 (stretch) | dBc/Hz | -114.9 |  |  |  | extracted core, other blocks schematic; code 4, s = 1 |
+| startup | enable to all six outputs at full swing in the designed rotation | at most 40 | ns | 4.305 | 6.719 | 6.664 | 4.26 | extracted core, other blocks schematic |
+| duty_low | lowest duty cycle of the six outputs | at least 45 | % | 47.78 | 48.49 | 48.42 | 46.67 | extracted core, other blocks schematic |
+| duty_high | highest duty cycle of the six outputs | at most 55 | % | 47.82 | 48.51 | 48.43 | 46.68 | extracted core, other blocks schematic |
+| power | power from the supply, buffers and bias included | at most 43 | mW | 40.92 |  |  |  | extracted core, other blocks schematic |
+| terminal_voltage | largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | V | 1.938 | 1.948 | 1.94 | 1.936 | extracted core, other blocks schematic |
+| model_agreement | model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | deg | 0.0141 | 0.7604 | 0.2323 | 0.0461 | model against the extracted core |
 | decoder_bench | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | mismatches | 0 |  |  |  | decoder SystemVerilog in Icarus, no process corner |
 | decoder_reset | outputs unknown after reset in Icarus | at most 0 | outputs | 0 |  |  |  | decoder SystemVerilog in Icarus, no process corner |
 | decoder_slack_slow | worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 | ns | 0.2287 |  |  |  | routed decoder in OpenROAD, at its slow Liberty corner |
 | decoder_slack_fast | worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | ns | 0.4065 |  |  |  | routed decoder in OpenROAD, at its fast Liberty corner |
 | decoder_route | routing and design-rule violations of the routed decoder | at most 0 | violations | 0 |  |  |  | routed decoder in OpenROAD |
 | rotation_after_steps | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | outputs | 6 | 6 | 6 | 6 | extracted core, other blocks schematic |
+| reenable_terminal_voltage | largest voltage across any terminal pair through eleven re-enables 1.0 to 2.0 ns after a disable, tanks ringing, code 0, at the 1.89 V supply | at most 1.95 | V | 1.939 | 1.946 | 1.94 | 1.937 | extracted core, other blocks schematic |
+| rotation_after_reenable | outputs at full swing in the designed rotation after the last of eleven re-enables 1.0 to 2.0 ns after a disable | at least 6 | outputs | 6 | 6 | 6 | 6 | extracted core, other blocks schematic |
 | decoder_truth | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, at the end of each hold over all 56 code-to-code steps | at most 0 | codes | 0 | 0 | 0 | 0 | decoder transistor netlist |
 | decoder_terminal_voltage | largest voltage across any terminal pair in the decoder and its bank-switch loads over all 56 code-to-code steps, at the 1.89 V supply | at most 1.95 | V | 1.911 | 1.913 | 1.907 | 1.915 | decoder transistor netlist with its bank loads |
 
@@ -105,7 +107,7 @@ The core's own row, from `signoff run signoff/lagrim_core.toml` in the same run 
 |---|---|---|---|---|---|---|---|---|
 | core_spacing | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | deg | 0.1309 | 0.1251 |  | 0.1346 | extracted core alone, core bench |
 
-The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. These rows, `spacing_mismatch` and the phase-noise rows are measured at code 4 with s = 1 only. `spacing_mismatch` is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the other five spacings are not in it. The 300-sample record of the same spacing reads 0.70 deg (`make mismatch-long`, see "Records"). The phase-noise rows are an estimate, and the ff_cold figure is marked unresolved (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, on every MOS, MIM and resistor of the circuit, kit cells included. The worst pair (1.945 V at ss_cold) is a buffer predriver at the disable. The new kick and decoder devices read up to 1.942 and 1.915 V, and the kit cells left in the bias and the splits up to 1.938 V.
+The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. These rows, `spacing_mismatch` and the phase-noise rows are measured at code 4 with s = 1 only. `spacing_mismatch` is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the other five spacings are not in it. The 300-sample record of the same spacing reads 0.70 deg (`make mismatch-long`, see "Records"). The phase-noise rows are an estimate, and the ff_cold figure is marked unresolved (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, on every MOS, MIM and resistor of the circuit, kit cells included. The worst pair (1.948 V at ss_cold) is a buffer predriver at the disable, an unchanged device whose figure moves by a few mV with the tanks' phase at the disable (1.945 V in the release run of commit 38fdeab). `reenable_terminal_voltage` judges the same pairs through eleven re-enables 1.0 to 2.0 ns after a disable, and its worst pair is the same buffer predriver at 1.946 V. The kick and decoder devices read up to 1.942 and 1.915 V, and the kit cells left in the bias and the splits up to 1.938 V.
 
 Other figures of the same run. The terminal pairs by block were read from its `stress` raw files with the worst-pair function of `lagrim.stress` over each block's devices.
 
@@ -113,9 +115,9 @@ Other figures of the same run. The terminal pairs by block were read from its `s
 |---|---|---|---|---|---|
 | tank amplitude at code 0, V | 0.535 | 0.510 | 0.461 | 0.582 | `tune`, extracted core |
 | tank amplitude at code 7, V | 0.324 | 0.281 | 0.221 | 0.422 | `tune`, extracted core |
-| largest terminal pair in the buffers (unchanged own devices) at 1.89 V, V | 1.939 | 1.945 | 1.940 | 1.936 | `stress`, extracted core |
-| largest terminal pair in the kick (new own devices), V | 1.923 | 1.942 | 1.938 | 1.925 | `stress`, extracted core |
-| largest terminal pair in the decoder (new own devices), V | 1.910 | 1.914 | 1.907 | 1.915 | `stress`, extracted core |
+| largest terminal pair in the buffers (unchanged own devices) at 1.89 V, V | 1.938 | 1.948 | 1.940 | 1.936 | `stress`, extracted core |
+| largest terminal pair in the kick (own devices), V | 1.923 | 1.942 | 1.938 | 1.924 | `stress`, extracted core |
+| largest terminal pair in the decoder (own devices), V | 1.910 | 1.914 | 1.907 | 1.915 | `stress`, extracted core |
 | largest terminal pair in the bias, V | 1.914 | 1.916 | 1.916 | 1.917 | `stress`, extracted core |
 | largest terminal pair in the splits' kit cells, V | 1.926 | 1.938 | 1.929 | 1.923 | `stress`, extracted core |
 | model phase noise at 1 MHz (white and tails' flicker), dBc/Hz | -116.1 | -112.4 | -117.6 | -127.9 | `model`, from block runs on the extracted core |
@@ -131,12 +133,12 @@ The table sets the estimate beside the model at each corner, at code 4 with s = 
 
 | corner | ISF estimate, `pnoise` (dBc/Hz) | model, white part | model, tails' flicker | model, total | model less estimate (dB) | df/dI (MHz/mA a tail) |
 |---|---|---|---|---|---|---|
-| tt | -115.0 | -126.5 | -116.5 | -116.1 | -1.1 | 2.32 |
-| ss_cold | -110.7 | -126.1 | -112.6 | -112.4 | -1.7 | 3.74 |
-| ss_hot | -116.6 | -122.6 | -119.3 | -117.6 | -1.0 | 2.39 |
-| ff_cold | -122.4 (unresolved) | -128.2 | -140.8 | -127.9 | -5.5 | 0.12 |
+| tt | -114.9 | -126.5 | -116.5 | -116.1 | -1.2 | 2.32 |
+| ss_cold | -110.8 | -126.1 | -112.6 | -112.4 | -1.6 | 3.74 |
+| ss_hot | -116.5 | -122.6 | -119.3 | -117.6 | -1.2 | 2.39 |
+| ff_cold | -123.9 (unresolved) | -128.2 | -140.8 | -127.9 | -4.0 | 0.12 |
 
-All columns are from the release run of commit 38fdeab on the extracted core. The model lies within 1.7 dB of the estimate at tt, ss_cold and ss_hot, where the tails' flicker sets both. At ff_cold the pushing nearly cancels (about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude), and the model reads 5.5 dB below the estimate. That gap is listed in `signoff/pending`. At ff_cold the estimate's centre-tap term is not resolved, and a free-running step of the tail current gave -1.3 MHz/mA against the model's +0.12, so the estimate there can understate the phase noise.
+All columns are from the CI run of commit 615d26d on the extracted core, with `pnoise` at a 3 ps step. The model lies within 1.6 dB of the estimate at tt, ss_cold and ss_hot, where the tails' flicker sets both. At ff_cold the pushing nearly cancels (about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude), and the model reads 4.0 dB below the estimate. That gap is listed in `signoff/pending`. At ff_cold the estimate's centre-tap term is not resolved, and a free-running step of the tail current gave -1.3 MHz/mA against the model's +0.12, so the estimate there can understate the phase noise. With the same circuit it read -122.4, -123.9 and -125.5 dBc/Hz under three solver settings (`doc/failures.md`).
 
 ## Layout
 
@@ -163,13 +165,14 @@ A seed here is a signoff mismatch sample, because signoff refuses `setseed` in a
 
 Every row of the specification is met at every corner. The stretch goal of 2 deg for the spacing under a 50 fF load is missed (3.2 to 3.8 deg against the 5 deg row, which is met).
 
-Five design targets of the project's own are short, and each is listed in `signoff/pending` with its best figure:
+Six design targets of the project's own are short, and each is listed in `signoff/pending` with its best figure:
 
 - The buffer's delay sigma reads 0.58 ps at 0.42 V against 0.5 ps (tt, 20 samples), and its steady-state overshoot 1.930 V at ff_cold against 1.90 V. Three attempts, each of which cost another buffer target, are recorded in `doc/failures.md` ("Buffer delay spread: the three attempts"). The spacing mismatch row, which the delay spread feeds, is met.
 - The kick's new devices reach 1.942 V at ss_cold against the 1.92 V kept for new devices, because a running tank lifts the kick gate through its switch. The row's 1.95 V is met.
 - At ss, -40 C and 1.71 V with low resistor and capacitor values, a crossing rather than a locked corner, the kick gives only two of its six pulses.
-- The model's phase noise reads 5.5 dB below the estimate at ff_cold against a 3 dB target.
+- The model's phase noise reads 4.0 dB below the estimate at ff_cold against a 3 dB target, where the estimate itself is not resolved.
 - The startup and stress benches take a little over the plan's 3 CPU-minutes a run.
+- The clean-clone CI run of commit 615d26d took 257 CPU-minutes against 150, on a day when the machine ran the same benches about twice as slowly as in earlier runs (106 CPU-minutes for commit c2f2661); the `reenable` bench and the 3 ps step of `pnoise` add to it.
 
 The fine-tuning input (vtune) is not built in this version.
 

@@ -190,3 +190,6 @@ The kick now re-arms only once the tanks have rung down. Its first inverter pull
 
 ## Phase-noise estimate unsettled at ff_cold
 The first CI run with the re-arming kick stopped `pnoise` at ff_cold: the centre tap's phase step read -0.108 mrad, where the release run had read +0.080 mrad, and it still drifted at the end of the gap by 0.14 of the bench's limit. Nothing in the kick moves in that seeded run (ready, readyb and launch hold their levels, development run), and with the kick cell of the release the bench read the release's -122.39 dBc/Hz again. At ff_cold the tap's step nearly cancels, and the bench's reference floor there, 0.057 mrad at a 5 ps step against 0.007 mrad at tt, was as large as half the step, so a circuit change that moves no node in the run still moved the step through ngspice's time steps. A 3 ps step takes the floor to 0.019 mrad and the tap step to -0.081 mrad, settled within 0.011 of the limit, and the estimate to -123.93 dBc/Hz. reltol 2e-5 at 5 ps gave a floor of 0.030 mrad and -125.5 dBc/Hz at 1.6 times the CPU time (development runs at ff_cold). `pnoise` now runs at 3 ps at every corner. The spread of these three figures is why the ff_cold estimate is marked unresolved.
+
+## CI over its CPU budget on a slow day
+The clean-clone CI run of commit 615d26d took 15428 CPU-seconds (257 CPU-minutes) against the 150 that let it land on a 2-core machine. The same `skew` run took 84 CPU-seconds that day, on the commit before this change as on this one, against 31 to 49 CPU-seconds in earlier runs, so most of the rise is the host's speed, not the work. The work did grow: the `reenable` bench takes 306 CPU-seconds at tt (that day), and `pnoise` at 3 ps about 9 to 18 % more than at 5 ps. Nothing has yet been taken out to bring the run back under the budget, and it is listed in `signoff/pending`.
