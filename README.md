@@ -236,7 +236,7 @@ With the ring the model follows the transistors' spacing within 0.36 deg at ever
 | `startup` | from enable, seven cases, 18 ns each after their enable | t_ns and each case's time |
 | `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, kit cells included, vpair_own_max_v outside the kit's standard cells, extremes of four named nodes, good_phases at the end (the project's row rotation_after_steps) |
 | `reenable` | seeded at code 0 and 1.89 V, then eleven disables, each followed by a re-enable 1.0, 1.1, ... 2.0 ns later and 7 ns at full swing, 105.5 ns | vpair_max_v and vpair_own_max_v as in `stress` (the project's row reenable_terminal_voltage), extremes of k1 and k4, least_swing_v before the disables, good_phases at the end |
-| `bias` | `lagrim_bias` with three tail devices into 0.8 V and the `lagrim_start` it releases, into six kick switches | tail_ma, tail settling after the first enable and after a re-enable, the first kick and its lead over the settling (kick_ns, kick_lead_ns, the same after the re-enable), tails_off_ns, footers_open_ns, footers_lead_ns |
+| `bias` | `lagrim_bias` with three tail devices into 0.8 V and the `lagrim_start` it releases, into six kick switches | tail_ma, tail settling after the first enable, after a re-enable 10 ns after a disable and after one 1 ns after a disable, the first kick and its lead over the settling (kick_ns, kick_lead_ns, and kick_rearmed_ns, kick_lead_rearmed_ns after the 10 ns disable), kick_after_short_v (no kick after the 1 ns disable), tails_off_ns, footers_open_ns, footers_lead_ns |
 | `start` | `lagrim_start` alone from a ready edge, loaded with six kick switches | delay_ns, tau12_ns to tau56_ns, pulse widths, kick_ma, kick_pc; quick_again_max_v, the kick gates' highest voltage after ready is low for 1 ns, which must fire nothing; rearm_ns, from ready's fall to the kick's re-arm; delay and tau after ready is low for 10 ns |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
 | `pnoise` | command: ISF from one period of current into the centre tap and charge injected at 6 tank phases, then `.noise` at 8 points of the cycle with the held nodes' currents summed under their ISF | l1m_dbc (an estimate), gamma_rms, qmax_pc |
