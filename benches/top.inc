@@ -1,11 +1,8 @@
 * LAGRIM bench fixture
 * The whole circuit with its bench sources: every pin through a source resistance,
 * the specification's 20 fF on each output. The deck sets en and the parameters.
-.include cells/lagrim_core.spice
-.include cells/lagrim.spice
+.include benches/dut.inc
 .param code=4 split=1
-
-xdut vdd 0 ibias en b0 b1 b2 s0 s1 out0 out1 out2 out3 out4 out5 t1p t1n t2p t2n t3p t3n lagrim
 
 * supply and bias current
 vsup vdd 0 {vdd}
@@ -23,11 +20,3 @@ rb1 b1s b1 1k
 rb2 b2s b2 1k
 rs0 s0s s0 1k
 rs1 s1s s1 1k
-
-* output loads
-cl0 out0 0 20f
-cl1 out1 0 20f
-cl2 out2 0 20f
-cl3 out3 0 20f
-cl4 out4 0 20f
-cl5 out5 0 20f

@@ -21,6 +21,7 @@ STARTUP_GOOD_CYCLES = 10
 LOCK_SPREAD_DEG = 5.0
 FREQUENCY_TOLERANCE = 0.005
 CYCLE_SPREAD = 1.5
+SUPPLY_UP = 1e-3
 
 
 def period(t, v, level, window):
@@ -448,6 +449,24 @@ def mode_rotation(arguments):
         figure(f"{stem}_amp_v", np.mean(amps), 4)
 
 
+def enable_time(data, path, vdd):
+    """en's first rise through vdd/2, or the supply's arrival at vdd if that is later, in s.
+
+    A record that carries the supply (column vdd) counts from the later of the two, so that
+    with en tied high the start is counted from the end of the supply's ramp.
+    """
+    t = data["time"]
+    enable = crossings(t, column(data, "en", path), vdd / 2, "rise")
+    if len(enable) == 0:
+        raise Refusal("en never rises through vdd/2")
+    if "vdd" not in data:
+        return enable[0]
+    up = np.flatnonzero(column(data, "vdd", path) >= vdd * (1 - SUPPLY_UP))
+    if len(up) == 0:
+        raise Refusal(f"the supply never reaches {vdd * (1 - SUPPLY_UP):.4f} V")
+    return max(enable[0], t[up[0]])
+
+
 def startup_time(data, path, vdd, tanks=False):
     """Time from enable to the first of at least 10 good cycles that last to the end, in s.
 
@@ -456,9 +475,7 @@ def startup_time(data, path, vdd, tanks=False):
     90 % of that window's mean amplitude.
     """
     t = data["time"]
-    enable = crossings(t, column(data, "en", path), vdd / 2, "rise")
-    if len(enable) == 0:
-        raise Refusal("en never rises through vdd/2")
+    enable = [enable_time(data, path, vdd)]
     names = TANKS if tanks else OUTPUTS
     signals = [column(data, name, path) for name in names]
     if tanks:

@@ -628,6 +628,40 @@ def test_cli_startup_needs_ten_good_cycles_at_the_end(tmp_path, waveforms):
     assert "late.txt" in stderr and "reversed.txt" in stderr
 
 
+def powerup_columns(t, en_at, supply_peak=1.8):
+    """A 2 ns supply ramp to supply_peak; en follows it (en_at None) or rises at en_at."""
+    columns = startup_columns(t, [(5.3e-9, DESIGNED)])
+    columns["v(vdd)"] = supply_peak * np.clip(t / 2e-9, 0, 1)
+    if en_at is None:
+        columns["v(en)"] = columns["v(vdd)"].copy()
+    else:
+        columns["v(en)"] = 1.8 * np.clip((t - en_at + 0.05e-9) / 0.1e-9, 0, 1)
+    return columns
+
+
+def test_cli_startup_counts_from_the_supply(tmp_path, waveforms):
+    t = span(15e-9)
+
+    # en tied high crosses vdd/2 at 1 ns, but the count starts once the supply is up at 2 ns
+    tied = waveforms.write_wrdata(tmp_path / "tied.txt", powerup_columns(t, None))
+
+    # en raised at 3 ns, after the supply: the count starts at en
+    raised = waveforms.write_wrdata(tmp_path / "raised.txt", powerup_columns(t, 3e-9))
+    for order in ((tied, raised), (raised, tied)):
+        code, figures, _ = cli("startup", *map(str, order), "--vdd", "1.8", "--stop", "15")
+        assert code == 0
+        assert figures["t_tied_ns"] == pytest.approx(13 / 2.4 - 2.0, abs=0.01)
+        assert figures["t_raised_ns"] == pytest.approx(13 / 2.4 - 3.0, abs=0.01)
+        assert figures["t_ns"] == pytest.approx(13 / 2.4 - 2.0, abs=0.01)
+
+
+def test_cli_startup_refuses_a_supply_short_of_vdd(tmp_path, waveforms):
+    t = span(15e-9)
+    low = waveforms.write_wrdata(tmp_path / "low.txt", powerup_columns(t, None, supply_peak=1.7))
+    code, figures, stderr = cli("startup", str(low), "--vdd", "1.8", "--stop", "15")
+    assert code != 0 and figures == {} and "supply never reaches" in stderr
+
+
 def test_cli_startup_refuses_outputs_that_die(tmp_path, waveforms):
     t = span(15e-9)
 
