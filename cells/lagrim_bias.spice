@@ -58,11 +58,19 @@ xmp0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=16 ad=11.6 as
 * and falls as soon as pbias rises at disable.
 xmd1 det pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmd2 det nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* The first inverter sees det's slow ramp and needs no load. Its strong NMOS puts the
+* The first gate sees det's slow ramp and needs no load. Its strong NMOS puts the
 * threshold low, where the kit's buf_1 had it, so that ready comes as early as before. The
 * second drives ready into 20 fF, so its edge cannot lift the kick's first gate.
-xdetn readyb det vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The first gate is a NAND of det and nb: ready only once the reference is there. At a
+* power-up, nb stays near 0.2 V until the 100 uA has charged ibias and nbuf, 12 ns after
+* the supply at ss_hot, and with neither current on det sat at 1 V, and pbias's lag behind
+* the ramp lifted it further: ready rose with the supply and spent the kick before the
+* tails came on. xrefn has the nb diode's length, so it passes half the reference and
+* nothing without it; the weak xrefp holds readyb high while nb is low.
+xdetn readyb det dstk vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefn dstk nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdetp readyb det vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrefp readyb nb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreadyn ready readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreadyp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcready ready vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1

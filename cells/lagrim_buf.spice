@@ -63,10 +63,13 @@ Xwindow_p window window_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=
 * 52 kohm over 102 kohm, always on: 12 uA, so the bias is defined while disabled
 Xdivider_top vdd bias vss sky130_fd_pr__res_high_po_0p35 L=55
 Xdivider_bottom bias vss vss sky130_fd_pr__res_high_po_0p35 L=108.3
-* 2.6 pF, split in the divider's ratio: a 1.1 V common-mode step on both
-* coupling capacitors moves the bias by about 0.18 V
-Xbias_low bias vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-Xbias_high bias vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+* 2.7 pF: a 1.1 V common-mode step on both coupling capacitors moves the bias by
+* about 0.18 V. Split as the divider, 1.8 pF to vdd and 0.9 pF to vss, so that a supply
+* step, a power-up too, puts the bias at 0.66 vdd at once. Split the other way round,
+* the bias came up at 0.31 vdd and crept up over 90 ns: at ss_cold with en tied high,
+* the outputs dropped out for 10 ns while the tanks ran.
+Xbias_low bias vss sky130_fd_pr__cap_mim_m3_1 W=21.3 L=21.3 MF=1
+Xbias_high bias vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * stiffen the bias after enable
 * A 1 kohm divider in the window restores the bias within 2 ns of a step, so

@@ -27,7 +27,8 @@ xrr rearm readyb vss sky130_fd_pr__res_high_po W=0.35 L=42
 * 20 fF: ready's fall pushed rearm 60 mV below ground through the PMOS's gate-drain
 * capacitance, with only the resistor to hold it
 xcrearm rearm vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xcr readyb vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+* to vdd, so that at a power-up readyb rises with the supply and the kick is armed
+xcr readyb vdd sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 xlaunchn launch readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xlaunchp launch readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
