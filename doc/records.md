@@ -409,3 +409,67 @@ startup_seeds ss_hot mismatch: 1 of 20 runs failed: the post of bench startup_se
 startup_seeds ff_cold mismatch: t_seeds_c0_ns=3.045..5.016(sigma 0.669), t_seeds_c7_ns=3.112..5.916(sigma 0.96), t_ns=3.112..5.916(sigma 0.959)
 Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
 ```
+
+## make blocks, 2026-12-25, commit 0a93672
+
+`signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4`: finished
+
+```
+buf tt: cin_ff=43.892, rin_kohm=27.917, inp_mean=0.7999..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1788e-09..1.2734e-08, output_fall=8.3804e-09..1.2954e-08, next_rise=8.6007e-09..1.3199e-08, low=-0.034521..-0.026523, high=1.8425..1.8444, cml_low=0.92165..1.0816, cml_high=1.5934..1.6378, supply_avg=-0.0016078..-0.0014447, duty_small_slow_pct=47.444, delay_small_slow_ps=166.16, ibuf_small_slow_ma=1.4447, cml_swing_small_slow_v=0.51614, full_swing_small_slow=1, duty_small_fast_pct=47.118, delay_small_fast_ps=166.8, ibuf_small_fast_ma=1.602, cml_swing_small_fast_v=0.51191, full_swing_small_fast=1, duty_large_slow_pct=47.771, delay_large_slow_ps=152.09, ibuf_large_slow_ma=1.4533, cml_swing_large_slow_v=0.71539, full_swing_large_slow=1, duty_large_fast_pct=48.03, delay_large_fast_ps=154.5, ibuf_large_fast_ma=1.6078 and 57 more
+buf ss_cold: cin_ff=44.989, rin_kohm=24.122, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2568e-08, output_rise=8.2237e-09..1.2794e-08, output_fall=8.4271e-09..1.3014e-08, next_rise=8.6456e-09..1.3259e-08, low=-0.028003..-0.018916, high=1.7564..1.7603, cml_low=0.75001..0.90723, cml_high=1.5324..1.5422, supply_avg=-0.0013823..-0.0012035, duty_small_slow_pct=47.188, delay_small_slow_ps=226.56, ibuf_small_slow_ma=1.2035, cml_swing_small_slow_v=0.64595, full_swing_small_slow=1, duty_small_fast_pct=45.833, delay_small_fast_ps=232.06, ibuf_small_fast_ma=1.3313, cml_swing_small_fast_v=0.63496, full_swing_small_fast=1, duty_large_slow_pct=48.212, delay_large_slow_ps=194.48, ibuf_large_slow_ma=1.2515, cml_swing_large_slow_v=0.7895, full_swing_large_slow=1, duty_large_fast_pct=48.333, delay_large_fast_ps=200.21, ibuf_large_fast_ma=1.3823 and 57 more
+buf ss_hot: cin_ff=44.089, rin_kohm=23.808, inp_mean=0.7999..0.80005, input_rise=8.0248e-09..1.2567e-08, output_rise=8.225e-09..1.2783e-08, output_fall=8.4294e-09..1.3005e-08, next_rise=8.6469e-09..1.3248e-08, low=-0.033629..-0.027167, high=1.751..1.7536, cml_low=0.80466..0.97445, cml_high=1.4833..1.5173, supply_avg=-0.0015299..-0.0013276, duty_small_slow_pct=47.629, delay_small_slow_ps=216.12, ibuf_small_slow_ma=1.3276, cml_swing_small_slow_v=0.52427, full_swing_small_slow=1, duty_small_fast_pct=46.742, delay_small_fast_ps=216.4, ibuf_small_fast_ma=1.4829, cml_swing_small_fast_v=0.51245, full_swing_small_fast=1, duty_large_slow_pct=48.606, delay_large_slow_ps=198.43, ibuf_large_slow_ma=1.3686, cml_swing_large_slow_v=0.71211, full_swing_large_slow=1, duty_large_fast_pct=48.222, delay_large_fast_ps=200.71, ibuf_large_fast_ma=1.5299 and 57 more
+buf ff_cold: cin_ff=43.076, rin_kohm=32.235, inp_mean=0.79991..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1412e-09..1.2691e-08, output_fall=8.3387e-09..1.2911e-08, next_rise=8.5632e-09..1.3156e-08, low=-0.031502..-0.02246, high=1.9269..1.9301, cml_low=1.0727..1.2616, cml_high=1.7123..1.7586, supply_avg=-0.0018133..-0.001657, duty_small_slow_pct=47.206, delay_small_slow_ps=123.52, ibuf_small_slow_ma=1.657, cml_swing_small_slow_v=0.45572, full_swing_small_slow=1, duty_small_fast_pct=47.079, delay_small_fast_ps=124.92, ibuf_small_fast_ma=1.8037, cml_swing_small_fast_v=0.46232, full_swing_small_fast=1, duty_large_slow_pct=46.254, delay_large_slow_ps=115.87, ibuf_large_slow_ma=1.6761, cml_swing_large_slow_v=0.68515, full_swing_large_slow=1, duty_large_fast_pct=46.934, delay_large_fast_ps=118.43, ibuf_large_fast_ma=1.8133 and 57 more
+bias tt: ifinal=0.0039595, tail_ma=3.9595, enable=1.054e-09, rearmed=2.2054e-08, again=3.3054e-08, tail_settle_ns=2.141, tail_settle2_ns=2.381, tail_settle_rearmed_ns=2.139, tail_settle_again_ns=1.5471, kick=4.0179e-09, kick_rearmed=2.4995e-08, kick_ns=2.964, kick_rearmed_ns=2.9412, kick_lead_ns=0.82292, kick_lead_rearmed_ns=0.80215, kick_short=3.1793e-07, kick_after_short_v=3.1793e-07, disable=1.2054e-08, off=1.3018e-08, open=1.4636e-08, tails_off_ns=0.96459, footers_open_ns=2.5821, close=2.2657e-08, on=2.3121e-08, footers_lead_ns=0.46395
+bias ss_cold: ifinal=0.0037499, tail_ma=3.7498, enable=1.0533e-09, rearmed=2.2053e-08, again=3.3053e-08, tail_settle_ns=2.5317, tail_settle2_ns=2.7537, tail_settle_rearmed_ns=2.5237, tail_settle_again_ns=1.4659, kick=5.0081e-09, kick_rearmed=2.5964e-08, kick_ns=3.9548, kick_rearmed_ns=3.9112, kick_lead_ns=1.4231, kick_lead_rearmed_ns=1.3875, kick_short=7.2725e-10, kick_after_short_v=7.2725e-10, disable=1.2053e-08, off=1.3165e-08, open=1.5883e-08, tails_off_ns=1.1119, footers_open_ns=3.8301, close=2.2887e-08, on=2.3636e-08, footers_lead_ns=0.74915
+bias ss_hot: ifinal=0.0036634, tail_ma=3.6634, enable=1.0539e-09, rearmed=2.2054e-08, again=3.3054e-08, tail_settle_ns=2.7492, tail_settle2_ns=3.0751, tail_settle_rearmed_ns=2.7391, tail_settle_again_ns=1.8593, kick=4.9339e-09, kick_rearmed=2.5874e-08, kick_ns=3.88, kick_rearmed_ns=3.8205, kick_lead_ns=1.1309, kick_lead_rearmed_ns=1.0814, kick_short=3.2384e-06, kick_after_short_v=3.2384e-06, disable=1.2054e-08, off=1.3347e-08, open=1.5396e-08, tails_off_ns=1.2936, footers_open_ns=3.3425, close=2.2846e-08, on=2.3451e-08, footers_lead_ns=0.60494
+bias ff_cold: ifinal=0.0041645, tail_ma=4.1645, enable=1.0541e-09, rearmed=2.2054e-08, again=3.3054e-08, tail_settle_ns=1.6788, tail_settle2_ns=1.8608, tail_settle_rearmed_ns=1.6788, tail_settle_again_ns=1.2849, kick=3.3487e-09, kick_rearmed=2.434e-08, kick_ns=2.2946, kick_rearmed_ns=2.2863, kick_lead_ns=0.61572, kick_lead_rearmed_ns=0.60742, kick_short=4.4686e-08, kick_after_short_v=4.4686e-08, disable=1.2054e-08, off=1.2793e-08, open=1.4039e-08, tails_off_ns=0.73863, footers_open_ns=1.9853, close=2.2522e-08, on=2.2859e-08, footers_lead_ns=0.3363
+start tt: delay=6.9812e-10, rise1=1.7542e-09, rise2=1.8149e-09, rise3=1.8718e-09, rise4=1.9344e-09, rise5=1.9959e-09, rise6=2.058e-09, fall1=2.0069e-09, fall2=2.0614e-09, fall3=2.1157e-09, fall4=2.1558e-09, fall5=2.217e-09, fall6=2.2797e-09, kick_peak=-0.019314, kick_charge=-3.7514e-12, kick_ma=19.314, kick_pc=3.7514, rearm=4.9726e-09, quick1=3.1824e-07, quick2=3.1817e-07, quick3=3.1811e-07, quick4=3.1808e-07, quick5=3.1804e-07, quick6=3.1801e-07, rearm_ns=4.9726, quick_again_max_v=3.1824e-07, delay_again=6.788e-10, again1=3.0735e-08, again2=3.0796e-08, again3=3.0852e-08 and 17 more
+start ss_cold: delay=1.0494e-09, rise1=2.1051e-09, rise2=2.1791e-09, rise3=2.2517e-09, rise4=2.334e-09, rise5=2.4159e-09, rise6=2.4993e-09, fall1=2.4205e-09, fall2=2.4932e-09, fall3=2.5663e-09, fall4=2.6205e-09, fall5=2.7037e-09, fall6=2.7892e-09, kick_peak=-0.017859, kick_charge=-4.1912e-12, kick_ma=17.859, kick_pc=4.1912, rearm=6.6297e-09, quick1=9.046e-10, quick2=8.6801e-10, quick3=8.4141e-10, quick4=8.2511e-10, quick5=8.0664e-10, quick6=7.9199e-10, rearm_ns=6.6297, quick_again_max_v=9.046e-10, delay_again=1.0143e-09, again1=3.107e-08, again2=3.1144e-08, again3=3.1217e-08 and 17 more
+start ss_hot: delay=9.7101e-10, rise1=2.0269e-09, rise2=2.1103e-09, rise3=2.1895e-09, rise4=2.277e-09, rise5=2.3637e-09, rise6=2.4516e-09, fall1=2.3716e-09, fall2=2.4491e-09, fall3=2.5262e-09, fall4=2.585e-09, fall5=2.6721e-09, fall6=2.7614e-09, kick_peak=-0.014854, kick_charge=-3.9781e-12, kick_ma=14.854, kick_pc=3.9781, rearm=6.9539e-09, quick1=3.2386e-06, quick2=3.2386e-06, quick3=3.2385e-06, quick4=3.2385e-06, quick5=3.2385e-06, quick6=3.2384e-06, rearm_ns=6.9539, quick_again_max_v=3.2386e-06, delay_again=9.1759e-10, again1=3.0974e-08, again2=3.1057e-08, again3=3.1136e-08 and 17 more
+start ff_cold: delay=5.1194e-10, rise1=1.5683e-09, rise2=1.6113e-09, rise3=1.6512e-09, rise4=1.6951e-09, rise5=1.738e-09, rise6=1.7812e-09, fall1=1.7526e-09, fall2=1.7899e-09, fall3=1.8272e-09, fall4=1.8536e-09, fall5=1.8957e-09, fall6=1.9389e-09, kick_peak=-0.027318, kick_charge=-3.8423e-12, kick_ma=27.318, kick_pc=3.8423, rearm=3.5299e-09, quick1=4.5166e-08, quick2=4.506e-08, quick3=4.498e-08, quick4=4.4932e-08, quick5=4.4877e-08, quick6=4.4834e-08, rearm_ns=3.5299, quick_again_max_v=4.5166e-08, delay_again=5.0464e-10, again1=3.0561e-08, again2=3.0604e-08, again3=3.0644e-08 and 17 more
+split tt: regen_s0=0.0035017, couple_s0=0.00036435, share_s0_pct=9.4244, regen_s1=0.0031746, couple_s1=0.00071892, share_s1_pct=18.464, regen_s2=0.002842, couple_s2=0.001079, share_s2_pct=27.519, regen_s3=0.0025071, couple_s3=0.0014421, share_s3_pct=36.517
+split ss_cold: regen_s0=0.0032446, couple_s0=0.00032465, share_s0_pct=9.0958, regen_s1=0.0029669, couple_s1=0.00064233, share_s1_pct=17.797, regen_s2=0.0026879, couple_s2=0.00096066, share_s2_pct=26.33, regen_s3=0.0024092, couple_s3=0.0012816, share_s3_pct=34.725
+split ss_hot: regen_s0=0.0031934, couple_s0=0.0002838, share_s0_pct=8.1616, regen_s1=0.002913, couple_s1=0.00059899, share_s1_pct=17.055, regen_s2=0.0025793, couple_s2=0.00097017, share_s2_pct=27.333, regen_s3=0.0022112, couple_s3=0.0013794, share_s3_pct=38.417
+split ff_cold: regen_s0=0.0037331, couple_s0=0.00042236, share_s0_pct=10.164, regen_s1=0.003332, couple_s1=0.00080379, share_s1_pct=19.435, regen_s2=0.0029591, couple_s2=0.0011784, share_s2_pct=28.482, regen_s3=0.0025769, couple_s3=0.0015951, share_s3_pct=38.234
+```
+
+## make crossings, 2026-12-25, commit 0a93672-dirty
+
+`signoff sim records/crossings.toml tune --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+tune x_ss_cold_rc_low: f_code0_ghz=2.6656, f_code1_ghz=2.6136, f_code2_ghz=2.5596, f_code3_ghz=2.5048, f_code4_ghz=2.449, f_code5_ghz=2.3924, f_code6_ghz=2.3345, f_code7_ghz=2.2777, amp_code0_v=0.5501, amp_code7_v=0.3425, max_step_mhz=57.892
+tune x_ss_hot_rc_low: f_code0_ghz=2.6612, f_code1_ghz=2.6102, f_code2_ghz=2.557, f_code3_ghz=2.503, f_code4_ghz=2.4478, f_code5_ghz=2.3916, f_code6_ghz=2.3341, f_code7_ghz=2.2775, amp_code0_v=0.5009, amp_code7_v=0.2882, max_step_mhz=57.534
+tune x_ff_hot_1v71: f_code0_ghz=2.5156, f_code1_ghz=2.4556, f_code2_ghz=2.3944, f_code3_ghz=2.3332, f_code4_ghz=2.2718, f_code5_ghz=2.2105, f_code6_ghz=2.1488, f_code7_ghz=2.089, amp_code0_v=0.4615, amp_code7_v=0.2238, max_step_mhz=61.686
+tune x_ff_cold_rc_high: f_code0_ghz=2.5111, f_code1_ghz=2.4521, f_code2_ghz=2.3921, f_code3_ghz=2.3318, f_code4_ghz=2.2711, f_code5_ghz=2.2102, f_code6_ghz=2.1487, f_code7_ghz=2.0891, amp_code0_v=0.5503, amp_code7_v=0.3532, max_step_mhz=61.467
+row tune_highest_code, met on the schematic: 2.27766 GHz (at most 2.3) at x_ss_cold_rc_low; 4 values from 2.089 to 2.2777
+row tune_lowest_code, met on the schematic: 2.51111 GHz (at least 2.5) at x_ff_cold_rc_high; 4 values from 2.5111 to 2.6656
+row tune_step, met on the schematic: 61.686 MHz (at most 70) at x_ff_hot_1v71; 4 values from 57.534 to 61.686
+```
+
+`signoff sim records/crossings.toml split --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+split x_ss_cold_rc_low: regen_s0=0.0032292, couple_s0=0.00033755, share_s0_pct=9.4636, regen_s1=0.0029048, couple_s1=0.00065753, share_s1_pct=18.458, regen_s2=0.0026016, couple_s2=0.00098133, share_s2_pct=27.389, regen_s3=0.0023068, couple_s3=0.0013158, share_s3_pct=36.322
+split x_ss_hot_rc_low: regen_s0=0.0031792, couple_s0=0.00029243, share_s0_pct=8.4234, regen_s1=0.0028677, couple_s1=0.00060832, share_s1_pct=17.501, regen_s2=0.0025206, couple_s2=0.00097552, share_s2_pct=27.903, regen_s3=0.0021552, couple_s3=0.0013763, share_s3_pct=38.971
+split x_ff_hot_1v71: regen_s0=0.0033456, couple_s0=0.00037075, share_s0_pct=9.9764, regen_s1=0.0029915, couple_s1=0.00075771, share_s1_pct=20.21, regen_s2=0.0026068, couple_s2=0.0011778, share_s2_pct=31.121, regen_s3=0.0022226, couple_s3=0.0015968, share_s3_pct=41.807
+split x_ff_cold_rc_high: regen_s0=0.0037258, couple_s0=0.00040365, share_s0_pct=9.7751, regen_s1=0.0034018, couple_s1=0.00075985, share_s1_pct=18.259, regen_s2=0.0030984, couple_s2=0.0010976, share_s2_pct=26.158, regen_s3=0.0027867, couple_s3=0.0014496, share_s3_pct=34.219
+```
+
+`signoff sim records/crossings.toml buf --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: finished
+
+```
+buf x_ss_cold_rc_low: cin_ff=42.437, rin_kohm=25.218, inp_mean=0.79991..0.80005, input_rise=8.0247e-09..1.2567e-08, output_rise=8.2091e-09..1.2788e-08, output_fall=8.4176e-09..1.301e-08, next_rise=8.631e-09..1.3253e-08, low=-0.029958..-0.015212, high=1.7509..1.7566, cml_low=0.838..1.0446, cml_high=1.5826..1.6009, supply_avg=-0.0013811..-0.0012014, duty_small_slow_pct=47.788, delay_small_slow_ps=220.43, ibuf_small_slow_ma=1.2014, cml_swing_small_slow_v=0.55736, full_swing_small_slow=1, duty_small_fast_pct=45.714, delay_small_fast_ps=230.65, ibuf_small_fast_ma=1.3273, cml_swing_small_fast_v=0.55627, full_swing_small_fast=1, duty_large_slow_pct=49.313, delay_large_slow_ps=177.57, ibuf_large_slow_ma=1.2574, cml_swing_large_slow_v=0.74398, full_swing_large_slow=1, duty_large_fast_pct=50.002, delay_large_fast_ps=183.07, ibuf_large_fast_ma=1.3811 and 57 more
+buf x_ss_hot_rc_low: cin_ff=41.547, rin_kohm=26.079, inp_mean=0.79991..0.80005, input_rise=8.0244e-09..1.2567e-08, output_rise=8.208e-09..1.2766e-08, output_fall=8.4112e-09..1.2986e-08, next_rise=8.6299e-09..1.3231e-08, low=-0.036543..-0.026721, high=1.7487..1.7515, cml_low=0.90093..1.1033, cml_high=1.5404..1.5687, supply_avg=-0.0015465..-0.0013518, duty_small_slow_pct=47.426, delay_small_slow_ps=199.01, ibuf_small_slow_ma=1.3518, cml_swing_small_slow_v=0.43729, full_swing_small_slow=1, duty_small_fast_pct=46.852, delay_small_fast_ps=201.25, ibuf_small_fast_ma=1.4943, cml_swing_small_fast_v=0.45003, full_swing_small_fast=1, duty_large_slow_pct=48.141, delay_large_slow_ps=180.34, ibuf_large_slow_ma=1.4012, cml_swing_large_slow_v=0.667, full_swing_large_slow=1, duty_large_fast_pct=48.361, delay_large_fast_ps=183.12, ibuf_large_fast_ma=1.5465 and 57 more
+buf x_ff_hot_1v71: cin_ff=45.534, rin_kohm=21.751, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2567e-08, output_rise=8.1843e-09..1.2737e-08, output_fall=8.3952e-09..1.2967e-08, next_rise=8.6062e-09..1.3202e-08, low=-0.028161..-0.021949, high=1.7415..1.7429, cml_low=0.83365..0.98018, cml_high=1.4498..1.5135, supply_avg=-0.0017899..-0.0016015, duty_small_slow_pct=49.573, delay_small_slow_ps=169.46, ibuf_small_slow_ma=1.621, cml_swing_small_slow_v=0.49348, full_swing_small_slow=1, duty_small_fast_pct=49.355, delay_small_fast_ps=168.39, ibuf_small_fast_ma=1.7899, cml_swing_small_fast_v=0.4698, full_swing_small_fast=1, duty_large_slow_pct=50.068, delay_large_slow_ps=158.14, ibuf_large_slow_ma=1.6015, cml_swing_large_slow_v=0.67932, full_swing_large_slow=1, duty_large_fast_pct=50.207, delay_large_fast_ps=159.01, ibuf_large_fast_ma=1.7773 and 57 more
+buf x_ff_cold_rc_high: cin_ff=46.348, rin_kohm=30.221, inp_mean=0.7999..0.80005, input_rise=8.0253e-09..1.2568e-08, output_rise=8.1547e-09..1.2708e-08, output_fall=8.3558e-09..1.293e-08, next_rise=8.5766e-09..1.3173e-08, low=-0.0303..-0.023613, high=1.9312..1.9326, cml_low=0.95902..1.1106, cml_high=1.6547..1.7065, supply_avg=-0.0017417..-0.0015607, duty_small_slow_pct=47.603, delay_small_slow_ps=140.07, ibuf_small_slow_ma=1.5705, cml_swing_small_slow_v=0.56264, full_swing_small_slow=1, duty_small_fast_pct=47.386, delay_small_fast_ps=139.32, ibuf_small_fast_ma=1.7417, cml_swing_small_fast_v=0.54426, full_swing_small_fast=1, duty_large_slow_pct=47.574, delay_large_slow_ps=128.68, ibuf_large_slow_ma=1.5607, cml_swing_large_slow_v=0.74682, full_swing_large_slow=1, duty_large_fast_pct=47.866, delay_large_fast_ps=130.38, ibuf_large_fast_ma=1.7254 and 57 more
+```
+
+`signoff sim records/crossings.toml start --corner x_ss_cold_rc_low,x_ss_hot_rc_low,x_ff_hot_1v71,x_ff_cold_rc_high -j 4`: FAILED (exit 1)
+
+```
+start x_ss_cold_rc_low: the measure delay, rise1, rise4, rise5, rise6 and 6 more found nothing, and other figures rest on it; see build/signoff/crossings.sim.start/spec/start/x_ss_cold_rc_low/run.log
+start x_ss_hot_rc_low: delay=8.4803e-10, rise1=1.9039e-09, rise2=1.9481e-09, rise3=1.992e-09, rise4=2.0463e-09, rise5=2.0965e-09, rise6=2.1478e-09, fall1=2.0824e-09, fall2=2.1279e-09, fall3=2.1738e-09, fall4=2.1873e-09, fall5=2.2399e-09, fall6=2.2942e-09, kick_peak=-0.012441, kick_charge=-1.5245e-12, kick_ma=12.441, kick_pc=1.5245, rearm=4.4279e-09, quick1=3.2395e-06, quick2=3.2393e-06, quick3=3.2392e-06, quick4=3.2391e-06, quick5=3.239e-06, quick6=3.2389e-06, rearm_ns=4.4279, quick_again_max_v=3.2395e-06, delay_again=8.3394e-10, again1=3.089e-08, again2=3.0934e-08, again3=3.0978e-08 and 17 more
+start x_ff_hot_1v71: delay=7.1264e-10, rise1=1.7688e-09, rise2=1.8535e-09, rise3=1.9316e-09, rise4=2.0163e-09, rise5=2.1004e-09, rise6=2.1856e-09, fall1=2.0955e-09, fall2=2.1717e-09, fall3=2.2469e-09, fall4=2.3075e-09, fall5=2.3919e-09, fall6=2.4784e-09, kick_peak=-0.016829, kick_charge=-4.4924e-12, kick_ma=16.829, kick_pc=4.4924, rearm=6.8735e-09, quick1=0.00010902, quick2=0.00010902, quick3=0.00010902, quick4=0.00010902, quick5=0.00010902, quick6=0.00010902, rearm_ns=6.8735, quick_again_max_v=0.00010902, delay_again=6.6416e-10, again1=3.072e-08, again2=3.0804e-08, again3=3.0881e-08 and 17 more
+start x_ff_cold_rc_high: delay=5.9305e-10, rise1=1.6493e-09, rise2=1.7234e-09, rise3=1.791e-09, rise4=1.8648e-09, rise5=1.9368e-09, rise6=2.0095e-09, fall1=1.9351e-09, fall2=2.0001e-09, fall3=2.0639e-09, fall4=2.1149e-09, fall5=2.1862e-09, fall6=2.2591e-09, kick_peak=-0.027659, kick_charge=-6.5545e-12, kick_ma=27.66, kick_pc=6.5545, rearm=5.6082e-09, quick1=4.4705e-08, quick2=4.4677e-08, quick3=4.4656e-08, quick4=4.4644e-08, quick5=4.4629e-08, quick6=4.4617e-08, rearm_ns=5.6082, quick_again_max_v=4.4705e-08, delay_again=5.6799e-10, again1=3.0624e-08, again2=3.0698e-08, again3=3.0766e-08 and 17 more
+```
