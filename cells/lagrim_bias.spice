@@ -65,12 +65,15 @@ xmd2 det nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 p
 * power-up, nb stays near 0.2 V until the 100 uA has charged ibias and nbuf, 12 ns after
 * the supply at ss_hot, and with neither current on det sat at 1 V, and pbias's lag behind
 * the ramp lifted it further: ready rose with the supply and spent the kick before the
-* tails came on. xrefn has the nb diode's length, so it passes half the reference and
-* nothing without it; the weak xrefp holds readyb high while nb is low.
+* tails came on. xrefn has the nb diode's length, so it conducts nothing without the
+* reference; at W=4 (twice the reference) it holds the stack against det's fall at a
+* disable, where W=1 let readyb dip 50 mV below ground (stress, ss_cold) and ready came
+* 70 to 110 ps later. xrefp holds readyb high while nb is low: at L=0.5 ready stays below
+* 0.14 V through the supply's ramp, against 0.20 V at L=1.
 xdetn readyb det dstk vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefn dstk nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrefn dstk nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdetp readyb det vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrefp readyb nb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrefp readyb nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreadyn ready readyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreadyp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcready ready vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
