@@ -69,7 +69,7 @@ xmd2 det nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 p
 * reference; at W=4 (twice the reference) it holds the stack against det's fall at a
 * disable, where W=1 let readyb dip 50 mV below ground (stress, ss_cold) and ready came
 * 70 to 110 ps later. xrefp holds readyb high while nb is low: at L=0.5 ready stays below
-* 0.14 V through the supply's ramp, against 0.20 V at L=1.
+* 0.15 V through the supply's ramp (0.143 V at ff_cold), against 0.20 V at L=1.
 xdetn readyb det dstk vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefn dstk nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdetp readyb det vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

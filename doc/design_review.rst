@@ -1,8 +1,8 @@
 Design review
 =============
 
-Each finding of the four design reviews, each case of the second review and one fault found
-after the first release (F1), with its fix, the run or test that shows it and where it stands. The sign-off run is ``signoff run
+Each finding of the four design reviews, each case of the second review and two faults found
+after the first release (F1, F2), with its fix, the run or test that shows it and where it stands. The sign-off run is ``signoff run
 signoff/lagrim.toml`` on a clean clone of this version (``.ci/run``); it simulates the core
 (three stages, the ring and three banks) from its extracted layout, with parallel fingers merged,
 and every other block on its schematic. The core row comes from ``signoff run
@@ -81,8 +81,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - Seeded starts, short ISF decks, KLU for every transient and each bench's step set to
        what its figures need; CI within 150 CPU-minutes.
      - ``.ci/run`` prints wall and CPU time; ``doc/failures.md``, "CI over its CPU budget"
-     - open: the clean-clone run of commit 615d26d took 2531 s of wall time and 257 CPU-minutes
-       on 8 cores, on a day when the same benches ran about twice as slowly as for commit
+     - open: the clean-clone run of commit 7bbb0bc took 2458 s of wall time and 270 CPU-minutes
+       on 8 cores, on a machine that runs the same benches about twice as slowly as for commit
        c2f2661 (106 CPU-minutes); listed in ``signoff/pending``
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
@@ -100,8 +100,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        8 to 14 ns after it rises, tanks parked near their running level, no cancelling
        capacitors.
      - ``run``, ``buf``, ``stress``, ``tune``
-     - function and duty met at every corner; every pair within 1.936 to 1.948 V at 1.89 V in the
-       CI run of commit 615d26d (R6.1);
+     - function and duty met at every corner; every pair within 1.936 to 1.945 V at 1.89 V in the
+       CI run of commit 7bbb0bc (R6.1);
        code-7 amplitude 0.221 V at ss_hot, 38 % over the 0.16 V from which ``buf`` gives full
        swing at every corner and crossing (README)
    * - R4.3
@@ -156,8 +156,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        with the loads in place; new or changed devices are held to 1.92 V.
      - ``stress`` at every corner; ``start`` and ``bias`` (``make blocks``); ``doc/failures.md``,
        "Kick and bias rebuilt from own devices"
-     - met: every pair within 1.95 V at every corner in the CI run of commit 615d26d
-       (worst 1.948 V, an unchanged buffer predriver, 2 mV of margin); the kick's new devices
+     - met: every pair within 1.95 V at every corner in the CI run of commit 7bbb0bc
+       (worst 1.945 V, an unchanged buffer predriver, 5 mV of margin); the kick's new devices
        reach 1.942 V against the 1.92 V target (``signoff/pending``); the kick loses pulses at
        one range crossing (``signoff/pending``)
    * - R6.2
@@ -174,7 +174,7 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - A 1/f^3 term from df/dI of the tails (two stepped, driven runs) and the taps' flicker from
        ``.noise``, the part shared through pbias summed coherently.
      - ``model`` against ``pnoise``; pytest ``tests/test_pushing.py``
-     - within 1.2 to 1.6 dB of ``pnoise`` at tt, ss_cold and ss_hot; 4.0 dB below it at ff_cold,
+     - within 1.2 to 1.6 dB of ``pnoise`` at tt, ss_cold and ss_hot; 4.1 dB below it at ff_cold,
        where the pushing nearly cancels, after four attempts (``signoff/pending``)
    * - R6.4
      - With a fine-tuning varactor, the coarse rows cannot hold at both ends of vtune.
@@ -204,4 +204,9 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - A re-enable 1 to 2 ns after a disable kicked ringing tanks: k1 at 1.973 V (ss_cold).
      - The kick re-arms 3.5 to 7.0 ns after ready falls.
      - own row ``reenable_terminal_voltage``
-     - met: 1.937 to 1.946 V (CI run of commit 615d26d)
+     - met: 1.937 to 1.946 V (CI run of commit 7bbb0bc)
+   * - F2
+     - After a power-up ready rose with the supply, spending the kick; no start at ss_hot.
+     - ready waits for the reference; kick starts armed; buffer bias capacitors split as divider.
+     - own row ``startup_after_powerup``
+     - met: 15.3 to 18.6 ns (CI run of 7bbb0bc)

@@ -197,6 +197,6 @@ The clean-clone CI run of commit 615d26d took 15428 CPU-seconds (257 CPU-minutes
 ## No kick after a power-up
 The startup row was missed after a power-up (`powerup` bench on commit 78efc15: supply and reference ramped from 0 in 2 ns, code 7, en tied high or raised 2, 5 and 10 ns after the ramp). At ss_hot three of the four cases had no start within the 45 ns record and the fourth took 34.9 ns; at ss_cold the tied case had none. Every other bench starts from an operating point with the supply up and en low, where ready is low and the kick armed. At a power-up the 100 uA reference charges ibias and the buffers' nbuf for about 12 ns (ss_hot), and nb, the detector's reference, stays near 0.2 V till then. With neither current on, det sat near 1 V, and pbias's lag behind the ramp lifted it further, so ready rose with the supply whether en was high or low. readyb was pulled low, launch rose with the supply and the kick was spent during the ramp. When the tails came on, ready dipped for only 3 ns, too short to re-arm the kick through 43 kohm and 0.1 pF, so no kick fired and the tanks grew from nothing.
 
-The first gate after det is now a NAND of det and nb, so ready waits for the reference, and readyb's 0.1 pF goes to vdd, so the kick starts armed. Two attempts failed first (development runs at ss_hot). A W = 0.42, L = 8 NMOS with its gate on vdd, holding det low, let ready rise for 2 ns at the end of the ramp: pbias's lag let the replica beat it. An L = 20 one made the initial operating point fail at 105 C. An NMOS on det gated from an inverter on nb was too slow: the inverter's weak pull-up left its output low through the ramp. In the NAND, an L = 0.15 NMOS on nb leaked enough at nb = 0.25 V and 105 C to lift ready to 0.67 V during the ramp; the L = 0.5 NMOS of the nb diode's length keeps ready below 0.2 V. At W = 1 that NMOS was too weak to hold the stack when det fell at a disable: readyb dipped 50 mV below ground (1.940 V across its pull-up in `stress` at ss_cold, against 1.916 V for the whole bias before), and ready came 70 to 110 ps later than before (`bias` bench). At W = 4, with its pull-up at L = 0.5, ready comes within 30 ps of before, readyb dips about as far as with the plain inverter in the `bias` bench, and ready stays below 0.14 V through the ramp.
+The first gate after det is now a NAND of det and nb, so ready waits for the reference, and readyb's 0.1 pF goes to vdd, so the kick starts armed. Two attempts failed first (development runs at ss_hot). A W = 0.42, L = 8 NMOS with its gate on vdd, holding det low, let ready rise for 2 ns at the end of the ramp: pbias's lag let the replica beat it. An L = 20 one made the initial operating point fail at 105 C. An NMOS on det gated from an inverter on nb was too slow: the inverter's weak pull-up left its output low through the ramp. In the NAND, an L = 0.15 NMOS on nb leaked enough at nb = 0.25 V and 105 C to lift ready to 0.67 V during the ramp; the L = 0.5 NMOS of the nb diode's length keeps ready below 0.2 V. At W = 1 that NMOS was too weak to hold the stack when det fell at a disable: readyb dipped 50 mV below ground (1.940 V across its pull-up in `stress` at ss_cold, against 1.916 V for the whole bias before), and ready came 70 to 110 ps later than before (`bias` bench). At W = 4, with its pull-up at L = 0.5, ready comes within 30 ps of before, readyb dips about as far as with the plain inverter in the `bias` bench, and ready stays below 0.15 V through the ramp (0.143 V at ff_cold).
 
 The bench then found a second fault, in the buffer, at ss_cold with en tied high: the tanks ran from 20 ns, but the outputs dropped out from 34 to 44 ns. The buffer's bias capacitors were split against its divider (0.8 pF to vdd, 1.8 pF to vss), so the supply's ramp put the bias at 0.31 vdd, and the divider's 90 ns time constant brought it toward 0.66 vdd only slowly. At an enable after the supply is up, the buffer's window stiffens the bias, but with en tied high its hold capacitor starts empty and the window never opens. The capacitors are now split as the divider (1.8 pF to vdd, 0.9 pF to vss), so the bias comes up at 0.64 vdd with the supply.
