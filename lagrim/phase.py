@@ -475,7 +475,7 @@ def startup_time(data, path, vdd, tanks=False):
     90 % of that window's mean amplitude.
     """
     t = data["time"]
-    enable = [enable_time(data, path, vdd)]
+    enable = enable_time(data, path, vdd)
     names = TANKS if tanks else OUTPUTS
     signals = [column(data, name, path) for name in names]
     if tanks:
@@ -487,7 +487,7 @@ def startup_time(data, path, vdd, tanks=False):
 
     # cut cycles at the first signal's rises after enable
     rises = crossings(t, signals[0], levels[0], "rise")
-    rises = rises[rises >= enable[0]]
+    rises = rises[rises >= enable]
     if len(rises) < STARTUP_GOOD_CYCLES + 1:
         raise Refusal(f"{names[0]} has {len(rises)} rising crossings after enable")
     edges = [crossings(t, v, level, "rise") for v, level in zip(signals, levels)]
@@ -523,7 +523,7 @@ def startup_time(data, path, vdd, tanks=False):
     first = 0 if len(bad) == 0 else bad[-1] + 1
     if len(good) - first < STARTUP_GOOD_CYCLES:
         raise Refusal(f"{len(good) - first} good cycles at the end, need {STARTUP_GOOD_CYCLES}")
-    return rises[first] - enable[0]
+    return rises[first] - enable
 
 
 def mode_startup(arguments):
