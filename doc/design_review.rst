@@ -52,7 +52,7 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - ``startup`` (burst cases), ``reverse``
      - the opposite rotation holds for 40 ns at every corner and code of ``make reverse-record``
        except ss_hot at code 7, which found no steady state; every case of ``startup`` at every corner in CI and all 160 starts of
-       ``make startup-seeds`` end in the designed rotation
+       ``make startup-seeds`` (commit 1763aba) end in the designed rotation
    * - R2.4
      - A seeded bench prints a frequency for a dying oscillation.
      - Amplitude held within 10 % and the designed rotation before any figure.

@@ -220,7 +220,7 @@ With the ring the model follows the transistors' spacing within 0.36 deg at ever
 | record | commit | result |
 |---|---|---|
 | `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 samples at tt, against 1.5 deg, at a commit before the six-pulse kick and the own-device decoder (which do not change the running circuit's tanks) |
-| `make startup-seeds` | 0dc7c35 | 79 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.0 to 8.7 ns after enable; one run (mismatch sample 4 at ss_hot) withheld its figures, because its code-7 outputs were good for only the last 7 cycles of the 14 ns record where the post asks for 10, which puts that start at about 11 ns (failed run, listed in `signoff/pending`) |
+| `make startup-seeds` | 1763aba | 77 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.1 to 8.7 ns after enable; three runs (mismatch samples 1 and 5 at ss_cold, code 7, and 18 at ss_hot, code 0) withheld their figures, because their outputs were good for only the last 9 cycles of the 14 ns record where the post asks for 10, which puts those starts at about 10 ns; the new bias devices shift the fixed-seed mismatch draws, so the samples are not those of commit 0dc7c35, where 1 of 80 was withheld (failed run, listed in `signoff/pending`) |
 | `make crossings` | 0a93672 | tuning met at the four crossings (code 7 at most 2.278 GHz, code 0 at least 2.511 GHz, steps at most 61.7 MHz), split shares 8.4 to 41.8 %, buffer full swing in every case (duty 45.7 to 50.2 %); the kick gives all six pulses at three crossings (tau 43 to 85 ps, pulses 0.14 to 0.33 ns) and loses pulses at ss, -40 C with low resistor and capacitor values (failed run, listed in `signoff/pending`) |
 | `make blocks` | 118a65a | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
 | `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld); not rerun, since it starts from a seeded state in which the kick and the decoder's code stay still |

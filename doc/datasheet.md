@@ -62,7 +62,7 @@ The enable figures are the bias bench's (`make blocks`, schematic blocks, four c
 
 ## Start-up
 
-When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 40 to 88 ps after the one before depending on the corner (`make blocks`). The six outputs reach full swing in the designed rotation 4.3 to 6.7 ns after en over the four corners, in every case of the startup bench (CI run of commit 7bbb0bc), and in 3.0 to 8.7 ns over 20 noise seeds a corner at codes 0 and 7 in 79 of the 80 runs of `make startup-seeds`. In the other one, a mismatch draw at ss_hot, the outputs came up about 11 ns after en, later than that record's 14 ns window can confirm. The plot shows the run bench at tt.
+When en rises, the bias closes the splits' footers, releases the tails, and reports ready from a replica tail once the tails pass three quarters of their current. The kick then sends one current pulse to each tank node in the order P1 P2 P3 N1 N2 N3, each 40 to 88 ps after the one before depending on the corner (`make blocks`). The six outputs reach full swing in the designed rotation 4.3 to 6.7 ns after en over the four corners, in every case of the startup bench (CI run of commit 7bbb0bc), and in 3.1 to 8.7 ns over 20 noise seeds a corner at codes 0 and 7 in 77 of the 80 runs of `make startup-seeds` (commit 1763aba). In the other three, mismatch draws at ss_cold and ss_hot, the outputs came up about 10 ns after en, later than that record's 14 ns window can confirm. The plot shows the run bench at tt.
 
 After a disable the kick re-arms only once the tanks have rung down, 3.5 to 7.0 ns after ready falls (`start` bench, four corners), because a kick into tanks that still ring lifts its gate past 1.95 V. If en returns sooner, no kick fires, and the tanks grow back from their ringing, which is still in the designed rotation. The `reenable` bench checks every terminal pair through eleven such re-enables, 1.0 to 2.0 ns after a disable (own row `reenable_terminal_voltage`).
 
@@ -156,7 +156,7 @@ Runs too long for CI are recorded in `doc/records.md`, failures included, with t
 | record | commit | what it found |
 |---|---|---|
 | `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 mismatch samples at tt (row: 1.5 deg), before the own-device kick and decoder, which do not change the running tanks |
-| `make startup-seeds` | 0dc7c35 | 79 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.0 to 8.7 ns after enable; one run (mismatch sample 4 at ss_hot) withheld its figures, because its code-7 outputs were good for only the last 7 cycles of the 14 ns record where the post asks for 10, which puts that start at about 11 ns (failed run, listed in `signoff/pending`) |
+| `make startup-seeds` | 1763aba | 77 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.1 to 8.7 ns after enable; three runs (mismatch samples 1 and 5 at ss_cold, code 7, and 18 at ss_hot, code 0) withheld their figures, because their outputs were good for only the last 9 cycles of the 14 ns record where the post asks for 10, which puts those starts at about 10 ns; the new bias devices shift the fixed-seed mismatch draws, so the samples are not those of commit 0dc7c35, where 1 of 80 was withheld (failed run, listed in `signoff/pending`) |
 | `make crossings` | 0a93672 | at the four range crossings tuning holds (code 7 at most 2.278 GHz, code 0 at least 2.511 GHz, steps at most 61.7 MHz), the split's shares lie between 8.4 and 41.8 %, and the buffer gives full swing in every case; the kick gives all six pulses at three crossings (tau 43 to 85 ps) and only two at ss, -40 C with low resistor and capacitor values (listed in `signoff/pending`) |
 | `make blocks` | 118a65a | buffer, bias, kick and split benches at the four corners: the buffer at full swing from 0.16 V, tails within 5 % of their current 1.67 to 2.74 ns after en, first kick 2.25 to 3.89 ns, tau 40 to 88 ps, pulses 0.16 to 0.34 ns, the kick re-armed 3.5 to 7.0 ns after ready falls and none after a 1 ns disable, shares 9.4, 18.5, 27.5 and 36.5 % at tt |
 | `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld) |

@@ -178,7 +178,7 @@ The kit cells of `lagrim_start` and of the bias's enable logic were lifted past 
 The circuit then holds every pair within 1.95 V at every corner, and the kick's timing windows (tau 39 to 87 ps, pulses 0.157 to 0.344 ns over the four corners). Two items stay open and are listed in `signoff/pending`. The kick's own devices read up to 1.942 V against the 1.92 V kept for new devices. At ss, -40 C and 1.71 V with low resistor and capacitor values, a crossing and not a locked corner, the start bench loses pulses, because the RC gap between each pulse's start and end is smallest there while the gate chains are slowest.
 
 ## Slow starts under mismatch at ss
-`make startup-seeds` on commit 198f388, the first run with the own-device kick, withheld the figures of three of its 80 runs: mismatch sample 16 at ss_cold and at ss_hot and sample 4 at ss_hot. Their outputs were in the designed rotation at full swing for only the last 5 to 9 cycles of the 14 ns record, against the 10 that the post asks for, so those starts took about 10 to 12 ns. The other 77 runs started in 3.2 to 8.8 ns, against 2.6 to 8.1 ns with the kit-cell kick. The same draw is slow at both ss corners and at both codes, which points at the kick or the bias rather than at the tanks, but it has not been traced. The item is listed in `signoff/pending`.
+`make startup-seeds` on commit 198f388, the first run with the own-device kick, withheld the figures of three of its 80 runs: mismatch sample 16 at ss_cold and at ss_hot and sample 4 at ss_hot. Their outputs were in the designed rotation at full swing for only the last 5 to 9 cycles of the 14 ns record, against the 10 that the post asks for, so those starts took about 10 to 12 ns. The other 77 runs started in 3.2 to 8.8 ns, against 2.6 to 8.1 ns with the kit-cell kick. The same draw is slow at both ss corners and at both codes, which points at the kick or the bias rather than at the tanks, but it has not been traced. The item is listed in `signoff/pending`. `make startup-seeds` on commit 1763aba, after the power-up mend, again withheld three of 80 (samples 1 and 5 at ss_cold, code 7, and 18 at ss_hot, code 0, each good for the last 9 cycles, a start near 10 ns); the bias devices added for the power-up shift the fixed-seed mismatch draws, so these are other draws than before, and sample 4 at ss_hot now starts in 6.1 ns.
 
 ## Split sweep's phase noise on the schematic core
 `make sweep-split` on commit 198f388 ran `pnoise` at every split on the schematic core. Its run at the top split with the ring failed the bench's own check (the reference run's floor was 10.7 % of the smallest step that matters, against 10 %), so that point is missing from the record and the plot. The other points read -121.5, -126.2 and -121.2 dBc/Hz with the ring and nearly the same with Cc to ground, a dip of 5 dB at the default split that the model does not show, while the extracted core reads -115.0 dBc/Hz there. Neither was looked into in this version.

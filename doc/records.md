@@ -496,3 +496,15 @@ split ss_cold: regen_s0=0.0032447, couple_s0=0.00032466, share_s0_pct=9.0958, re
 split ss_hot: regen_s0=0.0031935, couple_s0=0.0002838, share_s0_pct=8.1615, regen_s1=0.0029131, couple_s1=0.000599, share_s1_pct=17.055, regen_s2=0.0025793, couple_s2=0.00097018, share_s2_pct=27.333, regen_s3=0.0022112, couple_s3=0.0013794, share_s3_pct=38.417
 split ff_cold: regen_s0=0.0037331, couple_s0=0.00042237, share_s0_pct=10.164, regen_s1=0.0033321, couple_s1=0.00080381, share_s1_pct=19.435, regen_s2=0.0029592, couple_s2=0.0011785, share_s2_pct=28.482, regen_s3=0.0025769, couple_s3=0.0015952, share_s3_pct=38.234
 ```
+
+## make startup-seeds, 2026-12-25, commit 1763aba
+
+`signoff sim records/blocks.toml startup_seeds --corner tt,ss_cold,ss_hot,ff_cold --samples 20 -j 4`: FAILED (exit 1)
+
+```
+startup_seeds tt mismatch: t_seeds_c0_ns=3.904..5.568(sigma 0.575), t_seeds_c7_ns=3.584..6.308(sigma 0.762), t_ns=3.904..6.308(sigma 0.751)
+startup_seeds ss_cold mismatch: 2 of 20 runs failed: the post of bench startup_seeds exited with 1: phase: startup: figures withheld: seeds_c7.txt: 9 good cycles at the end, need 10; see build/signoff/blocks.sim.startup_seeds/spec/startup_seeds/ss_cold_sample_1/post.log
+startup_seeds ss_hot mismatch: 1 of 20 runs failed: the post of bench startup_seeds exited with 1: phase: startup: figures withheld: seeds_c0.txt: 9 good cycles at the end, need 10; see build/signoff/blocks.sim.startup_seeds/spec/startup_seeds/ss_hot_sample_18/post.log
+startup_seeds ff_cold mismatch: t_seeds_c0_ns=3.119..4.711(sigma 0.605), t_seeds_c7_ns=3.204..5.917(sigma 0.861), t_ns=3.204..5.917(sigma 0.812)
+Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
+```
