@@ -14,8 +14,9 @@ Xenable_p enable disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16
 Xenable_keep enable switch_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drive the switches
-* switch_on gates the tail switch, the converter's footer and the square holds.
-* It follows enable by two stages, so the holds engage before the tails stop.
+* switch_on gates the tail switch (through tail_on, below), the converter's footer and
+* the square holds. It follows enable by two stages, so the holds engage before the tails
+* stop.
 Xswitch_off_n switch_off enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xswitch_off_p switch_off enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 9 fF: enable's rise at a re-enable lifted switch_off 60 mV above vdd at ss_cold and 1.89 V
@@ -110,7 +111,19 @@ Xtail6 tail_drain nbuf vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1
 * source to about nbuf - Vt while disabled and the tails take 66 fC from nbuf at
 * enable. Here their sources stay at vss and the channels only leave triode.
 * W 40: 11 mV at 600 uA and ss_cold
-Xtail_switch tail switch_on tail_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xtail_switch tail tail_on tail_drain vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* open the switch slowly
+* Driven from switch_on directly, the switch opened within 60 ps, and the pair took one
+* last stroke past its running swing: cml fell 0.12 V below its running low, the
+* converter's square wave rose faster than in running, and its edge lifted the output
+* NMOS gate to 1.952 V at ss_cold and 1.89 V (disable bench). Through 1.5 kohm (1.6 at
+* ss_cold) into the 400 fF below and the switch's own 70 fF or so of gate, tail_on follows
+* switch_on with a time constant of 0.4 to 0.8 ns over the corners, so the tail current
+* dies after the footer has opened and the holds have parked the converter.
+Xtail_delay switch_on tail_on vss sky130_fd_pr__res_high_po_0p69 L=2
+* 400 fF: the tail's ripple at twice the clock rate reaches tail_on through the switch's
+* gate; with 208 fF it lifted tail_on 37 mV above vdd at ff_cold after enable
+Xtail_on_cap tail_on vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 
 * steer the tail current
 * W 30 L 0.2: 1.8 mV offset sigma each; wider loads the tank beyond 47 fF
