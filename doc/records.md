@@ -508,3 +508,26 @@ startup_seeds ss_hot mismatch: 1 of 20 runs failed: the post of bench startup_se
 startup_seeds ff_cold mismatch: t_seeds_c0_ns=3.119..4.711(sigma 0.605), t_seeds_c7_ns=3.204..5.917(sigma 0.861), t_ns=3.204..5.917(sigma 0.812)
 Not a sign-off. Schematic of lagrim_ind, lagrim_split, lagrim_bias, lagrim_start, lagrim_dec and 1 more; runs in build/signoff/blocks.sim.startup_seeds/spec
 ```
+
+## make blocks, 2026-12-25, commit 4dcfec0
+
+`signoff sim records/blocks.toml buf bias start split --corner tt,ss_cold,ss_hot,ff_cold -j 4`: finished
+
+```
+buf tt: cin_ff=43.895, rin_kohm=27.739, inp_mean=0.7999..0.80005, input_rise=8.0249e-09..1.2567e-08, output_rise=8.1784e-09..1.2733e-08, output_fall=8.3801e-09..1.2954e-08, next_rise=8.6003e-09..1.3198e-08, low=-0.034635..-0.02654, high=1.8425..1.8444, cml_low=0.92001..1.0812, cml_high=1.5934..1.6379, supply_avg=-0.001608..-0.0014448, duty_small_slow_pct=47.458, delay_small_slow_ps=165.99, ibuf_small_slow_ma=1.4448, cml_swing_small_slow_v=0.51646, full_swing_small_slow=1, duty_small_fast_pct=47.133, delay_small_fast_ps=166.65, ibuf_small_fast_ma=1.6021, cml_swing_small_fast_v=0.51235, full_swing_small_fast=1, duty_large_slow_pct=47.788, delay_large_slow_ps=151.54, ibuf_large_slow_ma=1.4536, cml_swing_large_slow_v=0.7171, full_swing_large_slow=1, duty_large_fast_pct=48.053, delay_large_fast_ps=154.15, ibuf_large_fast_ma=1.608 and 57 more
+buf ss_cold: cin_ff=44.985, rin_kohm=24.111, inp_mean=0.7999..0.80005, input_rise=8.025e-09..1.2568e-08, output_rise=8.2232e-09..1.2794e-08, output_fall=8.4268e-09..1.3014e-08, next_rise=8.6452e-09..1.3259e-08, low=-0.028041..-0.018922, high=1.7564..1.7602, cml_low=0.74885..0.90682, cml_high=1.5323..1.5421, supply_avg=-0.0013826..-0.0012035, duty_small_slow_pct=47.205, delay_small_slow_ps=226.36, ibuf_small_slow_ma=1.2035, cml_swing_small_slow_v=0.64614, full_swing_small_slow=1, duty_small_fast_pct=45.853, delay_small_fast_ps=231.88, ibuf_small_fast_ma=1.3314, cml_swing_small_fast_v=0.6353, full_swing_small_fast=1, duty_large_slow_pct=48.247, delay_large_slow_ps=193.96, ibuf_large_slow_ma=1.2517, cml_swing_large_slow_v=0.79068, full_swing_large_slow=1, duty_large_fast_pct=48.372, delay_large_fast_ps=199.9, ibuf_large_fast_ma=1.3826 and 57 more
+buf ss_hot: cin_ff=44.078, rin_kohm=23.719, inp_mean=0.7999..0.80005, input_rise=8.0248e-09..1.2567e-08, output_rise=8.2247e-09..1.2783e-08, output_fall=8.4292e-09..1.3005e-08, next_rise=8.6467e-09..1.3248e-08, low=-0.033679..-0.027181, high=1.751..1.7536, cml_low=0.80401..0.97424, cml_high=1.4834..1.5174, supply_avg=-0.00153..-0.0013276, duty_small_slow_pct=47.641, delay_small_slow_ps=216, ibuf_small_slow_ma=1.3276, cml_swing_small_slow_v=0.52455, full_swing_small_slow=1, duty_small_fast_pct=46.754, delay_small_fast_ps=216.33, ibuf_small_fast_ma=1.4829, cml_swing_small_fast_v=0.51266, full_swing_small_fast=1, duty_large_slow_pct=48.632, delay_large_slow_ps=198.08, ibuf_large_slow_ma=1.3686, cml_swing_large_slow_v=0.71283, full_swing_large_slow=1, duty_large_fast_pct=48.252, delay_large_fast_ps=200.54, ibuf_large_fast_ma=1.53 and 57 more
+buf ff_cold: cin_ff=43.085, rin_kohm=32.175, inp_mean=0.79991..0.80005, input_rise=8.025e-09..1.2567e-08, output_rise=8.1407e-09..1.2691e-08, output_fall=8.3382e-09..1.2911e-08, next_rise=8.5626e-09..1.3156e-08, low=-0.031658..-0.022482, high=1.9268..1.93, cml_low=1.0705..1.2615, cml_high=1.7124..1.7588, supply_avg=-0.0018141..-0.0016573, duty_small_slow_pct=47.229, delay_small_slow_ps=123.34, ibuf_small_slow_ma=1.6573, cml_swing_small_slow_v=0.45595, full_swing_small_slow=1, duty_small_fast_pct=47.096, delay_small_fast_ps=124.73, ibuf_small_fast_ma=1.8039, cml_swing_small_fast_v=0.46287, full_swing_small_fast=1, duty_large_slow_pct=46.267, delay_large_slow_ps=115.03, ibuf_large_slow_ma=1.677, cml_swing_large_slow_v=0.68753, full_swing_large_slow=1, duty_large_fast_pct=46.945, delay_large_fast_ps=117.85, ibuf_large_fast_ma=1.8141 and 57 more
+bias tt: ifinal=0.0039595, tail_ma=3.9595, enable=1.054e-09, rearmed=2.2054e-08, again=3.3054e-08, tail_settle_ns=2.131, tail_settle2_ns=2.349, tail_settle_rearmed_ns=2.129, tail_settle_again_ns=1.5451, kick=3.9601e-09, kick_rearmed=2.4937e-08, kick_ns=2.9062, kick_rearmed_ns=2.8832, kick_lead_ns=0.77511, kick_lead_rearmed_ns=0.7542, kick_short=3.1793e-07, kick_after_short_v=3.1793e-07, disable=1.2054e-08, off=1.3018e-08, open=1.4636e-08, tails_off_ns=0.96462, footers_open_ns=2.5821, close=2.2657e-08, on=2.3122e-08, footers_lead_ns=0.46445
+bias ss_cold: ifinal=0.0037499, tail_ma=3.7498, enable=1.0533e-09, rearmed=2.2053e-08, again=3.3053e-08, tail_settle_ns=2.5197, tail_settle2_ns=2.7297, tail_settle_rearmed_ns=2.5117, tail_settle_again_ns=1.4639, kick=4.9457e-09, kick_rearmed=2.5902e-08, kick_ns=3.8925, kick_rearmed_ns=3.8486, kick_lead_ns=1.3727, kick_lead_rearmed_ns=1.3368, kick_short=7.2667e-10, kick_after_short_v=7.2667e-10, disable=1.2053e-08, off=1.3165e-08, open=1.5883e-08, tails_off_ns=1.1119, footers_open_ns=3.8301, close=2.2887e-08, on=2.3637e-08, footers_lead_ns=0.7502
+bias ss_hot: ifinal=0.0036634, tail_ma=3.6634, enable=1.0539e-09, rearmed=2.2054e-08, again=3.3054e-08, tail_settle_ns=2.7372, tail_settle2_ns=3.0412, tail_settle_rearmed_ns=2.7271, tail_settle_again_ns=1.8593, kick=4.8575e-09, kick_rearmed=2.5797e-08, kick_ns=3.8036, kick_rearmed_ns=3.7437, kick_lead_ns=1.0665, kick_lead_rearmed_ns=1.0165, kick_short=3.2384e-06, kick_after_short_v=3.2384e-06, disable=1.2054e-08, off=1.3347e-08, open=1.5396e-08, tails_off_ns=1.2936, footers_open_ns=3.3425, close=2.2846e-08, on=2.3451e-08, footers_lead_ns=0.60534
+bias ff_cold: ifinal=0.0041645, tail_ma=4.1645, enable=1.0541e-09, rearmed=2.2054e-08, again=3.3054e-08, tail_settle_ns=1.6708, tail_settle2_ns=1.8349, tail_settle_rearmed_ns=1.6708, tail_settle_again_ns=1.2829, kick=3.3032e-09, kick_rearmed=2.4295e-08, kick_ns=2.249, kick_rearmed_ns=2.2407, kick_lead_ns=0.57815, kick_lead_rearmed_ns=0.5698, kick_short=4.4688e-08, kick_after_short_v=4.4688e-08, disable=1.2054e-08, off=1.2792e-08, open=1.4039e-08, tails_off_ns=0.73858, footers_open_ns=1.9853, close=2.2522e-08, on=2.286e-08, footers_lead_ns=0.33704
+start tt: delay=6.9812e-10, rise1=1.7542e-09, rise2=1.8149e-09, rise3=1.8718e-09, rise4=1.9344e-09, rise5=1.9959e-09, rise6=2.058e-09, fall1=2.0069e-09, fall2=2.0614e-09, fall3=2.1157e-09, fall4=2.1558e-09, fall5=2.217e-09, fall6=2.2797e-09, kick_peak=-0.019314, kick_charge=-3.7514e-12, kick_ma=19.314, kick_pc=3.7514, rearm=4.9726e-09, quick1=3.1824e-07, quick2=3.1817e-07, quick3=3.1811e-07, quick4=3.1808e-07, quick5=3.1804e-07, quick6=3.1801e-07, rearm_ns=4.9726, quick_again_max_v=3.1824e-07, delay_again=6.788e-10, again1=3.0735e-08, again2=3.0796e-08, again3=3.0852e-08 and 17 more
+start ss_cold: delay=1.0494e-09, rise1=2.1051e-09, rise2=2.1791e-09, rise3=2.2517e-09, rise4=2.334e-09, rise5=2.4159e-09, rise6=2.4993e-09, fall1=2.4205e-09, fall2=2.4932e-09, fall3=2.5663e-09, fall4=2.6205e-09, fall5=2.7037e-09, fall6=2.7892e-09, kick_peak=-0.017859, kick_charge=-4.1912e-12, kick_ma=17.859, kick_pc=4.1912, rearm=6.6297e-09, quick1=9.046e-10, quick2=8.6801e-10, quick3=8.4141e-10, quick4=8.2511e-10, quick5=8.0664e-10, quick6=7.9199e-10, rearm_ns=6.6297, quick_again_max_v=9.046e-10, delay_again=1.0143e-09, again1=3.107e-08, again2=3.1144e-08, again3=3.1217e-08 and 17 more
+start ss_hot: delay=9.7101e-10, rise1=2.0269e-09, rise2=2.1103e-09, rise3=2.1895e-09, rise4=2.277e-09, rise5=2.3637e-09, rise6=2.4516e-09, fall1=2.3716e-09, fall2=2.4491e-09, fall3=2.5262e-09, fall4=2.585e-09, fall5=2.6721e-09, fall6=2.7614e-09, kick_peak=-0.014854, kick_charge=-3.9781e-12, kick_ma=14.854, kick_pc=3.9781, rearm=6.9539e-09, quick1=3.2386e-06, quick2=3.2386e-06, quick3=3.2385e-06, quick4=3.2385e-06, quick5=3.2385e-06, quick6=3.2384e-06, rearm_ns=6.9539, quick_again_max_v=3.2386e-06, delay_again=9.1759e-10, again1=3.0974e-08, again2=3.1057e-08, again3=3.1136e-08 and 17 more
+start ff_cold: delay=5.1194e-10, rise1=1.5683e-09, rise2=1.6113e-09, rise3=1.6512e-09, rise4=1.6951e-09, rise5=1.738e-09, rise6=1.7812e-09, fall1=1.7526e-09, fall2=1.7899e-09, fall3=1.8272e-09, fall4=1.8536e-09, fall5=1.8957e-09, fall6=1.9389e-09, kick_peak=-0.027318, kick_charge=-3.8423e-12, kick_ma=27.318, kick_pc=3.8423, rearm=3.5299e-09, quick1=4.5166e-08, quick2=4.506e-08, quick3=4.498e-08, quick4=4.4932e-08, quick5=4.4877e-08, quick6=4.4834e-08, rearm_ns=3.5299, quick_again_max_v=4.5166e-08, delay_again=5.0464e-10, again1=3.0561e-08, again2=3.0604e-08, again3=3.0644e-08 and 17 more
+split tt: regen_s0=0.0035018, couple_s0=0.00036435, share_s0_pct=9.4242, regen_s1=0.0031747, couple_s1=0.00071892, share_s1_pct=18.464, regen_s2=0.002842, couple_s2=0.001079, share_s2_pct=27.518, regen_s3=0.0025072, couple_s3=0.0014421, share_s3_pct=36.516
+split ss_cold: regen_s0=0.0032447, couple_s0=0.00032465, share_s0_pct=9.0957, regen_s1=0.002967, couple_s1=0.00064233, share_s1_pct=17.797, regen_s2=0.0026879, couple_s2=0.00096065, share_s2_pct=26.329, regen_s3=0.0024092, couple_s3=0.0012816, share_s3_pct=34.725
+split ss_hot: regen_s0=0.0031935, couple_s0=0.0002838, share_s0_pct=8.1615, regen_s1=0.0029131, couple_s1=0.00059899, share_s1_pct=17.055, regen_s2=0.0025793, couple_s2=0.00097017, share_s2_pct=27.333, regen_s3=0.0022112, couple_s3=0.0013794, share_s3_pct=38.417
+split ff_cold: regen_s0=0.0037332, couple_s0=0.00042235, share_s0_pct=10.164, regen_s1=0.0033322, couple_s1=0.0008038, share_s1_pct=19.434, regen_s2=0.0029592, couple_s2=0.0011785, share_s2_pct=28.482, regen_s3=0.0025769, couple_s3=0.0015952, share_s3_pct=38.235
+```
