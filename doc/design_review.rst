@@ -1,8 +1,8 @@
 Design review
 =============
 
-Each finding of the four design reviews, each case of the second review and two faults found
-after the first release (F1, F2), with its fix, the run or test that shows it and where it stands. The sign-off run is ``signoff run
+Each finding of the four design reviews, each case of the second review and three faults found
+after the first release (F1 to F3), with its fix, the run or test that shows it and where it stands. The sign-off run is ``signoff run
 signoff/lagrim.toml`` on a clean clone of this version (``.ci/run``); it simulates the core
 (three stages, the ring and three banks) from its extracted layout, with parallel fingers merged,
 and every other block on its schematic. The core row comes from ``signoff run
@@ -81,9 +81,8 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - Seeded starts, short ISF decks, KLU for every transient and each bench's step set to
        what its figures need; CI within 150 CPU-minutes.
      - ``.ci/run`` prints wall and CPU time; ``doc/failures.md``, "CI over its CPU budget"
-     - open: the clean-clone run of commit 7bbb0bc took 2458 s of wall time and 270 CPU-minutes
-       on 8 cores, on a machine that runs the same benches about twice as slowly as for commit
-       c2f2661 (106 CPU-minutes); listed in ``signoff/pending``
+     - open: the clean-clone run of commit bb8c4cd took 1835 s of wall time and 200 CPU-minutes
+       on 8 cores, about 29 of them in the ``disable`` bench; listed in ``signoff/pending``
    * - S2.1, R4.1, R5.1
      - The opposite rotation is a stable state and the burst had a head start while the tails
        came on 7 to 13 ns after en; sequenced tails do not set the rotation.
@@ -101,7 +100,7 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        capacitors.
      - ``run``, ``buf``, ``stress``, ``tune``
      - function and duty met at every corner; every pair within 1.936 to 1.945 V at 1.89 V in the
-       CI run of commit 7bbb0bc (R6.1);
+       CI run of commit bb8c4cd (R6.1);
        code-7 amplitude 0.221 V at ss_hot, 38 % over the 0.16 V from which ``buf`` gives full
        swing at every corner and crossing (README)
    * - R4.3
@@ -156,9 +155,9 @@ signoff/lagrim_core.toml`` on the extracted core alone.
        with the loads in place; new or changed devices are held to 1.92 V.
      - ``stress`` at every corner; ``start`` and ``bias`` (``make blocks``); ``doc/failures.md``,
        "Kick and bias rebuilt from own devices"
-     - met: every pair within 1.95 V at every corner in the CI run of commit 7bbb0bc
-       (worst 1.945 V, an unchanged buffer predriver, 5 mV of margin); the kick's new devices
-       reach 1.942 V against the 1.92 V target (``signoff/pending``); the kick loses pulses at
+     - met: every pair within 1.95 V at every corner in the CI run of commit bb8c4cd
+       (worst 1.945 V, an unchanged buffer's enable node, 5 mV of margin); the kick's new devices
+       reach 1.941 V against the 1.92 V target (``signoff/pending``); the kick loses pulses at
        one range crossing (``signoff/pending``)
    * - R6.2
      - The kit-cell decoder strands stack nodes past a rail on single-bit code steps (2.36 V at
@@ -204,9 +203,14 @@ signoff/lagrim_core.toml`` on the extracted core alone.
      - A re-enable 1 to 2 ns after a disable kicked ringing tanks: k1 at 1.973 V (ss_cold).
      - The kick re-arms 3.5 to 7.0 ns after ready falls.
      - own row ``reenable_terminal_voltage``
-     - met: 1.937 to 1.946 V (CI run of commit 7bbb0bc)
+     - met: 1.936 to 1.945 V (CI run of commit bb8c4cd)
    * - F2
      - After a power-up ready rose with the supply, spending the kick; no start at ss_hot.
      - ready waits for the reference; kick starts armed; buffer bias capacitors split as divider.
      - own row ``startup_after_powerup``
-     - met: 15.3 to 18.6 ns (CI run of 7bbb0bc)
+     - met: 15.3 to 18.6 ns (CI run of bb8c4cd)
+   * - F3
+     - A disable at some tank phases lifted a buffer's output NMOS gate to 1.952 V (ss_cold).
+     - The tail switch opens through an RC.
+     - own row ``disable_terminal_voltage``
+     - met: 1.936 to 1.947 V (CI run of bb8c4cd)

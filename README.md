@@ -57,11 +57,11 @@ The circuit is hand-written SPICE on the sky130A kit for ngspice 45. The core (t
 
 When en rises, `lagrim_bias` first raises ensplit, which closes the tail splits' footers, and only then releases the tails, so the tails never drive a centre tap with its footers open. A 16x mirror then pulls pbias from vdd onto a diode of sixteen PMOS units at 1.6 mA, which the three tails copy 2.5x each. This diode is fast enough to bring the tails to their current within 3 ns at every corner without a boost. The mirror's gate sits on a diode of its own, fed by an always-on copy of the reference, so nothing that switches at enable draws charge from ibias or nbuf. A replica of one tail unit raises the bias's ready output once the tails pass three quarters of their current, and `lagrim_start` then sends one pulse a tank node, k1 to k3 on P1 to P3 and k4 to k6 on N1 to N3, each tau after the one before, so each N side is kicked about half a period after its P side. Because ready follows the tails themselves, the kick lands 0.6 to 1.4 ns after they settle at every corner. Each pulse turns on one kick switch (W=42, driven by a 4/9 um inverter), which pulls its node toward vss for about half a period. A kick ordered P1, P2, P3, N1, N2, N3 starts the oscillation much closer to the designed rotation than to the opposite one.
 
-When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, but the kick re-arms only 3.5 to 7.0 ns later (`start` bench, four corners), once the tanks have rung down below about 60 mV. After a shorter disable the kick does not fire again, and the tanks grow back from their ringing, which is still in the designed rotation, as the tails return. After a longer one the kick waits for the tails and fires as at the first enable. A kick into tanks that still ring would lift its gate past 1.95 V (`doc/failures.md`, "Kick into ringing tanks at a re-enable").
+When en falls, pbias goes to vdd and the tails turn off within about 1 ns. The footers open 2 to 4 ns after en falls. Each buffer parks its output high 0.37 to 0.54 ns after en falls, whatever the tanks' phase, and its own tail switch opens through an RC only after its converter has parked, so that the pair does not drive the converter past its running swing on a last stroke (`disable` bench, CI run of commit bb8c4cd; `doc/failures.md`, "Disable at some phases of the tanks lifted a buffer's output NMOS gate"). While en is low, three LVT followers hold the centre taps near the running tank mean, so the tanks wait near the level they run at. The ready output falls as soon as pbias rises, but the kick re-arms only 3.5 to 7.0 ns later (`start` bench, four corners), once the tanks have rung down below about 60 mV. After a shorter disable the kick does not fire again, and the tanks grow back from their ringing, which is still in the designed rotation, as the tails return. After a longer one the kick waits for the tails and fires as at the first enable. A kick into tanks that still ring would lift its gate past 1.95 V (`doc/failures.md`, "Kick into ringing tanks at a re-enable").
 
 At a power-up the reference takes about 12 ns (ss_hot) to charge ibias and the buffers' nbuf, whether en is high or low, and ready waits for it: the first gate after the replica is a NAND with nb, the reference's own diode, so ready cannot rise while the reference is absent, and the kick's timing capacitor on readyb goes to vdd, so the kick is armed as the supply comes up. The kick then fires once, all six pulses in order, as the tails pass three quarters of their current: 16.0 to 19.5 ns after the ramp starts, with en tied high or raised 2, 5 or 10 ns after the ramp, and ready stays below 0.15 V through the ramp (development runs of the `powerup` bench on commit 118a65a with k1 to k6 and ready saved). The buffer's bias capacitors are split as its divider, so the pair's gates come up at their bias with the supply, also when en is tied high and the buffer's hold window never opens. The `powerup` bench (own row `startup_after_powerup`) ramps the supply and the 100 uA reference from 0 in 2 ns at code 7 and counts from en, or from the ramp's end with en tied high. In the CI run of commit 7bbb0bc the outputs start 15.3 to 18.0 ns after the ramp with en tied high, 13.4 to 18.6 ns after en raised 2 ns after it, 10.4 to 15.6 ns after en raised 5 ns after it and 6.0 to 9.7 ns after en raised 10 ns after it, over the four corners; the worst is ss_hot, en raised 2 ns after the ramp. The faults this answers and the attempts on the way are in `doc/failures.md` ("No kick after a power-up").
 
-The figures below are from `make blocks` on commit 118a65a (`doc/records.md`), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot, and each pulse must last 0.15 to 0.35 ns.
+The figures below are from `make blocks` on commit 4dcfec0 (`doc/records.md`; the same to the printed digits on commit 118a65a), which runs the `bias` and `start` benches on their schematic blocks at every corner. tau must lie between T/12 and T/4 at every code, which is 36.7 to 94 ps at ff_cold and 39.6 to 97.7 ps at ss_cold and ss_hot, and each pulse must last 0.15 to 0.35 ns.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -97,14 +97,14 @@ Both install the Python packages they import (scipy, matplotlib, pytest) first, 
 
 ## Results
 
-The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the clean-clone CI run of commit 7bbb0bc (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations without `--release`), whose last lines were:
+The rows of the specification are judged by `signoff run signoff/lagrim.toml` with the core simulated from its extraction and every other block on its schematic, and the core's own row by `signoff run signoff/lagrim_core.toml` on the extracted core alone. The tables below are signoff's own tables from the clean-clone CI run of commit bb8c4cd (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations without `--release`), whose last lines were:
 
 ```
 SIGNOFF PASS lagrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS lagrim_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Every row of the specification is met at every corner, the stretch spacing row excepted, and so is the project's own row `startup_after_powerup` (15.3 to 18.6 ns). The run took 2458 s of wall time and 16176 CPU-seconds (270 CPU-minutes) on 8 cores and exited 0, with pytest's 218 cases passed. That is over the 150 CPU-minutes that CI is allowed, and it is listed in `signoff/pending`: the machine has run the same benches about twice as slowly as in earlier sessions since the run of commit 615d26d (257 CPU-minutes), and the `reenable` and `powerup` benches and the 3 ps step of `pnoise` add to it. The release runs of commit 38fdeab, before the kick re-armed after a disable, also ended SIGNOFF PASS on both configurations; `--release` was not run on this version. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five logic rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The project's own items that are still open are listed in `signoff/pending` (see "Not done yet").
+Every row of the specification is met at every corner, the stretch spacing row excepted, and so are the project's own rows, `startup_after_powerup` (15.3 to 18.6 ns) and `disable_terminal_voltage` (1.936 to 1.947 V) among them. The run took 1835 s of wall time and 12012 CPU-seconds (200 CPU-minutes) on 8 cores and exited 0, with pytest's 218 cases passed. That is over the 150 CPU-minutes that CI is allowed, and it is listed in `signoff/pending`. The `disable` bench, eight whole-circuit records at a 2 ps step at each corner, adds about 29 CPU-minutes (development run), and the `reenable` and `powerup` benches and the 3 ps step of `pnoise` add to it too; the run of commit 7bbb0bc, without the `disable` bench, took 270 CPU-minutes on a day when the same benches took about a third more CPU time. The release runs of commit 38fdeab, before the kick re-armed after a disable, also ended SIGNOFF PASS on both configurations; `--release` was not run on this version. signoff's status reads "on the schematic" for every row of the whole circuit because its other blocks are schematics, and its notes name the blocks that were simulated from their netlists. The core in these runs is the merged extraction. The decoder's five logic rows have no process corner and appear under tt. `doc/datasheet.md` gives every row at each corner. The project's own items that are still open are listed in `signoff/pending` (see "Not done yet").
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -112,31 +112,32 @@ Every row of the specification is met at every corner, the stretch spacing row e
 | outputs at full swing in the designed rotation, every corner | at least 6 | 6 | outputs | tt | 6 | 6 | met on the schematic |
 | frequency at the highest tuning code | at most 2.3 | 2.2753 | GHz | ff_cold | 2.0917 | 2.2753 | met on the schematic |
 | frequency at the lowest tuning code | at least 2.5 | 2.5173 | GHz | ss_hot | 2.5173 | 2.6562 | met on the schematic |
-| largest frequency step between adjacent codes | at most 70 | 62.103 | MHz | ss_cold | 57.203 | 62.103 | met on the schematic |
-| worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | met on the schematic |
-| stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.7935 | deg | ss_cold | 3.2233 | 3.7935 | missed on the schematic (stretch) |
-| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.72172 | deg | tt, sigma of 30 samples of the out1-to-out2 spacing, code 4 | 0.72172 | 0.72172 | met on the schematic |
-| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.75 | dBc/Hz | ss_cold | -123.87 | -110.75 | met on the schematic |
+| largest frequency step between adjacent codes | at most 70 | 62.103 | MHz | ss_cold | 57.201 | 62.103 | met on the schematic |
+| worst adjacent spacing error from 60 deg, 50 fF added to one tank node | at most 5 | 3.8037 | deg | ss_cold | 3.2269 | 3.8037 | met on the schematic |
+| stretch: worst adjacent spacing error, 50 fF added to one tank node | at most 2 | 3.8037 | deg | ss_cold | 3.2269 | 3.8037 | missed on the schematic (stretch) |
+| sigma of the spacing error under mismatch, typical corner | at most 1.5 | 0.66069 | deg | tt, sigma of 30 samples of the out1-to-out2 spacing, code 4 | 0.66069 | 0.66069 | met on the schematic |
+| phase noise at 1 MHz offset, worst corner (estimate) | at most -102 | -110.75 | dBc/Hz | ss_cold | -123.75 | -110.75 | met on the schematic |
 | stretch: phase noise at 1 MHz offset, typical corner (estimate) | at most -108 | -114.86 | dBc/Hz | tt | -114.86 | -114.86 | met on the schematic (stretch) |
-| enable to all six outputs at full swing in the designed rotation | at most 40 | 6.738 | ns | ss_cold | 4.29 | 6.738 | met on the schematic |
-| lowest duty cycle of the six outputs | at least 45 | 46.646 | % | ff_cold | 46.646 | 48.483 | met on the schematic |
-| highest duty cycle of the six outputs | at most 55 | 48.51 | % | ss_cold | 46.659 | 48.51 | met on the schematic |
-| power from the supply, buffers and bias included | at most 43 | 40.914 | mW | tt | 40.914 | 40.914 | met on the schematic |
-| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 1.9452 | V | ss_cold vdd=1.89 | 1.9363 | 1.9452 | met on the schematic |
-| model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | 0.7606 | deg | ss_cold | 0.0142 | 0.7606 | met on the schematic |
+| enable to all six outputs at full swing in the designed rotation | at most 40 | 7.165 | ns | ss_cold | 4.33 | 7.165 | met on the schematic |
+| lowest duty cycle of the six outputs | at least 45 | 46.659 | % | ff_cold | 46.659 | 48.508 | met on the schematic |
+| highest duty cycle of the six outputs | at most 55 | 48.538 | % | ss_cold | 46.666 | 48.538 | met on the schematic |
+| power from the supply, buffers and bias included | at most 43 | 40.919 | mW | tt | 40.919 | 40.919 | met on the schematic |
+| largest voltage across any device terminal pair, at the 1.89 V supply | at most 1.95 | 1.9447 | V | ss_cold vdd=1.89 | 1.9363 | 1.9447 | met on the schematic |
+| model's spacing error under the 50 fF load against the extracted circuit's | at most 1.5 | 0.7704 | deg | ss_cold | 0.0111 | 0.7704 | met on the schematic |
 | self-checking bench of the decoder's SystemVerilog against its model, every code | at most 0 | 0 | mismatches | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst slack of the routed decoder at the slow corner, 5 % derate | at least 0 | 0.2287 | ns | tt | 0.2287 | 0.2287 | met |
 | worst slack of the routed decoder at the fast corner, 5 % derate | at least 0 | 0.4065 | ns | tt | 0.4065 | 0.4065 | met |
 | routing and design-rule violations of the routed decoder | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | outputs at full swing in the designed rotation after code steps 0, 7, 4, a disable and a re-enable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
-| largest voltage across any terminal pair through eleven re-enables 1.0 to 2.0 ns after a disable, tanks ringing, code 0, at the 1.89 V supply | at most 1.95 | 1.9458 | V | ss_cold vdd=1.89 | 1.9367 | 1.9458 | met on the schematic |
+| largest voltage across any terminal pair through eleven re-enables 1.0 to 2.0 ns after a disable, tanks ringing, code 0, at the 1.89 V supply | at most 1.95 | 1.9449 | V | ss_cold vdd=1.89 | 1.9365 | 1.9449 | met on the schematic |
+| largest voltage across any terminal pair from each of eight disables, en falling at 50 ps intervals over one period of code 0, to 1.5 ns after it, 2 ps step, at the 1.89 V supply | at most 1.95 | 1.9467 | V | ss_cold vdd=1.89 | 1.9359 | 1.9467 | met on the schematic |
 | outputs at full swing in the designed rotation after the last of eleven re-enables 1.0 to 2.0 ns after a disable | at least 6 | 6 | outputs | tt vdd=1.89 | 6 | 6 | met on the schematic |
-| from en (from the end of a 2 ns supply ramp with en tied high) to all six outputs at full swing in the designed rotation, code 7, en tied high or raised 2, 5 or 10 ns after the ramp | at most 40 | 18.558 | ns | ss_hot | 15.339 | 18.558 | met on the schematic |
+| from en (from the end of a 2 ns supply ramp with en tied high) to all six outputs at full swing in the designed rotation, code 7, en tied high or raised 2, 5 or 10 ns after the ramp | at most 40 | 18.566 | ns | ss_hot | 15.339 | 18.566 | met on the schematic |
 | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, at the end of each hold over all 56 code-to-code steps | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | largest voltage across any terminal pair in the decoder and its bank-switch loads over all 56 code-to-code steps, at the 1.89 V supply | at most 1.95 | 1.9146 | V | ff_cold vdd=1.89 | 1.9069 | 1.9146 | met on the schematic |
 
-The loaded spacing rows, the mismatch row and the phase-noise rows are measured at code 4 with s = 1 only, so they are not the worst over the codes. The mismatch row is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the words after "tt" in its Where cell are added here to what signoff printed. It reads 0.72 deg here against 0.66 deg in the CI run of commit 615d26d, because the devices added to the bias shift the fixed-seed mismatch draws. The 300-sample record of the same spacing reads 0.70 deg on an earlier circuit (`make mismatch-long`).
+The loaded spacing rows, the mismatch row and the phase-noise rows are measured at code 4 with s = 1 only, so they are not the worst over the codes. The mismatch row is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the words after "tt" in its Where cell are added here to what signoff printed. It reads 0.66 deg here against 0.72 deg in the CI run of commit 7bbb0bc, because the two devices added to each buffer shift the fixed-seed mismatch draws of the buffers that follow the first. The 300-sample record of the same spacing reads 0.70 deg on an earlier circuit (`make mismatch-long`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -144,11 +145,11 @@ The loaded spacing rows, the mismatch row and the phase-noise rows are measured 
 
 All four planted faults of `signoff/lagrim.toml` and the layout fault of `signoff/lagrim_core.toml` were caught in the same run (see "Benches").
 
-The terminal-voltage row covers every MOS, MIM and resistor of the circuit, kit cells included, through the whole stress sequence at 1.89 V. Its worst pair, 1.945 V at ss_cold, is a buffer predriver at the disable, an unchanged device of the project's own with 5 mV of margin; it read 1.948 V in the CI run of commit 615d26d, and the tanks' phase at the disable moves it by a few mV. The own row `reenable_terminal_voltage` holds the same pairs through eleven re-enables 1.0 to 2.0 ns after a disable, while the tanks still ring, and its worst pair is the same buffer predriver at 1.946 V (ss_cold); no kick fires there. The kick's devices keep less than the 30 mV aimed for in new devices (up to 1.942 V, listed in `signoff/pending`), the devices added to re-arm it read up to 1.910 V, the bias, with the NAND that holds ready for the reference, up to 1.917 V, and the decoder keeps its margin (up to 1.915 V). The kit cells left in the bias and the splits read up to 1.938 V, a margin of 12 mV (terminal pairs by block from the CI run's `stress` raw files).
+The terminal-voltage row covers every MOS, MIM and resistor of the circuit, kit cells included, through the whole stress sequence at 1.89 V. Its worst pair, 1.945 V at ss_cold, is a buffer's enable node at the disable, an unchanged device of the project's own with 5 mV of margin. The own row `reenable_terminal_voltage` holds the same pairs through eleven re-enables 1.0 to 2.0 ns after a disable, while the tanks still ring (1.945 V at ss_cold, the same node; no kick fires there), and the own row `disable_terminal_voltage` through eight disables stepped over one period of the tanks at a 2 ps step (1.947 V at ss_cold, the buffer's enable node against the hold timer's refill device). The output NMOS gate, which a disable at some phases of the tanks lifted to 1.952 V at ss_cold before the buffer's tail switch was given its RC, reads 1.946 V there. The kick's devices keep less than the 30 mV aimed for in new devices (up to 1.941 V, listed in `signoff/pending`), the devices added to re-arm it read up to 1.910 V, the bias, with the NAND that holds ready for the reference, up to 1.917 V, the buffer's tail switch and its new RC up to 1.911 V, and the decoder keeps its margin (up to 1.915 V). The kit cells left in the bias and the splits read up to 1.938 V, a margin of 12 mV (terminal pairs by block from the CI run's `stress` raw files, and from its `reenable` and `disable` raw files as well for the re-arm devices, the NAND and the tail switch's RC).
 
 ### Tuning spread and amplitude
 
-At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit 7bbb0bc, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
+At a fixed code the frequency moves by -2.6 % to +2.8 % at code 0 and by -4.0 % to +4.4 % at code 7 from tt (`tune`, four corners, CI run of commit bb8c4cd, extracted core). The fixed part of each tank node's capacitance is a MIM in series with an inverted NMOS gate biased at 0.62 vdd, whose oxide capacitance falls at ss where the MIM's rises. The kit's MOSFET model has no channel loss in a gate capacitor, so the gate's Q is set by hand: with L = 0.4 um and W = 500 um (four 18.6 um MIM units a side, 2.8 pF, over 1.9 pF of gate, 1.14 pF in series) the channel resistance 1/(12 gds0) is about 0.55 ohm at tt and 0.83 ohm at ss_hot (scaled by W from an operating point of the W = 700 um device at the gate bias), which gives the series capacitor a Q of about 105 at 2.4 GHz at tt and 65 at ss_hot, code 0. At L = 1 um it was 20. The fixed capacitor was made smaller for the drawn core, whose wiring and MIM plate parasitics add about 0.45 pF a tank node over the schematic.
 
 `tune` prints the tank amplitude at codes 0 and 7 (same run, extracted core):
 
@@ -182,18 +183,18 @@ At ff_cold the estimate's centre-tap term is not resolved, and a free-running st
 
 `lagrim/model.py` writes KCL at the carrier for each stage's differential half circuit, after "A Capacitively Coupled Multi-Stage LC Oscillator" (Park, Park and Lee), section 2. Each node carries its tank (loss, capacitance, the inductor as series R and L), the ring's current, and the regeneration and coupling pairs as describing functions whose gain falls with amplitude as a power law. Where the paper writes the ring's current as in phase with the node (its eq. (1)), KCL gives a plain load of Cc per node in either rotation, and the model follows KCL. A load on one node then spoils the spacing in two ways: through the ring's quadrature currents, about 0.385 dC/Cc, and by mixing in some of the opposite rotation, which the ring loads exactly as it loads the designed one, so that Cc does not reduce it (about w dC/3G). The coupling pairs hold back both. The model also gives the phase noise: a Leeson form from the stages' white noise density at the carrier, and the tails' flicker noise as frequency modulation, L(fm) = Kf^2 S_i(fm) / (2 fm^2) in the narrow-band approximation. Kf is the pushing df/dI with the three tails moved together, and S_i the flicker density of the centre taps' mean current, in which the part that the tails share through pbias adds coherently and the rest adds in power.
 
-The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), a `.noise` with the tank nodes held at four points of the driven cycle, two more driven runs with 0.2 mA stepped into every centre tap after the operating point (6.8 ns each, which gives the pushing as a 1 MHz offset sees it, without the microsecond settling of the fixed capacitor's gate bias), and a `.noise` of one tap's current and of the three taps' sum. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit 7bbb0bc, extracted core, code 4, default split, and match the CI run of commit 615d26d and the release run of commit 38fdeab to the printed digits:
+The `model` bench (a command bench) reads the parameters at each corner from short block runs: an `.ac` of the inductor and of each ring capacitor (the ring's extracted wiring is added), three transients of the whole circuit with each tank driven differentially in the designed rotation (one places the carrier and the amplitude, two 12 % either side of that amplitude give the pairs' gains and power laws and the tank's G and C), a `.noise` with the tank nodes held at four points of the driven cycle, two more driven runs with 0.2 mA stepped into every centre tap after the operating point (6.8 ns each, which gives the pushing as a 1 MHz offset sees it, without the microsecond settling of the fixed capacitor's gate bias), and a `.noise` of one tap's current and of the three taps' sum. It then runs skew's case on the transistors and prints the gap. These figures are from the CI run of commit bb8c4cd, extracted core, code 4, default split; they differ from the CI run of commit 7bbb0bc by at most 0.02 deg, 0.01 in the gap and 0.2 dB:
 
 | corner | spacing, model (deg) | spacing, transistors (deg) | gap (deg) | carrier, model / transistors (GHz) | tank amplitude, model / transistors (V) | coupling share (%) | df/dI (MHz/mA a tail) | model phase noise at 1 MHz, white / flicker / total (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.31 | 3.33 | 0.01 | 2.358 / 2.353 | 0.411 / 0.411 | 18.5 | 2.32 | -126.5 / -116.5 / -116.1 |
-| ss_cold | 3.03 | 3.79 | 0.76 | 2.271 / 2.272 | 0.354 / 0.364 | 17.7 | 3.74 | -126.1 / -112.6 / -112.4 |
-| ss_hot | 2.99 | 3.22 | 0.23 | 2.271 / 2.271 | 0.297 / 0.309 | 17.0 | 2.39 | -122.6 / -119.3 / -117.6 |
-| ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | 19.4 | 0.12 | -128.2 / -140.8 / -127.9 |
+| tt | 3.31 | 3.32 | 0.01 | 2.358 / 2.353 | 0.411 / 0.411 | 18.5 | 2.32 | -126.5 / -116.5 / -116.1 |
+| ss_cold | 3.03 | 3.80 | 0.77 | 2.271 / 2.272 | 0.354 / 0.364 | 17.7 | 3.74 | -126.1 / -112.6 / -112.4 |
+| ss_hot | 2.99 | 3.23 | 0.24 | 2.271 / 2.271 | 0.297 / 0.309 | 17.0 | 2.39 | -122.6 / -119.3 / -117.6 |
+| ff_cold | 3.18 | 3.23 | 0.05 | 2.440 / 2.441 | 0.504 / 0.498 | 19.4 | 0.12 | -128.2 / -141.0 / -127.9 |
 
-The bench took 184 to 260 CPU-seconds a corner in that run, with the machine shared by the other benches.
+The bench took 139 to 183 CPU-seconds a corner in that run, with the machine shared by the other benches.
 
-At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). With the flicker term the model reads 1.2 to 1.6 dB below the ISF estimate of `pnoise` at tt, ss_cold and ss_hot (-116.1 against -114.9 dBc/Hz at tt, -112.4 against -110.8 at ss_cold, -117.6 against -116.5 at ss_hot, same run). At ff_cold the pushing nearly cancels, about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude, the estimate's own centre-tap term is not resolved, and the model reads 4.1 dB below it (-127.9 against -123.87). That corner is listed in `signoff/pending`; the four attempts are in `doc/failures.md`.
+At ss_cold the model's tank spacings agree with the transistors' tanks within 0.15 deg; the rest of the gap is stage 2's two buffers, which switch about 1.4 ps early on their larger swing, and the model leaves the buffers out (`doc/failures.md`). With the flicker term the model reads 1.2 to 1.6 dB below the ISF estimate of `pnoise` at tt, ss_cold and ss_hot (-116.1 against -114.9 dBc/Hz at tt, -112.4 against -110.8 at ss_cold, -117.6 against -116.5 at ss_hot, same run). At ff_cold the pushing nearly cancels, about +3.6 MHz/mA at fixed amplitude against -2.8 through the amplitude, the estimate's own centre-tap term is not resolved, and the model reads 4.2 dB below it (-127.9 against -123.75). That corner is listed in `signoff/pending`; the four attempts are in `doc/failures.md`.
 
 ### Drawn core
 
@@ -222,7 +223,7 @@ With the ring the model follows the transistors' spacing within 0.36 deg at ever
 | `make mismatch-long` | 348cd89 | spacing sigma 0.70 deg over 300 samples at tt, against 1.5 deg, at a commit before the six-pulse kick and the own-device decoder (which do not change the running circuit's tanks) |
 | `make startup-seeds` | 1763aba | 77 of the 80 runs (20 seeds at each corner, codes 0 and 7 each) start in the designed rotation, 3.1 to 8.7 ns after enable; three runs (mismatch samples 1 and 5 at ss_cold, code 7, and 18 at ss_hot, code 0) withheld their figures, because their outputs were good for only the last 9 cycles of the 14 ns record where the post asks for 10, which puts those starts at about 10 ns; the new bias devices shift the fixed-seed mismatch draws, so the samples are not those of commit 0dc7c35, where 1 of 80 was withheld (failed run, listed in `signoff/pending`) |
 | `make crossings` | 0a93672 | tuning met at the four crossings (code 7 at most 2.278 GHz, code 0 at least 2.511 GHz, steps at most 61.7 MHz), split shares 8.4 to 41.8 %, buffer full swing in every case (duty 45.7 to 50.2 %); the kick gives all six pulses at three crossings (tau 43 to 85 ps, pulses 0.14 to 0.33 ns) and loses pulses at ss, -40 C with low resistor and capacitor values (failed run, listed in `signoff/pending`) |
-| `make blocks` | 118a65a | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
+| `make blocks` | 4dcfec0 | the bias and kick figures of "Enable, start-up and disable", the split shares above, and full swing of the buffer from 0.16 V at every corner |
 | `make reverse-record` | c6c2337 | a full-amplitude opposite rotation holds for 40 ns at every corner and code 0 or 7 except ss_hot at code 7, where the stages found no steady state (failed run, figures withheld); not rerun, since it starts from a seeded state in which the kick and the decoder's code stay still |
 | `make sweep-split` | 198f388 | the split table in `doc/records.md`; the ring's top-split `pnoise` run failed its own check (see above) |
 
@@ -240,6 +241,7 @@ With the ring the model follows the transistors' spacing within 0.36 deg at ever
 | `stress` | from enable at 1.89 V, code 0, then 7 and 4 while running, disable and re-enable, 76 ns | vpair_max_v over every terminal pair of the kit's MOS, MIM and resistor devices, kit cells included, vpair_own_max_v outside the kit's standard cells, extremes of four named nodes, good_phases at the end (the project's row rotation_after_steps) |
 | `powerup` | the supply and the 100 uA reference ramped from 0 in 2 ns, code 7, en from the kit's buf_2, tied high or raised 2, 5 and 10 ns after the ramp, each record 45 ns past en (past the ramp with en tied high), 8 ps step | t_ns (the project's row startup_after_powerup) and each case's time, counted from en or, with en tied high, from the ramp's end |
 | `reenable` | seeded at code 0 and 1.89 V, then eleven disables, each followed by a re-enable 1.0, 1.1, ... 2.0 ns later and 7 ns at full swing, 105.5 ns | vpair_max_v and vpair_own_max_v as in `stress` (the project's row reenable_terminal_voltage), extremes of k1 and k4, least_swing_v before the disables, good_phases at the end |
+| `disable` | seeded at code 0 and 1.89 V, en from the kit's buf_2 falling at 6.00, 6.05, ... 6.35 ns (eight points over one period), each record from the fall to 1.5 ns after it at a 2 ps step | vpair_max_v and vpair_own_max_v over the eight records, as in `stress` (the project's row disable_terminal_voltage) |
 | `bias` | `lagrim_bias` with three tail devices into 0.8 V and the `lagrim_start` it releases, into six kick switches | tail_ma, tail settling after the first enable, after a re-enable 10 ns after a disable and after one 1 ns after a disable, the first kick and its lead over the settling (kick_ns, kick_lead_ns, and kick_rearmed_ns, kick_lead_rearmed_ns after the 10 ns disable), kick_after_short_v (no kick after the 1 ns disable), tails_off_ns, footers_open_ns, footers_lead_ns |
 | `start` | `lagrim_start` alone from a ready edge, loaded with six kick switches | delay_ns, tau12_ns to tau56_ns, pulse widths, kick_ma, kick_pc; quick_again_max_v, the kick gates' highest voltage after ready is low for 1 ns, which must fire nothing; rearm_ns, from ready's fall to the kick's re-arm; delay and tau after ready is low for 10 ns |
 | `reverse` | seeded in the opposite rotation, codes 0 and 7, lowest split, 40 ns | per code, whether the tanks end in the designed rotation (1) or not (0), and their amplitude |
@@ -254,7 +256,7 @@ A seeded start holds en high and injects a decaying 2 mA burst in the designed r
 
 The `buf`, `bias`, `start`, `split` and `reverse` benches hold no row and are defined in `records/blocks.toml`, outside CI, for `make blocks` and the other records, with `startup_seeds`. The `buf` bench takes `--at sequences=0` to run its steady cases alone, which is the form for a mismatch sweep with `--samples`.
 
-Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit 7bbb0bc:
+Five planted faults are patches in `tests/faults/`, each applied by `signoff` to a copy of the project, and all five were caught in the CI run of commit bb8c4cd:
 
 | fault | slip | caught by | figure on the patched copy |
 |---|---|---|---|
@@ -278,4 +280,4 @@ The `decoder_flow` bench (`flow/decoder.sh`) runs the kit's stock OpenROAD flow 
 
 ## Not done yet
 
-Every row of the specification is met at every corner in the CI run of commit 7bbb0bc, and so is the start after a power-up (own row `startup_after_powerup`). Six design targets of the project's own are short, and `signoff/pending` lists each with its best figure, which CI prints. The buffer's delay sigma (0.58 ps against 0.5 ps) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) have three attempts in `doc/failures.md`. The kick's new devices reach 1.942 V against the 1.92 V kept for new devices, and the kick loses pulses at one range crossing (ss, -40 C, 1.71 V, low resistor and capacitor values). The model's phase noise reads 4.1 dB below the estimate at ff_cold against a 3 dB target, where the estimate itself is not resolved. A bench run still takes over the plan's 3 CPU-minutes for startup, stress, reenable and powerup. The fine-tuning input (vtune) is not built in this version. CI took 270 CPU-minutes in the clean-clone run of commit 7bbb0bc, over its 150 CPU-minute budget, on a machine that has run the same benches about twice as slowly as in earlier sessions since the run of commit 615d26d (257 CPU-minutes).
+Every row of the specification is met at every corner in the CI run of commit bb8c4cd, and so are the start after a power-up (own row `startup_after_powerup`) and the terminal pairs after a disable at any phase of the tanks (own row `disable_terminal_voltage`). Six design targets of the project's own are short, and `signoff/pending` lists each with its best figure, which CI prints. The buffer's delay sigma (0.58 ps against 0.5 ps) and steady-state overshoot (1.930 V at ff_cold against 1.90 V) have three attempts in `doc/failures.md`. The kick's new devices reach 1.941 V against the 1.92 V kept for new devices, and the kick loses pulses at one range crossing (ss, -40 C, 1.71 V, low resistor and capacitor values). The model's phase noise reads 4.2 dB below the estimate at ff_cold against a 3 dB target, where the estimate itself is not resolved. A bench run still takes over the plan's 3 CPU-minutes for startup, stress, reenable, powerup and disable. The fine-tuning input (vtune) is not built in this version. CI took 200 CPU-minutes in the clean-clone run of commit bb8c4cd, over its 150 CPU-minute budget; the `disable` bench adds about 29 CPU-minutes of it.

@@ -200,3 +200,8 @@ The startup row was missed after a power-up (`powerup` bench on commit 78efc15: 
 The first gate after det is now a NAND of det and nb, so ready waits for the reference, and readyb's 0.1 pF goes to vdd, so the kick starts armed. Two attempts failed first (development runs at ss_hot). A W = 0.42, L = 8 NMOS with its gate on vdd, holding det low, let ready rise for 2 ns at the end of the ramp: pbias's lag let the replica beat it. An L = 20 one made the initial operating point fail at 105 C. An NMOS on det gated from an inverter on nb was too slow: the inverter's weak pull-up left its output low through the ramp. In the NAND, an L = 0.15 NMOS on nb leaked enough at nb = 0.25 V and 105 C to lift ready to 0.67 V during the ramp; the L = 0.5 NMOS of the nb diode's length keeps ready below 0.2 V. At W = 1 that NMOS was too weak to hold the stack when det fell at a disable: readyb dipped 50 mV below ground (1.940 V across its pull-up in `stress` at ss_cold, against 1.916 V for the whole bias before), and ready came 70 to 110 ps later than before (`bias` bench). At W = 4, with its pull-up at L = 0.5, ready comes within 30 ps of before, readyb dips about as far as with the plain inverter in the `bias` bench, and ready stays below 0.15 V through the ramp (0.143 V at ff_cold).
 
 The bench then found a second fault, in the buffer, at ss_cold with en tied high: the tanks ran from 20 ns, but the outputs dropped out from 34 to 44 ns. The buffer's bias capacitors were split against its divider (0.8 pF to vdd, 1.8 pF to vss), so the supply's ramp put the bias at 0.31 vdd, and the divider's 90 ns time constant brought it toward 0.66 vdd only slowly. At an enable after the supply is up, the buffer's window stiffens the bias, but with en tied high its hold capacitor starts empty and the window never opens. The capacitors are now split as the divider (1.8 pF to vdd, 0.9 pF to vss), so the bias comes up at 0.64 vdd with the supply.
+
+## Disable at some phases of the tanks lifted a buffer's output NMOS gate
+The `disable` bench (en from the kit's buf_2 falling at eight points over one period of code 0, 2 ps step, 1.89 V) read 1.9517 V at ss_cold on commit 1354eaa: the gate of a buffer's output NMOS (pull_down_gate to vss), in a buffer whose output was low at the disable. The `stress` and `reenable` benches disable at a few fixed instants and read 1.945 V there. switch_on opened the tail switch within 60 ps, and the pair took one last stroke past its running swing: cml fell to 0.81 V against 0.93 V in running, the sense followed it to 0.35 V, and the square wave rose from 0.15 to 1.57 V in 48 ps. Through the gate-drain capacitance of the predriver's PMOS that edge lifted the node 62 mV above vdd before the predriver's NMOS took it down; the W 4 keeper does not hold it. In running the same node peaks at 1.941 V.
+
+On a one-buffer copy of the bench (sine inputs, 16 disable points, ss_cold, 1.89 V; 1.950 V there), holding the tail switch on took the peak to 1.945 V, while holding the footer on or leaving out the square holds changed nothing, so the switch's fast opening is the cause. The tail switch's gate now follows switch_on through 1.5 kohm into 400 fF, with a time constant of 0.4 to 0.8 ns, and the tail current dies after the converter has parked: 1.9463 V on that node at ss_cold and 1.9467 V for the row, set by the buffer's enable node, which this change does not touch. With 208 fF the ripple at twice the clock rate lifted the new node to 1.927 V at ff_cold after enable, over the 1.92 V kept for new devices; 400 fF holds it to 1.911 V. Two other mends were tried and not taken (development runs). A W 1 NMOS in switch_on's driver slowed all of switch_on's fall: 1.9467 V for the row, but the outputs ran on for 1.3 to 1.5 ns after the disable, and the lost gate capacitance let a re-enable lift switch_off to 1.956 V until its MIM grew from 9 to 27 fF. A W 5 keeper on the node took 6 mV off in running and at the disable on the one-buffer bench, but it fights the predriver's NMOS harder, which sets the duty and the delay spread.
