@@ -19,7 +19,7 @@ option numdgt=8
 
 * en falls at 6.00, 6.05, ... 6.35 ns, eight points over one period of code 0 (0.38 to
 * 0.40 ns at the four corners); each record runs at a 2 ps step from the fall to 1.5 ns
-* after it: the outputs have parked high by 0.75 ns after the fall, and from then on every
+* after it: the outputs have parked high by 0.8 ns after the fall, and from then on every
 * terminal pair stays below 1.93 V (development run at ss_cold)
 foreach k 0 1 2 3 4 5 6 7
   let tfall = 6e-9 + $k * 50e-12
