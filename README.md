@@ -137,7 +137,7 @@ Every row of the specification is met at every corner, the stretch spacing row e
 | codes whose seven decoder lines differ from the thermometer table on the transistor netlist, at the end of each hold over all 56 code-to-code steps | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | largest voltage across any terminal pair in the decoder and its bank-switch loads over all 56 code-to-code steps, at the 1.89 V supply | at most 1.95 | 1.9146 | V | ff_cold vdd=1.89 | 1.9069 | 1.9146 | met on the schematic |
 
-The loaded spacing rows, the mismatch row and the phase-noise rows are measured at code 4 with s = 1 only, so they are not the worst over the codes. The mismatch row is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the words after "tt" in its Where cell are added here to what signoff printed. It reads 0.66 deg here against 0.72 deg in the CI run of commit 7bbb0bc, because the two devices added to each buffer shift the fixed-seed mismatch draws of the buffers that follow the first. The 300-sample record of the same spacing reads 0.70 deg on an earlier circuit (`make mismatch-long`).
+The loaded spacing rows, the mismatch row and the phase-noise rows are measured at code 4 with s = 1 only, so they are not the worst over the codes. The mismatch row is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the words after "tt" in its Where cell are added here to what signoff printed. It reads 0.66 deg here against 0.72 deg in the CI run of commit 7bbb0bc, because the two devices added to each buffer shift the fixed-seed mismatch draws of the devices listed after them. The 300-sample record of the same spacing reads 0.70 deg on an earlier circuit (`make mismatch-long`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

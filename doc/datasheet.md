@@ -32,7 +32,7 @@ The core (three stages, the ring and three tuning banks) is drawn in Magic and i
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ibias | input | 100 uA into the pin |
-| en | input | CMOS. High: the tails reach their current 1.7 to 2.8 ns after en rises, then six kick pulses start the tanks in the designed rotation. A re-enable within 4 to 8 ns of a disable fires no kick, and the tanks grow back from their ringing. At a power-up, with en tied high or raised at any time after the supply, the kick fires once the reference and the tails are up, and the outputs start at most 18.6 ns after en, or after the end of the supply's 2 ns ramp with en tied high (`powerup` bench, code 7, four corners). Low: tails off within 1.3 ns, every output parked at vdd 0.37 to 0.54 ns after en falls at any phase of the tanks (`disable` bench), each buffer's own tail off over the next nanosecond, tank centre taps parked near their running level, about 20 uA a buffer |
+| en | input | CMOS. High: the tails reach their current 1.7 to 2.8 ns after en rises, then six kick pulses start the tanks in the designed rotation. A re-enable within 4 to 8 ns of a disable fires no kick, and the tanks grow back from their ringing. At a power-up, with en tied high or raised at any time after the supply, the kick fires once the reference and the tails are up, and the outputs start at most 18.6 ns after en, or after the end of the supply's 2 ns ramp with en tied high (`powerup` bench, code 7, four corners). Low: tails off within 1.3 ns, every output parked at vdd 0.37 to 0.54 ns after en falls at any phase of the tanks (`disable` bench), each buffer's own tail switch opening over the next 1 to 2 ns, tank centre taps parked near their running level, about 20 uA a buffer |
 | b2 b1 b0 | input | tuning code, static CMOS. Code 0 is the highest frequency, 7 the lowest. Reset state: code 0 |
 | s1 s0 | input | coupling share, static CMOS: 9.4, 18.5, 27.5 and 36.5 % of the stage current for s = 0 to 3 at tt (8.2 to 38.4 % over the corners); s = 1 is the default |
 | out0..out5 | output | CMOS clocks into 20 fF each, out(k) 60 deg after out(k-1) |
@@ -111,7 +111,7 @@ The core's own row, from `signoff run signoff/lagrim_core.toml` in the same run 
 |---|---|---|---|---|---|---|---|---|
 | core_spacing | worst adjacent tank-node spacing error of the extracted core, no added load | at most 0.5 | deg | 0.1309 | 0.1251 |  | 0.1346 | extracted core alone, core bench |
 
-The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. These rows, `spacing_mismatch` and the phase-noise rows are measured at code 4 with s = 1 only. `spacing_mismatch` is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the other five spacings are not in it. The row reads 0.66 deg here against 0.72 deg in the CI run of commit 7bbb0bc, because the two devices added to each buffer shift the fixed-seed mismatch draws of the buffers that follow the first; the 300-sample record of the same spacing reads 0.70 deg on an earlier circuit (`make mismatch-long`, see "Records"). The phase-noise rows are an estimate, and the ff_cold figure is marked unresolved (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, on every MOS, MIM and resistor of the circuit, kit cells included. The worst pair (1.945 V at ss_cold) is a buffer's enable node at the disable, an unchanged device. `reenable_terminal_voltage` judges the same pairs through eleven re-enables 1.0 to 2.0 ns after a disable (1.945 V, the same node), and `disable_terminal_voltage` through eight disables stepped over one period of the tanks at a 2 ps step (1.947 V at ss_cold, the same node against the hold timer's refill device). The output NMOS gate, which a disable at some phases lifted to 1.952 V at ss_cold before the buffer's tail switch was given its RC, reads 1.946 V there. The kick and decoder devices read up to 1.941 and 1.915 V, and the kit cells left in the bias and the splits up to 1.938 V.
+The spacing rows are judged on the six CMOS outputs, with 50 fF added to t1p for `spacing_loaded`. These rows, `spacing_mismatch` and the phase-noise rows are measured at code 4 with s = 1 only. `spacing_mismatch` is the sigma of one adjacent spacing, out1 to out2, over 30 samples; the other five spacings are not in it. The row reads 0.66 deg here against 0.72 deg in the CI run of commit 7bbb0bc, because the two devices added to each buffer shift the fixed-seed mismatch draws of the devices listed after them; the 300-sample record of the same spacing reads 0.70 deg on an earlier circuit (`make mismatch-long`, see "Records"). The phase-noise rows are an estimate, and the ff_cold figure is marked unresolved (see "Phase noise"). The terminal-voltage row is judged at 1.89 V at every corner over the whole stress sequence, on every MOS, MIM and resistor of the circuit, kit cells included. The worst pair (1.945 V at ss_cold) is a buffer's enable node at the disable, an unchanged device. `reenable_terminal_voltage` judges the same pairs through eleven re-enables 1.0 to 2.0 ns after a disable (1.945 V, the same node), and `disable_terminal_voltage` through eight disables stepped over one period of the tanks at a 2 ps step (1.947 V at ss_cold, the same node against the hold timer's refill device). The output NMOS gate, which a disable at some phases lifted to 1.952 V at ss_cold before the buffer's tail switch was given its RC, reads 1.946 V there. The kick and decoder devices read up to 1.941 and 1.915 V, and the kit cells left in the bias and the splits up to 1.938 V.
 
 Other figures of the same run. The terminal pairs by block were read from its `stress` raw files with the worst-pair function of `lagrim.stress` over each block's devices.
 
